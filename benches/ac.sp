@@ -1,0 +1,45 @@
+Plevo transimpedance and bandwidth
+
+.param source_noise=1
+.include $ROOT/benches/fixture.inc
+
+xchannel inp inn outp outn rsel_drive iref vcmref vdd plevo_fixture
+vsupply vdd 0 {vdd}
+vreference vcmref 0 {vcmref}
+ireference 0 iref 10u
+vrange rsel_drive 0 {vdd}
+isignal inn inp dc 0 ac 1
+
+.control
+save outp outn
+
+* high range
+ac dec 40 1k 200meg
+let zt_db = db(v(outp) - v(outn))
+meas ac zt_pass_db find zt_db at=10k
+meas ac zt_100k_db find zt_db at=100k
+let bw_edge = zt_pass_db - 3
+meas ac bw_hz when zt_db=bw_edge fall=1
+let zt_high_err = zt_100k_db - db(50k)
+let bw_high = bw_hz / 1e6
+print zt_high_err bw_high
+let pass_high = abs(zt_high_err) le 1.5 and bw_high ge 2
+
+* low range
+alter vrange dc=0
+ac dec 40 1k 200meg
+let zt_db = db(v(outp) - v(outn))
+meas ac zt_pass_db find zt_db at=10k
+meas ac zt_100k_db find zt_db at=100k
+let bw_edge = zt_pass_db - 3
+meas ac bw_hz when zt_db=bw_edge fall=1
+let zt_low_err = zt_100k_db - db(5k)
+let bw_low = bw_hz / 1e6
+print zt_low_err bw_low
+let pass_low = abs(zt_low_err) le 1.5 and bw_low ge 2
+
+* Monte Carlo flag of the transimpedance and bandwidth rows
+let pass = ac1.pass_high and pass_low
+print pass
+.endc
+.end

@@ -1,0 +1,1 @@
+"""Plevo measurements on ngspice output."""

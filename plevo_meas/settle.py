@@ -1,0 +1,112 @@
+"""Settling, start-up and collector-emitter figures of the transient benches."""
+
+import sys
+
+import numpy as np
+
+from plevo_meas.wrdata import MeasurementError, corner_parameter, read_columns, report, run_folder
+
+HIGH_OHMS = 50e3
+LOW_OHMS = 5e3
+
+# toggle bench timing
+TOGGLE_UP = 10e-6
+TOGGLE_DOWN = 20e-6
+SETTLE_TIME = 5e-6
+
+# start-up bench timing
+RAMP_END = 10e-6
+LATE_REFERENCE_END = 40e-6
+STARTUP_WAIT = 20e-6
+
+
+def value_at(time, signal, when):
+    """Return the signal at a time inside the run, interpolated."""
+    if not time[0] <= when <= time[-1]:
+        raise MeasurementError(f"{when:.3g} s lies outside the run ({time[0]:.3g} to {time[-1]:.3g} s)")
+    return float(np.interp(when, time, signal))
+
+
+def settling_error(value, final):
+    """Return the error of a value against its final value, as a magnitude in percent."""
+    if final == 0:
+        raise MeasurementError("final value is zero, so no relative error exists")
+    return abs(value - final) / abs(final) * 100
+
+
+def check_transimpedance(output, current, nominal, label):
+    """Fail unless a settled reference output is the input current times the nominal transimpedance, within 3.5 dB."""
+    ratio = output / (current * nominal)
+    if not 2 / 3 < ratio < 3 / 2:
+        raise MeasurementError(
+            f"{label}: settled output {output:.4g} V is {ratio:.3g} times the expected "
+            f"{current * nominal:.4g} V, so it can't serve as a final value"
+        )
+    return output
+
+
+def vce_max(collector1, collector2, tail):
+    """Return the largest collector-emitter voltage of either side over the run."""
+    return float(np.max(np.maximum(collector1, collector2) - tail))
+
+
+def toggle(folder):
+    current = corner_parameter("idc")
+    time, toggled, high, low, collector1, collector2, tail = read_columns(folder / "toggle.txt", 6)
+    final_high = check_transimpedance(high[-1], current, HIGH_OHMS, "high-range reference")
+    final_low = check_transimpedance(low[-1], current, LOW_OHMS, "low-range reference")
+
+    print("toggle: errors 5 us after each toggle", flush=True)
+    report("err_up", settling_error(value_at(time, toggled, TOGGLE_UP + SETTLE_TIME), final_high))
+    report("err_down", settling_error(value_at(time, toggled, TOGGLE_DOWN + SETTLE_TIME), final_low))
+    report("vce_max", vce_max(collector1, collector2, tail))
+
+
+def startup(folder):
+    current = corner_parameter("idc")
+    reference = corner_parameter("vcmref")
+    outputs = read_columns(folder / "startup_outputs.txt", 12)
+    collectors = read_columns(folder / "startup_collectors.txt", 12)
+    time = outputs[0]
+    if collectors[0].shape != time.shape or not np.allclose(collectors[0], time):
+        raise MeasurementError("startup files have different time points")
+
+    # settled references, one a range
+    differential = [outputs[1 + 2 * index] - outputs[2 + 2 * index] for index in range(6)]
+    common = [(outputs[1 + 2 * index] + outputs[2 + 2 * index]) / 2 for index in range(6)]
+    final_high = check_transimpedance(differential[4][-1], current, HIGH_OHMS, "high-range reference")
+    final_low = check_transimpedance(differential[5][-1], current, LOW_OHMS, "low-range reference")
+
+    # ramped channels: high, low, high with late references, low with late references
+    cases = [
+        (RAMP_END + STARTUP_WAIT, final_high),
+        (RAMP_END + STARTUP_WAIT, final_low),
+        (LATE_REFERENCE_END + STARTUP_WAIT, final_high),
+        (LATE_REFERENCE_END + STARTUP_WAIT, final_low),
+    ]
+    differential_errors = []
+    common_errors = []
+    for index, (when, final) in enumerate(cases):
+        differential_errors.append(settling_error(value_at(time, differential[index], when), final))
+        common_errors.append(abs(value_at(time, common[index], when) - reference) * 1000)
+        print(f"startup: channel {index + 1}, vod error {differential_errors[-1]:.3g} %, "
+              f"vocm error {common_errors[-1]:.3g} mV", flush=True)
+
+    report("vod_err", max(differential_errors))
+    report("vocm_err", max(common_errors))
+    report("vce_max", max(vce_max(*collectors[1 + 3 * index : 4 + 3 * index]) for index in range(4)))
+
+
+def main(arguments):
+    benches = {"toggle": toggle, "startup": startup}
+    if len(arguments) != 1 or arguments[0] not in benches:
+        raise MeasurementError(f"usage: python3 -m plevo_meas.settle {'|'.join(benches)}")
+    benches[arguments[0]](run_folder())
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except MeasurementError as error:
+        print(f"settle: {error}", file=sys.stderr)
+        sys.exit(1)
