@@ -1,10 +1,8 @@
 """Loop gain and phase margin from double injection."""
 
-import sys
-
 import numpy as np
 
-from plevo_meas.wrdata import MeasurementError, read_complex, report, run_folder
+from plevo_meas.wrdata import MeasurementError, read_complex, report, run_folder, run_script
 
 
 def loop_gain(voltage_run_node, current_run_probe):
@@ -68,8 +66,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasurementError as error:
-        print(f"loop: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_script("loop", main)

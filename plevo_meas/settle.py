@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from plevo_meas.wrdata import MeasurementError, corner_parameter, read_columns, report, run_folder
+from plevo_meas.wrdata import MeasurementError, corner_parameter, read_columns, report, run_folder, run_script
 
 HIGH_OHMS = 50e3
 LOW_OHMS = 5e3
@@ -105,8 +105,4 @@ def main(arguments):
 
 
 if __name__ == "__main__":
-    try:
-        main(sys.argv[1:])
-    except MeasurementError as error:
-        print(f"settle: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_script("settle", main, sys.argv[1:])

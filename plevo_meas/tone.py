@@ -1,11 +1,9 @@
 """Gain and distortion of the tone bench."""
 
-import sys
-
 import numpy as np
 
 from plevo_meas.settle import HIGH_OHMS, LOW_OHMS
-from plevo_meas.wrdata import MeasurementError, corner_parameter, read_columns, report, run_folder
+from plevo_meas.wrdata import MeasurementError, corner_parameter, read_columns, report, run_folder, run_script
 
 HARMONICS = 9
 
@@ -60,8 +58,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasurementError as error:
-        print(f"tone: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_script("tone", main)

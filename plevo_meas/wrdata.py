@@ -1,6 +1,7 @@
 """ngspice wrdata reader."""
 
 import os
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -58,3 +59,12 @@ def corner_parameter(name):
         return float(text)
     except ValueError:
         raise MeasurementError(f"{key} is not a number: {text!r}") from None
+
+
+def run_script(name, main, *arguments):
+    """Run a post script's main, turning a measurement error into a message and exit status 1."""
+    try:
+        main(*arguments)
+    except MeasurementError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)
