@@ -22,7 +22,7 @@ sg13_hv because the supply runs from 1.62 to 1.98 V.
 
 ## Results
 
-The table comes from one `signoff run signoff/plevo.toml` of the design in commit 5d95192, on 2026-12-19.
+The table comes from one `signoff run signoff/plevo.toml` on commit be90c3b, on 2026-12-19.
 Every figure is from ngspice on the schematic transistors (no block is drawn yet), and each is the worst
 over the corners that the row runs. The corners are tt (1.8 V, 27 C), ss_cold and ss_hot (ss, 1.62 V,
 -20 C and 85 C), and ff_cold and ff_hot (ff, 1.98 V, -20 C and 85 C).
