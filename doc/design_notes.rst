@@ -35,4 +35,5 @@ the collectors rise until the second-stage PMOS is off, about 0.5 V below vdd. I
 the largest VCE is 1.447 V at ff_hot and 1.343 V at ff_cold (startup bench, channels whose references ramp
 in from 30 to 40 us). This is under the 1.5 V limit with 53 mV to spare at ff_hot. The first cut leaves it
 there, because a stronger pull-down would cost noise and supply current, and a second-stage PMOS with a
-higher threshold would take VCE from the slow corners, where the block run gives only 0.38 V.
+higher threshold would take VCE from the slow corners, where it dips to 0.34 V at ss_hot during the range
+toggles (toggle bench, sign-off run).
