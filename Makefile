@@ -1,21 +1,34 @@
 # Plevo build
 
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS := plevo_bias plevo_input_stage plevo_second_stage plevo_cmfb plevo_feedback
+DRAWN := plevo_input_stage plevo_second_stage
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
+LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 
-.PHONY: all netlist sim pytest signoff test clean
+.PHONY: all netlist layout sim pytest signoff test clean
 
-all: netlist
+all: netlist layout
 
 netlist: $(NETLISTS)
+
+layout: $(LAYOUTS)
 
 # netlist each leaf as a subcircuit
 build/netlist/%.spice: xschem/%.sch
 	@mkdir -p build/netlist $(HOME)/.xschem
 	PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
-		-o $(CURDIR)/build/netlist -N $*.spice $< > build/netlist/$*.log 2>&1
+		-o $(CURDIR)/build/netlist -N $*.spice $< > build/netlist/$*.log 2>&1 \
+		|| { echo "xschem failed on $*"; cat build/netlist/$*.log; rm -f $@; exit 1; }
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; cat build/netlist/$*.log; rm -f $@; exit 1; }
+
+# draw each core cell from its Magic script
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > $*.log 2>&1 \
+		|| { echo "magic failed on $*"; cat $*.log; exit 1; }
+	@test -s $@ || { echo "magic wrote no GDS for $*"; cat build/layout/$*.log; exit 1; }
 
 # run the 20 kHz tone bench at typical
 sim: netlist
@@ -24,7 +37,9 @@ sim: netlist
 pytest:
 	python3 -m pytest -v tests
 
-signoff: netlist
+# sign off the drawn core, then the channel
+signoff: netlist layout
+	signoff run signoff/plevo_core.toml
 	signoff run signoff/plevo.toml
 
 test: netlist pytest signoff
