@@ -26,21 +26,21 @@ C {lab_pin.sym} 320 -30 0 1 {name=l5 lab=c1}
 C {lab_pin.sym} 280 0 0 0 {name=l6 lab=inp}
 C {lab_pin.sym} 320 30 0 1 {name=l7 lab=tail}
 C {lab_pin.sym} 320 0 0 1 {name=l8 lab=vss}
-T {unit of four, 2.5 uA} 340 40 0 0 0.2 0.2 {}
+T {unit of eight, 1.25 uA} 340 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 600 0 0 0 {name=Q1C model=npn13G2 spiceprefix=X Nx=1
 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
 C {lab_pin.sym} 620 -30 0 1 {name=l9 lab=c1}
 C {lab_pin.sym} 580 0 0 0 {name=l10 lab=inp}
 C {lab_pin.sym} 620 30 0 1 {name=l11 lab=tail}
 C {lab_pin.sym} 620 0 0 1 {name=l12 lab=vss}
-T {unit of four, 2.5 uA} 640 40 0 0 0.2 0.2 {}
+T {unit of eight, 1.25 uA} 640 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 900 0 0 0 {name=Q1D model=npn13G2 spiceprefix=X Nx=1
 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
 C {lab_pin.sym} 920 -30 0 1 {name=l13 lab=c1}
 C {lab_pin.sym} 880 0 0 0 {name=l14 lab=inp}
 C {lab_pin.sym} 920 30 0 1 {name=l15 lab=tail}
 C {lab_pin.sym} 920 0 0 1 {name=l16 lab=vss}
-T {unit of four, 2.5 uA} 940 40 0 0 0.2 0.2 {}
+T {unit of eight, 1.25 uA} 940 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 0 250 0 0 {name=Q2A model=npn13G2 spiceprefix=X Nx=1
 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
 C {lab_pin.sym} 20 220 0 1 {name=l17 lab=c2}
@@ -54,21 +54,21 @@ C {lab_pin.sym} 320 220 0 1 {name=l21 lab=c2}
 C {lab_pin.sym} 280 250 0 0 {name=l22 lab=inn}
 C {lab_pin.sym} 320 280 0 1 {name=l23 lab=tail}
 C {lab_pin.sym} 320 250 0 1 {name=l24 lab=vss}
-T {unit of four, 2.5 uA} 340 290 0 0 0.2 0.2 {}
+T {unit of eight, 1.25 uA} 340 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 600 250 0 0 {name=Q2C model=npn13G2 spiceprefix=X Nx=1
 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
 C {lab_pin.sym} 620 220 0 1 {name=l25 lab=c2}
 C {lab_pin.sym} 580 250 0 0 {name=l26 lab=inn}
 C {lab_pin.sym} 620 280 0 1 {name=l27 lab=tail}
 C {lab_pin.sym} 620 250 0 1 {name=l28 lab=vss}
-T {unit of four, 2.5 uA} 640 290 0 0 0.2 0.2 {}
+T {unit of eight, 1.25 uA} 640 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 900 250 0 0 {name=Q2D model=npn13G2 spiceprefix=X Nx=1
 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
 C {lab_pin.sym} 920 220 0 1 {name=l29 lab=c2}
 C {lab_pin.sym} 880 250 0 0 {name=l30 lab=inn}
 C {lab_pin.sym} 920 280 0 1 {name=l31 lab=tail}
 C {lab_pin.sym} 920 250 0 1 {name=l32 lab=vss}
-T {unit of four, 2.5 uA} 940 290 0 0 0.2 0.2 {}
+T {unit of eight, 1.25 uA} 940 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 500 0 0 {name=MT l=1u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 470 0 1 {name=l33 lab=tail}
 C {lab_pin.sym} -20 500 0 0 {name=l34 lab=nb}
@@ -97,10 +97,6 @@ C {lab_pin.sym} -20 750 0 0 {name=l48 lab=vdd}
 C {lab_pin.sym} 20 780 0 1 {name=l49 lab=vss}
 C {lab_pin.sym} 20 750 0 1 {name=l50 lab=vss}
 T {0.2 uA pull-down holds the collector low until nb and cmc are up} 40 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 300 750 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 300 720 0 1 {name=l51 lab=c1}
-C {lab_pin.sym} 300 780 0 1 {name=l52 lab=vss}
-T {wire estimate} 340 790 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 750 0 0 {name=MP2 l=1u w=46u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 720 0 1 {name=l53 lab=s2}
 C {lab_pin.sym} 580 750 0 0 {name=l54 lab=cmc}
@@ -123,11 +119,62 @@ C {lab_pin.sym} 280 1000 0 0 {name=l64 lab=vdd}
 C {lab_pin.sym} 320 1030 0 1 {name=l65 lab=vss}
 C {lab_pin.sym} 320 1000 0 1 {name=l66 lab=vss}
 T {0.2 uA pull-down holds the collector low until nb and cmc are up} 340 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 600 1000 0 0 {name=CW2 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 600 970 0 1 {name=l67 lab=c2}
-C {lab_pin.sym} 600 1030 0 1 {name=l68 lab=vss}
-T {wire estimate} 640 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 900 1000 0 0 {name=CW3 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 900 970 0 1 {name=l69 lab=tail}
-C {lab_pin.sym} 900 1030 0 1 {name=l70 lab=vss}
-T {wire estimate} 940 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1200 0 0 0 {name=Q1E model=npn13G2 spiceprefix=X Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
+C {lab_pin.sym} 1220 -30 0 1 {name=l71 lab=c1}
+C {lab_pin.sym} 1180 0 0 0 {name=l72 lab=inp}
+C {lab_pin.sym} 1220 30 0 1 {name=l73 lab=tail}
+C {lab_pin.sym} 1220 0 0 1 {name=l74 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 1500 0 0 0 {name=Q1F model=npn13G2 spiceprefix=X Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
+C {lab_pin.sym} 1520 -30 0 1 {name=l75 lab=c1}
+C {lab_pin.sym} 1480 0 0 0 {name=l76 lab=inp}
+C {lab_pin.sym} 1520 30 0 1 {name=l77 lab=tail}
+C {lab_pin.sym} 1520 0 0 1 {name=l78 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 1800 0 0 0 {name=Q1G model=npn13G2 spiceprefix=X Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
+C {lab_pin.sym} 1820 -30 0 1 {name=l79 lab=c1}
+C {lab_pin.sym} 1780 0 0 0 {name=l80 lab=inp}
+C {lab_pin.sym} 1820 30 0 1 {name=l81 lab=tail}
+C {lab_pin.sym} 1820 0 0 1 {name=l82 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 2100 0 0 0 {name=Q1H model=npn13G2 spiceprefix=X Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
+C {lab_pin.sym} 2120 -30 0 1 {name=l83 lab=c1}
+C {lab_pin.sym} 2080 0 0 0 {name=l84 lab=inp}
+C {lab_pin.sym} 2120 30 0 1 {name=l85 lab=tail}
+C {lab_pin.sym} 2120 0 0 1 {name=l86 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 1200 250 0 0 {name=Q2E model=npn13G2 spiceprefix=X Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
+C {lab_pin.sym} 1220 220 0 1 {name=l87 lab=c2}
+C {lab_pin.sym} 1180 250 0 0 {name=l88 lab=inn}
+C {lab_pin.sym} 1220 280 0 1 {name=l89 lab=tail}
+C {lab_pin.sym} 1220 250 0 1 {name=l90 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 1500 250 0 0 {name=Q2F model=npn13G2 spiceprefix=X Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
+C {lab_pin.sym} 1520 220 0 1 {name=l91 lab=c2}
+C {lab_pin.sym} 1480 250 0 0 {name=l92 lab=inn}
+C {lab_pin.sym} 1520 280 0 1 {name=l93 lab=tail}
+C {lab_pin.sym} 1520 250 0 1 {name=l94 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 1800 250 0 0 {name=Q2G model=npn13G2 spiceprefix=X Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
+C {lab_pin.sym} 1820 220 0 1 {name=l95 lab=c2}
+C {lab_pin.sym} 1780 250 0 0 {name=l96 lab=inn}
+C {lab_pin.sym} 1820 280 0 1 {name=l97 lab=tail}
+C {lab_pin.sym} 1820 250 0 1 {name=l98 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 2100 250 0 0 {name=Q2H model=npn13G2 spiceprefix=X Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
+C {lab_pin.sym} 2120 220 0 1 {name=l99 lab=c2}
+C {lab_pin.sym} 2080 250 0 0 {name=l100 lab=inn}
+C {lab_pin.sym} 2120 280 0 1 {name=l101 lab=tail}
+C {lab_pin.sym} 2120 250 0 1 {name=l102 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 500 0 0 {name=MC1 l=0.5u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 470 0 1 {name=l103 lab=c1}
+C {lab_pin.sym} 1180 500 0 0 {name=l104 lab=inp}
+C {lab_pin.sym} 1220 530 0 1 {name=l105 lab=vss}
+C {lab_pin.sym} 1220 500 0 1 {name=l106 lab=c1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 500 0 0 {name=MC2 l=0.5u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 470 0 1 {name=l107 lab=c2}
+C {lab_pin.sym} 1480 500 0 0 {name=l108 lab=inn}
+C {lab_pin.sym} 1520 530 0 1 {name=l109 lab=vss}
+C {lab_pin.sym} 1520 500 0 1 {name=l110 lab=c2}
+T {clamp, conducts once the collector is a threshold above its base, 24 nA at rest at ff_hot} 1240 540 0 0 0.2 0.2 {}
