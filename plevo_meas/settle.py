@@ -14,9 +14,20 @@ TOGGLE_UP = 10e-6
 TOGGLE_DOWN = 20e-6
 SETTLE_TIME = 5e-6
 
-# start-up bench timing
+# start-up bench: each ramped channel's range and the time its references are valid, or None if they
+# never are; the settled references of the high and low range follow the ramped channels
 RAMP_END = 10e-6
-LATE_REFERENCE_END = 40e-6
+STARTUP_CHANNELS = [
+    ("early_high", "high", RAMP_END),
+    ("early_low", "low", RAMP_END),
+    ("late_high", "high", 21e-6),
+    ("late_low", "low", 21e-6),
+    ("iref_first", "high", 41e-6),
+    ("vcmref_first", "high", 41e-6),
+    ("slow_high", "high", 1.02e-3),
+    ("slow_low", "low", 1.02e-3),
+    ("stalled", "high", None),
+]
 STARTUP_WAIT = 20e-6
 
 
@@ -65,36 +76,38 @@ def toggle(folder):
 def startup(folder):
     current = corner_parameter("idc")
     reference = corner_parameter("vcmref")
-    outputs = read_columns(folder / "startup_outputs.txt", 12)
-    collectors = read_columns(folder / "startup_collectors.txt", 12)
+    count = len(STARTUP_CHANNELS)
+    outputs = read_columns(folder / "startup_outputs.txt", 2 * (count + 2))
+    collectors = read_columns(folder / "startup_collectors.txt", 3 * count)
     time = outputs[0]
     if collectors[0].shape != time.shape or not np.allclose(collectors[0], time):
         raise MeasurementError("startup files have different time points")
 
     # settled references, one a range
-    differential = [outputs[1 + 2 * index] - outputs[2 + 2 * index] for index in range(6)]
-    common = [(outputs[1 + 2 * index] + outputs[2 + 2 * index]) / 2 for index in range(6)]
-    final_high = check_transimpedance(differential[4][-1], current, HIGH_OHMS, "high-range reference")
-    final_low = check_transimpedance(differential[5][-1], current, LOW_OHMS, "low-range reference")
+    differential = [outputs[1 + 2 * index] - outputs[2 + 2 * index] for index in range(count + 2)]
+    common = [(outputs[1 + 2 * index] + outputs[2 + 2 * index]) / 2 for index in range(count + 2)]
+    finals = {
+        "high": check_transimpedance(differential[count][-1], current, HIGH_OHMS, "high-range reference"),
+        "low": check_transimpedance(differential[count + 1][-1], current, LOW_OHMS, "low-range reference"),
+    }
 
-    # ramped channels: high, low, high with late references, low with late references
-    cases = [
-        (RAMP_END + STARTUP_WAIT, final_high),
-        (RAMP_END + STARTUP_WAIT, final_low),
-        (LATE_REFERENCE_END + STARTUP_WAIT, final_high),
-        (LATE_REFERENCE_END + STARTUP_WAIT, final_low),
-    ]
+    # judge each ramped channel once its references are valid, and watch VCE over the whole run
     differential_errors = []
     common_errors = []
-    for index, (when, final) in enumerate(cases):
-        differential_errors.append(settling_error(value_at(time, differential[index], when), final))
-        common_errors.append(abs(value_at(time, common[index], when) - reference) * 1000)
-        print(f"startup: channel {index + 1}, vod error {differential_errors[-1]:.3g} %, "
-              f"vocm error {common_errors[-1]:.3g} mV", flush=True)
+    vce = []
+    for index, (name, channel_range, valid) in enumerate(STARTUP_CHANNELS):
+        vce.append(vce_max(*collectors[1 + 3 * index : 4 + 3 * index]))
+        line = f"startup: {name}, vce_max {vce[-1]:.4g} V"
+        if valid is not None:
+            when = valid + STARTUP_WAIT
+            differential_errors.append(settling_error(value_at(time, differential[index], when), finals[channel_range]))
+            common_errors.append(abs(value_at(time, common[index], when) - reference) * 1000)
+            line += f", vod error {differential_errors[-1]:.3g} %, vocm error {common_errors[-1]:.3g} mV"
+        print(line, flush=True)
 
     report("vod_err", max(differential_errors))
     report("vocm_err", max(common_errors))
-    report("vce_max", max(vce_max(*collectors[1 + 3 * index : 4 + 3 * index]) for index in range(4)))
+    report("vce_max", max(vce))
 
 
 def main(arguments):

@@ -8,8 +8,11 @@ from plevo_meas.wrdata import MeasurementError, corner_parameter, read_columns, 
 HARMONICS = 9
 
 
-def harmonic_amplitudes(time, signal, frequency, count=HARMONICS):
-    """Return the amplitudes of the first `count` harmonics over a whole number of periods."""
+def harmonic_phasors(time, signal, frequency, count=HARMONICS):
+    """Return the complex amplitudes of the first `count` harmonics over a whole number of periods.
+
+    Phases are taken from the first sample, so a sine that starts there has a phasor at -90 deg.
+    """
     step = np.diff(time)
     if np.ptp(step) > 1e-6 * step.mean():
         raise MeasurementError("samples are not on a uniform grid")
@@ -26,7 +29,19 @@ def harmonic_amplitudes(time, signal, frequency, count=HARMONICS):
     kept = signal[:length] - signal[:length].mean()
     orders = np.arange(1, count + 1)
     phasors = np.exp(-2j * np.pi * np.outer(orders, kept_time) * frequency)
-    return 2 * np.abs(phasors @ kept) / length
+    return 2 * (phasors @ kept) / length
+
+
+def harmonic_amplitudes(time, signal, frequency, count=HARMONICS):
+    """Return the amplitudes of the first `count` harmonics over a whole number of periods."""
+    return np.abs(harmonic_phasors(time, signal, frequency, count))
+
+
+def check_polarity(fundamental, label):
+    """Fail unless the fundamental is in phase with the input sine rather than inverted."""
+    in_phase = (1j * fundamental).real
+    if in_phase <= 0:
+        raise MeasurementError(f"{label}: the output is inverted against the input current")
 
 
 def thd_db(amplitudes):
@@ -46,15 +61,13 @@ def main():
     current = corner_parameter("iamp")
     time, high, low = read_columns(run_folder() / "tone.txt", 2)
 
-    print("tone: high range", flush=True)
-    high_amplitudes = harmonic_amplitudes(time, high, frequency)
-    report("gain_high_err", gain_error_db(high_amplitudes[0], current, HIGH_OHMS))
-    report("thd_high", thd_db(high_amplitudes))
-
-    print("tone: low range", flush=True)
-    low_amplitudes = harmonic_amplitudes(time, low, frequency)
-    report("gain_low_err", gain_error_db(low_amplitudes[0], current, LOW_OHMS))
-    report("thd_low", thd_db(low_amplitudes))
+    for name, signal, nominal in (("high", high, HIGH_OHMS), ("low", low, LOW_OHMS)):
+        print(f"tone: {name} range", flush=True)
+        phasors = harmonic_phasors(time, signal, frequency)
+        check_polarity(phasors[0], f"{name} range")
+        amplitudes = np.abs(phasors)
+        report(f"gain_{name}_err", gain_error_db(amplitudes[0], current, nominal))
+        report(f"thd_{name}", thd_db(amplitudes))
 
 
 if __name__ == "__main__":

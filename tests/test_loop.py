@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from plevo_meas.loop import loop_gain, mode_gain, phase_margin
+from plevo_meas.loop import gain_margin, loop_gain, main, mode_gain, phase_margin
 from plevo_meas.wrdata import MeasurementError
 
 CASES = Path(__file__).parent / "cases"
@@ -102,3 +102,69 @@ def test_mode_gain_combines_sides(tmp_path):
 def test_mode_gain_missing_file_fails(tmp_path):
     with pytest.raises(MeasurementError, match="no such file"):
         mode_gain(tmp_path, "dm", "low")
+
+
+def test_second_unity_crossing_fails():
+    """A resonance above the crossover lifts the loop back over unity."""
+    frequency = np.logspace(0, 9, 4000)
+    s = 2j * np.pi * frequency
+    resonance = 1 / (1 + 0.02 * s / (2 * np.pi * 200e6) + (s / (2 * np.pi * 200e6)) ** 2)
+    gain = two_pole(frequency, 1e4, 1e3, 100e6) * resonance
+    with pytest.raises(MeasurementError, match="crosses unity 3 times"):
+        phase_margin(frequency, gain)
+
+
+def test_gain_margin_of_three_pole_loop():
+    """Three equal poles at 1 MHz reach -180 deg at sqrt(3) MHz, where the gain is 1/8 of DC."""
+    frequency = np.logspace(3, 9, 3000)
+    s = 2j * np.pi * frequency
+    gain = 4 / (1 + s / (2 * np.pi * 1e6)) ** 3
+    margin, frequency_180 = gain_margin(frequency, gain)
+    assert frequency_180 == pytest.approx(np.sqrt(3) * 1e6, rel=1e-3)
+    assert margin == pytest.approx(20 * np.log10(2), abs=0.01)
+
+
+def test_gain_margin_bound_when_phase_stays_above():
+    frequency = np.logspace(3, 8, 500)
+    margin, frequency_180 = gain_margin(frequency, two_pole(frequency, 100, 1e3, 1e6))
+    assert frequency_180 is None
+    assert margin == pytest.approx(-20 * np.log10(abs(two_pole(frequency, 100, 1e3, 1e6)[-1])), abs=1e-9)
+
+
+# a distinct loop for each mode and range, so a file read for the wrong one shows
+LOOPS = {("dm", "high"): (1e4, 20e6), ("dm", "low"): (2e4, 8e6), ("cm", "high"): (5e3, 30e6), ("cm", "low"): (3e3, 12e6)}
+
+
+def loop_files(folder, swapped_dm=False):
+    """Probe files whose double-injection loop gain is exactly each two-pole loop of LOOPS."""
+    frequency = np.logspace(3, 9, 1200)
+    for (mode, loop_range), (dc_gain, second_pole) in LOOPS.items():
+        gain = two_pole(frequency, dc_gain, 1e3, second_pole)
+        node = -1 / (2 * gain + 2)
+        probe = -(2 * gain + 1) / (2 * gain + 2)
+        sign = 1 if mode == "cm" or swapped_dm else -1
+        for name in ("voltage", "current"):
+            columns = [frequency]
+            for value in (node, sign * node, probe, sign * probe):
+                columns += [value.real, value.imag]
+            np.savetxt(folder / f"loop_{mode}_{name}_{loop_range}.txt", np.column_stack(columns))
+
+
+def test_main_reports_each_mode_and_range(tmp_path, monkeypatch, capsys):
+    loop_files(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    main()
+    printed = {name: float(value) for name, value in
+               (line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)}
+    for (mode, loop_range), (dc_gain, second_pole) in LOOPS.items():
+        expected_margin, expected_unity = two_pole_margin(dc_gain, 1e3, second_pole)
+        assert printed[f"pm_{mode}_{loop_range}"] == pytest.approx(expected_margin, abs=0.2)
+        assert printed[f"unity_{mode}_{loop_range}_mhz"] == pytest.approx(expected_unity / 1e6, rel=0.01)
+        assert f"gm_{mode}_{loop_range}" in printed
+
+
+def test_main_with_swapped_side_fails(tmp_path, monkeypatch):
+    loop_files(tmp_path, swapped_dm=True)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(MeasurementError, match="no dm loop gain"):
+        main()

@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from plevo_meas.settle import (
+    STARTUP_CHANNELS,
     check_transimpedance,
     settling_error,
     startup,
@@ -92,46 +93,100 @@ def test_toggle_missing_file_fails(tmp_path, monkeypatch):
         toggle(tmp_path)
 
 
-def startup_files(folder, stuck_channel=None):
-    time = np.linspace(0, 61e-6, 611)
+def startup_files(folder, vod_errors, vocm_errors, vces, reference_scale=1.0):
+    """Ramped channels that settle to known errors 10 us after their references are valid, then settled references.
+
+    Each ramped channel shows a 50% error and a 0 V common mode until then, so judging it early shows.
+    The stalled channel never settles, so judging it at all shows too.
+    """
+    time = np.linspace(0, 1.045e-3, 4181)
+    finals = {"high": 0.2, "low": 0.02}
     outputs = [time]
-    for index, differential in enumerate([0.2, 0.02, 0.2, 0.02, 0.2, 0.02]):
-        common = np.full_like(time, 1.1)
-        if index == stuck_channel:
-            common = np.zeros_like(time)
-            differential = 0.0
-        outputs += [common + differential / 2, common - differential / 2]
-    np.savetxt(folder / "startup_outputs.txt", np.column_stack(outputs))
     collectors = [time]
-    for index in range(4):
-        collectors += [np.full_like(time, 1.0 + 0.1 * index), np.full_like(time, 0.9), np.full_like(time, 0.4)]
+    for index, (name, channel_range, valid) in enumerate(STARTUP_CHANNELS):
+        if valid is None:
+            differential = np.zeros_like(time)
+            common = np.full_like(time, 0.5)
+        else:
+            settled = time >= valid + 10e-6
+            final = finals[channel_range]
+            differential = np.where(settled, final * (1 + vod_errors[index] / 100), 1.5 * final)
+            common = np.where(settled, 1.1 + vocm_errors[index] / 1000, 0.0)
+        outputs += [common + differential / 2, common - differential / 2]
+
+        # one collector peaks once, 0.4 V above a tail at 0.5 V elsewhere
+        tail = np.full_like(time, 0.5)
+        peak = np.where(np.abs(time - 30e-6 - 20e-6 * index) < 1e-6, 0.5 + vces[index], 0.9)
+        first, second = (peak, np.full_like(time, 0.9)) if index % 2 else (np.full_like(time, 0.9), peak)
+        collectors += [first, second, tail]
+    for final in (finals["high"] * reference_scale, finals["low"]):
+        outputs += [np.full_like(time, 1.1 + final / 2), np.full_like(time, 1.1 - final / 2)]
+    np.savetxt(folder / "startup_outputs.txt", np.column_stack(outputs))
     np.savetxt(folder / "startup_collectors.txt", np.column_stack(collectors))
 
 
-def test_startup_figures(tmp_path, monkeypatch, capsys):
+def run_startup(folder, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_IDC", "4e-6")
     monkeypatch.setenv("SIGNOFF_VCMREF", "1.1")
-    startup_files(tmp_path)
-    startup(tmp_path)
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
-    assert float(printed["vod_err"]) == pytest.approx(0.0, abs=1e-9)
-    assert float(printed["vocm_err"]) == pytest.approx(0.0, abs=1e-6)
-    assert float(printed["vce_max"]) == pytest.approx(0.9)
+    startup(folder)
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)}
 
 
-def test_stuck_channel_shows(tmp_path, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_IDC", "4e-6")
-    monkeypatch.setenv("SIGNOFF_VCMREF", "1.1")
-    startup_files(tmp_path, stuck_channel=2)
-    startup(tmp_path)
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
-    assert float(printed["vod_err"]) == pytest.approx(100.0)
-    assert float(printed["vocm_err"]) == pytest.approx(1100.0)
+# unequal, non-zero values a channel, with the stalled channel last
+VOD_ERRORS = [0.3, -0.2, 0.5, 0.1, -0.7, 0.4, 0.6, -0.25, 0.0]
+VOCM_ERRORS = [2.0, -3.0, 1.0, 4.5, -1.5, 3.5, -6.0, 2.5, 0.0]
+VCES = [0.81, 0.86, 0.95, 1.02, 1.19, 0.9, 1.12, 1.1, 1.17]
 
 
-def test_stuck_reference_fails(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_IDC", "4e-6")
-    monkeypatch.setenv("SIGNOFF_VCMREF", "1.1")
-    startup_files(tmp_path, stuck_channel=4)
+@pytest.mark.parametrize("order", ["forward", "reversed"])
+def test_startup_takes_the_worst_channel(tmp_path, monkeypatch, capsys, order):
+    judged = len(STARTUP_CHANNELS) - 1
+    if order == "reversed":
+        vod = VOD_ERRORS[judged - 1 :: -1] + [0.0]
+        vocm = VOCM_ERRORS[judged - 1 :: -1] + [0.0]
+        vce = VCES[judged - 1 :: -1] + [VCES[-1]]
+    else:
+        vod, vocm, vce = VOD_ERRORS, VOCM_ERRORS, VCES
+    startup_files(tmp_path, vod, vocm, vce)
+    printed = run_startup(tmp_path, monkeypatch, capsys)
+    assert printed["vod_err"] == pytest.approx(0.7, rel=1e-3)
+    assert printed["vocm_err"] == pytest.approx(6.0, rel=1e-3)
+    assert printed["vce_max"] == pytest.approx(1.19, rel=1e-3)
+
+
+def test_startup_counts_the_stalled_channel_vce(tmp_path, monkeypatch, capsys):
+    startup_files(tmp_path, VOD_ERRORS, VOCM_ERRORS, VCES[:-1] + [1.31])
+    printed = run_startup(tmp_path, monkeypatch, capsys)
+    assert printed["vce_max"] == pytest.approx(1.31, rel=1e-3)
+
+
+def test_startup_judges_late_channels_late(tmp_path, monkeypatch, capsys):
+    """A slow channel judged at another channel's time would read its 50% pre-settling error."""
+    startup_files(tmp_path, VOD_ERRORS, VOCM_ERRORS, VCES)
+    printed = run_startup(tmp_path, monkeypatch, capsys)
+    assert printed["vod_err"] < 1
+
+
+def test_startup_against_wrong_reference_fails(tmp_path, monkeypatch, capsys):
+    startup_files(tmp_path, VOD_ERRORS, VOCM_ERRORS, VCES, reference_scale=0.1)
     with pytest.raises(MeasurementError, match="high-range reference"):
-        startup(tmp_path)
+        run_startup(tmp_path, monkeypatch, capsys)
+
+
+def test_startup_short_run_fails(tmp_path, monkeypatch, capsys):
+    startup_files(tmp_path, VOD_ERRORS, VOCM_ERRORS, VCES)
+    table = np.loadtxt(tmp_path / "startup_outputs.txt")
+    np.savetxt(tmp_path / "startup_outputs.txt", table[table[:, 0] < 1e-3])
+    table = np.loadtxt(tmp_path / "startup_collectors.txt")
+    np.savetxt(tmp_path / "startup_collectors.txt", table[table[:, 0] < 1e-3])
+    with pytest.raises(MeasurementError, match="outside the run"):
+        run_startup(tmp_path, monkeypatch, capsys)
+
+
+def test_startup_missing_column_fails(tmp_path, monkeypatch, capsys):
+    startup_files(tmp_path, VOD_ERRORS, VOCM_ERRORS, VCES)
+    table = np.loadtxt(tmp_path / "startup_collectors.txt")
+    np.savetxt(tmp_path / "startup_collectors.txt", table[:, :-1])
+    with pytest.raises(MeasurementError, match="columns"):
+        run_startup(tmp_path, monkeypatch, capsys)
