@@ -31,10 +31,6 @@ C {sg13g2_pr/rppd.sym} 900 0 0 0 {name=RZ1 w=2e-6 l=7.4e-6 model=rppd body=vss s
 C {lab_pin.sym} 900 -30 0 1 {name=l11 lab=z1}
 C {lab_pin.sym} 900 30 0 1 {name=l12 lab=c1}
 T {Rz 1 kOhm, above 1/gm2, zero in left half plane} 940 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 250 0 0 {name=CW1 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 0 220 0 1 {name=l13 lab=outp}
-C {lab_pin.sym} 0 280 0 1 {name=l14 lab=vss}
-T {wire estimate} 40 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 250 0 0 {name=MP2 l=0.5u w=200u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 220 0 1 {name=l15 lab=vdd}
 C {lab_pin.sym} 280 250 0 0 {name=l16 lab=c2}
@@ -55,7 +51,3 @@ C {sg13g2_pr/rppd.sym} 0 500 0 0 {name=RZ2 w=2e-6 l=7.4e-6 model=rppd body=vss s
 C {lab_pin.sym} 0 470 0 1 {name=l25 lab=z2}
 C {lab_pin.sym} 0 530 0 1 {name=l26 lab=c2}
 T {Rz 1 kOhm, above 1/gm2, zero in left half plane} 40 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 300 500 0 0 {name=CW2 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 300 470 0 1 {name=l27 lab=outn}
-C {lab_pin.sym} 300 530 0 1 {name=l28 lab=vss}
-T {wire estimate} 340 540 0 0 0.2 0.2 {}
