@@ -7,6 +7,39 @@ after, so that the attempts at a row can be counted.
 Untrimmed output offset (stretch)
 ---------------------------------
 
-The untrimmed 3-sigma differential output offset in the high range is 12.7 mV at tt over 30 fixed-seed
-samples (offset bench), against the specification's stretch figure of 10 mV. No design attempt has been
-made at it yet.
+The stretch row holds the mean and 3 sigma of the high-range output offset within 10 mV either way, over 30
+fixed-seed samples at tt (offset bench).
+
+Attempt 1: eight npn units a side
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+Before, with four units a side, the offset was -13.34 to +12.71 mV at 3 sigma, sigma 4.34 mV (`signoff sim
+signoff/plevo.toml offset --corner tt` on the first-cut circuit of commit 7d8dc02).
+
+The same run with the npn mismatch switched off (mm_ok=0 on the eight npn13G2 instances, all other devices
+still drawn at random) gave a sigma of 0.31 mV. The npn units therefore carry more than 99% of the offset
+variance. The PDK draws each npn13G2 instance's area with a 10% sigma that does not depend on the unit's
+size, so only the number of units a side lowers it. Four units a side give about 1.8 mV of VBE mismatch,
+and the noise gain of 2.25 takes that to about 4.1 mV at the output.
+
+The change doubles the units to eight a side, each at 1.25 uA, in a 4 by 4 common-centroid array. The
+same bench gave -8.74 to +8.99 mV at 3 sigma, so the stretch row is met. The cost was measured at the
+worst corner of each row on schematic transistors: noise_1k 1.024 pA/rtHz at ff_hot (1.028 before),
+bw_high 2.70 MHz at ss_hot (2.68), pm_dm_low 73.2 deg at ff_cold (74.3) and tail_margin 236 mV at
+ss_cold (220). The lower VBE adds the tail margin. The sign-off figure is in the README's results table.
+
+Collector-emitter voltage through start-up
+------------------------------------------
+
+The startup bench now runs references that arrive early, late, in either order, ramped over 1 us and over
+1 ms, and a vcmref that stalls at 0.5 V. On the first-cut circuit the largest VCE was 1.535 V at ff_hot, in
+the channel whose references ramp in over 1 ms (the startup bench of commit 70d1886 run at ff_hot on the first-cut
+circuit of commit 7d8dc02), against 1.5 V.
+
+Attempt 1: collector clamps
+^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+A PMOS clamp from each collector to vss, with its gate on its own base and its n-well on its own
+collector, was added (design notes, "Collectors rise while vcmref is low"). The same bench gave 1.186 V at
+ff_hot (`signoff sim signoff/plevo.toml startup --corner ff_hot` on commit e8e325e), in the channel whose
+iref arrives 20 us before vcmref. The row is met.
