@@ -3,7 +3,8 @@ Design review of the plan
 
 The plan was read by reviewers who had no part in it, with only the requirements and the plan in hand.
 They worked concrete cases by hand from the PDK's model parameters and simulated nothing. Findings R1 to
-R10 come from the first reading and R11 to R14 from a second one. The table gives each failing case, its
+R10 come from the first reading and R11 to R14 from a second one. R15 to R23 come from a reading of the
+first-cut channel, its netlists, benches, measurement code, waveforms and operating points. The table gives each failing case, its
 severity, the fix carried into the design and the bench or sign-off row that covers it.
 
 .. list-table::
@@ -19,8 +20,9 @@ severity, the fix carried into the design and the bench or sign-off row that cov
      - Input-stage loads sized by area for noise put 2 to 6 pF on cmc. The cmc pole then sits at the
        common-mode crossover and the common-mode phase margin falls to 25 to 50 degrees at tt and ff_cold.
      - serious
-     - The loads take their noise figure from rppd source degeneration instead of gate area, and the cmc
-       pole is kept at least four times above the common-mode crossover at ff_cold.
+     - The loads take their noise figure from rppd source degeneration instead of gate area, which adds no
+       capacitance to cmc. The loop bench prints the common-mode phase margin and crossover at every
+       corner.
      - loop bench (pm_cm_high, pm_cm_low) and noise bench, every corner
    * - R2
      - Once the input stage is drawn, its emitter node and the tail device can't be probed, so VCE and the
@@ -33,14 +35,14 @@ severity, the fix carried into the design and the bench or sign-off row that cov
      - The supply ramp starts every npn13G2 at zero current at -20 C, where the kit's self-heating network
        stalls the run.
      - serious
-     - Every npn13G2 is instanced with selft = 0. Its self-heating is about 0.03 K and moves no figure.
+     - Every npn13G2 is instanced with selft = 0, with the reason beside it in the schematic.
      - startup bench at ss_cold and ff_cold
    * - R4
      - At a 1.1 V common mode the switch's NMOS half never conducts, so the switch is the PMOS alone, and its
        capacitance on each virtual ground was in no budget.
      - minor
      - The PMOS alone is sized for about 250 Ohm at tt and Rlo is set from it. The NMOS half stays small.
-       The switch capacitance (0.15 to 0.22 pF) is part of every loop and bandwidth run.
+       The switch and its well are part of every loop and bandwidth run.
      - ac bench (zt_low, bw_low), mc bench
    * - R5
      - A bleed copied 1:10 from the nb master (about 4 um2) adds 0.55 to 0.7 pA/rtHz of noise.
@@ -79,22 +81,23 @@ severity, the fix carried into the design and the bench or sign-off row that cov
        on slow silicon at high supply and -20 C, a condition that no corner of the table runs. The plan's
        budget had it peaking at low supply.
      - serious
-     - Each switch PMOS sits in its own n-well tied to its virtual ground, so it has no body bias. Its
-       resistance spans about 190 to 305 Ohm and no longer depends on vdd.
+     - Each switch PMOS sits in its own n-well tied to its virtual ground, so it has no body bias and its
+       resistance no longer depends on vdd.
      - own row zt_low_ss_high_supply (ac bench at ss_cold with vdd at 1.98 V)
    * - R12
      - A supply that arrives before iref and vcmref leaves every current source off, and the loads can pull
        the collectors towards vdd while the emitters sit near 0 V, so VCE approaches 1.98 V.
      - serious
-     - Each collector has a weak pull-down that needs no bias current.
-     - startup bench, channels whose references arrive 20 us after the supply ramp (vce_max)
+     - Each collector has a weak pull-down that needs no bias current, and a clamp to its base (R15).
+     - startup bench, channels whose references arrive after the supply ramp (vce_max)
    * - R13
      - Phase margin and bandwidth depend on the second stage's wiring, but only the input stage was to be
        drawn, so rows 1 to 5 could close before the second stage is ever extracted.
      - serious
      - The drawn op-amp core is plevo_input_stage together with plevo_second_stage, and rows 1 to 5 count as
        met only with both extracted.
-     - not built yet, listed in signoff/pending
+     - signoff/plevo_core.toml (DRC, LVS and both core rows on the extracted cells), and every row of the
+       channel's configuration runs on the extracted core
    * - R14
      - The settling and start-up errors had only an upper limit and no stated sign, so an undershoot, or a
        channel resting with its outputs low, passed.
@@ -103,3 +106,66 @@ severity, the fix carried into the design and the bench or sign-off row that cov
        a separate channel held settled in the same range, and the run fails when that channel's
        transimpedance is off by more than 3.5 dB.
      - toggle and startup benches, pytest tests of plevo_meas.settle
+   * - R15
+     - Start-up at ff_hot with iref and vcmref ramping in slowly after the supply. While vcmref is low the
+       common-mode loop pulls the outputs and bases down, the tail falls to 0 V and the collectors rest one
+       second-stage source-gate voltage below vdd, so VCE passed 1.5 V. The committed bench ramped the
+       references in 10 us and hid it.
+     - serious
+     - A PMOS clamp from each collector to vss, gated by its own base, with its n-well on its own collector.
+       It conducts once the collector rises a threshold above the base.
+     - startup bench (vce_startup): references early, late, in either order, ramped over 1 us and 1 ms,
+       and vcmref stalled at 0.5 V
+   * - R16
+     - Every leaf schematic was a grid of unconnected devices with a label on each pin and no wire.
+     - serious
+     - Each leaf is redrawn by hand as a circuit diagram, signal left to right, with wires between pins and
+       the reason for each size beside its device. The netlists hold the same devices and connections.
+     - netlists compared before and after the redraw; LVS of the drawn cells
+   * - R17
+     - The phase margin was read at the first unity crossing only, and no gain margin was printed, so a
+       resonance above the crossover passed.
+     - minor
+     - Every crossing is found, more than one fails, and the loop bench prints the gain margin of each
+       loop.
+     - pytest: a loop with a resonance that crosses unity three times, a three-pole loop's gain margin
+   * - R18
+     - The start-up measurement's worst-of picks were tested with all-zero errors, so a figure taken from
+       one channel, VCE taken from the last channel, late channels judged early, and a tone judged against
+       the other range's nominal all passed.
+     - minor
+     - The tests use unequal non-zero values in both orders, and run the tone and loop entry points. The
+       tone now fails on an inverted output.
+     - pytest: test_settle, test_tone and test_loop
+   * - R19
+     - Documents gave figures from block runs that no committed bench makes, and claims that no run
+       printed. The offset was quoted by its upper edge only. The README lacked PDK_ROOT, the install step,
+       the port table and where results are written, and the Makefile hid xschem's log on failure.
+     - minor
+     - Figures from uncommitted runs are dropped or replaced by figures that a committed bench prints, each
+       naming its run. The offset is quoted by both edges. The README and Makefile are completed.
+     - the README's results table, read against the sign-off run that it names
+   * - R20
+     - The offset stretch row held only mean plus 3 sigma, so a negative offset of any size passed.
+     - minor
+     - The row holds both edges (min -10, max 10 mV).
+     - offset bench, 30 samples at tt (offset_3sigma)
+   * - R21
+     - At rest on slow silicon each npn is in soft saturation (VBC about +0.33 V at ss_cold), because the
+       PMOS second stage holds the collectors one source-gate voltage below a 1.62 V supply.
+     - minor
+     - Tolerated by the SiGe npn, and the noise and THD rows hold there. The clamp of R15 is off at rest
+       and does not change it.
+     - headroom bench (vbc_rest, for information) at ss_cold
+   * - R22
+     - The class-A output stage clips the low range at about 1.8 times its full-scale current.
+     - minor
+     - No change. The datasheet will give each range's clipping current from a bench.
+     - not built yet, listed in signoff/pending (datasheet)
+   * - R23
+     - The cmc net is sensitive to wiring, and it runs between the CMFB and the input stage, outside the
+       drawn core.
+     - minor
+     - The CMFB keeps a wire-load estimate on cmc until it is drawn. The part of cmc inside the drawn input
+       stage is extracted.
+     - loop bench (pm_cm_high, pm_cm_low) on the extracted core

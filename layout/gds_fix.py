@@ -1,17 +1,5 @@
-"""Add the resistor layers that Magic leaves out of a drawn cell's GDS, in place.
+"""Resistor layers that Magic leaves out."""
 
-usage: python gds_fix.py CELL.gds [...]
-
-Magic writes the kit's poly resistors (rppd, rhigh, rsil) without EXTBlock (111/0), and rhigh without nSD
-(7/0). The kit's DRC and LVS decks need both to recognise the devices. For each cell that holds a resistor
-body (PolyRes, 128/0) this draws, where they are missing:
-  - EXTBlock over the whole resistor poly (body and heads) grown by 0.18 um (Rsil.e, Rppd.d, Rhi.e), joined
-    with the SalBlock over the body, which is the shape of the kit's own PCells;
-  - nSD over the same grown poly in cells that Magic's generator named rhigh_*, as Magic's rhigh is
-    otherwise the same as its rppd.
-Cells that already have the layers, such as the kit's PCells read in with 'gds readonly', are left as
-they are. Run it with $PYTHON_EXE (the Python that has the klayout module).
-"""
 import sys
 
 import klayout.db as db
@@ -26,6 +14,8 @@ def fix(path):
     layer = {key: layout.layer(*key) for key in (POLYRES, GATPOLY, SALBLOCK, EXTBLOCK, NSD)}
     grow = round(GROW_UM / layout.dbu)
     added = []
+    # grow EXTBlock over each resistor's poly (Rsil.e, Rppd.d, Rhi.e), joined with the body's SalBlock,
+    # which is the shape of the kit's own PCells; Magic's rhigh needs nSD there too
     for cell in layout.each_cell():
         body = db.Region(cell.shapes(layer[POLYRES]))
         if body.is_empty():
@@ -45,7 +35,7 @@ def fix(path):
 
 if __name__ == "__main__":
     if len(sys.argv) < 2:
-        sys.exit(__doc__)
+        sys.exit("usage: gds_fix.py CELL.gds [...]")
     for path in sys.argv[1:]:
         for line in fix(path):
             print(f"gds_fix {path}: added {line}")

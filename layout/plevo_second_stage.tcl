@@ -1,16 +1,4 @@
-# plevo_second_stage: the op-amp's second stage, drawn by Magic from the kit's own device generators.
-# make layout runs this in build/layout and expects plevo_second_stage.gds there.
-#
-# Mirror-symmetric about x = 0, side 1 left and side 2 right. Lengths in um.
-#   row A (y = 0):   MP1 | MN1 MN2 | MP2    the NMOS sinks share the centre, each device in its own guard ring
-#   row B (y = 38):  RZ1 CC1 | CC2 RZ2      each Miller capacitor above its own side, its Rz outside it
-# Wiring: Metal2 gate bands and links, Metal3 source and drain straps across each row, a Metal4 vss rail
-# between the rows, and a stack up to TopMetal1 (the MIM top plate) for each output.
-#   vdd  Metal3 rail under row A, tied to the PMOS sources and their n-tap rings
-#   vss  Metal3 strap over both NMOS sources and their p-tap rings, Metal4 rail to the p-tap rings of RZ1, RZ2
-#   outp Metal3 strap over the drains of MP1 and MN1, stacked up to CC1's top plate (outn likewise)
-#   z1   RZ1's upper end stacked up to CC1's Metal5 bottom plate
-#   c1   Metal2 from RZ1's lower end down to MP1's gate band
+# Op-amp second stage layout
 
 drc off
 cellname create plevo_second_stage
@@ -39,6 +27,10 @@ proc pin {name index layer x y} {
     label $name FreeSans 0.5 0 0 0 c $layer
     port make $index
 }
+
+# Mirror-symmetric about x = 0, side 1 left and side 2 right, lengths in um. Row A holds MP1, MN1, MN2
+# and MP2, each in its own guard ring. Row B holds RZ1, CC1, CC2 and RZ2, each Miller capacitor above its
+# own side.
 
 # Devices, sized as in the schematic. The generator's w is one finger's: MP 20 x 10 um, MN 30 x 10 um.
 # S/D vias at 90 % leave room for the gate via bands. Resistor: 'bar 0' (CntB.h1). Capacitor: no guard

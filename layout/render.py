@@ -1,11 +1,5 @@
-"""Render a drawn cell's GDS to a PNG with the kit's layer colours.
+"""Layout picture of a drawn cell."""
 
-usage: python render.py CELL.gds OUT.png [WIDTH_PX]
-
-The top cell is drawn flat with all hierarchy levels shown. Run it with $PYTHON_EXE (the Python that has the
-klayout module). The layer properties come from $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp when
-that file exists.
-"""
 import os
 import sys
 
@@ -21,9 +15,11 @@ def render(gds, png, width=1000):
     view.set_config("text-font", "1")
     view.set_config("default-text-size", "2")
     index = view.load_layout(gds, True)
-    lyp = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
-    if os.path.exists(lyp):
-        view.load_layer_props(lyp)
+    # take the PDK's layer colours
+    lyp = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
+    if not os.path.exists(lyp):
+        sys.exit(f"render: no layer properties at {lyp}")
+    view.load_layer_props(lyp)
     view.max_hier()
     view.zoom_fit()
     box = view.cellview(index).layout().top_cell().dbbox()
@@ -33,5 +29,6 @@ def render(gds, png, width=1000):
 
 if __name__ == "__main__":
     if len(sys.argv) not in (3, 4):
-        sys.exit(__doc__)
+        sys.exit("usage: render.py CELL.gds OUT.png [WIDTH_PX]")
+    print(f"render: {sys.argv[1]} -> {sys.argv[2]}", flush=True)
     render(sys.argv[1], sys.argv[2], int(sys.argv[3]) if len(sys.argv) == 4 else 1000)
