@@ -5,9 +5,13 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS := plevo_bias plevo_input_stage plevo_second_stage plevo_cmfb plevo_feedback
 DRAWN := plevo_input_stage plevo_second_stage
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-LAYOUTS := $(DRAWN:%=build/layout/%.gds)
+# the drawn cells whose Magic script exists so far
+SCRIPTS := $(wildcard $(DRAWN:%=layout/%.tcl))
+LAYOUTS := $(SCRIPTS:layout/%.tcl=build/layout/%.gds)
+PICTURES := $(SCRIPTS:layout/%.tcl=doc/layout_%.png)
+PYTHON_EXE ?= python3
 
-.PHONY: all netlist layout sim pytest signoff test clean
+.PHONY: all netlist layout pictures sim pytest signoff test clean
 
 all: netlist layout
 
@@ -23,12 +27,20 @@ build/netlist/%.spice: xschem/%.sch
 		|| { echo "xschem failed on $*"; cat build/netlist/$*.log; rm -f $@; exit 1; }
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; cat build/netlist/$*.log; rm -f $@; exit 1; }
 
-# draw each core cell from its Magic script
-build/layout/%.gds: layout/%.tcl
+# draw each core cell from its Magic script, then add the resistor layers that Magic leaves out
+build/layout/%.gds: layout/%.tcl layout/gds_fix.py
 	@mkdir -p build/layout
+	rm -f $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > $*.log 2>&1 \
 		|| { echo "magic failed on $*"; cat $*.log; exit 1; }
 	@test -s $@ || { echo "magic wrote no GDS for $*"; cat build/layout/$*.log; exit 1; }
+	$(PYTHON_EXE) layout/gds_fix.py $@
+
+# a picture of each drawn cell for the documents
+pictures: $(PICTURES)
+
+doc/layout_%.png: build/layout/%.gds layout/render.py
+	$(PYTHON_EXE) layout/render.py $< $@ 1000
 
 # run the 20 kHz tone bench at typical
 sim: netlist
