@@ -5,10 +5,8 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS := plevo_bias plevo_input_stage plevo_second_stage plevo_cmfb plevo_feedback
 DRAWN := plevo_input_stage plevo_second_stage
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-# the drawn cells whose Magic script exists so far
-SCRIPTS := $(wildcard $(DRAWN:%=layout/%.tcl))
-LAYOUTS := $(SCRIPTS:layout/%.tcl=build/layout/%.gds)
-PICTURES := $(SCRIPTS:layout/%.tcl=doc/layout_%.png)
+LAYOUTS := $(DRAWN:%=build/layout/%.gds)
+PICTURES := $(DRAWN:%=doc/layout_%.png)
 PYTHON_EXE ?= python3
 
 .PHONY: all netlist layout pictures sim pytest signoff test clean
