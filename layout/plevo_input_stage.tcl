@@ -73,12 +73,12 @@ set bleed_cell [magic::gencell_makecell sg13g2::sg13_hv_nmos w 6 l 5 nf 1 {*}$mo
 set weak_cell  [magic::gencell_makecell sg13g2::sg13_hv_nmos w 0.3 l 100 nf 1 {*}[dict replace $mos conn_gates 0]]
 set load_cell  [magic::gencell_makecell sg13g2::sg13_hv_pmos w 11.5 l 1 nf 2 {*}$mos]
 set dummy_cell [magic::gencell_makecell sg13g2::sg13_hv_pmos w 11.5 l 1 nf 1 {*}$mos]
-set clamp_cell [magic::gencell_makecell sg13g2::sg13_hv_pmos w 10 l 0.5 nf 2 {*}[dict replace $mos guard 1]]
+set clamp_cell [magic::gencell_makecell sg13g2::sg13_hv_pmos w 10 l 0.5 nf 8 {*}[dict replace $mos guard 1]]
 set res_cell   [magic::gencell_makecell sg13g2::rppd w 1 l 66.9 bar 0 guard 0 doports 0]
 load plevo_input_stage
 
 # Generator geometry from each device's centre: MT stripes every 1.38 um, bleed stripes at
-# +-2.69 um, load stripes at 0 and +-1.38 um, clamp stripes at 0 and +-0.88 um, gate bars
+# +-2.69 um, load stripes at 0 and +-1.38 um, clamp stripes every 0.88 um out to +-3.52 um, gate bars
 # (Metal2) from w/2 + 0.075 to w/2 + 0.365 um, pull-down contacts at +-50.19 um and
 # resistor ends at +-33.69 um.
 
@@ -87,7 +87,7 @@ set pitch_x 6.7        ;# npn units abut on their pSD rings
 set pitch_y 7.11
 set x_c 15.2           ;# c1 and c2 straps (Metal2)
 set x_in 16.4          ;# inp and inn straps
-set x_clamp 20.5
+set x_clamp 23.14
 set y_clamp 10.665
 set y_tail -11.5
 set x_bleed 9.5
@@ -160,29 +160,34 @@ foreach s {-1 1} {
     mrect m2 $s [expr {$x_c - 0.3}] -10.6 [expr {$x_c + 0.3}] [expr {$y_climb + 0.2}]
 }
 
-# Place the clamps, each in its own n-well on its own collector
+# Place the clamps, each in its own n-well on its own collector. The four inner stripes
+# (+-0.88 and +-2.64 um) are the collector side and the five others go to vss, which keeps
+# the junction on the collector small.
 puts "plevo_input_stage: placing the clamps, tail and bleeds"
 foreach s {-1 1} side {A B} {
     set xm [expr {$s * $x_clamp}]
     place $clamp_cell $xm $y_clamp
 
-    # extend row 1's collector track to source and well
+    # extend row 1's collector track to the sources and well
     set t $c_row(1,$side)
-    mrect m3 $s [expr {$x_c + 0.3}] $t [expr {$x_clamp + 1.9}] [expr {$t + 0.4}]
-    via via2 $xm [expr {$t + 0.2}]
-    mrect m1 $s [expr {$x_clamp + 1.31}] $t [expr {$x_clamp + 1.9}] [expr {$t + 0.4}]
-    mrect m2 $s [expr {$x_clamp + 1.5}] $t [expr {$x_clamp + 1.9}] [expr {$t + 0.4}]
-    via via1 [expr {$s * ($x_clamp + 1.7)}] [expr {$t + 0.2}]
-    via via2 [expr {$s * ($x_clamp + 1.7)}] [expr {$t + 0.2}]
+    mrect m3 $s [expr {$x_c + 0.3}] $t [expr {$x_clamp + 4.54}] [expr {$t + 0.4}]
+    foreach dx {-2.64 -0.88 0.88 2.64} {
+        via via2 [expr {$xm + $dx}] [expr {$t + 0.2}]
+    }
+    mrect m1 $s [expr {$x_clamp + 3.95}] $t [expr {$x_clamp + 4.54}] [expr {$t + 0.4}]
+    mrect m2 $s [expr {$x_clamp + 4.14}] $t [expr {$x_clamp + 4.54}] [expr {$t + 0.4}]
+    via via1 [expr {$s * ($x_clamp + 4.34)}] [expr {$t + 0.2}]
+    via via2 [expr {$s * ($x_clamp + 4.34)}] [expr {$t + 0.2}]
 
     # tie the drains to the array's ring
-    mrect m3 $s [expr {$x_clamp + 1.1}] 10.45 14.03 10.85
-    via via2 [expr {$xm - 0.88}] 10.65
-    via via2 [expr {$xm + 0.88}] 10.65
+    mrect m3 $s [expr {$x_clamp + 3.74}] 10.45 14.03 10.85
+    foreach dx {-3.52 -1.76 0 1.76 3.52} {
+        via via2 [expr {$xm + $dx}] 10.65
+    }
     stack [expr {$s * 14.18}] 10.65
 
     # join the gate to the base strap
-    mrect m2 $s [expr {$x_clamp - 0.8}] [expr {$y_clamp + 5.075}] [expr {$x_in - 0.3}] [expr {$y_clamp + 5.365}]
+    mrect m2 $s [expr {$x_clamp - 3.44}] [expr {$y_clamp + 5.075}] [expr {$x_in - 0.3}] [expr {$y_clamp + 5.365}]
 }
 
 # Place the tail and the bleeds in one tap ring
