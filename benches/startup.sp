@@ -66,7 +66,7 @@ save xvcmref_first.xdut.c1 xvcmref_first.xdut.c2 xvcmref_first.xdut.tail
 save xslow_high.xdut.c1 xslow_high.xdut.c2 xslow_high.xdut.tail
 save xslow_low.xdut.c1 xslow_low.xdut.c2 xslow_low.xdut.tail
 save xstalled.xdut.c1 xstalled.xdut.c2 xstalled.xdut.tail
-tran 5n 1.045m 0 100n
+tran 5n 1.045m 0 1u
 wrdata startup_outputs.txt v(outp1) v(outn1) v(outp2) v(outn2) v(outp3) v(outn3) v(outp4) v(outn4) v(outp5) v(outn5) v(outp6) v(outn6) v(outp7) v(outn7) v(outp8) v(outn8) v(outp9) v(outn9) v(outp10) v(outn10) v(outp11) v(outn11)
 wrdata startup_collectors.txt v(xearly_high.xdut.c1) v(xearly_high.xdut.c2) v(xearly_high.xdut.tail) v(xearly_low.xdut.c1) v(xearly_low.xdut.c2) v(xearly_low.xdut.tail) v(xlate_high.xdut.c1) v(xlate_high.xdut.c2) v(xlate_high.xdut.tail) v(xlate_low.xdut.c1) v(xlate_low.xdut.c2) v(xlate_low.xdut.tail) v(xiref_first.xdut.c1) v(xiref_first.xdut.c2) v(xiref_first.xdut.tail) v(xvcmref_first.xdut.c1) v(xvcmref_first.xdut.c2) v(xvcmref_first.xdut.tail) v(xslow_high.xdut.c1) v(xslow_high.xdut.c2) v(xslow_high.xdut.tail) v(xslow_low.xdut.c1) v(xslow_low.xdut.c2) v(xslow_low.xdut.tail) v(xstalled.xdut.c1) v(xstalled.xdut.c2) v(xstalled.xdut.tail)
 .endc

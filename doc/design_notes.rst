@@ -31,11 +31,15 @@ bench, record of attempts). A weak pull-down on each collector (0.3/100 NMOS wit
 holds the collectors low before any bias arrives, and an earlier bench that ramped the references in over
 10 us had hidden the hazard.
 
-Each collector now has a clamp, an sg13_hv PMOS (20/0.5) from the collector to vss with its gate on its own
+Each collector now has a clamp, an sg13_hv PMOS (80/0.5) from the collector to vss with its gate on its own
 base and its n-well on its own collector. It conducts once the collector rises a threshold above the base,
 so VCE stays under the clamp's threshold plus VBE for any order and rate of vdd, iref and vcmref. At rest
 the collector sits well under a threshold above its base (the headroom bench prints the base-collector
-voltage as vbc_rest), so the clamp stays off there. The
+voltage as vbc_rest), so the clamp stays off there. The clamp was first 20/0.5. With iref present and vcmref still at 0 V, the
+broken loop drives the outputs apart, and as vcmref arrived the collector rose to 1.406 V at ss_cold,
+where the PMOS threshold is highest (sign-off run of commit 6d46588's circuit with the second stage
+drawn). At 80/0.5 the clamp's threshold is lower for the same current. The record of attempts gives the
+figures. The
 startup bench's largest VCE over every case is in the README's results table.
 
 Note that a clamp whose drain returns to the tail node instead of vss was tried first. With vcmref stalled
