@@ -45,15 +45,15 @@ ff_hot (`signoff sim signoff/plevo.toml startup --corner ff_hot` on commit e8e32
 iref arrives 20 us before vcmref. The row is met.
 
 The whole sign-off run then showed 1.406 V at ss_cold, in the same channel, as vcmref arrived after 20 us
-at 0 V (`signoff run signoff/plevo.toml` on commit ed2874e's circuit with the input stage still schematic),
+at 0 V (`signoff run signoff/plevo.toml` with the second stage drawn and the input stage still schematic, on
+the circuit of commit 8dbd45e),
 which leaves less than the 100 mV of margin kept for extraction.
 
 Attempt 2: wider clamps
 ^^^^^^^^^^^^^^^^^^^^^^^
 
-The clamps grew from 20/0.5 to 80/0.5, which lowers their source-gate voltage at the same current. A
-reduced start-up deck with only the iref-first and stalled channels gave 0.905 V at ss_cold (1.405 V with
-20/0.5) and 1.078 V at ff_hot (1.186 V). On the schematic the cost is noise_1k 1.029 pA/rtHz at ff_hot
-(1.024), pm_dm_low 71.5 deg at ff_cold (73.2), and bw_high 2.73 MHz at ss_hot (2.70), each from `signoff
-sim` of one bench at one corner on commit 2b1df7e's schematic. The sign-off figure is in the README's
-results table.
+The clamps grew from 20/0.5 to 80/0.5, which lowers their source-gate voltage at the same current. On the
+schematic the cost is noise_1k 1.029 pA/rtHz at ff_hot (1.024 before), pm_dm_low 71.5 deg at ff_cold
+(73.2) and bw_high 2.73 MHz at ss_hot (2.70), each from `signoff sim signoff/plevo.toml BENCH --corner
+CORNER --schematic` on commit d05156e. The startup bench's figures with the wider clamps, at every
+corner, are in the README's results table.
