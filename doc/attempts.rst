@@ -23,8 +23,9 @@ size, so only the number of units a side lowers it. Four units a side give about
 and the noise gain of 2.25 takes that to about 4.1 mV at the output.
 
 The change doubles the units to eight a side, each at 1.25 uA, in a 4 by 4 common-centroid array. The
-same bench gave -8.74 to +8.99 mV at 3 sigma, so the stretch row is met. The cost was measured at the
-worst corner of each row on schematic transistors: noise_1k 1.024 pA/rtHz at ff_hot (1.028 before),
+same bench gave -8.74 to +8.99 mV at 3 sigma on commit 70d1886, so the stretch row is met. The cost was
+measured on that commit at the worst corner of each row on schematic transistors (`signoff sim`, one bench
+at one corner): noise_1k 1.024 pA/rtHz at ff_hot (1.028 before),
 bw_high 2.70 MHz at ss_hot (2.68), pm_dm_low 73.2 deg at ff_cold (74.3) and tail_margin 236 mV at
 ss_cold (220). The lower VBE adds the tail margin. The sign-off figure is in the README's results table.
 
