@@ -41,7 +41,7 @@ doc/layout_%.png: build/layout/%.gds layout/render.py
 	$(PYTHON_EXE) layout/render.py $< $@ 1000
 
 # run the 20 kHz tone bench at typical
-sim: netlist
+sim: netlist layout
 	signoff sim signoff/plevo.toml func --corner tt
 
 pytest:
