@@ -14,8 +14,8 @@ TOGGLE_UP = 10e-6
 TOGGLE_DOWN = 20e-6
 SETTLE_TIME = 5e-6
 
-# start-up bench: each ramped channel's range and the time its references are valid, or None if they
-# never are; the settled references of the high and low range follow the ramped channels
+# Start-up channels in the bench's column order, each with its range and the time its references are
+# valid (None where they never are). The settled high and low references follow them in the files.
 RAMP_END = 10e-6
 STARTUP_CHANNELS = [
     ("early_high", "high", RAMP_END),
