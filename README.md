@@ -45,7 +45,7 @@ valid.
 ## Results
 
 The table comes from one `signoff run signoff/plevo.toml` and one `signoff run signoff/plevo_core.toml`
-on commit RUNCOMMIT, on 2026-12-19. Every figure of the channel is from ngspice with the op-amp core
+on commit ab6c7ed, on 2026-12-19. Every figure of the channel is from ngspice with the op-amp core
 (plevo_input_stage and plevo_second_stage) extracted from its layout and the bias, CMFB and feedback
 cells as schematic transistors. For rows 1 to 5 of the specification the schematic figure stands beside
 it, from `signoff sim signoff/plevo.toml BENCH --schematic` on the same commit. Each figure is the worst
