@@ -114,7 +114,10 @@ N -280 -30 -280 -100 {}
 N -280 30 -280 100 {}
 C {lab_pin.sym} -320 0 0 0 {name=l22 lab=inp}
 C {lab_pin.sym} -280 0 0 1 {name=l23 lab=vss}
-T {eight units of 1.25 uA each. selft=0 because the
+T {eight units of 1.25 uA each,
+because the PDK draws each
+unit's area at random and the
+count sets the offset. selft=0 because the
 thermal network stalls at zero current and in the cold} -1240 140 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/npn13G2.sym} 1280 0 0 1 {name=Q2A model=npn13G2 spiceprefix=X Nx=1
@@ -165,7 +168,10 @@ N 280 -30 280 -100 {}
 N 280 30 280 100 {}
 C {lab_pin.sym} 320 0 0 1 {name=l38 lab=inn}
 C {lab_pin.sym} 280 0 0 0 {name=l39 lab=vss}
-T {eight units of 1.25 uA each. selft=0 because the
+T {eight units of 1.25 uA each,
+because the PDK draws each
+unit's area at random and the
+count sets the offset. selft=0 because the
 thermal network stalls at zero current and in the cold} 1240 140 0 1 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_nmos.sym} -1460 100 0 0 {name=MW1 l=100u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
