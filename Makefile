@@ -20,7 +20,8 @@ layout: $(LAYOUTS)
 # netlist each leaf as a subcircuit
 build/netlist/%.spice: xschem/%.sch
 	@mkdir -p build/netlist $(HOME)/.xschem
-	PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+	@echo "netlist $*"
+	@PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
 		-o $(CURDIR)/build/netlist -N $*.spice $< > build/netlist/$*.log 2>&1 \
 		|| { echo "xschem failed on $*"; cat build/netlist/$*.log; rm -f $@; exit 1; }
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; cat build/netlist/$*.log; rm -f $@; exit 1; }
@@ -28,8 +29,9 @@ build/netlist/%.spice: xschem/%.sch
 # draw each core cell from its Magic script, then add the resistor layers that Magic leaves out
 build/layout/%.gds: layout/%.tcl layout/gds_fix.py
 	@mkdir -p build/layout
-	rm -f $@
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > $*.log 2>&1 \
+	@echo "layout $*"
+	@rm -f $@
+	@cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > $*.log 2>&1 \
 		|| { echo "magic failed on $*"; cat $*.log; exit 1; }
 	@test -s $@ || { echo "magic wrote no GDS for $*"; cat build/layout/$*.log; exit 1; }
 	$(PYTHON_EXE) layout/gds_fix.py $@

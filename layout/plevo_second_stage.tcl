@@ -74,28 +74,26 @@ proc ringpad {xring dir y1 y2} {
     rect via2 [expr {min($a, $b)}] $y1 [expr {max($a, $b)}] $y2
 }
 
+# Via2 on every S/D stripe from the first at x0: even stripes (sources) to the lower strap, odd stripes
+# (drains, the output) to the upper one
+proc strapvias {x0 pitch fingers} {
+    for {set k 0} {$k <= $fingers} {incr k} {
+        set x [expr {$x0 + $k * $pitch}]
+        if {$k % 2 == 0} {
+            rect via2 [expr {$x - 0.1}] -4.2 [expr {$x + 0.1}] -0.4
+        } else {
+            rect via2 [expr {$x - 0.1}] 0.4 [expr {$x + 0.1}] 4.2
+        }
+    }
+}
+
 foreach s {-1 1} {
     set cp [expr {$s * $xp}]
     set cn [expr {$s * $xn}]
 
-    # PMOS: even stripes are sources (vdd, lower strap), odd stripes drains (out, upper strap)
-    for {set k 0} {$k <= 20} {incr k} {
-        set x [expr {$cp - $hp + $k * $pp}]
-        if {$k % 2 == 0} {
-            rect via2 [expr {$x - 0.1}] -4.2 [expr {$x + 0.1}] -0.4
-        } else {
-            rect via2 [expr {$x - 0.1}] 0.4 [expr {$x + 0.1}] 4.2
-        }
-    }
-    # NMOS: even stripes are sources (vss, lower strap), odd stripes drains (out, upper strap)
-    for {set k 0} {$k <= 30} {incr k} {
-        set x [expr {$cn - $hn + $k * $pn}]
-        if {$k % 2 == 0} {
-            rect via2 [expr {$x - 0.1}] -4.2 [expr {$x + 0.1}] -0.4
-        } else {
-            rect via2 [expr {$x - 0.1}] 0.4 [expr {$x + 0.1}] 4.2
-        }
-    }
+    # drop each device's sources to the lower strap and its drains to the upper one
+    strapvias [expr {$cp - $hp}] $pp 20
+    strapvias [expr {$cn - $hn}] $pn 30
 
     # out: one drain strap over the PMOS and the NMOS of this side
     mrect m3 $s [expr {$xp + $hp + 0.1}] 0.3 [expr {$xn - $hn - 0.1}] 4.3
