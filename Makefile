@@ -9,13 +9,15 @@ LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 PICTURES := $(DRAWN:%=doc/layout_%.png)
 PYTHON_EXE ?= python3
 
-.PHONY: all netlist layout pictures sim pytest signoff test clean
+.PHONY: all netlist layout model pictures sim pytest signoff test clean
 
-all: netlist layout
+all: netlist layout model
 
 netlist: $(NETLISTS)
 
 layout: $(LAYOUTS)
+
+model: build/model/plevo.osdi
 
 # netlist each leaf as a subcircuit
 build/netlist/%.spice: xschem/%.sch
@@ -36,6 +38,12 @@ build/layout/%.gds: layout/%.tcl layout/gds_fix.py
 	@test -s $@ || { echo "magic wrote no GDS for $*"; cat build/layout/$*.log; exit 1; }
 	$(PYTHON_EXE) layout/gds_fix.py $@
 
+# compile the behavioural model for ngspice
+build/model/plevo.osdi: model/plevo.va
+	@mkdir -p build/model
+	@echo "model plevo"
+	@openvaf $< -o $@ > build/model/openvaf.log 2>&1 || { echo "openvaf failed on $<"; cat build/model/openvaf.log; rm -f $@; exit 1; }
+
 # a picture of each drawn cell for the documents
 pictures: $(PICTURES)
 
@@ -50,7 +58,7 @@ pytest:
 	python3 -m pytest -v tests
 
 # sign off the drawn core, then the channel
-signoff: netlist layout
+signoff: netlist layout model
 	signoff run signoff/plevo_core.toml
 	signoff run signoff/plevo.toml
 

@@ -1,0 +1,124 @@
+// Plevo behavioural model
+
+`include "constants.vams"
+`include "disciplines.vams"
+
+module plevo_va(inp, inn, outp, outn, rsel, iref, vcmref, vdd, vss);
+    inout inp, inn, outp, outn, rsel, iref, vcmref, vdd, vss;
+    electrical inp, inn, outp, outn, rsel, iref, vcmref, vdd, vss;
+    electrical noise_in, pole1, pole2;
+
+    // op-amp, differential
+    parameter real a0 = 3e4 from (0:inf);
+    parameter real fp1 = 3e3 from (0:inf);
+    parameter real fp2 = 100e6 from (0:inf);
+    parameter real cin = 1e-12 from [0:inf);
+    parameter real rout = 500 from (0:inf);
+    parameter real drive_limit = 4 from (0:inf);
+
+    // feedback network of each side
+    parameter real rf = 25e3 from (0:inf);
+    parameter real cf = 1.2e-12 from [0:inf);
+    parameter real rlo = 2.8e3 from (0:inf);
+    parameter real clo = 0 from (-inf:inf);
+    parameter real rsel_width = 0.03 from (0:inf);
+
+    // input noise: voltage in the differential input, current into each input
+    parameter real en = 6e-9 from [0:inf);
+    parameter real en_corner = 100 from [0:inf);
+    parameter real in = 0.1e-12 from [0:inf);
+    parameter real in_corner = 100 from [0:inf);
+
+    // output limits
+    parameter real headroom_high = 0.2 from [0:inf);
+    parameter real headroom_low = 0.2 from [0:inf);
+    parameter real isink = 150e-6 from (0:inf);
+    parameter real clip_width = 0.02 from (0:inf);
+
+    // supply and reference pins
+    parameter real idd = 356e-6 from [0:inf);
+    parameter real riref = 100e3 from (0:inf);
+
+    real kt, vid, drive, low, supply, vhigh, vlow;
+    real target_p, target_n, level_p, level_n, current_p, current_n;
+
+    // softplus, exact beyond 30 widths
+    analog function real softplus;
+        input x;
+        real x;
+        begin
+            if (x > 30)
+                softplus = x;
+            else
+                softplus = ln(1 + exp(x));
+        end
+    endfunction
+
+    // clamp between two levels, linear inside and rounded over a width at each
+    analog function real clamp;
+        input x, lower, upper, width;
+        real x, lower, upper, width;
+        begin
+            clamp = x - width * softplus((x - upper) / width) + width * softplus((lower - x) / width);
+        end
+    endfunction
+
+    // sink current limited by the class-A output's sink, source current not limited
+    analog function real sink_limit;
+        input current, limit;
+        real current, limit;
+        begin
+            if (current >= 0)
+                sink_limit = current;
+            else
+                sink_limit = limit * tanh(current / limit);
+        end
+    endfunction
+
+    analog begin
+        kt = `P_K * $temperature;
+        supply = V(vdd, vss);
+
+        // input capacitance and current noise
+        I(inp, vss) <+ cin * ddt(V(inp, vss));
+        I(inn, vss) <+ cin * ddt(V(inn, vss));
+        I(inp, vss) <+ white_noise(in * in, "in_white") + flicker_noise(in * in * in_corner, 1, "in_flicker");
+        I(inn, vss) <+ white_noise(in * in, "in_white") + flicker_noise(in * in * in_corner, 1, "in_flicker");
+
+        // input voltage noise on a 1 ohm node
+        I(noise_in) <+ V(noise_in);
+        I(noise_in) <+ white_noise(en * en, "en_white") + flicker_noise(en * en * en_corner, 1, "en_flicker");
+        vid = V(inp, inn) + V(noise_in);
+
+        // two poles; the drive is limited so that an overload does not wind up
+        drive = drive_limit * tanh(a0 * vid / drive_limit);
+        I(pole1) <+ V(pole1) + ddt(V(pole1)) / (`M_TWO_PI * fp1) - drive;
+        I(pole2) <+ V(pole2) + ddt(V(pole2)) / (`M_TWO_PI * fp2) - V(pole1);
+
+        // outputs about vcmref, clipped short of the rails
+        vhigh = V(vdd) - headroom_high;
+        vlow = V(vss) + headroom_low;
+        target_p = V(vcmref) + V(pole2) / 2;
+        target_n = V(vcmref) - V(pole2) / 2;
+        level_p = clamp(target_p, vlow, vhigh, clip_width);
+        level_n = clamp(target_n, vlow, vhigh, clip_width);
+        current_p = sink_limit((level_p - V(outp)) / rout, isink);
+        current_n = sink_limit((level_n - V(outn)) / rout, isink);
+        I(outp, vss) <+ -current_p;
+        I(outn, vss) <+ -current_n;
+
+        // feedback networks, the low-range branch switched in smoothly as rsel falls
+        // (a logistic written with tanh, whose derivative stays finite far from the threshold)
+        low = (1 - tanh((V(rsel, vss) - supply / 2) / (2 * rsel_width))) / 2;
+        I(outp, inn) <+ V(outp, inn) / rf + cf * ddt(V(outp, inn));
+        I(outn, inp) <+ V(outn, inp) / rf + cf * ddt(V(outn, inp));
+        I(outp, inn) <+ low * V(outp, inn) / rlo + ddt(low * clo * V(outp, inn));
+        I(outn, inp) <+ low * V(outn, inp) / rlo + ddt(low * clo * V(outn, inp));
+        I(outp, inn) <+ white_noise(4 * kt * (1 / rf + low / rlo), "feedback");
+        I(outn, inp) <+ white_noise(4 * kt * (1 / rf + low / rlo), "feedback");
+
+        // supply current and the reference pin's load
+        I(vdd, vss) <+ idd;
+        I(iref, vss) <+ V(iref, vss) / riref;
+    end
+endmodule

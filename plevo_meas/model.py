@@ -1,0 +1,340 @@
+"""Verilog-A model fit and comparison."""
+
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from plevo_meas.loop import crossings
+from plevo_meas.wrdata import MeasurementError, read_columns, read_complex, report, run_folder, run_script
+
+BOLTZMANN = 1.380649e-23
+COMPARE_HZ = 100e3
+NOISE_SOURCE_OHM = 100e3
+NOMINAL_OHM = {"high": 50e3, "low": 5e3}
+RANGE_PIN = {"high": "{vdd}", "low": "0"}
+
+# lines of an ngspice log that void a run
+FAILURE = re.compile(
+    r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|simulation\(s\) aborted|Timestep too small|"
+    r"Transient op started|failed!|no such vector|is not available|Unable to open|singular matrix.*aborted"
+)
+
+CORE_DECK = """\
+Plevo op-amp core, open loop
+.include {header}
+.include {netlist}
+
+* op-amp core with its bias and common-mode loop, outputs unloaded
+xbias iref nb vdd 0 plevo_bias
+xinput inp inn c1 c2 tail cmc nb vdd 0 plevo_input_stage
+xsecond c1 c2 outp outn nb vdd 0 plevo_second_stage
+xcmfb outp outn vcmref cmc nb vdd 0 plevo_cmfb
+vsupply vdd 0 {{vdd}}
+vreference vcmref 0 {{vcmref}}
+ireference 0 iref 10u
+
+* DC feedback through the inductors, the AC drive through the capacitors and noiseless source resistors
+lfeedbackp outp inn 1g
+lfeedbackn outn inp 1g
+vcommon drivem 0 dc {{vcmref}}
+vdrive drivep drivem dc 0 ac 1
+ccouplep drivep sourcep 1
+ccouplen drivem sourcen 1
+rsourcep sourcep inp 1m noisy=0
+rsourcen sourcen inn 1m noisy=0
+ioutp 0 outp dc 0 ac 0
+ioutn outn 0 dc 0 ac 0
+
+.control
+set wr_singlescale
+op
+let idd_op = -i(vsupply)
+let viref_op = v(iref)
+let vocm_op = (v(outp) + v(outn)) / 2
+print idd_op viref_op vocm_op
+
+* open-loop gain and input admittance
+ac dec 20 1 10g
+wrdata core_gain.txt v(outp) - v(outn) v(inp) - v(inn) i(vdrive)
+
+* output impedance, differential current into the outputs
+alter @vdrive[acmag] = 0
+alter @ioutp[acmag] = 1
+alter @ioutn[acmag] = 1
+ac dec 20 1k 100meg
+wrdata core_output.txt v(outp) - v(outn)
+
+* input voltage noise, then with the source resistors for the current noise
+alter @vdrive[acmag] = 1
+alter @ioutp[acmag] = 0
+alter @ioutn[acmag] = 0
+noise v(outp,outn) vdrive dec 10 1 1meg
+setplot previous
+wrdata core_noise_voltage.txt inoise_spectrum
+alter rsourcep = {source_ohm}
+alter rsourcen = {source_ohm}
+noise v(outp,outn) vdrive dec 10 1 1meg
+setplot previous
+wrdata core_noise_current.txt inoise_spectrum
+.endc
+.end
+"""
+
+FEEDBACK_DECK = """\
+Plevo feedback network, each range
+.include {header}
+.include {netlist}
+
+* side 1 driven from outp, both inputs held at the virtual-ground voltage
+xfeedback inp inn outp outn rsel vdd 0 plevo_feedback
+vsupply vdd 0 {{vdd}}
+vinp inp 0 dc {{vcmref}}
+vinn inn 0 dc {{vcmref}}
+voutp outp 0 dc {{vcmref}} ac 1
+voutn outn 0 dc {{vcmref}}
+vrange rsel_drive 0 {{vdd}}
+rpin rsel_drive rsel {{rpin}}
+
+.control
+set wr_singlescale
+ac dec 10 {compare_low} {compare_high}
+wrdata feedback_high.txt i(vinn)
+alter vrange dc=0
+ac dec 10 {compare_low} {compare_high}
+wrdata feedback_low.txt i(vinn)
+.endc
+.end
+"""
+
+CHANNEL_DECK = """\
+Plevo channel at 100 kHz, {what}
+.include {header}
+{cells}
+.param source_noise=1
+{fixture}
+
+xchannel inp inn outp outn rsel_drive iref vcmref vdd plevo_fixture
+vsupply vdd 0 {{vdd}}
+vreference vcmref 0 {{vcmref}}
+ireference 0 iref 10u
+vrange rsel_drive 0 {{vdd}}
+isignal inn inp dc 0 ac 1
+
+.control
+set wr_singlescale
+ac dec 10 {compare_low} {compare_high}
+wrdata {name}_high.txt v(outp) - v(outn)
+alter vrange dc=0
+ac dec 10 {compare_low} {compare_high}
+wrdata {name}_low.txt v(outp) - v(outn)
+.endc
+.end
+"""
+
+MODEL_SUBCIRCUIT = """\
+* the Verilog-A model in the channel's place
+.model plevo_card plevo_va {parameters}
+.subckt plevo inp inn outp outn rsel iref vcmref vdd vss
+nmodel inp inn outp outn rsel iref vcmref vdd vss plevo_card
+.ends plevo
+"""
+
+
+def read_log_values(text, names):
+    """Return the values that an ngspice log prints as 'name = number', failing on any that is absent."""
+    values = {}
+    for name in names:
+        found = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", text, re.M)
+        if len(found) != 1:
+            raise MeasurementError(f"the log prints {name} {len(found)} times, expected once")
+        try:
+            values[name] = float(found[0])
+        except ValueError:
+            raise MeasurementError(f"{name} is not a number: {found[0]!r}") from None
+        if not math.isfinite(values[name]):
+            raise MeasurementError(f"{name} is not finite: {found[0]}")
+    return values
+
+
+def simulate(folder, name, text):
+    """Write a deck into the run folder, run ngspice on it, and return its log; fail on any error."""
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    print(f"model: simulating {name}", flush=True)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    if result.returncode != 0:
+        raise MeasurementError(f"ngspice exited {result.returncode} on {name}")
+    for line in log.splitlines():
+        if FAILURE.search(line):
+            raise MeasurementError(f"{name}: {line.strip()}")
+    return log
+
+
+def fit_opamp(frequency, gain):
+    """Return a0, fp1 and fp2 of a two-pole gain: its DC value, its -3 dB point, and where the phase beyond fp1 reaches -45 deg."""
+    magnitude = np.abs(gain)
+    a0 = magnitude[0]
+    if a0 <= 1:
+        raise MeasurementError(f"open-loop gain {a0:.3g} at {frequency[0]:.3g} Hz, no gain to fit")
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    if abs(phase[0]) > 10:
+        raise MeasurementError(f"open-loop phase {phase[0]:.1f} deg at {frequency[0]:.3g} Hz, not a non-inverting gain")
+
+    corner = crossings(frequency, np.log10(magnitude), math.log10(a0 / math.sqrt(2)))
+    if not corner:
+        raise MeasurementError("the open-loop gain does not fall to its -3 dB point in the sweep")
+    fp1 = corner[0][2]
+
+    # the Miller zero leads the phase below the high poles, so take the first fall through -45 deg
+    excess = phase + np.degrees(np.arctan(frequency / fp1))
+    falls = [crossing for crossing in crossings(frequency, excess, -45.0) if excess[crossing[0]] > -45.0]
+    if not falls:
+        raise MeasurementError("the phase beyond the first pole never reaches -45 deg in the sweep, so no second pole fits")
+    return a0, fp1, falls[0][2]
+
+
+def fit_flicker(frequency, density, top_hz):
+    """Return the white density and the 1/f corner of density**2 = white**2 * (1 + corner / f), up to top_hz."""
+    keep = (frequency > 0) & (frequency <= top_hz)
+    if np.count_nonzero(keep) < 3:
+        raise MeasurementError(f"fewer than three noise points up to {top_hz:.3g} Hz")
+    power = density[keep] ** 2
+    basis = np.column_stack([np.ones(np.count_nonzero(keep)), 1 / frequency[keep]]) / power[:, None]
+    (white_power, flicker_power), *_ = np.linalg.lstsq(basis, np.ones_like(power), rcond=None)
+    if white_power <= 0 or flicker_power < 0:
+        raise MeasurementError(f"the noise does not fit white plus 1/f (white {white_power:.3g}, 1/f {flicker_power:.3g})")
+    return math.sqrt(white_power), flicker_power / white_power
+
+
+def current_noise(voltage_noise, with_source, source_ohm):
+    """Return the current noise density of each input from the input-referred noise with and without source resistors."""
+    excess = with_source**2 - voltage_noise**2
+    if np.any(excess <= 0):
+        raise MeasurementError("the source resistors add no noise, so no current noise can be found")
+    return np.sqrt(excess / 2) / source_ohm
+
+
+def fit_feedback(admittance_high, admittance_low, frequency):
+    """Return rf, cf, rlo and clo of one side from its transfer admittance in each range."""
+    omega = 2 * math.pi * frequency
+    if admittance_high.real <= 0 or admittance_low.real <= admittance_high.real:
+        raise MeasurementError(
+            f"feedback conductance {admittance_high.real:.4g} S high, {admittance_low.real:.4g} S low: "
+            "not a resistor with a branch added in the low range"
+        )
+    rf = 1 / admittance_high.real
+    cf = admittance_high.imag / omega
+    rlo = 1 / (admittance_low.real - admittance_high.real)
+    clo = (admittance_low.imag - admittance_high.imag) / omega
+    return rf, cf, rlo, clo
+
+
+def compare_index(frequency):
+    """Return the index of the comparison frequency in a sweep, which must hold it."""
+    index = int(np.argmin(np.abs(frequency - COMPARE_HZ)))
+    if not math.isclose(frequency[index], COMPARE_HZ, rel_tol=1e-6):
+        raise MeasurementError(f"the sweep misses {COMPARE_HZ:.6g} Hz (nearest {frequency[index]:.6g} Hz)")
+    return index
+
+
+def transimpedance_db(values):
+    """Return the transimpedance in dB ohm of a complex output per 1 A input."""
+    magnitude = abs(values)
+    if not magnitude > 0:
+        raise MeasurementError("no output at the comparison frequency")
+    return 20 * math.log10(magnitude)
+
+
+def fixture_text(root, for_model):
+    """Return the bench fixture with paths resolved; for the model, without the transistor channel's include."""
+    text = (root / "benches" / "fixture.inc").read_text().replace("$ROOT", str(root))
+    include = f".include {root}/spice/plevo.spice"
+    if text.count(include) != 1:
+        raise MeasurementError(f"benches/fixture.inc does not include the channel once as '{include}'")
+    return text.replace(include, "") if for_model else text
+
+
+def fit_blocks(folder, header, netlist):
+    """Simulate the op-amp core and the feedback network and return the model's parameters."""
+    log = simulate(folder, "core", CORE_DECK.format(header=header, netlist=netlist, source_ohm=NOISE_SOURCE_OHM))
+    operating = read_log_values(log, ["idd_op", "viref_op", "vocm_op"])
+    if operating["idd_op"] <= 0 or operating["viref_op"] <= 0:
+        raise MeasurementError(f"the core's operating point is not biased: {operating}")
+
+    frequency, output, inputs, drive_current = read_complex(folder / "core_gain.txt", 3)
+    a0, fp1, fp2 = fit_opamp(frequency, output / inputs)
+    at_compare = compare_index(frequency)
+    cin = (-drive_current[at_compare] / inputs[at_compare]).imag / (2 * math.pi * frequency[at_compare])
+
+    frequency_out, output_voltage = read_complex(folder / "core_output.txt", 1)
+    rout = (output_voltage[np.argmin(np.abs(frequency_out - 10e6))] / 2).real
+
+    frequency_noise, voltage_noise = read_columns(folder / "core_noise_voltage.txt", 1)
+    frequency_current, with_source = read_columns(folder / "core_noise_current.txt", 1)
+    if not np.allclose(frequency_noise, frequency_current):
+        raise MeasurementError("the two noise sweeps have different frequencies")
+    en, en_corner = fit_flicker(frequency_noise, voltage_noise, 100e3)
+    current = current_noise(voltage_noise, with_source, NOISE_SOURCE_OHM)
+    in_white, in_corner = fit_flicker(frequency_noise, current, 1e3)
+
+    simulate(folder, "feedback", FEEDBACK_DECK.format(header=header, netlist=netlist,
+                                                      compare_low=COMPARE_HZ / 10, compare_high=COMPARE_HZ * 10))
+    admittance = {}
+    for name in ("high", "low"):
+        frequency_feedback, current_into_input = read_complex(folder / f"feedback_{name}.txt", 1)
+        admittance[name] = current_into_input[compare_index(frequency_feedback)]
+    rf, cf, rlo, clo = fit_feedback(admittance["high"], admittance["low"], COMPARE_HZ)
+
+    if cin < 0 or rout <= 0:
+        raise MeasurementError(f"input capacitance {cin:.3g} F or output resistance {rout:.3g} ohm is not physical")
+    return {
+        "a0": a0, "fp1": fp1, "fp2": fp2, "cin": cin, "rout": rout,
+        "rf": rf, "cf": cf, "rlo": rlo, "clo": clo,
+        "en": en, "en_corner": en_corner, "in": in_white, "in_corner": in_corner,
+        "idd": operating["idd_op"], "riref": operating["viref_op"] / 10e-6,
+    }
+
+
+def channel_transimpedance(folder, name, header, cells, fixture):
+    """Simulate a channel at the comparison frequency and return its transimpedance in dB ohm in each range."""
+    simulate(folder, name, CHANNEL_DECK.format(header=header, cells=cells, fixture=fixture, name=name,
+                                               what=name, compare_low=COMPARE_HZ / 10, compare_high=COMPARE_HZ * 10))
+    result = {}
+    for range_name in ("high", "low"):
+        frequency, output = read_complex(folder / f"{name}_{range_name}.txt", 1)
+        result[range_name] = transimpedance_db(output[compare_index(frequency)])
+    return result
+
+
+def main():
+    folder = run_folder()
+    root = Path.cwd()
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise MeasurementError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner's header and cells")
+
+    # fit the blocks
+    parameters = fit_blocks(folder, header, netlist)
+    for name, value in parameters.items():
+        report(name, value)
+
+    # compare the model with the transistors
+    transistors = channel_transimpedance(folder, "transistors", header, f".include {netlist}", fixture_text(root, False))
+    card = " ".join(f"{name}={value:.8g}" for name, value in parameters.items())
+    model = channel_transimpedance(folder, "model", header, MODEL_SUBCIRCUIT.format(parameters=card),
+                                   fixture_text(root, True))
+    for range_name in ("high", "low"):
+        report(f"zt_{range_name}_transistors_db", transistors[range_name])
+        report(f"zt_{range_name}_model_db", model[range_name])
+        report(f"zt_{range_name}_delta", model[range_name] - transistors[range_name])
+
+
+if __name__ == "__main__":
+    run_script("model", main)
