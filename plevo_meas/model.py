@@ -148,7 +148,7 @@ def read_log_values(text, names):
     """Return the values that an ngspice log prints as 'name = number', failing on any that is absent."""
     values = {}
     for name in names:
-        found = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", text, re.M)
+        found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.M)
         if len(found) != 1:
             raise MeasurementError(f"the log prints {name} {len(found)} times, expected once")
         try:
