@@ -9,7 +9,7 @@ LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 PICTURES := $(DRAWN:%=doc/layout_%.png)
 PYTHON_EXE ?= python3
 
-.PHONY: all netlist layout model pictures sim pytest signoff test clean
+.PHONY: all netlist layout model pictures sim pytest signoff test clean records record-noise record-thd record-zt
 
 all: netlist layout model
 
@@ -53,6 +53,12 @@ doc/layout_%.png: build/layout/%.gds layout/render.py
 # run the 20 kHz tone bench at typical
 sim: netlist layout
 	signoff sim signoff/plevo.toml func --corner tt
+
+# long records from the model, written into doc/records/
+records: record-noise record-thd record-zt
+
+record-noise record-thd record-zt: netlist layout model
+	python3 -m plevo_meas.records $(@:record-%=%)
 
 pytest:
 	python3 -m pytest -v tests

@@ -1,0 +1,197 @@
+"""Long records of the channel from the Verilog-A model."""
+
+import datetime
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from plevo_meas import model
+from plevo_meas.wrdata import MeasurementError, read_columns, read_complex
+
+CONFIGURATION = "signoff/plevo.toml"
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
+PARAMETERS = ["a0", "fp1", "fp2", "cin", "rout", "rf", "cf", "rlo", "clo",
+              "en", "en_corner", "in", "in_corner", "idd", "riref"]
+NOMINAL_OHM = model.NOMINAL_OHM
+FULL_SCALE_VPP = 0.8
+TONE_HZ = 20e3
+HARMONICS = range(2, 6)
+
+CHANNEL = """\
+Plevo model record, {what}
+.include {header}
+{subcircuit}
+.param source_noise={source_noise}
+{fixture}
+
+xchannel inp inn outp outn rsel_drive iref vcmref vdd plevo_fixture
+vsupply vdd 0 {{vdd}}
+vreference vcmref 0 {{vcmref}}
+ireference 0 iref 10u
+vrange rsel_drive 0 {range_level}
+isignal inn inp {signal}
+
+.control
+set wr_singlescale
+{analysis}
+.endc
+.end
+"""
+
+
+def fit(root, corner):
+    """Run the model bench at one corner through signoff and return its fitted parameters and run folder."""
+    print(f"records: fitting the model at {corner}", flush=True)
+    result = subprocess.run(["signoff", "sim", CONFIGURATION, "model", "--corner", corner],
+                            cwd=root, capture_output=True, text=True)
+    folder = root / "build" / "signoff" / "plevo.sim.model" / "spec" / "model" / corner
+    log = folder / "command.log"
+    if result.returncode != 0 or not log.is_file():
+        raise MeasurementError(f"the model bench failed at {corner}: {result.stdout.strip()} {result.stderr.strip()}")
+    return model.read_log_values(log.read_text(), PARAMETERS), folder
+
+
+def simulate_model(root, folder, name, parameters, range_name, analysis, signal="dc 0 ac 1", source_noise=1):
+    """Run one deck of the model in the fixture, in the given range, inside the model bench's run folder."""
+    card = " ".join(f"{key}={value:.8g}" for key, value in parameters.items())
+    text = CHANNEL.format(what=name, header=folder / "header.spice",
+                          subcircuit=model.MODEL_SUBCIRCUIT.format(parameters=card),
+                          fixture=model.fixture_text(root, True), source_noise=source_noise,
+                          range_level="{vdd}" if range_name == "high" else "0", signal=signal, analysis=analysis)
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(root / "build" / "signoff" / "plevo.sim.model" / "spice"))
+    model.simulate(folder, name, text, environment)
+
+
+def noise_record(root):
+    """Input-referred current noise from 1 Hz to 10 MHz in each range at tt, with a noiseless source."""
+    parameters, folder = fit(root, "tt")
+    lines = ["Input-referred current noise of the model at tt, source resistance noiseless, in pA/rtHz.", ""]
+    spectra = {}
+    for range_name in ("high", "low"):
+        analysis = f"noise v(outp,outn) isignal dec 10 1 10meg\nsetplot previous\nwrdata noise_{range_name}.txt inoise_spectrum"
+        simulate_model(root, folder, f"noise_{range_name}", parameters, range_name, analysis, source_noise=0)
+        spectra[range_name] = read_columns(folder / f"noise_{range_name}.txt", 1)
+
+    frequency = spectra["high"][0]
+    lines.append(f"{'frequency (Hz)':>15} {'high range':>12} {'low range':>12}")
+    for decade in range(8):
+        index = int(np.argmin(np.abs(frequency - 10**decade)))
+        lines.append(f"{frequency[index]:15.4g} {spectra['high'][1][index] * 1e12:12.4g} {spectra['low'][1][index] * 1e12:12.4g}")
+    at_1k = int(np.argmin(np.abs(frequency - 1e3)))
+    lines += ["", f"High range at 1 kHz: {spectra['high'][1][at_1k] * 1e12:.4g} pA/rtHz (specification: at most 2 pA/rtHz).",
+              f"Fitted op-amp noise: en {parameters['en'] * 1e9:.3g} nV/rtHz with a 1/f corner of {parameters['en_corner']:.3g} Hz,"
+              f" in {parameters['in'] * 1e12:.3g} pA/rtHz into each input with a 1/f corner of {parameters['in_corner']:.3g} Hz."]
+    return lines
+
+
+def harmonic_distortion(time, signal, tone_hz):
+    """Return the THD in dB of the last two whole periods of a uniformly sampled waveform, from harmonics 2 to 5."""
+    period = 1 / tone_hz
+    keep = time >= time[-1] - 2 * period - 1e-15
+    samples = signal[keep][:-1]
+    if len(samples) < 64:
+        raise MeasurementError(f"{len(samples)} samples in two periods, too few for the harmonics")
+    spectrum = np.abs(np.fft.rfft(samples - samples.mean()))
+    fundamental = spectrum[2]
+    if fundamental <= 0:
+        raise MeasurementError("no fundamental in the output")
+    harmonics = math.sqrt(sum(spectrum[2 * order] ** 2 for order in HARMONICS))
+    return 20 * math.log10(max(harmonics, 1e-300) / fundamental), 2 * fundamental / len(samples)
+
+
+def thd_record(root):
+    """THD of a 20 kHz tone against output amplitude in each range at tt, up to and past clipping."""
+    parameters, folder = fit(root, "tt")
+    lines = ["THD of a 20 kHz tone against differential output amplitude, model at tt, harmonics 2 to 5.",
+             f"Full scale is {FULL_SCALE_VPP} Vpp differential.", ""]
+    step = 1 / TONE_HZ / 400
+    for range_name in ("high", "low"):
+        full_scale_amplitude = FULL_SCALE_VPP / 2 / NOMINAL_OHM[range_name]
+        lines.append(f"{range_name} range")
+        lines.append(f"{'input (uA)':>12} {'input / full scale':>20} {'output (Vpp)':>14} {'THD (dB)':>10}")
+        for share in (0.25, 0.5, 1.0, 1.5, 2.0, 2.5, 3.0, 4.0):
+            amplitude = share * full_scale_amplitude
+            name = f"thd_{range_name}_{share:g}"
+            analysis = (f"tran {step:.4g} {4 / TONE_HZ:.4g} 0 {step:.4g}\nlinearize v(outp) v(outn)\n"
+                        f"wrdata {name}.txt v(outp) - v(outn)")
+            simulate_model(root, folder, name, parameters, range_name, analysis,
+                           signal=f"dc 0 sin(0 {amplitude:.6g} {TONE_HZ:g})")
+            time, output = read_columns(folder / f"{name}.txt", 1)
+            thd, output_amplitude = harmonic_distortion(time, output, TONE_HZ)
+            lines.append(f"{amplitude * 1e6:12.4g} {share:20.3g} {2 * output_amplitude:14.4g} {thd:10.1f}")
+        lines.append("")
+    lines.append("The model's output limits are its default parameters, from the clipping bench at tt.")
+    return lines
+
+
+def bandwidth(frequency, values):
+    """Return the -3 dB frequency against the value at the first frequency, and the peaking in dB."""
+    magnitude = 20 * np.log10(np.abs(values))
+    below = np.nonzero(magnitude < magnitude[0] - 3)[0]
+    if len(below) == 0:
+        raise MeasurementError("the response does not fall by 3 dB in the sweep")
+    index = below[0]
+    share = (magnitude[index - 1] - (magnitude[0] - 3)) / (magnitude[index - 1] - magnitude[index])
+    edge = 10 ** (np.log10(frequency[index - 1]) + share * (np.log10(frequency[index]) - np.log10(frequency[index - 1])))
+    return edge, max(0.0, float(magnitude.max() - magnitude[0]))
+
+
+def zt_record(root):
+    """Transimpedance against frequency in each range at every corner."""
+    lines = ["Transimpedance of the model from 1 kHz to 200 MHz, fitted at each corner.", "",
+             f"{'corner':>8} {'range':>6} {'at 100 kHz (dB ohm)':>20} {'error (dB)':>11} {'-3 dB (MHz)':>12} {'peaking (dB)':>13}"]
+    for corner in CORNERS:
+        parameters, folder = fit(root, corner)
+        for range_name in ("high", "low"):
+            name = f"zt_{range_name}"
+            simulate_model(root, folder, name, parameters, range_name,
+                           f"ac dec 40 1k 200meg\nwrdata {name}.txt v(outp) - v(outn)")
+            frequency, output = read_complex(folder / f"{name}.txt", 1)
+            at_compare = model.transimpedance_db(output[model.compare_index(frequency)])
+            edge, peaking = bandwidth(frequency, output)
+            error = at_compare - 20 * math.log10(NOMINAL_OHM[range_name])
+            lines.append(f"{corner:>8} {range_name:>6} {at_compare:20.3f} {error:11.3f} {edge / 1e6:12.3f} {peaking:13.2f}")
+    return lines
+
+
+RECORDS = {"noise": noise_record, "thd": thd_record, "zt": zt_record}
+
+
+def write_record(root, name, lines, failure):
+    """Write a record with its command and date into doc/records/, failures included."""
+    path = root / "doc" / "records" / f"{name}.txt"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True).stdout.strip()
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root,
+                           capture_output=True, text=True).stdout.strip()
+    heading = [f"Plevo record: {name}",
+               f"Command: python3 -m plevo_meas.records {name} (make record-{name})",
+               f"Run on {datetime.datetime.now(datetime.timezone.utc):%Y-%m-%d %H:%M} UTC at commit {commit or 'unknown'}"
+               + (" with uncommitted changes" if dirty else ""), ""]
+    ending = ["", f"FAILED: {failure}"] if failure else ["", "Completed."]
+    path.write_text("\n".join(heading + lines + ending) + "\n")
+    print(f"records: wrote {path.relative_to(root)}", flush=True)
+
+
+def main(arguments):
+    if len(arguments) != 1 or arguments[0] not in RECORDS:
+        print(f"usage: python3 -m plevo_meas.records {{{','.join(RECORDS)}}}", file=sys.stderr)
+        return 2
+    root = Path.cwd()
+    name = arguments[0]
+    try:
+        lines = RECORDS[name](root)
+    except MeasurementError as error:
+        write_record(root, name, [], str(error))
+        print(f"records: {name}: {error}", file=sys.stderr)
+        return 1
+    write_record(root, name, lines, None)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
