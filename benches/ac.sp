@@ -11,6 +11,7 @@ vrange rsel_drive 0 {vdd}
 isignal inn inp dc 0 ac 1
 
 .control
+set wr_singlescale
 save outp outn
 
 * high range
@@ -20,6 +21,7 @@ meas ac zt_pass_db find zt_db at=10k
 meas ac zt_100k_db find zt_db at=100k
 let bw_edge = zt_pass_db - 3
 meas ac bw_hz when zt_db=bw_edge fall=1
+wrdata zt_high.txt v(outp,outn)
 let zt_high_err = zt_100k_db - db(50k)
 let bw_high = bw_hz / 1e6
 print zt_high_err bw_high
@@ -33,6 +35,7 @@ meas ac zt_pass_db find zt_db at=10k
 meas ac zt_100k_db find zt_db at=100k
 let bw_edge = zt_pass_db - 3
 meas ac bw_hz when zt_db=bw_edge fall=1
+wrdata zt_low.txt v(outp,outn)
 let zt_low_err = zt_100k_db - db(5k)
 let bw_low = bw_hz / 1e6
 print zt_low_err bw_low

@@ -32,5 +32,16 @@ set rppd_value = $&rppd_density
 noise v(rideal) iideal lin 1 1k 1k
 let rppd_thermal_ratio = $rppd_value / (onoise_spectrum / sqrt(25k))
 print rppd_thermal_ratio
+
+* Sweep each range's input-referred spectrum, high range first. A swept noise run leaves its
+* integrated plot current, so step back to the spectrum before writing it.
+set wr_singlescale
+noise v(outp,outn) isignal dec 10 1 10meg
+setplot previous
+wrdata noise_high.txt inoise_spectrum
+alter vrange dc=0
+noise v(outp,outn) isignal dec 10 1 10meg
+setplot previous
+wrdata noise_low.txt inoise_spectrum
 .endc
 .end
