@@ -9,7 +9,7 @@ LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 PICTURES := $(DRAWN:%=doc/layout_%.png)
 PYTHON_EXE ?= python3
 
-.PHONY: all netlist layout pictures sim pytest signoff test clean
+.PHONY: all netlist layout pictures sim pytest signoff datasheet test clean
 
 all: netlist layout
 
@@ -53,6 +53,10 @@ pytest:
 signoff: netlist layout
 	signoff run signoff/plevo_core.toml
 	signoff run signoff/plevo.toml
+
+# datasheet tables and plots from the last sign-off runs, which this target does not start
+datasheet:
+	python3 doc/datasheet.py
 
 test: netlist pytest signoff
 

@@ -1,0 +1,716 @@
+#!/usr/bin/env python3
+"""Plevo datasheet tables and plots."""
+
+import argparse
+import csv
+import hashlib
+import io
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from collections import namedtuple
+from datetime import datetime, timezone
+from pathlib import Path
+
+import matplotlib
+import numpy as np
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from plevo_meas.settle import HIGH_OHMS, LOW_OHMS, STARTUP_CHANNELS  # noqa: E402
+from plevo_meas.wrdata import MeasurementError, read_columns, read_complex  # noqa: E402
+
+# clip bench figures, input current at clipping in uA
+CLIP_FIGURES = {"high": "clip_high_ua", "low": "clip_low_ua"}
+
+# Model bench figures: printed name, unit shown, scale from the printed SI value, meaning. The names must
+# match what the model bench prints, or the datasheet fails.
+MODEL_FIGURES = [
+    ("a0", "V/V", 1, "Op-amp open-loop gain"),
+    ("fp1", "kHz", 1e-3, "Op-amp first pole"),
+    ("fp2", "MHz", 1e-6, "Op-amp second pole"),
+    ("cin", "pF", 1e12, "Op-amp input capacitance"),
+    ("rout", "Ohm", 1, "Op-amp output resistance"),
+    ("rf", "kOhm", 1e-3, "Feedback resistor of each side"),
+    ("cf", "pF", 1e12, "Feedback capacitor of each side"),
+    ("rlo", "kOhm", 1e-3, "Low-range branch with its switch on"),
+    ("clo", "fF", 1e15, "Low-range branch capacitance"),
+    ("en", "nV/rtHz", 1e9, "Input voltage noise, white"),
+    ("en_corner", "Hz", 1, "Input voltage noise, 1/f corner"),
+    ("in", "pA/rtHz", 1e12, "Input current noise, white"),
+    ("in_corner", "Hz", 1, "Input current noise, 1/f corner"),
+    ("idd", "uA", 1e6, "Supply current"),
+    ("riref", "kOhm", 1e-3, "iref pin resistance at 10 uA"),
+    ("zt_high_delta", "dB", 1, "Model less transistors, 100 kHz, high range"),
+    ("zt_low_delta", "dB", 1, "Model less transistors, 100 kHz, low range"),
+]
+
+# every row of the specification in datasheet order, with its parameter and condition
+ROWS = {
+    "noise_1k": ("Input-referred current noise", "high range, 1 kHz, noiseless source resistance"),
+    "zt_high": ("Transimpedance error against 50 kOhm", "high range, 100 kHz"),
+    "zt_low": ("Transimpedance error against 5 kOhm", "low range, 100 kHz"),
+    "zt_low_ss_high_supply": ("Transimpedance error against 5 kOhm", "low range, 100 kHz"),
+    "bw_high": ("-3 dB bandwidth", "high range"),
+    "bw_low": ("-3 dB bandwidth", "low range"),
+    "pm_dm_high": ("Differential loop phase margin", "high range"),
+    "pm_dm_low": ("Differential loop phase margin", "low range"),
+    "pm_cm_high": ("Common-mode loop phase margin", "high range"),
+    "pm_cm_low": ("Common-mode loop phase margin", "low range"),
+    "settle_up": ("Settling error 5 us after a range change", "low to high, 4 uA DC input"),
+    "settle_down": ("Settling error 5 us after a range change", "high to low, 4 uA DC input"),
+    "mc_yield": ("Samples meeting the transimpedance and bandwidth rows", "mismatch"),
+    "idd": ("Supply current", "4 uA DC input"),
+    "vce_startup": ("Largest npn collector-emitter voltage", "every start-up sequence"),
+    "vce_toggle": ("Largest npn collector-emitter voltage", "both range changes, 4 uA DC input"),
+    "tail_saturation": ("Input-pair tail margin to saturation", "bases at 1.1 V"),
+    "startup_vod": ("Output error 20 us after valid references", "4 uA DC input"),
+    "startup_vocm": ("Output common-mode error against vcmref", "20 us after valid references"),
+    "function_high_tt": ("Gain error of a 20 kHz tone", "high range, 0.8 Vpp output"),
+    "function_low_tt": ("Gain error of a 20 kHz tone", "low range, 0.8 Vpp output"),
+    "function_high": ("Gain error of a 20 kHz tone", "high range, 0.8 Vpp output"),
+    "function_low": ("Gain error of a 20 kHz tone", "low range, 0.8 Vpp output"),
+    "model_high": ("Model less transistors, transimpedance", "high range, 100 kHz"),
+    "model_low": ("Model less transistors, transimpedance", "low range, 100 kHz"),
+    "offset_3sigma": ("Untrimmed differential output offset", "high range, zero input"),
+    "thd_high": ("Total harmonic distortion", "high range, 0.8 Vpp output, 20 kHz"),
+}
+
+# rows shown on another scale than printed
+ROW_SCALES = {"mc_yield": (30, "of 30")}
+
+# plots
+PLOT_CORNERS = ("tt", "ss_hot", "ff_cold")
+TRANSIENT_CORNER = "tt"
+CORNER_STYLES = {"tt": "-", "ss_hot": "--", "ff_cold": ":"}
+RANGE_COLOURS = {"high": "tab:blue", "low": "tab:orange"}
+PLOT_WIDTH_INCHES = 7.0
+PLOT_DPI = 100
+
+MARKER = re.compile(r"<!-- (BEGIN|END) generated: ([\w-]+) -->")
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
+LOGS = ("run.log", "post.log")
+VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
+CORE_CELLS = ("plevo_input_stage", "plevo_second_stage")
+FULL_SCALE_VPP = 0.8
+RANGE_OHMS = {"high": HIGH_OHMS, "low": LOW_OHMS}
+
+Value = namedtuple("Value", "where value unit netlist")
+Run = namedtuple("Run", "folder config report values date")
+
+
+class DatasheetError(Exception):
+    """Raised when a needed run, file, section or figure is missing or unreadable."""
+
+
+def read_figures(folder, names):
+    """Return the named figures that a bench printed as 'name = value' into its run folder's logs."""
+    folder = Path(folder)
+    logs = [folder / name for name in LOGS if (folder / name).is_file()]
+    if not logs:
+        raise DatasheetError(f"{folder}: no {' or '.join(LOGS)}, so the bench did not run there")
+    printed = {}
+    for log in logs:
+        for line_number, line in enumerate(log.read_text(errors="replace").splitlines(), 1):
+            match = FIGURE_LINE.match(line)
+            if not match or match[1] not in names:
+                continue
+            try:
+                value = float(match[2])
+            except ValueError:
+                raise DatasheetError(f"{log}:{line_number}: {match[1]} is not a number: {match[2]!r}") from None
+            if not math.isfinite(value):
+                raise DatasheetError(f"{log}:{line_number}: {match[1]} is {match[2]}")
+            if match[1] in printed and printed[match[1]] != value:
+                raise DatasheetError(f"{log}:{line_number}: {match[1]} printed twice, "
+                                     f"as {printed[match[1]]:g} and {value:g}")
+            printed[match[1]] = value
+    missing = [name for name in names if name not in printed]
+    if missing:
+        raise DatasheetError(f"{folder}: {', '.join(missing)} not printed in {' or '.join(log.name for log in logs)}")
+    return {name: printed[name] for name in names}
+
+
+def read_values(path):
+    """Return the rows of a run's values.csv, each a list of Values."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no such file")
+    values = {}
+    with path.open(newline="") as handle:
+        reader = csv.reader(handle)
+        header = next(reader, None)
+        if header != VALUES_HEADER:
+            raise DatasheetError(f"{path}: header {header} is not {','.join(VALUES_HEADER)}")
+        for fields in reader:
+            if not fields:
+                continue
+            if len(fields) != len(VALUES_HEADER):
+                raise DatasheetError(f"{path}:{reader.line_num}: {len(fields)} fields, "
+                                     f"expected {len(VALUES_HEADER)}")
+            row, where, text, unit, netlist = fields
+            try:
+                value = float(text)
+            except ValueError:
+                raise DatasheetError(f"{path}:{reader.line_num}: value {text!r} of {row} is not a number") from None
+            if not math.isfinite(value):
+                raise DatasheetError(f"{path}:{reader.line_num}: value of {row} is {text}")
+            values.setdefault(row, []).append(Value(where, value, unit, netlist))
+    return values
+
+
+def load_configuration(path):
+    """Return a sign-off configuration with its included files merged in."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no such file")
+    try:
+        with path.open("rb") as handle:
+            config = tomllib.load(handle)
+    except tomllib.TOMLDecodeError as error:
+        raise DatasheetError(f"{path}: unreadable ({error})") from None
+
+    merged = {key: [] for key in ("corner", "spec", "bench", "cell")}
+    included = config.get("include", [])
+    for name in [included] if isinstance(included, str) else included:
+        part = load_configuration(ROOT / name)
+        for key in merged:
+            merged[key] += part[key]
+    for key in merged:
+        merged[key] += config.get(key, [])
+    merged["name"] = config.get("name", path.stem)
+    return merged
+
+
+def read_report(folder):
+    """Return a run's report.json and the date it was written."""
+    path = Path(folder) / "report.json"
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no such file, so {folder} holds no finished sign-off run")
+    try:
+        report = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise DatasheetError(f"{path}: unreadable ({error})") from None
+    for key in ("name", "verdict", "checks", "inputs", "figures"):
+        if key not in report:
+            raise DatasheetError(f"{path}: no {key!r} section")
+    date = datetime.fromtimestamp(path.stat().st_mtime, timezone.utc).date().isoformat()
+    return report, date
+
+
+def load_run(folder):
+    """Return a sign-off run folder with its configuration, report and values."""
+    folder = Path(folder)
+    report, date = read_report(folder)
+    config = load_configuration(ROOT / "signoff" / f"{report['name']}.toml")
+    values = read_values(folder / "spec" / "values.csv")
+    return Run(folder, config, report, values, date)
+
+
+def git(*arguments):
+    """Return the output of a git command in the project."""
+    try:
+        result = subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True, check=True)
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise DatasheetError(f"git {' '.join(arguments)} failed: {error}") from None
+    return result.stdout
+
+
+def changed_inputs(report):
+    """Return the run's inputs under version control whose content differs from the working tree."""
+    tracked = set(git("ls-files", "-z").split("\0"))
+    changed = []
+    for name, digest in report["inputs"].items():
+        if name not in tracked:
+            continue
+        path = ROOT / name
+        if not path.is_file() or hashlib.sha256(path.read_bytes()).hexdigest() != digest:
+            changed.append(name)
+    return changed
+
+
+def number(value):
+    """Format a figure for a table."""
+    if value == 0:
+        return "0"
+    if abs(value) < 1e-3:
+        mantissa, exponent = f"{value:.2e}".split("e")
+        return f"{mantissa}e{int(exponent)}"
+    if abs(value) >= 1e4:
+        return f"{value:.0f}"
+    return f"{value:.4g}"
+
+
+def table(header, rows):
+    """Return a Markdown table."""
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
+    return "\n".join(lines)
+
+
+def corner_names(config):
+    return [corner["name"] for corner in config["corner"]]
+
+
+def bench_names(config):
+    return {bench["name"] for bench in config["bench"]}
+
+
+def source_label(config):
+    """Name what the channel's benches simulate, from the cells that the configuration draws."""
+    drawn = [cell["name"] for cell in config["cell"] if cell.get("layout")]
+    if sorted(drawn) == sorted(CORE_CELLS):
+        return "extracted core"
+    if not drawn:
+        return "schematic"
+    return "extracted " + ", ".join(drawn)
+
+
+def row_corners(spec, corners):
+    """Return the corners that a row runs at: its own, tt alone for mismatch samples, or every corner."""
+    if "corners" in spec:
+        return spec["corners"]
+    return ["tt"] if "samples" in spec else corners
+
+
+def corner_condition(spec):
+    """Describe where a row runs when it runs at fewer than every corner."""
+    corners = spec.get("corners")
+    listed = " and ".join(corners) if corners else "every corner"
+    if "samples" in spec:
+        listed = " and ".join(corners or ["tt"])
+        statistic = ", mean and 3 sigma" if spec.get("statistic") == "3sigma" else ""
+        return f"{spec['samples']} samples at {listed}{statistic}"
+    if "at" in spec:
+        units = {"vdd": " V", "temp": " C"}
+        settings = ", ".join(f"{name} {value}{units.get(name, '')}" for name, value in spec["at"].items())
+        return f"{listed} at {settings}"
+    if corners:
+        return f"{listed} only"
+    return ""
+
+
+def limit_text(spec, scale=1):
+    low, high = spec.get("min"), spec.get("max")
+    if low is not None and high is not None:
+        return f"{number(low * scale)} to {number(high * scale)}"
+    if high is not None:
+        return f"at most {number(high * scale)}"
+    if low is not None:
+        return f"at least {number(low * scale)}"
+    raise DatasheetError(f"row {spec['name']} has no limit")
+
+
+def summarise_row(spec, values, corners, origin="values.csv"):
+    """Return the least, typical (tt) and greatest value of a row, the typical None where the row has none."""
+    name = spec["name"]
+    found = values.get(name, [])
+    plain = "samples" not in spec and "at" not in spec
+    for corner in row_corners(spec, corners):
+        if plain:
+            present = any(value.where == corner for value in found)
+        else:
+            present = any(value.where.startswith((corner + " ", corner + ",")) for value in found)
+        if not present:
+            raise DatasheetError(f"{origin}: row {name} has no value at {corner}")
+    for value in found:
+        if value.unit != spec.get("unit", ""):
+            raise DatasheetError(f"{origin}: row {name} is in {value.unit!r}, the specification's in "
+                                 f"{spec.get('unit', '')!r}")
+    typical = [value.value for value in found if value.where == "tt"]
+    numbers = [value.value for value in found]
+    return min(numbers), (typical[0] if plain and typical else None), max(numbers)
+
+
+def row_status(report, spec):
+    """Return a row's status as the run's report gives it."""
+    check = report["checks"].get("spec")
+    if check is None:
+        raise DatasheetError("report.json: no spec check")
+    name = spec["name"]
+    if spec.get("stretch"):
+        pattern = re.compile(rf"^stretch row {re.escape(name)}, ([^:]+):")
+        for note in check.get("notes", []):
+            match = pattern.match(note)
+            if match:
+                return match[1].replace(" on the schematic", "") + " (stretch)"
+        raise DatasheetError(f"report.json: no note on stretch row {name}")
+    for item in check.get("items", []):
+        if item.get("name") == name:
+            if item.get("status") == "pass":
+                return "met"
+            return "pending" if item.get("pending") else "not met"
+    raise DatasheetError(f"report.json: no item for row {name}")
+
+
+def electrical_section(run):
+    """Return the electrical characteristics table of the channel's run."""
+    specs = {spec["name"]: spec for spec in run.config["spec"]}
+    if set(specs) != set(ROWS):
+        unknown = sorted(set(specs) - set(ROWS))
+        lost = sorted(set(ROWS) - set(specs))
+        raise DatasheetError(f"rows of the specification and of the datasheet differ: "
+                             f"not in the datasheet {unknown}, not in the specification {lost}")
+    benches = bench_names(run.config)
+    corners = corner_names(run.config)
+    label = source_label(run.config)
+
+    rows, skipped = [], {}
+    for name, (parameter, condition) in ROWS.items():
+        spec = specs[name]
+        bench = spec["figure"].split(".")[0]
+        scale, unit = ROW_SCALES.get(name, (1, spec.get("unit", "")))
+        where = corner_condition(spec)
+        source = "model less " + label if bench == "model" else label
+        if bench in benches:
+            least, typical, greatest = summarise_row(spec, run.values, corners, run.folder / "spec" / "values.csv")
+            shown = "-" if typical is None else number(typical * scale)
+            figures = [number(least * scale), shown, number(greatest * scale)]
+        else:
+            skipped.setdefault(bench, []).append(name)
+            figures = ["not run"] * 3
+        rows.append([name, parameter, ", ".join(part for part in (condition, where) if part), *figures,
+                     unit, limit_text(spec, scale), source, row_status(run.report, spec)])
+
+    text = table(["Row", "Parameter", "Condition", "Min", "Typ", "Max", "Unit", "Limit", "Source", "Status"], rows)
+    for bench, names in skipped.items():
+        text += (f"\n\n{'Rows' if len(names) > 1 else 'Row'} {' and '.join(names)} "
+                 f"{'were' if len(names) > 1 else 'was'} not run, because the configuration "
+                 f"{run.config['name']} has no bench named {bench}.")
+    return text
+
+
+def run_section(channel, core, commit, draft_files):
+    """Name the runs that the tables and plots come from, with their corners."""
+    text = (f"The tables and plots of this datasheet come from the sign-off run of the configuration "
+            f"{channel.config['name']} (written on {channel.date}, verdict SIGNOFF {channel.report['verdict']}) "
+            f"and from that of {core.config['name']} (written on {core.date}, verdict SIGNOFF "
+            f"{core.report['verdict']}), on commit {commit}.")
+    if draft_files:
+        text += (f" This is a development draft. The runs' inputs differ from commit {commit} in "
+                 f"{', '.join(draft_files)}, so the figures do not describe that commit.")
+
+    rows = []
+    for corner in channel.config["corner"]:
+        models = [corner.get(kind, "typical") for kind in ("res", "cap", "hbt")]
+        rows.append([corner["name"], corner["process"], f"{corner['vdd']} V", f"{corner['temp']} C",
+                     models[0] if len(set(models)) == 1 else ", ".join(models)])
+    return text + "\n\n" + table(["Corner", "Process", "vdd", "Temperature", "Resistors, capacitors, HBT"], rows)
+
+
+def corner_folders(folder, config):
+    """Return a bench's corner folders in the configuration's corner order."""
+    if not folder.is_dir():
+        raise DatasheetError(f"{folder}: no such folder, so the bench did not run")
+    order = {name: index for index, name in enumerate(corner_names(config))}
+    folders = sorted((path for path in folder.iterdir() if path.is_dir()),
+                     key=lambda path: (order.get(path.name, len(order)), path.name))
+    if not folders:
+        raise DatasheetError(f"{folder}: no corner folder")
+    return folders
+
+
+def clipping_section(run):
+    """Return the full-scale and clipping table of each range from the clip bench."""
+    if "clip" not in bench_names(run.config):
+        raise DatasheetError(f"the configuration {run.config['name']} has no bench named clip, "
+                             "so the clipping table can't be written")
+    figures = {path.name: read_figures(path, list(CLIP_FIGURES.values()))
+               for path in corner_folders(run.folder / "spec" / "clip", run.config)}
+    if "tt" not in figures:
+        raise DatasheetError(f"{run.folder / 'spec' / 'clip'}: no tt folder")
+
+    rows = []
+    for range_name, figure in CLIP_FIGURES.items():
+        ohms = RANGE_OHMS[range_name]
+        full_scale = FULL_SCALE_VPP / 2 / ohms * 1e6
+        least_corner = min(figures, key=lambda corner: figures[corner][figure])
+        least = figures[least_corner][figure]
+        rows.append([range_name, f"{ohms / 1e3:g} kOhm", f"{FULL_SCALE_VPP:g} Vpp", f"{full_scale:g}",
+                     number(figures["tt"][figure]), f"{number(least)} at {least_corner}", f"{least / full_scale:.2f}"])
+    corners = ", ".join(figures)
+    return (table(["Range", "Transimpedance", "Full-scale output", "Full-scale input (uA peak)",
+                   "Clipping input at tt (uA)", "Least clipping input (uA)", "Least clipping over full scale"], rows)
+            + f"\n\nThe clipping currents are the figures {' and '.join(CLIP_FIGURES.values())} of the clip "
+            f"bench at {corners}.")
+
+
+def core_section(core):
+    """Return the drawn core's area, DRC and LVS from the core's run."""
+    checks = core.report["checks"]
+    for name in ("drc", "lvs"):
+        if name not in checks:
+            raise DatasheetError(f"{core.folder / 'report.json'}: no {name} check")
+    cells = [cell["name"] for cell in core.config["cell"] if cell.get("layout")]
+    if not cells:
+        raise DatasheetError(f"the configuration {core.config['name']} draws no cell")
+    area_rows = {spec["figure"]: spec["name"] for spec in core.config["spec"] if spec["figure"].endswith(".area_um2")}
+
+    rows, total = [], 0.0
+    for cell in cells:
+        figure = f"{cell}.area_um2"
+        if figure in area_rows and area_rows[figure] in core.values:
+            area = core.values[area_rows[figure]][0].value
+        elif figure in core.report["figures"]:
+            area = core.report["figures"][figure]
+        else:
+            raise DatasheetError(f"{core.folder}: no area of {cell} in values.csv or report.json")
+        total += area
+        results = []
+        for check in ("drc", "lvs"):
+            item = next((item for item in checks[check].get("items", []) if item.get("name") == cell), None)
+            if item is None:
+                raise DatasheetError(f"{core.folder / 'report.json'}: no {check} item for {cell}")
+            results.append(item["text"] if item.get("status") == "pass" else f"{item.get('status')}: {item['text']}")
+        rows.append([cell, f"{area:.0f}", *results])
+    return (table(["Cell", "Area (um2)", "DRC", "LVS"], rows)
+            + f"\n\nThe drawn core takes {total:.0f} um2 in all.")
+
+
+def model_section(run):
+    """Return the model bench's parameters at each corner, or say why there are none."""
+    if "model" not in bench_names(run.config):
+        print(f"datasheet: the configuration {run.config['name']} has no bench named model, "
+              "so the model section is left without parameters", flush=True)
+        return (f"The configuration {run.config['name']} has no bench named model, so this run gives no "
+                "model parameters.")
+    folders = corner_folders(run.folder / "spec" / "model", run.config)
+    names = [name for name, *_ in MODEL_FIGURES]
+    figures = {path.name: read_figures(path, names) for path in folders}
+    rows = [[f"{meaning} ({name})", unit, *(number(figures[corner][name] * scale) for corner in figures)]
+            for name, unit, scale, meaning in MODEL_FIGURES]
+    return table(["Parameter", "Unit", *figures], rows)
+
+
+def specification_limit(config, figure, bound):
+    """Return the specification's bound (min or max) on a bench figure."""
+    for spec in config["spec"]:
+        if spec["figure"] == figure and bound in spec:
+            return spec[bound]
+    raise DatasheetError(f"the configuration {config['name']} has no {bound} on {figure}")
+
+
+def plot_footer(figure, text):
+    figure.text(0.01, 0.01, text, fontsize=7, color="0.4")
+
+
+def png(figure):
+    """Return a figure as PNG bytes without a timestamp or version, so that a rerun gives the same file."""
+    buffer = io.BytesIO()
+    figure.savefig(buffer, format="png", dpi=PLOT_DPI, metadata={"Software": None})
+    plt.close(figure)
+    return buffer.getvalue()
+
+
+def new_figure(rows=1, height=4.2):
+    figure, axes = plt.subplots(rows, 1, figsize=(PLOT_WIDTH_INCHES, height), sharex=True, squeeze=False)
+    return figure, axes[:, 0]
+
+
+def transimpedance_plot(run, origin):
+    """Plot each range's differential transimpedance at the plot corners."""
+    figure, (axes,) = new_figure()
+    for corner in PLOT_CORNERS:
+        for range_name in ("high", "low"):
+            frequency, output = read_complex(run.folder / "spec" / "ac" / corner / f"zt_{range_name}.txt", 1)
+            axes.loglog(frequency, np.abs(output) / 1e3, CORNER_STYLES[corner], color=RANGE_COLOURS[range_name],
+                        label=f"{range_name} range, {corner}")
+    axes.set_xlabel("Frequency (Hz)")
+    axes.set_ylabel("Transimpedance (kOhm)")
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=7, ncol=2)
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    plot_footer(figure, f"ac bench at {', '.join(PLOT_CORNERS)}, {origin}")
+    return png(figure)
+
+
+def noise_plot(run, origin):
+    """Plot each range's input-referred current noise at the plot corners, with the 1 kHz limit."""
+    limit = specification_limit(run.config, "noise.in_1k", "max")
+    figure, (axes,) = new_figure()
+    for corner in PLOT_CORNERS:
+        for range_name in ("high", "low"):
+            frequency, density = read_columns(run.folder / "spec" / "noise" / corner / f"noise_{range_name}.txt", 1)
+            axes.loglog(frequency, density * 1e12, CORNER_STYLES[corner], color=RANGE_COLOURS[range_name],
+                        label=f"{range_name} range, {corner}")
+    axes.plot([1e3], [limit], "v", color="tab:red", label=f"limit at 1 kHz, high range ({limit:g} pA/rtHz)")
+    axes.set_xlabel("Frequency (Hz)")
+    axes.set_ylabel("Input current noise (pA/rtHz)")
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=7, ncol=2)
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    plot_footer(figure, f"noise bench at {', '.join(PLOT_CORNERS)}, {origin}")
+    return png(figure)
+
+
+def toggle_plot(run, origin):
+    """Plot the toggled channel's output against both settled ranges, and its npn VCE."""
+    limit = specification_limit(run.config, "toggle.vce_max", "max")
+    time, toggled, high, low, collector1, collector2, tail = read_columns(
+        run.folder / "spec" / "toggle" / TRANSIENT_CORNER / "toggle.txt", 6)
+    microseconds = time * 1e6
+    figure, (output, vce) = new_figure(2, 5.0)
+    output.plot(microseconds, toggled, color="tab:green", label="toggled channel")
+    output.plot(microseconds, high, "--", color=RANGE_COLOURS["high"], label="settled high range")
+    output.plot(microseconds, low, "--", color=RANGE_COLOURS["low"], label="settled low range")
+    output.set_ylabel("outp - outn (V)")
+    output.legend(fontsize=7)
+    vce.plot(microseconds, np.maximum(collector1, collector2) - tail, color="tab:green", label="largest npn VCE")
+    vce.axhline(limit, color="tab:red", linestyle=":", label=f"limit {limit:g} V")
+    vce.set_ylabel("VCE (V)")
+    vce.set_xlabel("Time (us)")
+    vce.legend(fontsize=7)
+    for axes in (output, vce):
+        axes.grid(True, alpha=0.3)
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    plot_footer(figure, f"toggle bench at {TRANSIENT_CORNER}, {origin}")
+    return png(figure)
+
+
+def startup_plot(run, origin):
+    """Plot every start-up channel's differential output and largest npn VCE on a log time axis."""
+    limit = specification_limit(run.config, "startup.vce_max", "max")
+    folder = run.folder / "spec" / "startup" / TRANSIENT_CORNER
+    count = len(STARTUP_CHANNELS)
+    outputs = read_columns(folder / "startup_outputs.txt", 2 * (count + 2))
+    collectors = read_columns(folder / "startup_collectors.txt", 3 * count)
+    time = outputs[0]
+    if collectors[0].shape != time.shape or not np.allclose(collectors[0], time):
+        raise DatasheetError(f"{folder}: the start-up files have different time points")
+
+    colours = plt.get_cmap("tab10").colors
+    shown = time > 0
+    microseconds = time[shown] * 1e6
+    figure, (output, vce) = new_figure(2, 5.6)
+    for index, (name, _, _) in enumerate(STARTUP_CHANNELS):
+        differential = outputs[1 + 2 * index] - outputs[2 + 2 * index]
+        output.plot(microseconds, differential[shown], color=colours[index], label=name)
+        largest = np.maximum(collectors[1 + 3 * index], collectors[2 + 3 * index]) - collectors[3 + 3 * index]
+        vce.plot(microseconds, largest[shown], color=colours[index])
+    vce.axhline(limit, color="tab:red", linestyle=":", label=f"limit {limit:g} V")
+    output.set_xscale("log")
+    output.set_xlim(1, microseconds[-1])
+    output.set_ylabel("outp - outn (V)")
+    output.legend(fontsize=6, ncol=3)
+    vce.set_ylabel("Largest npn VCE (V)")
+    vce.set_xlabel("Time from the start of the supply ramp (us)")
+    vce.legend(fontsize=7)
+    for axes in (output, vce):
+        axes.grid(True, which="both", alpha=0.3)
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    plot_footer(figure, f"startup bench at {TRANSIENT_CORNER}, {origin}")
+    return png(figure)
+
+
+# plot file, caption, maker
+PLOTS = [
+    ("transimpedance.png", "Differential transimpedance of each range at {corners} (ac bench)", transimpedance_plot),
+    ("noise.png", "Input-referred current noise of each range at {corners}, source resistance noiseless "
+                  "(noise bench)", noise_plot),
+    ("toggle.png", "Range change with a 4 uA DC input, low to high at 10 us and back at 20 us, at {transient} "
+                   "(toggle bench)", toggle_plot),
+    ("startup.png", "Every start-up sequence with a 4 uA DC input at {transient}, the supply ramped over the "
+                    "first 10 us (startup bench)", startup_plot),
+]
+
+
+def make_plots(run, commit, draft, link):
+    """Return each plot's PNG bytes and the Markdown that shows them, each linked as link/NAME."""
+    origin = f"{run.config['name']} run on commit {commit}" + (", development draft" if draft else "")
+    images, text = {}, []
+    for name, caption, maker in PLOTS:
+        print(f"datasheet: plot {name}", flush=True)
+        images[name] = maker(run, origin)
+        caption = caption.format(corners=", ".join(PLOT_CORNERS), transient=TRANSIENT_CORNER)
+        text.append(f"![{caption}]({link}/{name})\n\n*{caption}, from the {origin}.*")
+    return images, "\n\n".join(text)
+
+
+def replace_sections(text, contents, origin="datasheet"):
+    """Return the datasheet with every generated section replaced, and the hand-written text kept."""
+    markers = list(MARKER.finditer(text))
+    if len(markers) % 2:
+        raise DatasheetError(f"{origin}: a generated section has no end marker")
+    pieces, position, seen = [], 0, []
+    for begin, end in zip(markers[::2], markers[1::2]):
+        if begin[1] != "BEGIN" or end[1] != "END" or begin[2] != end[2]:
+            raise DatasheetError(f"{origin}: {begin[0]} is followed by {end[0]}")
+        name = begin[2]
+        if name not in contents:
+            raise DatasheetError(f"{origin}: unknown generated section {name}")
+        if name in seen:
+            raise DatasheetError(f"{origin}: generated section {name} appears twice")
+        seen.append(name)
+        pieces += [text[position:begin.end()], "\n\n", contents[name].strip(), "\n\n"]
+        position = end.start()
+    missing = [name for name in contents if name not in seen]
+    if missing:
+        raise DatasheetError(f"{origin}: no generated section {', '.join(missing)}")
+    return "".join(pieces) + text[position:]
+
+
+def generate(channel_folder, core_folder, datasheet, plots_folder, draft):
+    """Write the datasheet's generated sections and plots from two sign-off runs."""
+    datasheet = Path(datasheet)
+    if not datasheet.is_file():
+        raise DatasheetError(f"{datasheet}: no such file")
+
+    print(f"datasheet: reading {channel_folder} and {core_folder}", flush=True)
+    channel = load_run(channel_folder)
+    core = load_run(core_folder)
+    commit = git("rev-parse", "--short", "HEAD").strip()
+    changed = sorted(set(changed_inputs(channel.report)) | set(changed_inputs(core.report)))
+    if changed and not draft:
+        raise DatasheetError(f"the runs' inputs differ from the working tree in {', '.join(changed)}, so the "
+                             f"runs don't describe commit {commit}. Rerun the sign-off, or pass --draft.")
+
+    contents = {
+        "run": run_section(channel, core, commit, changed if draft else []),
+        "electrical": electrical_section(channel),
+        "clipping": clipping_section(channel),
+        "core": core_section(core),
+        "model": model_section(channel),
+    }
+    link = Path(os.path.relpath(Path(plots_folder).resolve(), datasheet.resolve().parent)).as_posix()
+    images, contents["plots"] = make_plots(channel, commit, draft, link)
+    text = replace_sections(datasheet.read_text(), contents, datasheet)
+
+    # write only once everything has been read
+    plots_folder = Path(plots_folder)
+    plots_folder.mkdir(parents=True, exist_ok=True)
+    for name, data in images.items():
+        (plots_folder / name).write_bytes(data)
+        print(f"datasheet: wrote {plots_folder / name} ({len(data) // 1024} kB)", flush=True)
+    datasheet.write_text(text)
+    print(f"datasheet: wrote {datasheet} from the runs on commit {commit}{', as a draft' if draft else ''}",
+          flush=True)
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description="Write the datasheet's tables and plots from the last sign-off runs.")
+    parser.add_argument("--channel", default=ROOT / "build/signoff/plevo", type=Path,
+                        help="the channel's run folder")
+    parser.add_argument("--core", default=ROOT / "build/signoff/plevo_core", type=Path,
+                        help="the drawn core's run folder")
+    parser.add_argument("--datasheet", default=ROOT / "doc/datasheet.md", type=Path)
+    parser.add_argument("--plots", default=ROOT / "doc/plots", type=Path)
+    parser.add_argument("--draft", action="store_true",
+                        help="accept runs whose inputs differ from the working tree, and mark the output as a draft")
+    options = parser.parse_args(arguments)
+    try:
+        generate(options.channel, options.core, options.datasheet, options.plots, options.draft)
+    except (DatasheetError, MeasurementError) as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()
