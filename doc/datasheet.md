@@ -82,9 +82,9 @@ characteristics.
 ## Range selection
 
 Drive rsel to vdd for the high range and to vss for the low range. You can change the range at any time,
-also while an input current flows. The switches' gate charge lands on both virtual grounds alike, so it appears as a
-common-mode step that the common-mode loop removes. The output settles to its new value as given by rows
-settle_up and settle_down.
+also while an input current flows. The switches' gate charge lands on both virtual grounds alike, so it
+is common mode. The differential output settles to its new value as rows settle_up and settle_down give,
+and the npn collector-emitter voltage through both changes is row vce_toggle.
 
 ## Electrical characteristics
 
@@ -110,10 +110,9 @@ This section is written by `make datasheet` from a sign-off run.
 
 ## Full scale and clipping
 
-Full scale is 0.8 Vpp at the differential output, which is 8 uA peak of input current in the high range
-and 80 uA peak in the low range. The output stage is class A, so a larger input clips where the
-second-stage sinks run out of current. The table gives each range's input current at clipping from the
-clip testbench, and its ratio to the full-scale peak current.
+Full scale is 0.8 Vpp at the differential output. A larger input clips the class-A output stage. The table
+gives each range's full-scale input current, its input current at clipping from the clip testbench, and
+the ratio of the two.
 
 <!-- BEGIN generated: clipping -->
 
