@@ -9,7 +9,7 @@ LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 PICTURES := $(DRAWN:%=doc/layout_%.png)
 PYTHON_EXE ?= python3
 
-.PHONY: all netlist layout model pictures sim pytest signoff test clean records record-noise record-thd record-zt
+.PHONY: all netlist layout model pictures sim pytest signoff datasheet test clean records record-noise record-thd record-zt
 
 all: netlist layout model
 
@@ -67,6 +67,10 @@ pytest:
 signoff: netlist layout model
 	signoff run signoff/plevo_core.toml
 	signoff run signoff/plevo.toml
+
+# datasheet tables and plots from the last sign-off runs, which this target does not start
+datasheet:
+	python3 doc/datasheet.py
 
 test: netlist pytest signoff
 
