@@ -23,11 +23,13 @@ module plevo_va(inp, inn, outp, outn, rsel, iref, vcmref, vdd, vss);
     parameter real clo = 0 from (-inf:inf);
     parameter real rsel_width = 0.03 from (0:inf);
 
-    // input noise: voltage in the differential input, current into each input
+    // input noise, white plus (corner / f)**exponent: voltage in the differential input, current into each input
     parameter real en = 6e-9 from [0:inf);
     parameter real en_corner = 100 from [0:inf);
+    parameter real en_exponent = 1 from (0:inf);
     parameter real in = 0.1e-12 from [0:inf);
     parameter real in_corner = 100 from [0:inf);
+    parameter real in_exponent = 1 from (0:inf);
 
     // output limits
     parameter real headroom_high = 0.2 from [0:inf);
@@ -82,12 +84,12 @@ module plevo_va(inp, inn, outp, outn, rsel, iref, vcmref, vdd, vss);
         // input capacitance and current noise
         I(inp, vss) <+ cin * ddt(V(inp, vss));
         I(inn, vss) <+ cin * ddt(V(inn, vss));
-        I(inp, vss) <+ white_noise(in * in, "in_white") + flicker_noise(in * in * in_corner, 1, "in_flicker");
-        I(inn, vss) <+ white_noise(in * in, "in_white") + flicker_noise(in * in * in_corner, 1, "in_flicker");
+        I(inp, vss) <+ white_noise(in * in, "in_white") + flicker_noise(in * in * pow(in_corner, in_exponent), in_exponent, "in_flicker");
+        I(inn, vss) <+ white_noise(in * in, "in_white") + flicker_noise(in * in * pow(in_corner, in_exponent), in_exponent, "in_flicker");
 
         // input voltage noise on a 1 ohm node
         I(noise_in) <+ V(noise_in);
-        I(noise_in) <+ white_noise(en * en, "en_white") + flicker_noise(en * en * en_corner, 1, "en_flicker");
+        I(noise_in) <+ white_noise(en * en, "en_white") + flicker_noise(en * en * pow(en_corner, en_exponent), en_exponent, "en_flicker");
         vid = V(inp, inn) + V(noise_in);
 
         // two poles; the drive is limited so that an overload does not wind up

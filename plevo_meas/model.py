@@ -200,16 +200,26 @@ def fit_opamp(frequency, gain):
 
 
 def fit_flicker(frequency, density, top_hz):
-    """Return the white density and the 1/f corner of density**2 = white**2 * (1 + corner / f), up to top_hz."""
+    """Return white, corner and exponent of density**2 = white**2 * (1 + (corner / f)**exponent), up to top_hz.
+
+    The exponent is searched from 0.7 to 1.6 in steps of 0.01; for each, white and the flicker power follow by
+    least squares, weighted so that every point counts by its share.
+    """
     keep = (frequency > 0) & (frequency <= top_hz)
-    if np.count_nonzero(keep) < 3:
-        raise MeasurementError(f"fewer than three noise points up to {top_hz:.3g} Hz")
+    if np.count_nonzero(keep) < 4:
+        raise MeasurementError(f"fewer than four noise points up to {top_hz:.3g} Hz")
     power = density[keep] ** 2
-    basis = np.column_stack([np.ones(np.count_nonzero(keep)), 1 / frequency[keep]]) / power[:, None]
-    (white_power, flicker_power), *_ = np.linalg.lstsq(basis, np.ones_like(power), rcond=None)
-    if white_power <= 0 or flicker_power < 0:
-        raise MeasurementError(f"the noise does not fit white plus 1/f (white {white_power:.3g}, 1/f {flicker_power:.3g})")
-    return math.sqrt(white_power), flicker_power / white_power
+    best = None
+    for exponent in np.arange(0.70, 1.605, 0.01):
+        basis = np.column_stack([np.ones(len(power)), frequency[keep] ** -exponent]) / power[:, None]
+        (white_power, flicker_power), residual, *_ = np.linalg.lstsq(basis, np.ones_like(power), rcond=None)
+        error = float(np.sum((basis @ [white_power, flicker_power] - 1) ** 2))
+        if white_power > 0 and flicker_power >= 0 and (best is None or error < best[0]):
+            best = (error, white_power, flicker_power, exponent)
+    if best is None:
+        raise MeasurementError("the noise does not fit white plus 1/f")
+    _, white_power, flicker_power, exponent = best
+    return math.sqrt(white_power), (flicker_power / white_power) ** (1 / exponent), round(float(exponent), 2)
 
 
 def current_noise(voltage_noise, with_source, source_ohm):
@@ -279,9 +289,9 @@ def fit_blocks(folder, header, netlist):
     frequency_current, with_source = read_columns(folder / "core_noise_current.txt", 1)
     if not np.allclose(frequency_noise, frequency_current):
         raise MeasurementError("the two noise sweeps have different frequencies")
-    en, en_corner = fit_flicker(frequency_noise, voltage_noise, 100e3)
+    en, en_corner, en_exponent = fit_flicker(frequency_noise, voltage_noise, 100e3)
     current = current_noise(voltage_noise, with_source, NOISE_SOURCE_OHM)
-    in_white, in_corner = fit_flicker(frequency_noise, current, 1e3)
+    in_white, in_corner, in_exponent = fit_flicker(frequency_noise, current, 1e3)
 
     simulate(folder, "feedback", FEEDBACK_DECK.format(header=header, netlist=netlist,
                                                       compare_low=COMPARE_HZ / 10, compare_high=COMPARE_HZ * 10))
@@ -296,7 +306,8 @@ def fit_blocks(folder, header, netlist):
     return {
         "a0": a0, "fp1": fp1, "fp2": fp2, "cin": cin, "rout": rout,
         "rf": rf, "cf": cf, "rlo": rlo, "clo": clo,
-        "en": en, "en_corner": en_corner, "in": in_white, "in_corner": in_corner,
+        "en": en, "en_corner": en_corner, "en_exponent": en_exponent,
+        "in": in_white, "in_corner": in_corner, "in_exponent": in_exponent,
         "idd": operating["idd_op"], "riref": operating["viref_op"] / 10e-6,
     }
 

@@ -15,7 +15,7 @@ from plevo_meas.wrdata import MeasurementError, read_columns, read_complex
 CONFIGURATION = "signoff/plevo.toml"
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 PARAMETERS = ["a0", "fp1", "fp2", "cin", "rout", "rf", "cf", "rlo", "clo",
-              "en", "en_corner", "in", "in_corner", "idd", "riref"]
+              "en", "en_corner", "en_exponent", "in", "in_corner", "in_exponent", "idd", "riref"]
 NOMINAL_OHM = model.NOMINAL_OHM
 FULL_SCALE_VPP = 0.8
 TONE_HZ = 20e3
@@ -66,25 +66,42 @@ def simulate_model(root, folder, name, parameters, range_name, analysis, signal=
     model.simulate(folder, name, text, environment)
 
 
+def transistor_noise(root):
+    """Run the transistor noise bench at tt through signoff and return its spectrum in each range."""
+    print("records: simulating the transistor noise bench at tt", flush=True)
+    result = subprocess.run(["signoff", "sim", CONFIGURATION, "noise", "--corner", "tt"], cwd=root,
+                            capture_output=True, text=True)
+    folder = root / "build" / "signoff" / "plevo.sim.noise" / "spec" / "noise" / "tt"
+    if result.returncode != 0:
+        raise MeasurementError(f"the noise bench failed at tt: {result.stdout.strip()} {result.stderr.strip()}")
+    return {range_name: read_columns(folder / f"noise_{range_name}.txt", 1) for range_name in ("high", "low")}
+
+
 def noise_record(root):
     """Input-referred current noise from 1 Hz to 10 MHz in each range at tt, with a noiseless source."""
     parameters, folder = fit(root, "tt")
-    lines = ["Input-referred current noise of the model at tt, source resistance noiseless, in pA/rtHz.", ""]
     spectra = {}
     for range_name in ("high", "low"):
         analysis = f"noise v(outp,outn) isignal dec 10 1 10meg\nsetplot previous\nwrdata noise_{range_name}.txt inoise_spectrum"
         simulate_model(root, folder, f"noise_{range_name}", parameters, range_name, analysis, source_noise=0)
         spectra[range_name] = read_columns(folder / f"noise_{range_name}.txt", 1)
+    transistors = transistor_noise(root)
 
+    lines = ["Input-referred current noise at tt with a noiseless source resistance, in pA/rtHz: the model, and",
+             "the transistor channel's noise bench (extracted core) beside it.", "",
+             f"{'frequency (Hz)':>15} {'high, model':>12} {'transistors':>12} {'low, model':>12} {'transistors':>12}"]
     frequency = spectra["high"][0]
-    lines.append(f"{'frequency (Hz)':>15} {'high range':>12} {'low range':>12}")
     for decade in range(8):
-        index = int(np.argmin(np.abs(frequency - 10**decade)))
-        lines.append(f"{frequency[index]:15.4g} {spectra['high'][1][index] * 1e12:12.4g} {spectra['low'][1][index] * 1e12:12.4g}")
-    at_1k = int(np.argmin(np.abs(frequency - 1e3)))
-    lines += ["", f"High range at 1 kHz: {spectra['high'][1][at_1k] * 1e12:.4g} pA/rtHz (specification: at most 2 pA/rtHz).",
-              f"Fitted op-amp noise: en {parameters['en'] * 1e9:.3g} nV/rtHz with a 1/f corner of {parameters['en_corner']:.3g} Hz,"
-              f" in {parameters['in'] * 1e12:.3g} pA/rtHz into each input with a 1/f corner of {parameters['in_corner']:.3g} Hz."]
+        row = [f"{10**decade:15.4g}"]
+        for range_name in ("high", "low"):
+            for curve in (spectra[range_name], transistors[range_name]):
+                density = np.interp(decade, np.log10(curve[0]), curve[1])
+                row.append(f"{density * 1e12:12.4g}")
+        lines.append(" ".join(row))
+    lines += ["", f"Fitted op-amp noise: en {parameters['en'] * 1e9:.3g} nV/rtHz with a corner of {parameters['en_corner']:.3g} Hz"
+              f" and a slope of 1/f^{parameters['en_exponent']:.2f} in power,",
+              f"in {parameters['in'] * 1e12:.3g} pA/rtHz into each input with a corner of {parameters['in_corner']:.3g} Hz"
+              f" and a slope of 1/f^{parameters['in_exponent']:.2f}."]
     return lines
 
 
@@ -151,7 +168,8 @@ def zt_record(root):
             simulate_model(root, folder, name, parameters, range_name,
                            f"ac dec 40 1k 200meg\nwrdata {name}.txt v(outp) - v(outn)")
             frequency, output = read_complex(folder / f"{name}.txt", 1)
-            at_compare = model.transimpedance_db(output[model.compare_index(frequency)])
+            magnitude_db = 20 * np.log10(np.abs(output))
+            at_compare = float(np.interp(np.log10(model.COMPARE_HZ), np.log10(frequency), magnitude_db))
             edge, peaking = bandwidth(frequency, output)
             error = at_compare - 20 * math.log10(NOMINAL_OHM[range_name])
             lines.append(f"{corner:>8} {range_name:>6} {at_compare:20.3f} {error:11.3f} {edge / 1e6:12.3f} {peaking:13.2f}")

@@ -60,10 +60,12 @@ def test_feedback_fit_refuses_a_reversed_current():
 
 def test_flicker_fit_known_answer():
     frequency = np.logspace(0, 6, 61)
-    density = 7e-9 * np.sqrt(1 + 3e3 / frequency)
-    white, corner = model.fit_flicker(frequency, density, 100e3)
-    assert white == pytest.approx(7e-9, rel=1e-6)
-    assert corner == pytest.approx(3e3, rel=1e-6)
+    for exponent in (1.0, 1.2):
+        density = 7e-9 * np.sqrt(1 + (3e3 / frequency) ** exponent)
+        white, corner, fitted_exponent = model.fit_flicker(frequency, density, 100e3)
+        assert white == pytest.approx(7e-9, rel=1e-3)
+        assert corner == pytest.approx(3e3, rel=1e-3)
+        assert fitted_exponent == pytest.approx(exponent, abs=1e-9)
 
 
 def test_current_noise_known_answer():
