@@ -51,3 +51,29 @@ Offset was set by the npn units
 With four npn units a side the untrimmed output offset was -13.3 to +12.7 mV at 3 sigma, against the 10 mV
 stretch figure. The PDK draws each npn13G2 instance's area with a 10% sigma whatever its size, so only the
 unit count lowers the VBE mismatch. Eight units a side meet the stretch figure (record of attempts).
+
+The model's operating point failed
+----------------------------------
+
+The first build of the Verilog-A model gave NaN at every node of the operating point. Its drive limit was
+the supply voltage, and ngspice starts from all nodes at 0 V, so the first iteration divided by zero. The
+range switch was also written as a logistic with exp, whose derivative is inf over inf far from the
+threshold. The drive is now limited by a fixed parameter (drive_limit, 4 V), and the switch is a logistic
+written with tanh, whose derivative stays finite.
+
+The op-amp's second pole could not be fitted at unity gain
+----------------------------------------------------------
+
+The model bench first took the second pole from the phase at the unity-gain frequency of the unloaded
+op-amp core. At tt that phase is -86.5 degrees at 14.2 MHz, less lag than the first pole alone gives,
+because the left-half-plane zero of Rz and Cc leads the phase up to about 100 MHz. The fit now takes the
+second pole where the phase beyond the first pole falls through -45 degrees, which lies between 300 and
+400 MHz. The load pole is made in the model by rout and the loads, as in the circuit.
+
+The model's 1/f noise fell short at 1 Hz
+----------------------------------------
+
+With a 1/f slope of exactly 1, the model's input-referred noise was 18.4 pA/rtHz at 1 Hz in the high range
+at tt against 23.4 pA/rtHz on the transistors, 21 % low, while it agreed within 5 % at 1 kHz. The
+transistors' voltage noise falls a little faster than 1/f. The fit now also finds the slope (1/f^1.12 in
+power at tt), and the model agrees within 2 % from 1 Hz to 1 MHz (noise record).
