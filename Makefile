@@ -51,7 +51,7 @@ doc/layout_%.png: build/layout/%.gds layout/render.py
 	$(PYTHON_EXE) layout/render.py $< $@ 1000
 
 # run the 20 kHz tone bench at typical
-sim: netlist layout
+sim: netlist layout model
 	signoff sim signoff/plevo.toml func --corner tt
 
 # long records from the model, written into doc/records/

@@ -45,8 +45,10 @@ MODEL_FIGURES = [
     ("clo", "fF", 1e15, "Low-range branch capacitance"),
     ("en", "nV/rtHz", 1e9, "Input voltage noise, white"),
     ("en_corner", "Hz", 1, "Input voltage noise, 1/f corner"),
+    ("en_exponent", "", 1, "Input voltage noise, slope of the 1/f part in power"),
     ("in", "pA/rtHz", 1e12, "Input current noise, white"),
     ("in_corner", "Hz", 1, "Input current noise, 1/f corner"),
+    ("in_exponent", "", 1, "Input current noise, slope of the 1/f part in power"),
     ("idd", "uA", 1e6, "Supply current"),
     ("riref", "kOhm", 1e-3, "iref pin resistance at 10 uA"),
     ("zt_high_delta", "dB", 1, "Model less transistors, 100 kHz, high range"),
@@ -97,7 +99,7 @@ PLOT_DPI = 100
 
 MARKER = re.compile(r"<!-- (BEGIN|END) generated: ([\w-]+) -->")
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
-LOGS = ("run.log", "post.log")
+LOGS = ("run.log", "post.log", "command.log")
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 CORE_CELLS = ("plevo_input_stage", "plevo_second_stage")
 FULL_SCALE_VPP = 0.8

@@ -75,7 +75,7 @@ severity, the fix carried into the design and the bench or sign-off row that cov
      - The rppd corner alone moves the transimpedance by about 0.9 dB against the model's 0.3 dB agreement.
      - minor
      - The model takes Rf, Rlo with the switch at 1.1 V, and Cf from block simulations at each corner.
-     - model bench (not built yet, listed in signoff/pending)
+     - model bench (model_high, model_low at every corner), which fits the feedback network of side 1 in each range at 100 kHz
    * - R11
      - With its n-well at vdd, the switch PMOS has its largest body bias at 1.98 V, so its resistance peaks
        on slow silicon at high supply and -20 C, a condition that no corner of the table runs. The plan's
@@ -160,8 +160,8 @@ severity, the fix carried into the design and the bench or sign-off row that cov
    * - R22
      - The class-A output stage clips the low range at about 1.8 times its full-scale current.
      - minor
-     - No change. The datasheet will give each range's clipping current from a bench.
-     - not built yet, listed in signoff/pending (datasheet)
+     - No change. The datasheet gives each range's clipping current from a bench.
+     - clip bench (information at every corner), and the datasheet's full-scale and clipping table
    * - R23
      - The cmc net is sensitive to wiring, and it runs between the CMFB and the input stage, outside the
        drawn core.

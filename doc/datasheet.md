@@ -152,12 +152,27 @@ This section is written by `make datasheet` from a sign-off run.
 
 ## Behavioural model
 
-A Verilog-A model of the channel (model/plevo.va) can stand in for the transistors in your system
-simulations, where a transistor-level run would be too long. Compile it with `make model`. It contains a
-two-pole op-amp, both feedback networks with a smooth switch on rsel, the input noise and the supply
-current. The model testbench fits its parameters from block simulations at each corner and compares the
-model's transimpedance at 100 kHz with that of the transistors, which rows model_high and model_low hold.
-The parameters of the sign-off run are given below.
+A Verilog-A model of the channel (model/plevo.va, module plevo_va) can stand in for the transistors in
+your system simulations, where a transistor-level run would be too long. Compile it with `make model`,
+which runs OpenVAF and writes build/model/plevo.osdi, load that file in ngspice with an `osdi` line in
+your .spiceinit, and place it with the same ports as the transistor cell:
+
+    .model plevo_card plevo_va rf=24.99k cf=1.21p rlo=2.78k
+    nplevo inp inn outp outn rsel iref vcmref vdd vss plevo_card
+
+The model contains a two-pole op-amp with input capacitance and output resistance, both feedback networks
+with a smooth switch on rsel, the output common mode held at vcmref, input voltage and current noise with
+white and 1/f parts, the feedback resistors' thermal noise, output limits short of the rails with the
+class-A stage's limited sink current, and the supply current. Its defaults are the typical fit. The model
+testbench fits the parameters from block simulations at each corner (the op-amp core open loop and the
+feedback network of each range) and compares the model's transimpedance at 100 kHz with that of the
+transistor channel, which rows model_high and model_low hold.
+
+The model has no offset, mismatch, start-up behaviour or charge injection from the range switch. Its
+output limits are the clipping testbench's at tt at every corner. Above a few MHz it is approximate: the
+long records in doc/records/ compare its noise with the transistors' and give its bandwidth at each
+corner, beside the transistor figures of the sign-off run. The parameters of each corner in the sign-off
+run are given below.
 
 <!-- BEGIN generated: model -->
 
