@@ -1,0 +1,160 @@
+"""Clipping current and overload recovery."""
+
+import numpy as np
+
+from plevo_meas.settle import vce_max
+from plevo_meas.wrdata import MeasurementError, read_columns, report, run_folder, run_script
+
+TRANSIMPEDANCE = {"high": 50e3, "low": 5e3}
+FULL_SCALE_VOLTS = 0.4
+COMPRESSION_DB = 1.0
+
+# fit the small-signal slope up to half full scale
+SMALL_SIGNAL_SHARE = 0.5
+
+# A fall smaller than this counts as solver noise, not as a fold in the transfer curve.
+MONOTONIC_TOLERANCE = 1e-3
+
+RECOVERY_BAND = 0.01
+SETTLED_SPAN = 5e-6
+
+
+def check_ratio(value, expected, label):
+    """Fail unless a value lies within 3.5 dB of what the range should give."""
+    if expected == 0:
+        raise MeasurementError(f"{label}: nothing to compare with, since the expected value is zero")
+    ratio = value / expected
+    if not 2 / 3 < ratio < 3 / 2:
+        raise MeasurementError(f"{label}: {value:.4g} is {ratio:.3g} times the expected {expected:.4g}")
+    return value
+
+
+def polarity(current):
+    """Return +1 or -1 for a sweep that starts at zero and runs one way."""
+    if current[0] != 0:
+        raise MeasurementError(f"sweep starts at {current[0]:.3g} A, not at zero")
+    steps = np.diff(current)
+    if not (np.all(steps > 0) or np.all(steps < 0)):
+        raise MeasurementError("sweep current does not run one way")
+    return 1.0 if current[-1] > 0 else -1.0
+
+
+def small_signal_transimpedance(current, output, limit):
+    """Return the slope of a straight line through the sweep up to limit."""
+    near = np.abs(current) <= limit
+    if np.count_nonzero(near) < 3:
+        raise MeasurementError(f"fewer than three sweep points up to {limit * 1e6:.3g} uA")
+    return float(np.polyfit(current[near], output[near], 1)[0])
+
+
+def response(current, output):
+    """Return the input magnitude and the output change from zero input, both signed with the input."""
+    sign = polarity(current)
+    return sign * current, sign * (output - output[0])
+
+
+def clipping_current(current, output, transimpedance):
+    """Return the input magnitude at which the output falls COMPRESSION_DB short of transimpedance times the input."""
+    magnitude, change = response(current, output)
+    ratio = change[1:] / (transimpedance * magnitude[1:])
+    limit = 10 ** (-COMPRESSION_DB / 20)
+    short = np.nonzero(ratio < limit)[0]
+    if len(short) == 0:
+        raise MeasurementError(f"the output never falls {COMPRESSION_DB:g} dB short up to {magnitude[-1] * 1e6:.4g} uA")
+    index = short[0]
+    if index == 0:
+        raise MeasurementError(f"the output is already {COMPRESSION_DB:g} dB short at the first sweep step")
+    share = (ratio[index - 1] - limit) / (ratio[index - 1] - ratio[index])
+    return float(magnitude[index] + share * (magnitude[index + 1] - magnitude[index]))
+
+
+def output_at(current, output, magnitude):
+    """Return the output, signed with the input, at an input magnitude inside the sweep."""
+    sign = polarity(current)
+    swept = sign * current
+    if magnitude > swept[-1]:
+        raise MeasurementError(f"{magnitude * 1e6:.4g} uA lies beyond the sweep's {swept[-1] * 1e6:.4g} uA")
+    return float(np.interp(magnitude, swept, sign * output))
+
+
+def is_monotonic(current, output, tolerance=MONOTONIC_TOLERANCE):
+    """Return whether the output, signed with the input, never falls more than tolerance below its peak so far."""
+    signed = response(current, output)[1]
+    return bool(np.all(signed >= np.maximum.accumulate(signed) - tolerance))
+
+
+def recovery_time(time, current, output, band=RECOVERY_BAND):
+    """Return the time from the pulse's release until the output stays within band of its final value."""
+    base, peak = current[-1], np.max(current)
+    if peak - base <= abs(base) * 1e-3:
+        raise MeasurementError("no overload pulse in the input current")
+    raised = np.nonzero(current > base + 0.01 * (peak - base))[0]
+    if raised[-1] == len(time) - 1:
+        raise MeasurementError("the overload pulse is never released")
+    release = raised[-1] + 1
+
+    final = output[-1]
+    if final == 0:
+        raise MeasurementError("final output is zero, so no relative band exists")
+    error = np.abs(output - final) / abs(final)
+    outside = np.nonzero(error[release:] > band)[0]
+    if len(outside) == 0:
+        return 0.0
+    last = release + outside[-1]
+    if last == len(time) - 1:
+        raise MeasurementError("the output is outside the band at the end of the run")
+    share = (error[last] - band) / (error[last] - error[last + 1])
+    settled = time[last] + share * (time[last + 1] - time[last])
+    if time[-1] - settled < SETTLED_SPAN:
+        raise MeasurementError(
+            f"the output holds the band for only {(time[-1] - settled) * 1e6:.3g} us before the run ends"
+        )
+    return float(settled - time[release])
+
+
+def sweep_range(folder, name):
+    """Print the clipping figures of one range from its two sweeps and its recovery run."""
+    nominal = TRANSIMPEDANCE[name]
+    full_scale = FULL_SCALE_VOLTS / nominal
+
+    # clip each polarity against its own small-signal slope
+    clips = []
+    twice = []
+    monotonic = True
+    vce = []
+    for direction in ("positive", "negative"):
+        current, output, collector1, collector2, tail, _, _ = read_columns(folder / f"clip_{name}_{direction}.txt", 6)
+        transimpedance = check_ratio(
+            small_signal_transimpedance(current, output, SMALL_SIGNAL_SHARE * full_scale),
+            nominal,
+            f"{name} range {direction} small-signal transimpedance",
+        )
+        clips.append(clipping_current(current, output, transimpedance))
+        twice.append(output_at(current, output, 2 * clips[-1]))
+        monotonic = monotonic and is_monotonic(current, output)
+        vce.append(vce_max(collector1, collector2, tail))
+        print(f"clip: {name} range, {direction} sweep clips at {clips[-1] * 1e6:.4g} uA", flush=True)
+    worst = int(np.argmin(clips))
+
+    # time the recovery from the overload pulse
+    time, current, output, collector1, collector2, tail, _, _ = read_columns(folder / f"clip_recovery_{name}.txt", 7)
+    check_ratio(output[-1], nominal * current[-1], f"{name} range final output")
+    vce.append(vce_max(collector1, collector2, tail))
+
+    report(f"clip_{name}_ua", clips[worst] * 1e6)
+    report(f"clip_{name}_fs", clips[worst] / full_scale)
+    report(f"vod_twice_{name}", twice[worst])
+    report(f"monotonic_{name}", int(monotonic))
+    report(f"vce_max_{name}", max(vce))
+    report(f"overdrive_{name}", np.max(current) / clips[worst])
+    report(f"recovery_{name}_us", recovery_time(time, current, output) * 1e6)
+
+
+def main():
+    folder = run_folder()
+    for name in TRANSIMPEDANCE:
+        sweep_range(folder, name)
+
+
+if __name__ == "__main__":
+    run_script("clip", main)

@@ -1,0 +1,210 @@
+"""Tests of the clipping and overload recovery figures."""
+
+import numpy as np
+import pytest
+
+from plevo_meas.clip import (
+    clipping_current,
+    is_monotonic,
+    main,
+    output_at,
+    recovery_time,
+    small_signal_transimpedance,
+)
+from plevo_meas.wrdata import MeasurementError
+
+# A hard limit at 0.6 V on 5 kOhm falls 1 dB short where 5 kOhm times the current is 0.6 V times 10^(1/20).
+LIMIT_VOLTS = 0.6
+LIMIT_CLIP = LIMIT_VOLTS * 10 ** (1 / 20) / 5e3
+
+
+def limiter(current, transimpedance=5e3, limit=LIMIT_VOLTS, offset=0.003, reversal=None):
+    """Output of a channel that clips hard and, beyond reversal amperes, swings to the wrong rail."""
+    output = offset + np.clip(transimpedance * current, -limit, limit)
+    if reversal is not None:
+        output = np.where(np.abs(current) > reversal, offset - 1.8 * np.sign(current), output)
+    return output
+
+
+def sweep(stop, step):
+    count = int(round(abs(stop / step))) + 1
+    return np.linspace(0, stop, count)
+
+
+def test_small_signal_slope_ignores_offset():
+    current = sweep(640e-6, 5e-6)
+    assert small_signal_transimpedance(current, limiter(current), 40e-6) == pytest.approx(5e3)
+
+
+def test_small_signal_needs_three_points():
+    current = sweep(640e-6, 50e-6)
+    with pytest.raises(MeasurementError, match="three"):
+        small_signal_transimpedance(current, limiter(current), 40e-6)
+
+
+@pytest.mark.parametrize("stop", [640e-6, -640e-6])
+def test_clipping_current_of_hard_limit(stop):
+    current = sweep(stop, 5e-6)
+    assert clipping_current(current, limiter(current), 5e3) == pytest.approx(LIMIT_CLIP, rel=2e-3)
+
+
+def test_clipping_current_follows_the_given_slope():
+    current = sweep(640e-6, 5e-6)
+    assert clipping_current(current, limiter(current), 2.5e3) == pytest.approx(2 * LIMIT_CLIP, rel=2e-3)
+    with pytest.raises(MeasurementError, match="first sweep step"):
+        clipping_current(current, limiter(current), 10e3)
+
+
+def test_reversed_output_is_not_taken_for_gain():
+    """Past the reversal the output's size is close to linear again, which a magnitude would miss."""
+    current = sweep(640e-6, 5e-6)
+    output = limiter(current, limit=2.0, reversal=350e-6)
+    assert clipping_current(current, output, 5e3) == pytest.approx(350e-6, abs=5e-6)
+
+
+def test_no_clipping_in_sweep_fails():
+    current = sweep(100e-6, 5e-6)
+    with pytest.raises(MeasurementError, match="never falls"):
+        clipping_current(current, limiter(current), 5e3)
+
+
+def test_sweep_not_from_zero_fails():
+    current = sweep(640e-6, 5e-6) + 5e-6
+    with pytest.raises(MeasurementError, match="not at zero"):
+        clipping_current(current, limiter(current), 5e3)
+
+
+@pytest.mark.parametrize("stop", [640e-6, -640e-6])
+def test_output_at_is_signed_with_the_input(stop):
+    current = sweep(stop, 5e-6)
+    sign = np.sign(stop)
+    output = limiter(current, reversal=300e-6)
+    assert output_at(current, output, 2 * LIMIT_CLIP) == pytest.approx(LIMIT_VOLTS + sign * 0.003)
+    assert output_at(current, output, 400e-6) == pytest.approx(-1.8 + sign * 0.003)
+    with pytest.raises(MeasurementError, match="beyond"):
+        output_at(current, output, 700e-6)
+
+
+@pytest.mark.parametrize("stop", [640e-6, -640e-6])
+def test_monotonic(stop):
+    current = sweep(stop, 5e-6)
+    assert is_monotonic(current, limiter(current))
+    assert not is_monotonic(current, limiter(current, reversal=300e-6))
+
+    # a slow sag of 5 mV in steps under 1 mV, then a wobble of 0.5 mV
+    sagging = limiter(current) - np.sign(stop) * np.where(np.abs(current) > 500e-6, 0.005 * (np.abs(current) - 500e-6) / 140e-6, 0)
+    assert not is_monotonic(current, sagging)
+    wobbling = limiter(current) - np.sign(stop) * 0.0005 * (np.arange(len(current)) % 2)
+    assert is_monotonic(current, wobbling)
+
+
+def recovery(tau=0.3e-6, start=-1.9, final=0.2, base=40e-6, peak=480e-6):
+    """Half full scale, a pulse from 5 to 10 us, then an exponential return from start to final."""
+    time = np.concatenate([np.linspace(0, 10e-6, 1001), np.linspace(10.01e-6, 25e-6, 1500)])
+    current = np.interp(time, [0, 1e-6, 5e-6, 5.01e-6, 10e-6, 10.01e-6], [0, base, base, peak, peak, base])
+    after = np.clip(time - 10.01e-6, 0, None)
+    output = np.where(time < 10.01e-6, start, final + (start - final) * np.exp(-after / tau))
+    return time, current, output
+
+
+def test_recovery_of_known_decay():
+    time, current, output = recovery()
+    expected = 0.3e-6 * np.log(2.1 / 0.002)
+    assert recovery_time(time, current, output) == pytest.approx(expected, rel=1e-2)
+
+
+def test_recovery_from_above():
+    time, current, output = recovery(tau=0.6e-6, start=1.7)
+    expected = 0.6e-6 * np.log(1.5 / 0.002)
+    assert recovery_time(time, current, output) == pytest.approx(expected, rel=1e-2)
+
+
+def test_recovery_without_pulse_fails():
+    time, _, output = recovery()
+    with pytest.raises(MeasurementError, match="no overload pulse"):
+        recovery_time(time, np.full_like(time, 40e-6), output)
+
+
+def test_recovery_too_late_fails():
+    time, current, output = recovery(tau=3e-6)
+    with pytest.raises(MeasurementError, match="band"):
+        recovery_time(time, current, output)
+
+
+def sweep_file(path, stop, step, limit, collector_peak=1.0):
+    current = sweep(stop, step)
+    transimpedance = 50e3 if abs(stop) < 200e-6 else 5e3
+    output = limiter(current, transimpedance=transimpedance, limit=limit, reversal=0.9 * abs(stop))
+    tail = np.full_like(current, 0.4)
+    first = np.where(np.arange(len(current)) == 7, 0.4 + collector_peak, 1.0)
+    second = np.full_like(current, 1.0)
+    inputs = np.full_like(current, 1.1)
+    np.savetxt(path, np.column_stack([current, output, first, second, tail, inputs, inputs]))
+
+
+def recovery_file(path, base, peak, final, collector_peak=1.0):
+    time, current, output = recovery(final=final, base=base, peak=peak)
+    tail = np.full_like(time, 0.4)
+    first = np.where(np.arange(len(time)) == 1200, 0.4 + collector_peak, 1.0)
+    inputs = np.full_like(time, 1.1)
+    np.savetxt(path, np.column_stack([time, current, output, first, np.full_like(time, 1.0), tail, inputs, inputs]))
+
+
+def bench_files(folder, high_limits=(1.4, 1.4), low_limits=(0.7, 0.7), high_final=0.2, vces=(1.0, 1.0, 1.0)):
+    sweep_file(folder / "clip_high_positive.txt", 120e-6, 2e-6, high_limits[0], vces[0])
+    sweep_file(folder / "clip_high_negative.txt", -120e-6, -2e-6, high_limits[1], vces[1])
+    recovery_file(folder / "clip_recovery_high.txt", 4e-6, 96e-6, high_final, vces[2])
+    sweep_file(folder / "clip_low_positive.txt", 640e-6, 5e-6, low_limits[0])
+    sweep_file(folder / "clip_low_negative.txt", -640e-6, -5e-6, low_limits[1])
+    recovery_file(folder / "clip_recovery_low.txt", 40e-6, 480e-6, 0.2)
+
+
+def run_main(folder, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    main()
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)}
+
+
+@pytest.mark.parametrize("order", ["positive smaller", "negative smaller"])
+def test_bench_takes_the_smaller_polarity(tmp_path, monkeypatch, capsys, order):
+    limits = (1.2, 1.5) if order == "positive smaller" else (1.5, 1.2)
+    bench_files(tmp_path, high_limits=limits)
+    printed = run_main(tmp_path, monkeypatch, capsys)
+    clip = 1.2 * 10 ** (1 / 20) / 50e3
+    assert printed["clip_high_ua"] == pytest.approx(clip * 1e6, rel=1e-2)
+    assert printed["clip_high_fs"] == pytest.approx(clip / 8e-6, rel=1e-2)
+    assert printed["vod_twice_high"] == pytest.approx(1.2 + 0.003 * (1 if order == "positive smaller" else -1), rel=1e-3)
+    assert printed["overdrive_high"] == pytest.approx(96e-6 / clip, rel=1e-2)
+    assert printed["clip_low_ua"] == pytest.approx(0.7 * 10 ** (1 / 20) / 5e3 * 1e6, rel=1e-2)
+    assert printed["monotonic_high"] == 0
+    assert printed["recovery_low_us"] == pytest.approx(0.3 * np.log(2.1 / 0.002), rel=1e-2)
+
+
+@pytest.mark.parametrize("vces", [(1.3, 0.9, 1.1), (0.9, 1.1, 1.3), (1.1, 1.3, 0.9)])
+def test_bench_takes_the_largest_vce(tmp_path, monkeypatch, capsys, vces):
+    bench_files(tmp_path, vces=vces)
+    printed = run_main(tmp_path, monkeypatch, capsys)
+    assert printed["vce_max_high"] == pytest.approx(1.3)
+    assert printed["vce_max_low"] == pytest.approx(1.0)
+
+
+def test_bench_with_wrong_final_value_fails(tmp_path, monkeypatch, capsys):
+    bench_files(tmp_path, high_final=-0.2)
+    with pytest.raises(MeasurementError, match="final output"):
+        run_main(tmp_path, monkeypatch, capsys)
+
+
+def test_bench_missing_file_fails(tmp_path, monkeypatch, capsys):
+    bench_files(tmp_path)
+    (tmp_path / "clip_low_negative.txt").unlink()
+    with pytest.raises(MeasurementError, match="no such file"):
+        run_main(tmp_path, monkeypatch, capsys)
+
+
+def test_bench_garbled_file_fails(tmp_path, monkeypatch, capsys):
+    bench_files(tmp_path)
+    path = tmp_path / "clip_recovery_high.txt"
+    path.write_text(path.read_text().replace("e-", "x-", 1))
+    with pytest.raises(MeasurementError, match="unreadable"):
+        run_main(tmp_path, monkeypatch, capsys)

@@ -136,7 +136,7 @@ time.
 | spice/plevo.spice | The top cell, which instantiates the leaves and nothing else. |
 | layout/ | One Magic script for each drawn cell, a GDS post-step that adds the resistor layers that Magic leaves out, and the picture renderer. `make layout` builds the GDS, `make pictures` the PNGs in doc/. |
 | benches/ | One ngspice deck for each bench, with a shared fixture (source impedance, load, range pin). |
-| plevo_meas/ | Measurements that a `.meas` can't make: loop gain, settling, start-up, tone. |
+| plevo_meas/ | Measurements that a `.meas` can't make: loop gain, settling, start-up, tone, clipping. |
 | tests/ | pytest tests of plevo_meas. Test inputs written by the project are in tests/cases, planted faults in tests/faults. |
 | signoff/ | The two sign-off configurations, the locked limits and the pending list. |
 | doc/ | The design review, design notes, the record of attempts and the layout pictures. |
@@ -155,6 +155,7 @@ time.
 | func | `.tran` with a 20 kHz tone in both ranges | gain_high_err, gain_low_err, thd_high |
 | mc | the ac deck, 30 mismatch samples at ss_cold and ss_hot | pass |
 | offset | short `.tran` with zero input, 30 mismatch samples at tt | vos |
+| clip | `.dc` sweeps of the input current both ways in each range, and a `.tran` overload pulse in each range | clip_high_ua, clip_low_ua and the other clipping figures, for the datasheet and judged by no row |
 
 The settling and start-up errors are magnitudes. Each final value comes from a separate channel in the same
 deck that is held settled in the same range, and the measurement fails when that channel's transimpedance
