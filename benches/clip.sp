@@ -3,44 +3,58 @@ Plevo clipping and overload recovery
 .param source_noise=1
 .include $ROOT/benches/fixture.inc
 
+* high range, with a pulse from half full scale to 12 times full scale
+.param range_volts={vdd} pulse_base=4u pulse_peak=96u
+
 xchannel inp inn outp outn rsel_drive iref vcmref vdd plevo_fixture
 vsupply vdd 0 {vdd}
 vreference vcmref 0 {vcmref}
 ireference 0 iref 10u
-vrange rsel_drive 0 {vdd}
+vrange rsel_drive 0 {range_volts}
 
-* The sweeps move the dc value and the transients follow the pwl, which starts from the same zero.
-* High range: half full scale, then 12 times full scale for 5 us, with 10 ns edges.
-isignal inn inp dc 0 pwl(0 0 1u 4u 5u 4u 5.01u 96u 10u 96u 10.01u 4u)
+* The sweeps move the dc value, and the transients follow the pwl, which starts from the same zero.
+isignal inn inp dc 0 pwl(0 0 1u {pulse_base} 5u {pulse_base} 5.01u {pulse_peak} 10u {pulse_peak} 10.01u {pulse_base})
 
 .control
 set wr_singlescale
-save outp outn inp inn xchannel.xdut.c1 xchannel.xdut.c2 xchannel.xdut.tail @isignal[current]
+set probes = ( outp outn inp inn xchannel.xdut.c1 xchannel.xdut.c2 xchannel.xdut.tail @isignal[current] )
 
-* Each sweep starts from the zero-input operating point. The post script checks the small-signal
-* transimpedance of every sweep, which a loop left in a false state would fail.
+* Reset before each analysis, because ngspice seeds an operating point with the last analysis's
+* solution, which left the low-range sweep in a false state at ss_hot. A reset also drops the saves.
 
 * sweep the high range both ways
+save $probes
 dc isignal 0 120u 2u
 wrdata clip_high_positive.txt v(outp,outn) v(xchannel.xdut.c1) v(xchannel.xdut.c2) v(xchannel.xdut.tail) v(inp) v(inn)
+reset
+save $probes
 dc isignal 0 -120u -2u
 wrdata clip_high_negative.txt v(outp,outn) v(xchannel.xdut.c1) v(xchannel.xdut.c2) v(xchannel.xdut.tail) v(inp) v(inn)
 
 * overload the high range
+reset
+save $probes
 tran 10n 25u 0 50n
 wrdata clip_recovery_high.txt @isignal[current] v(outp,outn) v(xchannel.xdut.c1) v(xchannel.xdut.c2) v(xchannel.xdut.tail) v(inp) v(inn)
 
-* switch to the low range, with a pulse of 6 times full scale
-alter vrange dc=0
-alter @isignal[pwl] = [ 0 0 1u 40u 5u 40u 5.01u 480u 10u 480u 10.01u 40u ]
+* switch to the low range, with a pulse to 6 times full scale
+alterparam range_volts=0
+alterparam pulse_base=40u
+alterparam pulse_peak=480u
 
 * sweep the low range both ways
+reset
+save $probes
 dc isignal 0 640u 5u
 wrdata clip_low_positive.txt v(outp,outn) v(xchannel.xdut.c1) v(xchannel.xdut.c2) v(xchannel.xdut.tail) v(inp) v(inn)
+reset
+save $probes
 dc isignal 0 -640u -5u
 wrdata clip_low_negative.txt v(outp,outn) v(xchannel.xdut.c1) v(xchannel.xdut.c2) v(xchannel.xdut.tail) v(inp) v(inn)
 
 * overload the low range
+reset
+save $probes
 tran 10n 25u 0 50n
 wrdata clip_recovery_low.txt @isignal[current] v(outp,outn) v(xchannel.xdut.c1) v(xchannel.xdut.c2) v(xchannel.xdut.tail) v(inp) v(inn)
 .endc
