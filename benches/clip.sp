@@ -21,15 +21,12 @@ set probes = ( outp outn inp inn xchannel.xdut.c1 xchannel.xdut.c2 xchannel.xdut
 
 * Reset before each analysis, because ngspice seeds an operating point with the last analysis's
 * solution, which left the low-range sweep in a false state at ss_hot. A reset also drops the saves.
+* Negative inputs are not swept, because the channel is symmetric (design notes).
 
-* sweep the high range both ways
+* sweep the high range
 save $probes
 dc isignal 0 120u 2u
-wrdata clip_high_positive.txt v(outp,outn) v(xchannel.xdut.c1) v(xchannel.xdut.c2) v(xchannel.xdut.tail) v(inp) v(inn)
-reset
-save $probes
-dc isignal 0 -120u -2u
-wrdata clip_high_negative.txt v(outp,outn) v(xchannel.xdut.c1) v(xchannel.xdut.c2) v(xchannel.xdut.tail) v(inp) v(inn)
+wrdata clip_high.txt v(outp,outn) v(xchannel.xdut.c1) v(xchannel.xdut.c2) v(xchannel.xdut.tail) v(inp) v(inn)
 
 * overload the high range
 reset
@@ -42,15 +39,11 @@ alterparam range_volts=0
 alterparam pulse_base=40u
 alterparam pulse_peak=480u
 
-* sweep the low range both ways
+* sweep the low range
 reset
 save $probes
 dc isignal 0 640u 5u
-wrdata clip_low_positive.txt v(outp,outn) v(xchannel.xdut.c1) v(xchannel.xdut.c2) v(xchannel.xdut.tail) v(inp) v(inn)
-reset
-save $probes
-dc isignal 0 -640u -5u
-wrdata clip_low_negative.txt v(outp,outn) v(xchannel.xdut.c1) v(xchannel.xdut.c2) v(xchannel.xdut.tail) v(inp) v(inn)
+wrdata clip_low.txt v(outp,outn) v(xchannel.xdut.c1) v(xchannel.xdut.c2) v(xchannel.xdut.tail) v(inp) v(inn)
 
 * overload the low range
 reset

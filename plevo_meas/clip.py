@@ -113,40 +113,31 @@ def recovery_time(time, current, output, band=RECOVERY_BAND):
 
 
 def sweep_range(folder, name):
-    """Print the clipping figures of one range from its two sweeps and its recovery run."""
+    """Print the clipping figures of one range from its sweep and its recovery run."""
     nominal = TRANSIMPEDANCE[name]
     full_scale = FULL_SCALE_VOLTS / nominal
 
-    # clip each polarity against its own small-signal slope
-    clips = []
-    twice = []
-    monotonic = True
-    vce = []
-    for direction in ("positive", "negative"):
-        current, output, collector1, collector2, tail, _, _ = read_columns(folder / f"clip_{name}_{direction}.txt", 6)
-        transimpedance = check_ratio(
-            small_signal_transimpedance(current, output, SMALL_SIGNAL_SHARE * full_scale),
-            nominal,
-            f"{name} range {direction} small-signal transimpedance",
-        )
-        clips.append(clipping_current(current, output, transimpedance))
-        twice.append(output_at(current, output, 2 * clips[-1]))
-        monotonic = monotonic and is_monotonic(current, output)
-        vce.append(vce_max(collector1, collector2, tail))
-        print(f"clip: {name} range, {direction} sweep clips at {clips[-1] * 1e6:.4g} uA", flush=True)
-    worst = int(np.argmin(clips))
+    # clip against the sweep's own small-signal slope
+    current, output, collector1, collector2, tail, _, _ = read_columns(folder / f"clip_{name}.txt", 6)
+    transimpedance = check_ratio(
+        small_signal_transimpedance(current, output, SMALL_SIGNAL_SHARE * full_scale),
+        nominal,
+        f"{name} range small-signal transimpedance",
+    )
+    clip = clipping_current(current, output, transimpedance)
+    vce = [vce_max(collector1, collector2, tail)]
+    print(f"clip: {name} range, {transimpedance:.5g} Ohm at small signal, clips at {clip * 1e6:.4g} uA", flush=True)
+    report(f"clip_{name}_ua", clip * 1e6)
+    report(f"clip_{name}_fs", clip / full_scale)
+    report(f"vod_twice_{name}", output_at(current, output, 2 * clip))
+    report(f"monotonic_{name}", int(is_monotonic(current, output)))
 
     # time the recovery from the overload pulse
     time, current, output, collector1, collector2, tail, _, _ = read_columns(folder / f"clip_recovery_{name}.txt", 7)
     check_ratio(output[-1], nominal * current[-1], f"{name} range final output")
     vce.append(vce_max(collector1, collector2, tail))
-
-    report(f"clip_{name}_ua", clips[worst] * 1e6)
-    report(f"clip_{name}_fs", clips[worst] / full_scale)
-    report(f"vod_twice_{name}", twice[worst])
-    report(f"monotonic_{name}", int(monotonic))
     report(f"vce_max_{name}", max(vce))
-    report(f"overdrive_{name}", np.max(current) / clips[worst])
+    report(f"overdrive_{name}", np.max(current) / clip)
     report(f"recovery_{name}_us", recovery_time(time, current, output) * 1e6)
 
 

@@ -150,12 +150,10 @@ def recovery_file(path, base, peak, final, collector_peak=1.0):
     np.savetxt(path, np.column_stack([time, current, output, first, np.full_like(time, 1.0), tail, inputs, inputs]))
 
 
-def bench_files(folder, high_limits=(1.4, 1.4), low_limits=(0.7, 0.7), high_final=0.2, vces=(1.0, 1.0, 1.0)):
-    sweep_file(folder / "clip_high_positive.txt", 120e-6, 2e-6, high_limits[0], vces[0])
-    sweep_file(folder / "clip_high_negative.txt", -120e-6, -2e-6, high_limits[1], vces[1])
-    recovery_file(folder / "clip_recovery_high.txt", 4e-6, 96e-6, high_final, vces[2])
-    sweep_file(folder / "clip_low_positive.txt", 640e-6, 5e-6, low_limits[0])
-    sweep_file(folder / "clip_low_negative.txt", -640e-6, -5e-6, low_limits[1])
+def bench_files(folder, high_limit=1.2, high_final=0.2, vces=(1.0, 1.0)):
+    sweep_file(folder / "clip_high.txt", 120e-6, 2e-6, high_limit, vces[0])
+    recovery_file(folder / "clip_recovery_high.txt", 4e-6, 96e-6, high_final, vces[1])
+    sweep_file(folder / "clip_low.txt", 640e-6, 5e-6, 0.7)
     recovery_file(folder / "clip_recovery_low.txt", 40e-6, 480e-6, 0.2)
 
 
@@ -166,22 +164,24 @@ def run_main(folder, monkeypatch, capsys):
             (line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)}
 
 
-@pytest.mark.parametrize("order", ["positive smaller", "negative smaller"])
-def test_bench_takes_the_smaller_polarity(tmp_path, monkeypatch, capsys, order):
-    limits = (1.2, 1.5) if order == "positive smaller" else (1.5, 1.2)
-    bench_files(tmp_path, high_limits=limits)
+def test_bench_figures(tmp_path, monkeypatch, capsys):
+    bench_files(tmp_path)
     printed = run_main(tmp_path, monkeypatch, capsys)
-    clip = 1.2 * 10 ** (1 / 20) / 50e3
-    assert printed["clip_high_ua"] == pytest.approx(clip * 1e6, rel=1e-2)
-    assert printed["clip_high_fs"] == pytest.approx(clip / 8e-6, rel=1e-2)
-    assert printed["vod_twice_high"] == pytest.approx(1.2 + 0.003 * (1 if order == "positive smaller" else -1), rel=1e-3)
-    assert printed["overdrive_high"] == pytest.approx(96e-6 / clip, rel=1e-2)
-    assert printed["clip_low_ua"] == pytest.approx(0.7 * 10 ** (1 / 20) / 5e3 * 1e6, rel=1e-2)
+    clip_high = 1.2 * 10 ** (1 / 20) / 50e3
+    clip_low = 0.7 * 10 ** (1 / 20) / 5e3
+    assert printed["clip_high_ua"] == pytest.approx(clip_high * 1e6, rel=1e-2)
+    assert printed["clip_high_fs"] == pytest.approx(clip_high / 8e-6, rel=1e-2)
+    assert printed["clip_low_ua"] == pytest.approx(clip_low * 1e6, rel=1e-2)
+    assert printed["clip_low_fs"] == pytest.approx(clip_low / 80e-6, rel=1e-2)
+    assert printed["vod_twice_high"] == pytest.approx(1.203, rel=1e-3)
+    assert printed["vod_twice_low"] == pytest.approx(0.703, rel=1e-3)
     assert printed["monotonic_high"] == 0
+    assert printed["overdrive_high"] == pytest.approx(96e-6 / clip_high, rel=1e-2)
+    assert printed["overdrive_low"] == pytest.approx(480e-6 / clip_low, rel=1e-2)
     assert printed["recovery_low_us"] == pytest.approx(0.3 * np.log(2.1 / 0.002), rel=1e-2)
 
 
-@pytest.mark.parametrize("vces", [(1.3, 0.9, 1.1), (0.9, 1.1, 1.3), (1.1, 1.3, 0.9)])
+@pytest.mark.parametrize("vces", [(1.3, 0.9), (0.9, 1.3)])
 def test_bench_takes_the_largest_vce(tmp_path, monkeypatch, capsys, vces):
     bench_files(tmp_path, vces=vces)
     printed = run_main(tmp_path, monkeypatch, capsys)
@@ -195,9 +195,20 @@ def test_bench_with_wrong_final_value_fails(tmp_path, monkeypatch, capsys):
         run_main(tmp_path, monkeypatch, capsys)
 
 
+def test_bench_with_false_state_fails(tmp_path, monkeypatch, capsys):
+    """A sweep whose output starts the wrong way, as from a false operating point."""
+    bench_files(tmp_path)
+    path = tmp_path / "clip_low.txt"
+    table = np.loadtxt(path)
+    table[1, 1] = -0.38
+    np.savetxt(path, table)
+    with pytest.raises(MeasurementError, match="small-signal"):
+        run_main(tmp_path, monkeypatch, capsys)
+
+
 def test_bench_missing_file_fails(tmp_path, monkeypatch, capsys):
     bench_files(tmp_path)
-    (tmp_path / "clip_low_negative.txt").unlink()
+    (tmp_path / "clip_low.txt").unlink()
     with pytest.raises(MeasurementError, match="no such file"):
         run_main(tmp_path, monkeypatch, capsys)
 
