@@ -83,16 +83,28 @@ def is_monotonic(current, output, tolerance=MONOTONIC_TOLERANCE):
     return bool(np.all(signed >= np.maximum.accumulate(signed) - tolerance))
 
 
-def recovery_time(time, current, output, band=RECOVERY_BAND):
-    """Return the time from the pulse's release until the output stays within band of its final value."""
+def release_index(current):
+    """Return the first sample after the overload pulse that is back at the final input current."""
     base, peak = current[-1], np.max(current)
     if peak - base <= abs(base) * 1e-3:
         raise MeasurementError("no overload pulse in the input current")
     raised = np.nonzero(current > base + 0.01 * (peak - base))[0]
-    if raised[-1] == len(time) - 1:
+    if raised[-1] == len(current) - 1:
         raise MeasurementError("the overload pulse is never released")
-    release = raised[-1] + 1
+    return raised[-1] + 1
 
+
+def pulse_output(current, output):
+    """Return the output at the end of the overload pulse's top."""
+    release_index(current)
+    peak = np.max(current)
+    top = np.nonzero(current >= peak - 0.01 * (peak - current[-1]))[0]
+    return float(output[top[-1]])
+
+
+def recovery_time(time, current, output, band=RECOVERY_BAND):
+    """Return the time from the pulse's release until the output stays within band of its final value."""
+    release = release_index(current)
     final = output[-1]
     if final == 0:
         raise MeasurementError("final output is zero, so no relative band exists")
@@ -138,6 +150,7 @@ def sweep_range(folder, name):
     vce.append(vce_max(collector1, collector2, tail))
     report(f"vce_max_{name}", max(vce))
     report(f"overdrive_{name}", np.max(current) / clip)
+    report(f"vod_pulse_{name}", pulse_output(current, output))
     report(f"recovery_{name}_us", recovery_time(time, current, output) * 1e6)
 
 

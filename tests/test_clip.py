@@ -8,6 +8,7 @@ from plevo_meas.clip import (
     is_monotonic,
     main,
     output_at,
+    pulse_output,
     recovery_time,
     small_signal_transimpedance,
 )
@@ -119,6 +120,14 @@ def test_recovery_from_above():
     assert recovery_time(time, current, output) == pytest.approx(expected, rel=1e-2)
 
 
+def test_pulse_output_is_taken_at_the_top():
+    time, current, output = recovery(start=-1.9)
+    output = np.where(time < 9e-6, 1.5, output)
+    assert pulse_output(current, output) == pytest.approx(-1.9)
+    with pytest.raises(MeasurementError, match="no overload pulse"):
+        pulse_output(np.full_like(time, 40e-6), output)
+
+
 def test_recovery_without_pulse_fails():
     time, _, output = recovery()
     with pytest.raises(MeasurementError, match="no overload pulse"):
@@ -179,6 +188,7 @@ def test_bench_figures(tmp_path, monkeypatch, capsys):
     assert printed["overdrive_high"] == pytest.approx(96e-6 / clip_high, rel=1e-2)
     assert printed["overdrive_low"] == pytest.approx(480e-6 / clip_low, rel=1e-2)
     assert printed["recovery_low_us"] == pytest.approx(0.3 * np.log(2.1 / 0.002), rel=1e-2)
+    assert printed["vod_pulse_low"] == pytest.approx(-1.9)
 
 
 @pytest.mark.parametrize("vces", [(1.3, 0.9), (0.9, 1.3)])
