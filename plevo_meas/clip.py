@@ -83,6 +83,11 @@ def is_monotonic(current, output, tolerance=MONOTONIC_TOLERANCE):
     return bool(np.all(signed >= np.maximum.accumulate(signed) - tolerance))
 
 
+def veb_max(base1, base2, tail):
+    """Return the largest emitter-base reverse voltage of either side over the run."""
+    return float(np.max(tail - np.minimum(base1, base2)))
+
+
 def release_index(current):
     """Return the first sample after the overload pulse that is back at the final input current."""
     base, peak = current[-1], np.max(current)
@@ -130,7 +135,7 @@ def sweep_range(folder, name):
     full_scale = FULL_SCALE_VOLTS / nominal
 
     # clip against the sweep's own small-signal slope
-    current, output, collector1, collector2, tail, _, _ = read_columns(folder / f"clip_{name}.txt", 6)
+    current, output, collector1, collector2, tail, base1, base2 = read_columns(folder / f"clip_{name}.txt", 6)
     transimpedance = check_ratio(
         small_signal_transimpedance(current, output, SMALL_SIGNAL_SHARE * full_scale),
         nominal,
@@ -138,6 +143,7 @@ def sweep_range(folder, name):
     )
     clip = clipping_current(current, output, transimpedance)
     vce = [vce_max(collector1, collector2, tail)]
+    veb = [veb_max(base1, base2, tail)]
     print(f"clip: {name} range, {transimpedance:.5g} Ohm at small signal, clips at {clip * 1e6:.4g} uA", flush=True)
     report(f"clip_{name}_ua", clip * 1e6)
     report(f"clip_{name}_fs", clip / full_scale)
@@ -145,10 +151,14 @@ def sweep_range(folder, name):
     report(f"monotonic_{name}", int(is_monotonic(current, output)))
 
     # time the recovery from the overload pulse
-    time, current, output, collector1, collector2, tail, _, _ = read_columns(folder / f"clip_recovery_{name}.txt", 7)
+    time, current, output, collector1, collector2, tail, base1, base2 = read_columns(
+        folder / f"clip_recovery_{name}.txt", 7
+    )
     check_ratio(output[-1], nominal * current[-1], f"{name} range final output")
     vce.append(vce_max(collector1, collector2, tail))
+    veb.append(veb_max(base1, base2, tail))
     report(f"vce_max_{name}", max(vce))
+    report(f"veb_max_{name}", max(veb))
     report(f"overdrive_{name}", np.max(current) / clip)
     report(f"vod_pulse_{name}", pulse_output(current, output))
     report(f"recovery_{name}_us", recovery_time(time, current, output) * 1e6)

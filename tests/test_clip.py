@@ -11,6 +11,7 @@ from plevo_meas.clip import (
     pulse_output,
     recovery_time,
     small_signal_transimpedance,
+    veb_max,
 )
 from plevo_meas.wrdata import MeasurementError
 
@@ -99,6 +100,15 @@ def test_monotonic(stop):
     assert is_monotonic(current, wobbling)
 
 
+def test_veb_max_takes_the_lower_base():
+    tail = np.array([0.4, 1.6, 0.4])
+    high = np.array([1.1, 2.5, 1.1])
+    low = np.array([1.1, -0.9, 1.1])
+    assert veb_max(high, low, tail) == pytest.approx(2.5)
+    assert veb_max(low, high, tail) == pytest.approx(2.5)
+    assert veb_max(high, high, tail) == pytest.approx(-0.7)
+
+
 def recovery(tau=0.3e-6, start=-1.9, final=0.2, base=40e-6, peak=480e-6):
     """Half full scale, a pulse from 5 to 10 us, then an exponential return from start to final."""
     time = np.concatenate([np.linspace(0, 10e-6, 1001), np.linspace(10.01e-6, 25e-6, 1500)])
@@ -140,7 +150,7 @@ def test_recovery_too_late_fails():
         recovery_time(time, current, output)
 
 
-def sweep_file(path, stop, step, limit, collector_peak=1.0):
+def sweep_file(path, stop, step, limit, collector_peak=1.0, veb_peak=1.0):
     current = sweep(stop, step)
     transimpedance = 50e3 if abs(stop) < 200e-6 else 5e3
     output = limiter(current, transimpedance=transimpedance, limit=limit, reversal=0.9 * abs(stop))
@@ -148,20 +158,22 @@ def sweep_file(path, stop, step, limit, collector_peak=1.0):
     first = np.where(np.arange(len(current)) == 7, 0.4 + collector_peak, 1.0)
     second = np.full_like(current, 1.0)
     inputs = np.full_like(current, 1.1)
-    np.savetxt(path, np.column_stack([current, output, first, second, tail, inputs, inputs]))
+    low_base = np.where(np.arange(len(current)) == 9, 0.4 - veb_peak, 1.1)
+    np.savetxt(path, np.column_stack([current, output, first, second, tail, inputs, low_base]))
 
 
-def recovery_file(path, base, peak, final, collector_peak=1.0):
+def recovery_file(path, base, peak, final, collector_peak=1.0, veb_peak=1.0):
     time, current, output = recovery(final=final, base=base, peak=peak)
     tail = np.full_like(time, 0.4)
     first = np.where(np.arange(len(time)) == 1200, 0.4 + collector_peak, 1.0)
     inputs = np.full_like(time, 1.1)
-    np.savetxt(path, np.column_stack([time, current, output, first, np.full_like(time, 1.0), tail, inputs, inputs]))
+    low_base = np.where(np.arange(len(time)) == 1300, 0.4 - veb_peak, 1.1)
+    np.savetxt(path, np.column_stack([time, current, output, first, np.full_like(time, 1.0), tail, low_base, inputs]))
 
 
-def bench_files(folder, high_limit=1.2, high_final=0.2, vces=(1.0, 1.0)):
-    sweep_file(folder / "clip_high.txt", 120e-6, 2e-6, high_limit, vces[0])
-    recovery_file(folder / "clip_recovery_high.txt", 4e-6, 96e-6, high_final, vces[1])
+def bench_files(folder, high_limit=1.2, high_final=0.2, vces=(1.0, 1.0), vebs=(1.0, 1.0)):
+    sweep_file(folder / "clip_high.txt", 120e-6, 2e-6, high_limit, vces[0], vebs[0])
+    recovery_file(folder / "clip_recovery_high.txt", 4e-6, 96e-6, high_final, vces[1], vebs[1])
     sweep_file(folder / "clip_low.txt", 640e-6, 5e-6, 0.7)
     recovery_file(folder / "clip_recovery_low.txt", 40e-6, 480e-6, 0.2)
 
@@ -197,6 +209,14 @@ def test_bench_takes_the_largest_vce(tmp_path, monkeypatch, capsys, vces):
     printed = run_main(tmp_path, monkeypatch, capsys)
     assert printed["vce_max_high"] == pytest.approx(1.3)
     assert printed["vce_max_low"] == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("vebs", [(2.7, 1.9), (1.9, 2.7)])
+def test_bench_takes_the_largest_veb(tmp_path, monkeypatch, capsys, vebs):
+    bench_files(tmp_path, vebs=vebs)
+    printed = run_main(tmp_path, monkeypatch, capsys)
+    assert printed["veb_max_high"] == pytest.approx(2.7)
+    assert printed["veb_max_low"] == pytest.approx(1.0)
 
 
 def test_bench_with_wrong_final_value_fails(tmp_path, monkeypatch, capsys):
