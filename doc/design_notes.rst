@@ -51,3 +51,139 @@ Offset was set by the npn units
 With four npn units a side the untrimmed output offset was -13.3 to +12.7 mV at 3 sigma, against the 10 mV
 stretch figure. The PDK draws each npn13G2 instance's area with a 10% sigma whatever its size, so only the
 unit count lowers the VBE mismatch. Eight units a side meet the stretch figure (record of attempts).
+
+Clipping and overload
+---------------------
+
+The output stage is class A, with an NMOS sink of about 150 uA under each output. In the low range the
+falling output must sink the whole input current, which reaches it through its feedback resistor. Once
+that side's PMOS is off only the sink is left, so the low range clips near the sink's current, about
+twice its full-scale current. The high range needs little output current and clips where its rising
+output reaches the supply, so its clipping current follows vdd. The plan expected the low range to clip
+near 1.8 times full scale (Plevo architecture, Modes and sequences).
+
+Full scale is a differential output of 0.4 V (0.8 Vpp), which is 8 uA in the high range and 80 uA in the
+low range. The clipping current is the input current at which the differential output, taken from its
+value at zero input, falls 1 dB below the small-signal transimpedance times the current. The small-signal
+transimpedance is the slope of the same sweep up to half full scale.
+
+The clip bench sweeps the differential DC input current from zero to 120 uA in the high range and to
+640 uA in the low range, in the bench fixture with the op-amp core extracted. Every figure below is from
+``signoff sim signoff/plevo.toml clip --corner CORNER`` on commit e07d524. One corner takes 20 to 35 s.
+
+.. list-table:: Clipping current and output at twice that current
+   :header-rows: 1
+
+   * - Corner
+     - High range (clip_high_ua)
+     - Times full scale (clip_high_fs)
+     - Low range (clip_low_ua)
+     - Times full scale (clip_low_fs)
+     - vod_twice_high
+     - vod_twice_low
+   * - tt
+     - 30.91 uA
+     - 3.86
+     - 160.3 uA
+     - 2.00
+     - 1.618 V
+     - -1.862 V
+   * - ss_cold
+     - 20.84 uA
+     - 2.61
+     - 156.3 uA
+     - 1.95
+     - 1.334 V
+     - -1.679 V
+   * - ss_hot
+     - 20.08 uA
+     - 2.51
+     - 155.8 uA
+     - 1.95
+     - 1.213 V
+     - -1.687 V
+   * - ff_cold
+     - 43.65 uA
+     - 5.46
+     - 160.7 uA
+     - 2.01
+     - 1.941 V
+     - -2.036 V
+   * - ff_hot
+     - 35.98 uA
+     - 4.50
+     - 160.3 uA
+     - 2.00
+     - 1.810 V
+     - -2.045 V
+
+Beyond clipping the output is not monotonic in the input current, in either range at any corner
+(monotonic_high and monotonic_low are 0). In the high range the output peaks and then sags. In the low
+range it turns over just past clipping and then reverses, so at twice the clipping current it has the
+wrong sign. The fixture's ideal current source then drives one input above vdd and the other below vss.
+The npn on the high input saturates and its collector rises with its base, which turns off the
+second-stage PMOS on that side. The sweep files hold both inputs and both collectors.
+
+The overload pulse steps the input from half full scale to 12 times full scale in the high range (96 uA)
+and to 6 times full scale in the low range (480 uA) for 5 us, with 10 ns edges. The recovery time runs
+from the end of the falling edge until the output stays within 1% of its final value. The high range's
+clipping current follows vdd, so its pulse is 2.2 to 4.8 times the clipping current over the corners.
+
+.. list-table:: Overload pulse, high range then low range
+   :header-rows: 1
+
+   * - Corner
+     - Pulse over clipping current (overdrive_high, overdrive_low)
+     - Output at the end of the pulse (vod_pulse_high, vod_pulse_low)
+     - Recovery (recovery_high_us, recovery_low_us)
+   * - tt
+     - 3.11, 2.99
+     - -1.797 V, -1.886 V
+     - 0.77 us, 0.80 us
+   * - ss_cold
+     - 4.61, 3.07
+     - -1.616 V, -1.705 V
+     - 0.81 us, 0.95 us
+   * - ss_hot
+     - 4.78, 3.08
+     - -1.615 V, -1.709 V
+     - 0.78 us, 1.07 us
+   * - ff_cold
+     - 2.20, 2.99
+     - -1.965 V, -2.062 V
+     - 0.67 us, 0.94 us
+   * - ff_hot
+     - 2.67, 2.99
+     - -1.963 V, -2.068 V
+     - 0.82 us, 2.26 us
+
+During every pulse the output sits reversed, in both ranges at every corner. In the high range this
+happens at a current that the DC sweep passes without reversing, because the step carries the loop past
+the fold and the reversed state is stable at that current too. The channel leaves it once the pulse ends.
+
+The largest npn collector-emitter voltage over the sweeps and pulses is 1.303 V (vce_max_low at ff_cold),
+under the specification's 1.5 V. The reversed state does stress the other npn's emitter-base junction,
+though. Its emitter follows the high input while its base follows the low one, so the largest
+emitter-base reverse voltage is 3.16 V (veb_max_low at ff_hot, at the end of the low-range sweep) and
+2.0 V in the high range (veb_max_high at ss_cold). The PDK models the npn13G2 with VBIC, which has no
+emitter-base breakdown, so the run can't show what this reverse bias does to the device.
+
+The bench sweeps positive inputs only. On commit 49547f6 it swept both polarities and printed the same
+clipping current for each at every corner, because the drawn core is mirror-symmetric and the run has no
+mismatch.
+
+Each analysis of the bench starts from a reset circuit. Seeded with the solution of the analysis before
+it, the low-range sweep started in a false state at ss_hot on commit 5244a68, with the output of the wrong
+sign at 5 uA, and the post script's check of the small-signal transimpedance stopped the run.
+
+The bench writes its sweeps and pulses into its run folder for plotting. Each file starts with its scale.
+
+.. list-table:: Files of the clip bench
+   :header-rows: 1
+
+   * - File
+     - Columns
+   * - clip_high.txt, clip_low.txt
+     - input current, v(outp,outn), v(c1), v(c2), v(tail), v(inp), v(inn)
+   * - clip_recovery_high.txt, clip_recovery_low.txt
+     - time, input current, v(outp,outn), v(c1), v(c2), v(tail), v(inp), v(inn)

@@ -161,7 +161,7 @@ severity, the fix carried into the design and the bench or sign-off row that cov
      - The class-A output stage clips the low range at about 1.8 times its full-scale current.
      - minor
      - No change. The datasheet will give each range's clipping current from a bench.
-     - not built yet, listed in signoff/pending (datasheet)
+     - clip bench (clip_high_ua, clip_low_ua, for information), design notes
    * - R23
      - The cmc net is sensitive to wiring, and it runs between the CMFB and the input stage, outside the
        drawn core.
