@@ -155,7 +155,7 @@ time.
 | func | `.tran` with a 20 kHz tone in both ranges | gain_high_err, gain_low_err, thd_high |
 | mc | the ac deck, 30 mismatch samples at ss_cold and ss_hot | pass |
 | offset | short `.tran` with zero input, 30 mismatch samples at tt | vos |
-| clip | `.dc` sweeps of the input current both ways in each range, and a `.tran` overload pulse in each range | clip_high_ua, clip_low_ua and the other clipping figures, for the datasheet and judged by no row |
+| clip | `.dc` sweep of the input current and a `.tran` overload pulse, in each range | clip_high_ua, clip_low_ua and the other clipping figures, for the datasheet and judged by no row |
 
 The settling and start-up errors are magnitudes. Each final value comes from a separate channel in the same
 deck that is held settled in the same range, and the measurement fails when that channel's transimpedance
