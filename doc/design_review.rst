@@ -161,7 +161,7 @@ severity, the fix carried into the design and the bench or sign-off row that cov
      - The class-A output stage clips the low range at about 1.8 times its full-scale current.
      - minor
      - No change. The datasheet gives each range's clipping current from a bench.
-     - clip bench (information at every corner), and the datasheet's full-scale and clipping table
+     - clip bench (clip_high_ua, clip_low_ua, for information at every corner), design notes, and the datasheet's full-scale and clipping table
    * - R23
      - The cmc net is sensitive to wiring, and it runs between the CMFB and the input stage, outside the
        drawn core.
