@@ -8,38 +8,43 @@ module plevo_va(inp, inn, outp, outn, rsel, iref, vcmref, vdd, vss);
     electrical inp, inn, outp, outn, rsel, iref, vcmref, vdd, vss;
     electrical noise_in, pole1, pole2;
 
+    // defaults from the model bench at tt, output limits from the clip bench at tt
+
     // op-amp, differential
-    parameter real a0 = 3e4 from (0:inf);
-    parameter real fp1 = 3e3 from (0:inf);
-    parameter real fp2 = 100e6 from (0:inf);
-    parameter real cin = 1e-12 from [0:inf);
-    parameter real rout = 500 from (0:inf);
+    parameter real a0 = 1.646e5 from (0:inf);
+    parameter real fp1 = 85.2 from (0:inf);
+    parameter real fp2 = 347e6 from (0:inf);
+    parameter real cin = 0.131e-12 from [0:inf);
+    parameter real rout = 657 from (0:inf);
     parameter real drive_limit = 4 from (0:inf);
 
     // feedback network of each side
-    parameter real rf = 25e3 from (0:inf);
-    parameter real cf = 1.2e-12 from [0:inf);
-    parameter real rlo = 2.8e3 from (0:inf);
-    parameter real clo = 0 from (-inf:inf);
+    parameter real rf = 24.99e3 from (0:inf);
+    parameter real cf = 1.213e-12 from [0:inf);
+    parameter real rlo = 2.782e3 from (0:inf);
+    parameter real clo = -22e-15 from (-inf:inf);
     parameter real rsel_width = 0.03 from (0:inf);
 
     // input noise, white plus (corner / f)**exponent: voltage in the differential input, current into each input
-    parameter real en = 6e-9 from [0:inf);
-    parameter real en_corner = 100 from [0:inf);
-    parameter real en_exponent = 1 from (0:inf);
-    parameter real in = 0.1e-12 from [0:inf);
-    parameter real in_corner = 100 from [0:inf);
+    parameter real en = 7.80e-9 from [0:inf);
+    parameter real en_corner = 1710 from [0:inf);
+    parameter real en_exponent = 1.12 from (0:inf);
+    parameter real in = 64.5e-15 from [0:inf);
+    parameter real in_corner = 8240 from [0:inf);
     parameter real in_exponent = 1 from (0:inf);
 
     // output limits
-    parameter real headroom_high = 0.2 from [0:inf);
-    parameter real headroom_low = 0.2 from [0:inf);
+    parameter real headroom_high = 0.1 from [0:inf);
+    parameter real headroom_low = 0.3 from [0:inf);
     parameter real isink = 150e-6 from (0:inf);
-    parameter real clip_width = 0.02 from (0:inf);
+    parameter real clip_width = 0.1 from (0:inf);
+
+    // input clamp, one npn unit each way between the inputs
+    parameter real clamp_is = 1e-17 from (0:inf);
 
     // supply and reference pins
     parameter real idd = 356e-6 from [0:inf);
-    parameter real riref = 100e3 from (0:inf);
+    parameter real riref = 71.0e3 from (0:inf);
 
     real kt, vid, drive, low, supply, vhigh, vlow;
     real target_p, target_n, level_p, level_n, current_p, current_n;
@@ -65,15 +70,12 @@ module plevo_va(inp, inn, outp, outn, rsel, iref, vcmref, vdd, vss);
         end
     endfunction
 
-    // sink current limited by the class-A output's sink, source current not limited
+    // sink current limited by the class-A output's sink, over a knee a fiftieth of it wide
     analog function real sink_limit;
-        input current, limit;
-        real current, limit;
+        input current, limit, width;
+        real current, limit, width;
         begin
-            if (current >= 0)
-                sink_limit = current;
-            else
-                sink_limit = limit * tanh(current / limit);
+            sink_limit = current + width * softplus((-limit - current) / width);
         end
     endfunction
 
@@ -86,6 +88,9 @@ module plevo_va(inp, inn, outp, outn, rsel, iref, vcmref, vdd, vss);
         I(inn, vss) <+ cin * ddt(V(inn, vss));
         I(inp, vss) <+ white_noise(in * in, "in_white") + flicker_noise(in * in * pow(in_corner, in_exponent), in_exponent, "in_flicker");
         I(inn, vss) <+ white_noise(in * in, "in_white") + flicker_noise(in * in * pow(in_corner, in_exponent), in_exponent, "in_flicker");
+
+        // input clamp
+        I(inp, inn) <+ clamp_is * (limexp(V(inp, inn) / $vt) - limexp(-V(inp, inn) / $vt));
 
         // input voltage noise on a 1 ohm node
         I(noise_in) <+ V(noise_in);
@@ -104,8 +109,8 @@ module plevo_va(inp, inn, outp, outn, rsel, iref, vcmref, vdd, vss);
         target_n = V(vcmref) - V(pole2) / 2;
         level_p = clamp(target_p, vlow, vhigh, clip_width);
         level_n = clamp(target_n, vlow, vhigh, clip_width);
-        current_p = sink_limit((level_p - V(outp)) / rout, isink);
-        current_n = sink_limit((level_n - V(outn)) / rout, isink);
+        current_p = sink_limit((level_p - V(outp)) / rout, isink, isink / 50);
+        current_n = sink_limit((level_n - V(outn)) / rout, isink, isink / 50);
         I(outp, vss) <+ -current_p;
         I(outn, vss) <+ -current_n;
 

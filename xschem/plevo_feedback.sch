@@ -152,3 +152,27 @@ C {sg13g2_pr/cap_cpara.sym} 260 -230 0 0 {name=CW3 model=cparasitic C=20f spicep
 N 260 -200 260 320 {}
 T {gate line to
 both switches} 275 -190 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/npn13G2.sym} -60 230 0 0 {name=QC1 model=npn13G2 spiceprefix=X Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
+N -80 230 -80 200 {}
+N -80 200 -40 200 {}
+N -40 200 -40 170 {}
+C {lab_pin.sym} -40 170 0 0 {name=l9 lab=inn}
+N -40 260 -40 290 {}
+C {lab_pin.sym} -40 290 0 0 {name=l10 lab=inp}
+C {sg13g2_pr/npn13G2.sym} 60 230 0 1 {name=QC2 model=npn13G2 spiceprefix=X Nx=1
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
+N 80 230 80 200 {}
+N 80 200 40 200 {}
+N 40 200 40 170 {}
+C {lab_pin.sym} 40 170 0 1 {name=l11 lab=inp}
+N 40 260 40 290 {}
+C {lab_pin.sym} 40 290 0 1 {name=l12 lab=inn}
+N -40 230 40 230 {}
+N 0 230 0 320 {}
+T {input clamp, one npn unit each way, off at
+the virtual ground. In overload it holds the
+bases within a VBE of each other, so the high
+range keeps its sign and the input pair's
+emitter-base junction is not reverse-biased} -200 340 0 0 0.2 0.2 {}
