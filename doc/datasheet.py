@@ -82,6 +82,9 @@ ROWS = {
     "function_low": ("Gain error of a 20 kHz tone", "low range, 0.8 Vpp output"),
     "model_high": ("Model less transistors, transimpedance", "high range, 100 kHz"),
     "model_low": ("Model less transistors, transimpedance", "low range, 100 kHz"),
+    "overload_sign_high": ("Differential output in overload", "high range, end of a 96 uA input pulse"),
+    "overload_veb_high": ("Largest reverse emitter-base voltage of the input pair", "high range, overload sweep and pulse"),
+    "overload_veb_low": ("Largest reverse emitter-base voltage of the input pair", "low range, overload sweep and pulse"),
     "offset_3sigma": ("Untrimmed differential output offset", "high range, zero input"),
     "thd_high": ("Total harmonic distortion", "high range, 0.8 Vpp output, 20 kHz"),
 }

@@ -34,10 +34,10 @@ module plevo_va(inp, inn, outp, outn, rsel, iref, vcmref, vdd, vss);
     parameter real in_exponent = 1 from (0:inf);
 
     // output limits
-    parameter real headroom_high = 0.1 from [0:inf);
-    parameter real headroom_low = 0.3 from [0:inf);
-    parameter real isink = 150e-6 from (0:inf);
-    parameter real clip_width = 0.1 from (0:inf);
+    parameter real headroom_high = 0.12 from [0:inf);
+    parameter real headroom_low = 0.28 from [0:inf);
+    parameter real isink = 152e-6 from (0:inf);
+    parameter real clip_width = 0.02 from (0:inf);
 
     // input clamp, one npn unit each way between the inputs
     parameter real clamp_is = 1e-17 from (0:inf);
