@@ -81,6 +81,9 @@ power at tt), and the model agrees within 2 % from 1 Hz to 1 MHz (noise record).
 Clipping and overload
 ---------------------
 
+This section describes the channel before the input clamp of the next section, and its figures are from
+that circuit (commit e07d524). The clamp leaves the clipping currents unchanged.
+
 The output stage is class A, with an NMOS sink of about 150 uA under each output. In the low range the
 falling output must sink the whole input current, which reaches it through its feedback resistor. Once
 that side's PMOS is off only the sink is left, so the low range clips near the sink's current, about
@@ -213,3 +216,71 @@ The bench writes its sweeps and pulses into its run folder for plotting. Each fi
      - input current, v(outp,outn), v(c1), v(c2), v(tail), v(inp), v(inn)
    * - clip_recovery_high.txt, clip_recovery_low.txt
      - time, input current, v(outp,outn), v(c1), v(c2), v(tail), v(inp), v(inn)
+
+The output reversed beyond clipping
+-----------------------------------
+
+Without a clamp, an input current beyond clipping drove the high input towards 3 V and the low one below
+vss, as described above. The npn on the high input saturated, its collector followed its base up and
+turned that side's second-stage PMOS off, so the output reversed. It did so during every overload pulse,
+in both ranges at every corner, and the input pair's emitter-base junction was reverse-biased by up to
+3.16 V. A SiGe emitter-base junction breaks down at a low reverse voltage, and the kit's model has no
+such breakdown, so the run could not show the harm.
+
+Two npn13G2 units, one each way between inp and inn, now clamp the inputs (QC1 and QC2 in plevo_feedback).
+They are off at the virtual ground, so they add no noise (noise_1k is 1.029 pA/rtHz at ff_hot with and
+without them). In overload they hold the bases within a VBE of each other, the high base stays under
+1.75 V, and the npn on it no longer lifts its collector. The figures below are from the sign-off run on
+commit 6f4e0d2.
+
+.. list-table:: Overload with the input clamp
+   :header-rows: 1
+
+   * - Corner
+     - vod_pulse_high
+     - vod_twice_low
+     - vod_pulse_low
+     - veb_max_high, veb_max_low
+   * - tt
+     - 1.697 V
+     - 0.066 V
+     - 0.039 V
+     - 0.082 V, 0.135 V
+   * - ss_cold
+     - 1.393 V
+     - 0.127 V
+     - 0.110 V
+     - 0.039 V, 0.032 V
+   * - ss_hot
+     - 1.471 V
+     - 0.188 V
+     - 0.160 V
+     - 0.072 V, 0.056 V
+   * - ff_cold
+     - 1.938 V
+     - -0.048 V
+     - -0.069 V
+     - 0.067 V, 0.124 V
+   * - ff_hot
+     - 1.911 V
+     - -0.066 V
+     - -0.111 V
+     - 0.102 V, 0.180 V
+
+The high range now keeps its sign at the end of a 96 uA pulse at every corner, and the own rows
+overload_sign_high, overload_veb_high and overload_veb_low hold it. The low range does not recover its
+level. Beyond about twice its full-scale current the sink under the falling output is spent, the excess
+input current lifts the high input, and that output follows it up through its feedback resistor. The
+output then falls towards zero, and at ff_cold and ff_hot it ends slightly reversed (down to -0.111 V).
+A larger sink or a class-AB output stage would remove this. It is listed in signoff/pending, and the
+datasheet gives the low range's clipping current as its limit.
+
+The clamp costs start-up margin. In the start-up case where iref arrives 20 us before vcmref, the outputs
+are driven apart, the clamp pulls the higher base down, and the tail falls with it. The largest VCE of
+that case at ss_cold is 1.371 V (startup bench, same run) against 1.5 V, where every case stayed under
+0.96 V on slow silicon before the clamp (sign-off run on commit ab6c7ed). Two units in
+series each way kept it at 0.913 V but let the high range reverse again (vod_pulse_high -1.12 V at tt),
+so the single unit stays. With the clamp, the ac bench's operating point at ss_cold and 1.98 V converges
+only through ngspice's transient fallback. Its figure, 0.830 dB for zt_low_ss_high_supply, agrees with
+the run without the clamp (0.832 dB) within 0.003 dB, so no false state was reached.
+

@@ -4,7 +4,8 @@ Design review of the plan
 The plan was read by reviewers who had no part in it, with only the requirements and the plan in hand.
 They worked concrete cases by hand from the PDK's model parameters and simulated nothing. Findings R1 to
 R10 come from the first reading and R11 to R14 from a second one. R15 to R23 come from a reading of the
-first-cut channel, its netlists, benches, measurement code, waveforms and operating points. The table gives each failing case, its
+first-cut channel, its netlists, benches, measurement code, waveforms and operating points. R24 comes from
+the clip bench's runs on the channel with the drawn core. The table gives each failing case, its
 severity, the fix carried into the design and the bench or sign-off row that covers it.
 
 .. list-table::
@@ -169,3 +170,11 @@ severity, the fix carried into the design and the bench or sign-off row that cov
      - The CMFB keeps a wire-load estimate on cmc until it is drawn. The part of cmc inside the drawn input
        stage is extracted.
      - loop bench (pm_cm_high, pm_cm_low) on the extracted core
+   * - R24
+     - Beyond clipping the output reversed during every overload pulse, in both ranges at every corner,
+       and the input pair's emitter-base junction was reverse-biased by up to 3.16 V (clip bench).
+     - serious
+     - One npn13G2 unit each way between the inputs clamps them. The high range keeps its sign. The low
+       range still falls towards zero beyond about twice full scale, which stays listed in
+       signoff/pending.
+     - clip bench (own rows overload_sign_high, overload_veb_high, overload_veb_low)
