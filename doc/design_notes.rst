@@ -58,8 +58,19 @@ The model's operating point failed
 The first build of the Verilog-A model gave NaN at every node of the operating point. Its drive limit was
 the supply voltage, and ngspice starts from all nodes at 0 V, so the first iteration divided by zero. The
 range switch was also written as a logistic with exp, whose derivative is inf over inf far from the
-threshold. The drive is now limited by a fixed parameter (drive_limit, 4 V), and the switch is a logistic
-written with tanh, whose derivative stays finite.
+threshold. The drive no longer depends on a node voltage, and the switch is a logistic written with tanh,
+whose derivative stays finite.
+
+The model could not follow a 20 kHz tone
+----------------------------------------
+
+The next build limited the drive of the first pole to 4 V. A pole at 85 Hz must be driven about 235 times
+harder than its output at 20 kHz, so a full-scale tone saturated the drive, the model slewed at about
+2 mV/us, and its inputs left the virtual ground by 0.17 V. The small-signal comparison did not see it. The
+drive is now the input pair's tanh, a0 times vid_linear times tanh(vid / vid_linear), with vid_linear at
+52 mV (two thermal voltages). Its slew rate, 2 pi times the gain-bandwidth product times vid_linear, is
+then about 4.6 V/us at tt, close to the circuit's tail current over Cc (20 uA over 4 pF). A full-scale
+tone now leaves 0.6 mV on the inputs (thd record).
 
 The op-amp's second pole could not be fitted at unity gain
 ----------------------------------------------------------

@@ -16,7 +16,7 @@ module plevo_va(inp, inn, outp, outn, rsel, iref, vcmref, vdd, vss);
     parameter real fp2 = 347e6 from (0:inf);
     parameter real cin = 0.131e-12 from [0:inf);
     parameter real rout = 657 from (0:inf);
-    parameter real drive_limit = 4 from (0:inf);
+    parameter real vid_linear = 0.052 from (0:inf);
 
     // feedback network of each side
     parameter real rf = 24.99e3 from (0:inf);
@@ -97,8 +97,8 @@ module plevo_va(inp, inn, outp, outn, rsel, iref, vcmref, vdd, vss);
         I(noise_in) <+ white_noise(en * en, "en_white") + flicker_noise(en * en * pow(en_corner, en_exponent), en_exponent, "en_flicker");
         vid = V(inp, inn) + V(noise_in);
 
-        // two poles; the drive is limited so that an overload does not wind up
-        drive = drive_limit * tanh(a0 * vid / drive_limit);
+        // two poles, driven through the bipolar pair's tanh, which also sets the slew rate
+        drive = a0 * vid_linear * tanh(vid / vid_linear);
         I(pole1) <+ V(pole1) + ddt(V(pole1)) / (`M_TWO_PI * fp1) - drive;
         I(pole2) <+ V(pole2) + ddt(V(pole2)) / (`M_TWO_PI * fp2) - V(pole1);
 
