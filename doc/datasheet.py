@@ -31,6 +31,14 @@ from plevo_meas.wrdata import MeasurementError, read_columns, read_complex  # no
 # clip bench figures, input current at clipping in uA
 CLIP_FIGURES = {"high": "clip_high_ua", "low": "clip_low_ua"}
 
+# clip bench figures beyond clipping: name pattern, heading, unit
+OVERLOAD_FIGURES = [
+    ("vod_twice_{range}", "Output at twice the clipping current", "V"),
+    ("vod_pulse_{range}", "Output at the end of the overload pulse", "V"),
+    ("overdrive_{range}", "Pulse over clipping current", ""),
+    ("recovery_{range}_us", "Recovery after the pulse", "us"),
+]
+
 # Model bench figures: printed name, unit shown, scale from the printed SI value, meaning. The names must
 # match what the model bench prints, or the datasheet fails.
 MODEL_FIGURES = [
@@ -428,7 +436,8 @@ def clipping_section(run):
     if "clip" not in bench_names(run.config):
         raise DatasheetError(f"the configuration {run.config['name']} has no bench named clip, "
                              "so the clipping table can't be written")
-    figures = {path.name: read_figures(path, list(CLIP_FIGURES.values()))
+    overload_names = [pattern.format(range=range_name) for pattern, *_ in OVERLOAD_FIGURES for range_name in CLIP_FIGURES]
+    figures = {path.name: read_figures(path, list(CLIP_FIGURES.values()) + overload_names)
                for path in corner_folders(run.folder / "spec" / "clip", run.config)}
     if "tt" not in figures:
         raise DatasheetError(f"{run.folder / 'spec' / 'clip'}: no tt folder")
@@ -442,10 +451,21 @@ def clipping_section(run):
         rows.append([range_name, f"{ohms / 1e3:g} kOhm", f"{FULL_SCALE_VPP:g} Vpp", f"{full_scale:g}",
                      number(figures["tt"][figure]), f"{number(least)} at {least_corner}", f"{least / full_scale:.2f}"])
     corners = ", ".join(figures)
+    overload_rows = []
+    for pattern, heading, unit in OVERLOAD_FIGURES:
+        cells = [heading + (f" ({unit})" if unit else "")]
+        for range_name in CLIP_FIGURES:
+            name = pattern.format(range=range_name)
+            values = [figures[corner][name] for corner in figures]
+            cells.append(f"{number(figures['tt'][name])} ({number(min(values))} to {number(max(values))})")
+        overload_rows.append(cells)
     return (table(["Range", "Transimpedance", "Full-scale output", "Full-scale input (uA peak)",
                    "Clipping input at tt (uA)", "Least clipping input (uA)", "Least clipping over full scale"], rows)
             + f"\n\nThe clipping currents are the figures {' and '.join(CLIP_FIGURES.values())} of the clip "
-            f"bench at {corners}.")
+            f"bench at {corners}.\n\n"
+            + table(["Beyond clipping, at tt (least to greatest over the corners)", "High range", "Low range"], overload_rows)
+            + "\n\nThe overload pulse is 96 uA in the high range and 480 uA in the low range, for 5 us with 10 ns edges, "
+            "and the recovery runs from the end of its falling edge until the output stays within 1 % of its final value.")
 
 
 def core_section(core):

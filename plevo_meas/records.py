@@ -141,7 +141,9 @@ def thd_record(root):
             thd, output_amplitude = harmonic_distortion(time, output, TONE_HZ)
             lines.append(f"{amplitude * 1e6:12.4g} {share:20.3g} {2 * output_amplitude:14.4g} {thd:10.1f}")
         lines.append("")
-    lines.append("The model's output limits are its default parameters, from the clipping bench at tt.")
+    lines.append("The model's output limits are its default parameters, from the clipping bench at tt. Below clipping the")
+    lines.append("model has no weak nonlinearity, so its THD there only shows the numerical floor. The transistor THD at")
+    lines.append("full scale is the sign-off's thd_high row.")
     return lines
 
 
