@@ -97,8 +97,8 @@ corner with it, and the extracted figures above include it.
 
 ## Quick start
 
-You need ngspice 45, xschem, Magic, KLayout with its Python module, the IHP SG13G2 PDK, GNU make, Python 3
-with the packages in `requirements.txt`, and `signoff`. The `signoff` command is the project's sign-off
+You need ngspice 45, OpenVAF, xschem, Magic, KLayout with its Python module, the IHP SG13G2 PDK, GNU make,
+Python 3 with the packages in `requirements.txt`, and `signoff`. The `signoff` command is the project's sign-off
 tool and is not part of this repository. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN
 means that everything that failed is on the pending list.
 
@@ -119,6 +119,10 @@ core and of the channel):
 `bash .ci/run` installs what the build uses, runs `make test`, and prints signoff/pending and its wall
 time.
 
+The datasheet, doc/datasheet.md, is the user guide for integrating Plevo. After a sign-off run,
+`make datasheet` regenerates its tables and plots from that run. `make model` compiles the Verilog-A
+model, and `make records` writes the long records of the model into doc/records/ (about 3 minutes).
+
 ## Where results are written
 
 | Path | Contents |
@@ -126,7 +130,9 @@ time.
 | build/netlist/ | The leaf subcircuits written by xschem, with xschem's log |
 | build/layout/ | The drawn cells' GDS, with Magic's log |
 | build/signoff/plevo/, build/signoff/plevo_core/ | One sign-off run each: report.json with the verdict and every figure, spec/table.md and spec/values.csv, and each bench's deck, log and post-script output by corner |
-| build/signoff/plevo.sim.BENCH/ | A single bench run by `signoff sim` |
+| build/signoff/plevo.sim.BENCH/ | A single bench run by `signoff sim`, and the model runs of the long records |
+| build/model/ | The compiled model, plevo.osdi |
+| doc/records/ | The long records, each with its command, date and commit |
 
 ## Layout of the repository
 
@@ -136,10 +142,11 @@ time.
 | spice/plevo.spice | The top cell, which instantiates the leaves and nothing else. |
 | layout/ | One Magic script for each drawn cell, a GDS post-step that adds the resistor layers that Magic leaves out, and the picture renderer. `make layout` builds the GDS, `make pictures` the PNGs in doc/. |
 | benches/ | One ngspice deck for each bench, with a shared fixture (source impedance, load, range pin). |
-| plevo_meas/ | Measurements that a `.meas` can't make: loop gain, settling, start-up, tone, clipping. |
+| model/plevo.va | The Verilog-A model of the channel. `make model` compiles it with OpenVAF into build/model. |
+| plevo_meas/ | Measurements that a `.meas` can't make (loop gain, settling, start-up, tone, clipping), the model bench that fits and compares the model, and the long records. |
 | tests/ | pytest tests of plevo_meas. Test inputs written by the project are in tests/cases, planted faults in tests/faults. |
 | signoff/ | The two sign-off configurations, the locked limits and the pending list. |
-| doc/ | The design review, design notes, the record of attempts and the layout pictures. |
+| doc/ | The datasheet with its generator (datasheet.py) and plots, the design review, design notes, the record of attempts, the layout pictures, and the long records in doc/records. |
 
 ## Benches
 
@@ -155,7 +162,8 @@ time.
 | func | `.tran` with a 20 kHz tone in both ranges | gain_high_err, gain_low_err, thd_high |
 | mc | the ac deck, 30 mismatch samples at ss_cold and ss_hot | pass |
 | offset | short `.tran` with zero input, 30 mismatch samples at tt | vos |
-| clip | `.dc` sweep of the input current and a `.tran` overload pulse, in each range | clip_high_ua, clip_low_ua and the other clipping figures, for the datasheet and judged by no row |
+| clip | `.dc` sweep of the input current and a `.tran` overload pulse, in each range | clip_high_ua, clip_low_ua and the other clipping figures for the datasheet, and vod_pulse_high, veb_max_high and veb_max_low, which the own overload rows judge |
+| model | a command (plevo_meas.model): the op-amp core open loop and the feedback network of each range, then the model and the transistor channel at 100 kHz | the fitted parameters, and zt_high_delta and zt_low_delta, the model less the transistors in dB |
 
 The settling and start-up errors are magnitudes. Each final value comes from a separate channel in the same
 deck that is held settled in the same range, and the measurement fails when that channel's transimpedance
@@ -179,3 +187,4 @@ cells at every corner. Pictures of both cells are in doc/.
 |---|---|---|
 | tests/faults/feedback_switch_gate.patch, side 1's range switch gated from the wrong buffer node | plevo | zt_high on the ac bench |
 | tests/faults/second_stage_open_via.patch, the via up to each Miller capacitor's top plate left out | plevo_core | LVS of plevo_second_stage |
+| tests/faults/feedback_switch_width.patch, side 2's range-switch PMOS entered as 8u instead of 80u | plevo | model_low on the model bench, because the model takes its feedback network from side 1 |
