@@ -540,40 +540,49 @@ def new_figure(rows=1, height=4.2):
     return figure, axes[:, 0]
 
 
-def transimpedance_plot(run, origin):
-    """Plot each range's differential transimpedance at the plot corners."""
+def corner_plot(run, bench, curve, ylabel, origin, marker=None):
+    """Plot one curve of each range at the plot corners on log axes, from a bench's wrdata files.
+
+    curve(folder, range_name) returns the frequency and the values to plot.
+    """
     figure, (axes,) = new_figure()
     for corner in PLOT_CORNERS:
         for range_name in ("high", "low"):
-            frequency, output = read_complex(run.folder / "spec" / "ac" / corner / f"zt_{range_name}.txt", 1)
-            axes.loglog(frequency, np.abs(output) / 1e3, CORNER_STYLES[corner], color=RANGE_COLOURS[range_name],
+            frequency, values = curve(run.folder / "spec" / bench / corner, range_name)
+            axes.loglog(frequency, values, CORNER_STYLES[corner], color=RANGE_COLOURS[range_name],
                         label=f"{range_name} range, {corner}")
+    if marker:
+        marker(axes)
     axes.set_xlabel("Frequency (Hz)")
-    axes.set_ylabel("Transimpedance (kOhm)")
+    axes.set_ylabel(ylabel)
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=7, ncol=2)
     figure.tight_layout(rect=(0, 0.04, 1, 1))
-    plot_footer(figure, f"ac bench at {', '.join(PLOT_CORNERS)}, {origin}")
+    plot_footer(figure, f"{bench} bench at {', '.join(PLOT_CORNERS)}, {origin}")
     return png(figure)
+
+
+def transimpedance_plot(run, origin):
+    """Plot each range's differential transimpedance at the plot corners."""
+    def curve(folder, range_name):
+        frequency, output = read_complex(folder / f"zt_{range_name}.txt", 1)
+        return frequency, np.abs(output) / 1e3
+
+    return corner_plot(run, "ac", curve, "Transimpedance (kOhm)", origin)
 
 
 def noise_plot(run, origin):
     """Plot each range's input-referred current noise at the plot corners, with the 1 kHz limit."""
     limit = specification_limit(run.config, "noise.in_1k", "max")
-    figure, (axes,) = new_figure()
-    for corner in PLOT_CORNERS:
-        for range_name in ("high", "low"):
-            frequency, density = read_columns(run.folder / "spec" / "noise" / corner / f"noise_{range_name}.txt", 1)
-            axes.loglog(frequency, density * 1e12, CORNER_STYLES[corner], color=RANGE_COLOURS[range_name],
-                        label=f"{range_name} range, {corner}")
-    axes.plot([1e3], [limit], "v", color="tab:red", label=f"limit at 1 kHz, high range ({limit:g} pA/rtHz)")
-    axes.set_xlabel("Frequency (Hz)")
-    axes.set_ylabel("Input current noise (pA/rtHz)")
-    axes.grid(True, which="both", alpha=0.3)
-    axes.legend(fontsize=7, ncol=2)
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
-    plot_footer(figure, f"noise bench at {', '.join(PLOT_CORNERS)}, {origin}")
-    return png(figure)
+
+    def curve(folder, range_name):
+        frequency, density = read_columns(folder / f"noise_{range_name}.txt", 1)
+        return frequency, density * 1e12
+
+    def marker(axes):
+        axes.plot([1e3], [limit], "v", color="tab:red", label=f"limit at 1 kHz, high range ({limit:g} pA/rtHz)")
+
+    return corner_plot(run, "noise", curve, "Input current noise (pA/rtHz)", origin, marker)
 
 
 def toggle_plot(run, origin):

@@ -295,3 +295,15 @@ so the single unit stays. With the clamp, the ac bench's operating point at ss_c
 only through ngspice's transient fallback. Its figure, 0.830 dB for zt_low_ss_high_supply, agrees with
 the run without the clamp (0.832 dB) within 0.003 dB, so no false state was reached.
 
+
+The collector clamps lower the op-amp's gain at ff_hot
+------------------------------------------------------
+
+The model bench fits the op-amp core's open-loop gain at each corner. At ff_hot it is 7427, against
+164587 at tt, with its first pole at 1.78 kHz instead of 85 Hz (sign-off run on commit 0b01a93, model
+bench). With the collector clamps MC1 and MC2 taken out of the schematic netlist, the same bench gives
+109640 at ff_hot (`signoff sim signoff/plevo.toml model --corner ff_hot --schematic`, same commit), so
+the clamps' subthreshold current, which rises on fast silicon when hot, loads the collectors. The
+gain-bandwidth product is unchanged, and a DC loop gain of a few thousand leaves the transimpedance error
+at a few hundredths of a percent, so no row moves. The clamps' gates also add about 0.1 pF to each input
+(cin in the same runs).
