@@ -186,8 +186,8 @@ def write_record(root, name, lines, failure):
     path = root / "doc" / "records" / f"{name}.txt"
     path.parent.mkdir(parents=True, exist_ok=True)
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root,
-                           capture_output=True, text=True).stdout.strip()
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".", ":!doc/records"],
+                           cwd=root, capture_output=True, text=True).stdout.strip()
     heading = [f"Plevo record: {name}",
                f"Command: python3 -m plevo_meas.records {name} (make record-{name})",
                f"Run on {datetime.datetime.now(datetime.timezone.utc):%Y-%m-%d %H:%M} UTC at commit {commit or 'unknown'}"
