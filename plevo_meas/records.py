@@ -175,6 +175,8 @@ def zt_record(root):
             edge, peaking = bandwidth(frequency, output)
             error = at_compare - 20 * math.log10(NOMINAL_OHM[range_name])
             lines.append(f"{corner:>8} {range_name:>6} {at_compare:20.3f} {error:11.3f} {edge / 1e6:12.3f} {peaking:13.2f}")
+    lines += ["", "The model's bandwidth follows from its two-pole fit of the op-amp. The transistor channel's bandwidths",
+              "are the sign-off's rows bw_high and bw_low on the ac bench."]
     return lines
 
 
