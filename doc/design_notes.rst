@@ -69,8 +69,8 @@ harder than its output at 20 kHz, so a full-scale tone saturated the drive, the 
 2 mV/us, and its inputs left the virtual ground by 0.17 V. The small-signal comparison did not see it. The
 drive is now the input pair's tanh, a0 times vid_linear times tanh(vid / vid_linear), with vid_linear at
 52 mV (two thermal voltages). Its slew rate, 2 pi times the gain-bandwidth product times vid_linear, is
-then about 4.6 V/us at tt, close to the circuit's tail current over Cc (20 uA over 4 pF). A full-scale
-tone now leaves 0.6 mV on the inputs (thd record).
+then about 4.6 V/us at tt, close to the circuit's tail current over Cc (20 uA over 4 pF). In the thd
+record the model's output now follows the tone at its full amplitude up to clipping.
 
 The op-amp's second pole could not be fitted at unity gain
 ----------------------------------------------------------

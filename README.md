@@ -44,56 +44,68 @@ valid.
 
 ## Results
 
-The table comes from one `signoff run signoff/plevo.toml` and one `signoff run signoff/plevo_core.toml`
-on commit ab6c7ed, on 2026-12-19. Every figure of the channel is from ngspice with the op-amp core
-(plevo_input_stage and plevo_second_stage) extracted from its layout and the bias, CMFB and feedback
-cells as schematic transistors. For rows 1 to 5 of the specification the schematic figure stands beside
-it, from `signoff sim signoff/plevo.toml BENCH --schematic` on the same commit. Each figure is the worst
-over the corners that the row runs. The corners are tt (1.8 V, 27 C), ss_cold and ss_hot (ss, 1.62 V,
--20 C and 85 C), and ff_cold and ff_hot (ff, 1.98 V, -20 C and 85 C). signoff labels each row "met on the
-schematic" even where the core was extracted, because the other three cells are not drawn.
+The table comes from one `signoff run signoff/plevo_core.toml` and one `signoff run signoff/plevo.toml`
+on commit 0b01a93, on 2026-12-19, run by `make signoff`. The channel's run ends in SIGNOFF PASS. Every
+figure of the channel is from ngspice with the op-amp core (plevo_input_stage and plevo_second_stage)
+extracted from its layout and the bias, CMFB and feedback cells as schematic transistors. For rows 1 to
+6 of the specification the schematic figure stands beside it, from `signoff sim signoff/plevo.toml BENCH
+--schematic` on commit 8fe238f, whose circuits, benches and measurement code are those of 0b01a93. Each
+figure is the worst over the corners that the row runs. The corners are tt (1.8 V, 27 C), ss_cold and
+ss_hot (ss, 1.62 V, -20 C and 85 C), and ff_cold and ff_hot (ff, 1.98 V, -20 C and 85 C). signoff labels
+each row "met on the schematic" even where the core was extracted, because the other three cells are not
+drawn. The datasheet gives the least, typical and greatest figure of every row from the same run.
 
 | Row | Limit | Extracted core | Schematic | Where | Status |
 |---|---|---|---|---|---|
 | noise_1k, input-referred noise at 1 kHz, high range | at most 2 pA/rtHz | 1.029 pA/rtHz | 1.029 pA/rtHz | ff_hot | met |
 | zt_high, transimpedance at 100 kHz against 50 kOhm | within 1.5 dB | -0.978 dB | -0.978 dB | ff_cold | met |
 | zt_low, transimpedance at 100 kHz against 5 kOhm | within 1.5 dB | -1.030 dB | -1.030 dB | ff_cold | met |
-| zt_low_ss_high_supply, low range at ss, -20 C, 1.98 V | within 1.5 dB | +0.832 dB | +0.832 dB | ss_cold at 1.98 V | met |
+| zt_low_ss_high_supply, low range at ss, -20 C, 1.98 V | within 1.5 dB | +0.830 dB | +0.832 dB | ss_cold at 1.98 V | met |
 | bw_high, -3 dB bandwidth, high range | at least 2 MHz | 2.73 MHz | 2.73 MHz | ss_hot | met |
-| bw_low, -3 dB bandwidth, low range | at least 2 MHz | 11.96 MHz | 11.97 MHz | ss_hot | met |
-| pm_dm_high, differential loop phase margin | at least 55 deg | 85.2 deg | 85.4 deg | ff_hot | met |
-| pm_dm_low | at least 55 deg | 71.4 deg | 71.5 deg | ff_cold | met |
+| bw_low, -3 dB bandwidth, low range | at least 2 MHz | 11.97 MHz | 11.98 MHz | ss_hot | met |
+| pm_dm_high, differential loop phase margin | at least 55 deg | 85.1 deg | 85.3 deg | ff_hot | met |
+| pm_dm_low | at least 55 deg | 71.3 deg | 71.4 deg | ff_cold | met |
 | pm_cm_high, common-mode loop phase margin | at least 55 deg | 76.4 deg | 75.8 deg | ff_cold | met |
 | pm_cm_low | at least 55 deg | 76.7 deg | 76.2 deg | ff_cold | met |
-| settle_up, error 5 us after the low-to-high toggle | at most 1 % | 6.2e-8 % | 5.6e-9 % | ff_cold | met |
-| settle_down, error 5 us after the high-to-low toggle | at most 1 % | 6.2e-7 % | 5.0e-8 % | ff_hot (schematic tt) | met |
+| settle_up, error 5 us after the low-to-high toggle | at most 1 % | 2.3e-7 % | 0 % | ff_cold (schematic tt) | met |
+| settle_down, error 5 us after the high-to-low toggle | at most 1 % | 6.1e-7 % | 5.1e-8 % | tt (schematic ss_cold) | met |
 | mc_yield, share of 30 samples meeting rows 2 and 3 | at least 29 of 30 | 30 of 30 | 30 of 30 | ss_cold, ss_hot | met |
 | idd, supply current | at most 1.2 mA | 0.356 mA | | tt | met |
-| vce_startup, largest npn VCE through every start-up case | at most 1.5 V | 1.270 V | | ff_cold | met |
+| vce_startup, largest npn VCE through every start-up case | at most 1.5 V | 1.371 V | | ss_cold | met |
 | vce_toggle, largest npn VCE through both toggles | at most 1.5 V | 0.952 V | 0.953 V | ff_cold | met |
 | tail_saturation, tail VDS less its saturation voltage | at least 0 mV | 236 mV | | ss_cold | met |
-| startup_vod, output error 20 us after valid references | at most 1 % | 1.0e-6 % | | tt | met |
+| startup_vod, output error 20 us after valid references | at most 1 % | 5.5e-7 % | | ff_hot | met |
 | startup_vocm, common mode against 1.1 V | at most 25 mV | 2.5 mV | | ff_hot | met |
 | function_high_tt, 20 kHz tone gain, high range | within 0.5 dB | -0.004 dB | | tt | met |
 | function_low_tt, 20 kHz tone gain, low range | within 0.5 dB | +0.011 dB | | tt | met |
 | function_high | within 1.5 dB | -0.976 dB | | ff_cold | met |
 | function_low | within 1.5 dB | -1.030 dB | | ff_cold | met |
-| model_high, model_low, model against transistors | within 0.3 dB | not measured | | | pending, no model yet |
+| model_high, model less transistors at 100 kHz, high range | within 0.3 dB | +0.0035 dB | | ff_hot | met |
+| model_low, model less transistors at 100 kHz, low range | within 0.3 dB | +0.020 dB | | ff_hot | met |
+| overload_sign_high (own row), output at the end of a 96 uA pulse, high range | at least 0.4 V | 1.393 V | | ss_cold | met |
+| overload_veb_high (own row), input pair's reverse VEB in overload, high range | at most 0.5 V | 0.102 V | | ff_hot | met |
+| overload_veb_low (own row), the same in the low range | at most 0.5 V | 0.180 V | | ff_hot | met |
 | offset_3sigma (stretch), untrimmed output offset, mean and 3 sigma | within 10 mV either way | -8.38 to +8.56 mV | | tt, 30 samples | met |
 | thd_high (stretch), THD at 0.8 Vpp, 20 kHz | at most -50 dB | -100.6 dB | | ss_hot | met |
 | core_tail_saturation (drawn core), extracted input stage | at least 0 mV | 236 mV | | ss_cold | met, pending as below |
-| core_pm_dm_low (drawn core), extracted second stage | at least 55 deg | 71.4 deg | | ff_cold | met, pending as below |
+| core_pm_dm_low (drawn core), extracted second stage | at least 55 deg | 71.3 deg | | ff_cold | met, pending as below |
 
-The channel's run ends in SIGNOFF OPEN, because the model rows are still open. The drawn core's run
-passes DRC, LVS, extraction and its planted fault, and ends in SIGNOFF OPEN because signoff judges a row of
-kind analog only when every cell of its bench is drawn, while the headroom and loop benches must hold the
-bias, CMFB and feedback cells, which stay schematic. Its two rows are met on the extracted cells at every
-corner, and the channel's rows tail_saturation and pm_dm_low hold the same figures. Both are listed in
-signoff/pending, which CI prints, with what else is not built yet.
+The model rows compare the Verilog-A model, fitted at each corner from block simulations of the op-amp
+core and the feedback network, with the transistor channel. The own overload rows guard the input clamp
+(design notes, The output reversed beyond clipping).
+
+The drawn core's run passes DRC, LVS, extraction and its planted fault, and ends in SIGNOFF OPEN because
+signoff judges a row of kind analog only when every cell of its bench is drawn, while the headroom and
+loop benches must hold the bias, CMFB and feedback cells, which stay schematic. Its two rows are met on
+the extracted cells at every corner, and the channel's rows tail_saturation and pm_dm_low hold the same
+figures. Both are listed in signoff/pending, which CI prints, with the other open items: the low range's
+output beyond about twice full scale, and findings in files that the project can't change.
 
 Note that signoff's extraction drops the instance parameter selft=0 from the npn13G2 units, so every run
 on the extracted core simulates the PDK's self-heating network (selft=1). Every bench completed at every
-corner with it, and the extracted figures above include it.
+corner with it, and the extracted figures above include it. The run also notes that the ac bench's
+operating point at ss_cold and 1.98 V converged only through ngspice's transient fallback. Its figure
+agrees with the schematic run and with a run without the input clamp (design notes).
 
 ## Quick start
 
