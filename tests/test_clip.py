@@ -203,20 +203,13 @@ def test_bench_figures(tmp_path, monkeypatch, capsys):
     assert printed["vod_pulse_low"] == pytest.approx(-1.9)
 
 
-@pytest.mark.parametrize("vces", [(1.3, 0.9), (0.9, 1.3)])
-def test_bench_takes_the_largest_vce(tmp_path, monkeypatch, capsys, vces):
-    bench_files(tmp_path, vces=vces)
+@pytest.mark.parametrize("kind, values, largest", [("vce", (1.3, 0.9), 1.3), ("vce", (0.9, 1.3), 1.3),
+                                                    ("veb", (2.7, 1.9), 2.7), ("veb", (1.9, 2.7), 2.7)])
+def test_bench_takes_the_largest_voltage(tmp_path, monkeypatch, capsys, kind, values, largest):
+    bench_files(tmp_path, **{f"{kind}s": values})
     printed = run_main(tmp_path, monkeypatch, capsys)
-    assert printed["vce_max_high"] == pytest.approx(1.3)
-    assert printed["vce_max_low"] == pytest.approx(1.0)
-
-
-@pytest.mark.parametrize("vebs", [(2.7, 1.9), (1.9, 2.7)])
-def test_bench_takes_the_largest_veb(tmp_path, monkeypatch, capsys, vebs):
-    bench_files(tmp_path, vebs=vebs)
-    printed = run_main(tmp_path, monkeypatch, capsys)
-    assert printed["veb_max_high"] == pytest.approx(2.7)
-    assert printed["veb_max_low"] == pytest.approx(1.0)
+    assert printed[f"{kind}_max_high"] == pytest.approx(largest)
+    assert printed[f"{kind}_max_low"] == pytest.approx(1.0)
 
 
 def test_bench_with_wrong_final_value_fails(tmp_path, monkeypatch, capsys):
