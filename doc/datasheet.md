@@ -243,15 +243,16 @@ your .spiceinit, and place it with the same ports as the transistor cell:
 The model contains a two-pole op-amp with input capacitance and output resistance, both feedback networks
 with a smooth switch on rsel, the output common mode held at vcmref, input voltage and current noise with
 white and 1/f parts, the feedback resistors' thermal noise, output limits short of the rails with the
-class-A stage's limited sink current, and the supply current. Its defaults are the typical fit. The model
+class-A stage's limited sink current, the input clamp, and the supply current. Its defaults are the typical fit. The model
 testbench fits the parameters from block simulations at each corner (the op-amp core open loop and the
 feedback network of each range) and compares the model's transimpedance at 100 kHz with that of the
 transistor channel, which rows model_high and model_low hold.
 
 The model has no offset, mismatch, start-up behaviour or charge injection from the range switch. Its
-output limits are the clipping testbench's at tt at every corner. Above a few MHz it is approximate: the
-long records in doc/records/ compare its noise with the transistors' and give its bandwidth at each
-corner, beside the transistor figures of the sign-off run. The parameters of each corner in the sign-off
+output limits are set so that its clipping currents at tt match the clipping testbench's, and they are
+the same at every corner. Above a few MHz it is approximate. The long records in doc/records/ compare its
+noise with the transistors' and give its bandwidth at each corner, while the transistor bandwidths are
+rows bw_high and bw_low. The parameters of each corner in the sign-off
 run are given below.
 
 <!-- BEGIN generated: model -->
