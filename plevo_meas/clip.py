@@ -2,10 +2,9 @@
 
 import numpy as np
 
-from plevo_meas.settle import vce_max
+from plevo_meas.settle import RANGE_OHMS, vce_max
 from plevo_meas.wrdata import MeasurementError, read_columns, report, run_folder, run_script
 
-TRANSIMPEDANCE = {"high": 50e3, "low": 5e3}
 FULL_SCALE_VOLTS = 0.4
 COMPRESSION_DB = 1.0
 
@@ -131,7 +130,7 @@ def recovery_time(time, current, output, band=RECOVERY_BAND):
 
 def sweep_range(folder, name):
     """Print the clipping figures of one range from its sweep and its recovery run."""
-    nominal = TRANSIMPEDANCE[name]
+    nominal = RANGE_OHMS[name]
     full_scale = FULL_SCALE_VOLTS / nominal
 
     # clip against the sweep's own small-signal slope
@@ -166,7 +165,7 @@ def sweep_range(folder, name):
 
 def main():
     folder = run_folder()
-    for name in TRANSIMPEDANCE:
+    for name in RANGE_OHMS:
         sweep_range(folder, name)
 
 

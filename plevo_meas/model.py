@@ -11,11 +11,8 @@ import numpy as np
 from plevo_meas.loop import crossings
 from plevo_meas.wrdata import MeasurementError, read_columns, read_complex, report, run_folder, run_script
 
-BOLTZMANN = 1.380649e-23
 COMPARE_HZ = 100e3
 NOISE_SOURCE_OHM = 100e3
-NOMINAL_OHM = {"high": 50e3, "low": 5e3}
-RANGE_PIN = {"high": "{vdd}", "low": "0"}
 
 # lines of an ngspice log that void a run
 FAILURE = re.compile(
@@ -284,6 +281,8 @@ def fit_blocks(folder, header, netlist):
 
     frequency_out, output_voltage = read_complex(folder / "core_output.txt", 1)
     rout = (output_voltage[np.argmin(np.abs(frequency_out - 10e6))] / 2).real
+    if cin < 0 or rout <= 0:
+        raise MeasurementError(f"input capacitance {cin:.3g} F or output resistance {rout:.3g} ohm is not physical")
 
     frequency_noise, voltage_noise = read_columns(folder / "core_noise_voltage.txt", 1)
     frequency_current, with_source = read_columns(folder / "core_noise_current.txt", 1)
@@ -301,8 +300,6 @@ def fit_blocks(folder, header, netlist):
         admittance[name] = current_into_input[compare_index(frequency_feedback)]
     rf, cf, rlo, clo = fit_feedback(admittance["high"], admittance["low"], COMPARE_HZ)
 
-    if cin < 0 or rout <= 0:
-        raise MeasurementError(f"input capacitance {cin:.3g} F or output resistance {rout:.3g} ohm is not physical")
     return {
         "a0": a0, "fp1": fp1, "fp2": fp2, "cin": cin, "rout": rout,
         "rf": rf, "cf": cf, "rlo": rlo, "clo": clo,

@@ -10,13 +10,13 @@ from pathlib import Path
 import numpy as np
 
 from plevo_meas import model
+from plevo_meas.settle import RANGE_OHMS
 from plevo_meas.wrdata import MeasurementError, read_columns, read_complex
 
 CONFIGURATION = "signoff/plevo.toml"
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 PARAMETERS = ["a0", "fp1", "fp2", "cin", "rout", "rf", "cf", "rlo", "clo",
               "en", "en_corner", "en_exponent", "in", "in_corner", "in_exponent", "idd", "riref"]
-NOMINAL_OHM = model.NOMINAL_OHM
 FULL_SCALE_VPP = 0.8
 TONE_HZ = 20e3
 HARMONICS = range(2, 6)
@@ -127,7 +127,7 @@ def thd_record(root):
              f"Full scale is {FULL_SCALE_VPP} Vpp differential.", ""]
     step = 1 / TONE_HZ / 400
     for range_name in ("high", "low"):
-        full_scale_amplitude = FULL_SCALE_VPP / 2 / NOMINAL_OHM[range_name]
+        full_scale_amplitude = FULL_SCALE_VPP / 2 / RANGE_OHMS[range_name]
         lines.append(f"{range_name} range")
         lines.append(f"{'input (uA)':>12} {'input / full scale':>20} {'output (Vpp)':>14} {'THD (dB)':>10}")
         for share in (0.25, 0.5, 1.0, 1.5, 2.0, 2.5, 3.0, 4.0):
@@ -173,7 +173,7 @@ def zt_record(root):
             magnitude_db = 20 * np.log10(np.abs(output))
             at_compare = float(np.interp(np.log10(model.COMPARE_HZ), np.log10(frequency), magnitude_db))
             edge, peaking = bandwidth(frequency, output)
-            error = at_compare - 20 * math.log10(NOMINAL_OHM[range_name])
+            error = at_compare - 20 * math.log10(RANGE_OHMS[range_name])
             lines.append(f"{corner:>8} {range_name:>6} {at_compare:20.3f} {error:11.3f} {edge / 1e6:12.3f} {peaking:13.2f}")
     lines += ["", "The model's bandwidth follows from its two-pole fit of the op-amp. The transistor channel's bandwidths",
               "are the sign-off's rows bw_high and bw_low on the ac bench."]
