@@ -9,7 +9,7 @@ LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 PICTURES := $(DRAWN:%=doc/layout_%.png)
 PYTHON_EXE ?= python3
 
-.PHONY: all netlist layout model pictures sim pytest signoff datasheet test clean records record-noise record-thd record-zt
+.PHONY: all netlist layout model pictures sim pytest signoff datasheet test clean records record-noise record-thd record-zt crossed
 
 all: netlist layout model
 
@@ -59,6 +59,10 @@ records: record-noise record-thd record-zt
 
 record-noise record-thd record-zt: netlist layout model
 	python3 -m plevo_meas.records $(@:record-%=%)
+
+# the short benches at the crossed corners, outside CI, into doc/records/crossed.txt
+crossed: netlist layout model
+	python3 -m plevo_meas.crossed
 
 pytest:
 	python3 -m pytest -v tests

@@ -10,6 +10,10 @@ ireference 0 iref 10u
 vrange rsel_drive 0 {vdd}
 isignal inn inp dc 0 ac 1
 
+* inputs and outputs start at the reference: at -20 C and 1.98 V the extracted channel's
+* operating point otherwise fell back to a transient one
+.nodeset v(inp)={vcmref} v(inn)={vcmref} v(outp)={vcmref} v(outn)={vcmref}
+
 .control
 set wr_singlescale
 save outp outn

@@ -12,6 +12,10 @@ vreference vcmref 0 {vcmref}
 ireference 0 iref 10u
 vrange rsel_drive 0 {range_volts}
 
+* inputs and outputs start at the reference: at -20 C and 1.98 V the extracted channel's
+* operating point otherwise fell back to a transient one
+.nodeset v(inp)={vcmref} v(inn)={vcmref} v(outp)={vcmref} v(outn)={vcmref}
+
 * The sweeps move the dc value, and the transients follow the pwl, which starts from the same zero.
 isignal inn inp dc 0 pwl(0 0 1u {pulse_base} 5u {pulse_base} 5.01u {pulse_peak} 10u {pulse_peak} 10.01u {pulse_base})
 

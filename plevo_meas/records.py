@@ -183,15 +183,16 @@ def zt_record(root):
 RECORDS = {"noise": noise_record, "thd": thd_record, "zt": zt_record}
 
 
-def write_record(root, name, lines, failure):
+def write_record(root, name, lines, failure, command=None):
     """Write a record with its command and date into doc/records/, failures included."""
+    command = command or f"python3 -m plevo_meas.records {name} (make record-{name})"
     path = root / "doc" / "records" / f"{name}.txt"
     path.parent.mkdir(parents=True, exist_ok=True)
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True).stdout.strip()
     dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".", ":!doc/records"],
                            cwd=root, capture_output=True, text=True).stdout.strip()
     heading = [f"Plevo record: {name}",
-               f"Command: python3 -m plevo_meas.records {name} (make record-{name})",
+               f"Command: {command}",
                f"Run on {datetime.datetime.now(datetime.timezone.utc):%Y-%m-%d %H:%M} UTC at commit {commit or 'unknown'}"
                + (" with uncommitted changes" if dirty else ""), ""]
     ending = ["", f"FAILED: {failure}"] if failure else ["", "Completed."]

@@ -1,0 +1,128 @@
+"""Record of the short benches at the crossed corners, outside CI."""
+
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+from plevo_meas.records import write_record
+from plevo_meas.wrdata import MeasurementError
+
+CONFIGURATION = "benches/crossed.toml"
+OUT = "build/crossed"
+CORES = 6
+
+# each block's shortest benches: the bias by its supply current and start-up, the input stage by its
+# tail headroom and noise, the second stage and the CMFB by their loops, the feedback network and its
+# switch by the transimpedance and the range toggle, the input clamp by the clip bench, and the model
+BENCHES = ["supply", "headroom", "noise", "ac", "loop", "toggle", "startup", "clip", "model"]
+NOT_RUN = ("Not run: func (the 20 kHz tone, which no block needs beyond the ac bench), and mc and offset "
+           "(Monte Carlo, whose corners the specification fixes).")
+
+FIGURES = re.compile(r"^(\w+) (\S+)( vdd=[\d.]+)?: (.*)$")
+ROW = re.compile(r"^row (\w+), (.*)$")
+VALUES = re.compile(r"^\w+=[^,\s]+(, \w+=[^,\s]+)*$")
+
+
+def crossings(root):
+    """Return the corners that the crossed configuration adds, as dictionaries."""
+    with open(root / CONFIGURATION, "rb") as handle:
+        corners = tomllib.load(handle).get("corner", [])
+    if not corners:
+        raise MeasurementError(f"{CONFIGURATION} names no crossed corner")
+    return corners
+
+
+def narrower_rows(root):
+    """Return the rows whose own corners or conditions are narrower than every corner, with those conditions."""
+    rows = {}
+    for name in ("signoff/plevo.limits.toml", "signoff/plevo.toml"):
+        with open(root / name, "rb") as handle:
+            for row in tomllib.load(handle).get("spec", []):
+                if "corners" in row or "at" in row:
+                    where = ", ".join(row.get("corners", []))
+                    at = ", ".join(f"{key}={value}" for key, value in row.get("at", {}).items())
+                    rows[row["name"]] = " at ".join(part for part in (where, at) if part)
+    return rows
+
+
+def fallbacks(root):
+    """Return the run logs in which ngspice fell back to a transient operating point."""
+    found = []
+    for log in sorted((root / OUT / "spec").glob("*/*/*.log")):
+        if "Transient op started" in log.read_text(errors="replace"):
+            found.append(str(log.relative_to(root)))
+    return found
+
+
+def parse(output, benches, corners):
+    """Split signoff's output into figure lines, row lines and failed runs."""
+    figures, rows, failed = [], [], []
+    for line in output.splitlines():
+        match = FIGURES.match(line)
+        if match and match.group(1) in benches and match.group(2) in corners:
+            figures.append(line)
+            if not VALUES.match(match.group(4)):
+                failed.append(line)
+            continue
+        if ROW.match(line):
+            rows.append(line)
+    return figures, rows, failed
+
+
+def crossed_record(root):
+    corners = crossings(root)
+    names = [corner["name"] for corner in corners]
+    print(f"crossed: running {' '.join(BENCHES)} at {','.join(names)}", flush=True)
+    result = subprocess.run(["signoff", "sim", CONFIGURATION, *BENCHES, "--corner", ",".join(names),
+                             "--out", OUT, "-j", str(CORES)], cwd=root, capture_output=True, text=True)
+    figures, rows, failed = parse(result.stdout, BENCHES, names)
+    if not figures:
+        raise MeasurementError(f"signoff sim printed no figure (exit {result.returncode}): "
+                               f"{result.stdout.strip()} {result.stderr.strip()}")
+    narrower = narrower_rows(root)
+    unmet = [line for line in rows if not ROW.match(line).group(2).startswith("met")]
+    missed = [line for line in unmet if ROW.match(line).group(1) not in narrower]
+    lines = ["The channel's short benches at the crossings that the specification's ranges allow beyond the",
+             "five locked corners, from the crossed configuration, on the extracted op-amp core with the other",
+             "blocks as schematics. signoff labels these rows 'on the schematic' because three blocks have no",
+             "layout.", "",
+             "    corner  process   vdd  temp  res  cap  hbt"]
+    for corner in corners:
+        lines.append(f"{corner['name']:>14}  {corner['process']:>5}  {corner['vdd']:>4}  {corner['temp']:>4}"
+                     f"  {corner['res']}  {corner['cap']}  {corner['hbt']}")
+    lines += ["", f"Benches: {' '.join(BENCHES)}.", NOT_RUN, "", "Figures as each bench printed them:"]
+    lines += [f"  {line}" for line in figures]
+    lines += ["", "Rows as signoff judged them at these corners:"]
+    lines += [f"  {line}" for line in rows]
+    lines += ["", "Rows that the specification or the channel's configuration holds only at narrower conditions;",
+              "here they are run at every crossing for information, and a miss among them is not a failure:"]
+    lines += [f"  {name}: {where}" for name, where in sorted(narrower.items())]
+    found = fallbacks(root)
+    lines += ["", "Runs whose operating point fell back to ngspice's transient one:"]
+    lines += [f"  {log}" for log in found] or ["  none"]
+    problems = [f"no figures from {line}" for line in failed] + [f"missed: {line}" for line in missed]
+    if result.returncode != 0 and not unmet and not failed:
+        problems.append(f"signoff sim exited with {result.returncode} and no row or run explains it")
+    if problems:
+        raise MeasurementError("; ".join(problems), lines)
+    return lines
+
+
+def main():
+    root = Path.cwd()
+    command = "python3 -m plevo_meas.crossed (make crossed)"
+    try:
+        lines = crossed_record(root)
+    except MeasurementError as error:
+        message, *rest = error.args
+        write_record(root, "crossed", rest[0] if rest else [], message, command)
+        print(f"crossed: {message}", file=sys.stderr)
+        return 1
+    write_record(root, "crossed", lines, None, command)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
