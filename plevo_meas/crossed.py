@@ -10,7 +10,7 @@ from plevo_meas.records import write_record
 from plevo_meas.wrdata import MeasurementError
 
 CONFIGURATION = "benches/crossed.toml"
-OUT = "build/crossed"
+OUT = "build/signoff/plevo.crossed"
 CORES = 6
 
 # each block's shortest benches: the bias by its supply current and start-up, the input stage by its
