@@ -291,9 +291,10 @@ are driven apart, the clamp pulls the higher base down, and the tail falls with 
 that case at ss_cold is 1.371 V (startup bench, same run) against 1.5 V, where every case stayed under
 0.96 V on slow silicon before the clamp (sign-off run on commit ab6c7ed). Two units in
 series each way kept it at 0.913 V but let the high range reverse again (vod_pulse_high -1.12 V at tt),
-so the single unit stays. With the clamp, the ac bench's operating point at ss_cold and 1.98 V converges
-only through ngspice's transient fallback. Its figure, 0.830 dB for zt_low_ss_high_supply, agrees with
-the run without the clamp (0.832 dB) within 0.003 dB, so no false state was reached.
+so the single unit stays. With the clamp, the ac bench's operating point at ss_cold and 1.98 V first
+converged only through ngspice's transient fallback. Its figure, 0.830 dB for zt_low_ss_high_supply,
+agreed with the run without the clamp (0.832 dB) within 0.003 dB. The bench now starts its channel at the
+reference and converges without the fallback (Crossed corners, below).
 
 
 The collector clamps lower the op-amp's gain at ff_hot
@@ -307,3 +308,57 @@ the clamps' subthreshold current, which rises on fast silicon when hot, loads th
 gain-bandwidth product is unchanged, and a DC loop gain of a few thousand leaves the transimpedance error
 at a few hundredths of a percent, so no row moves. The clamps' gates also add about 0.1 pF to each input
 (cin in the same runs).
+
+
+Crossed corners
+---------------
+
+The short benches of every block ran once, outside CI, at six crossings that the specification's ranges
+allow beyond the five locked corners (`make crossed`, which writes doc/records/crossed.txt):
+
+- slow silicon at -20 C and 1.98 V (x_ss_cold_hv), where the collectors sit highest;
+- fast silicon at 85 C and 1.62 V (x_ff_hot_lv);
+- slow transistors with fast resistors and capacitors, at -20 C and 85 C (x_ss_cold_fp, x_ss_hot_fp);
+- fast transistors with slow resistors and capacitors, at -20 C and 85 C (x_ff_cold_sp, x_ff_hot_sp).
+
+On the circuit of commit dba8239 every figure that came met its row, but four runs gave none, all on the
+extracted op-amp core:
+
+- toggle at x_ff_hot_sp: the operating point failed through gmin stepping, source stepping and the
+  transient fallback;
+- model at x_ff_cold_sp: the core's second noise analysis found no operating point;
+- model at x_ss_cold_hv and x_ss_hot_fp: an operating point came only through the transient fallback,
+  which the model bench refuses.
+
+The ac, loop and clip benches at x_ss_cold_hv gave figures, but through the transient fallback.
+
+The cause is numerical, and the circuit is not at fault. The same four runs on the schematic netlists
+completed (`signoff sim` with `--schematic`, same commit). Signoff's extraction drops selft=0, so the
+extracted npn units carry the kit's self-heating network (pending list), and its temperature node went
+to NaN during gmin stepping. The sparse solver then found no pivot ("Pivot for step ... not found"), with
+three extracted channels in one matrix. Each of the toggle bench's three channels alone converged at once.
+
+Two fixes, and neither changes the circuit:
+
+- **Pivot threshold.** Every run of both configurations uses a relative pivot threshold of 1e-2 in place
+  of ngspice's 1e-3. That choice only changes which pivots the solver takes, not the solution. The toggle
+  and model runs then converged, and the locked corners' toggle and model figures came out as before (for
+  example vce_max 0.952 V at ff_cold, model_low +0.020 dB at ff_hot).
+- **Nodeset.** The channel decks of the ac, clip and model benches start the inputs and outputs at the
+  reference with a nodeset. This removed the transient fallback at x_ss_cold_hv. It reaches the same
+  point: zt_low_err at ss_cold and 1.98 V is 0.832 dB, against 0.830 dB through the fallback and 0.832 dB
+  before the input clamp.
+  The nodeset is not in the shared fixture. With it there, the startup bench at x_ss_cold_hv stopped at
+  20 us with "timestep too small" at an npn, because its ramp starts from a channel without power. Without
+  it, that run completes.
+
+After both fixes, the crossed record has every run complete with no transient fallback, and every row
+met. Its least margins are close to the locked corners' ones:
+
+- pm_dm_low: 70.0 deg at x_ss_cold_fp;
+- bw_high: 2.76 MHz at x_ff_hot_sp;
+- noise_1k: 1.09 pA/rtHz at x_ss_hot_fp;
+- vce_startup: 1.270 V at x_ff_cold_sp.
+ The two own rows model_high_ss_high_supply and model_low_ss_high_supply now hold the model at ss,
+-20 C and 1.98 V. The crossings of resistors and capacitors against transistors need a corner that the
+locked table does not have, so they stay in the crossed record.

@@ -96,9 +96,10 @@ def crossed_record(root):
     lines += [f"  {line}" for line in figures]
     lines += ["", "Rows as signoff judged them at these corners:"]
     lines += [f"  {line}" for line in rows]
-    lines += ["", "Rows that the specification or the channel's configuration holds only at narrower conditions;",
-              "here they are run at every crossing for information, and a miss among them is not a failure:"]
-    lines += [f"  {name}: {where}" for name, where in sorted(narrower.items())]
+    judged = {ROW.match(line).group(1) for line in rows}
+    lines += ["", "Rows above that the specification or the channel's configuration holds only at narrower",
+              "conditions; here they ran at every crossing for information, and a miss among them is no failure:"]
+    lines += [f"  {name}: {where}" for name, where in sorted(narrower.items()) if name in judged] or ["  none"]
     found = fallbacks(root)
     lines += ["", "Runs whose operating point fell back to ngspice's transient one:"]
     lines += [f"  {log}" for log in found] or ["  none"]
