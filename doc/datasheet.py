@@ -90,6 +90,8 @@ ROWS = {
     "function_low": ("Gain error of a 20 kHz tone", "low range, 0.8 Vpp output"),
     "model_high": ("Model less transistors, transimpedance", "high range, 100 kHz"),
     "model_low": ("Model less transistors, transimpedance", "low range, 100 kHz"),
+    "model_high_ss_high_supply": ("Model less transistors, transimpedance", "high range, 100 kHz"),
+    "model_low_ss_high_supply": ("Model less transistors, transimpedance", "low range, 100 kHz"),
     "overload_sign_high": ("Differential output in overload", "high range, end of a 96 uA input pulse"),
     "overload_veb_high": ("Largest reverse emitter-base voltage of the input pair", "high range, overload sweep and pulse"),
     "overload_veb_low": ("Largest reverse emitter-base voltage of the input pair", "low range, overload sweep and pulse"),

@@ -103,9 +103,17 @@ output beyond about twice full scale, and findings in files that the project can
 
 Note that signoff's extraction drops the instance parameter selft=0 from the npn13G2 units, so every run
 on the extracted core simulates the PDK's self-heating network (selft=1). Every bench completed at every
-corner with it, and the extracted figures above include it. The run also notes that the ac bench's
-operating point at ss_cold and 1.98 V converged only through ngspice's transient fallback. Its figure
-agrees with the schematic run and with a run without the input clamp (design notes).
+locked corner with it, and the extracted figures above include it. At crossed corners four extracted runs
+found no operating point until every run got a relative pivot threshold of 1e-2 and the channel decks of
+the ac, clip and model benches were started at the reference (design notes, Crossed corners).
+
+## Crossed corners
+
+`make crossed` runs the short benches of every block once, outside CI, at six crossings beyond the locked
+corners: slow silicon at -20 C and 1.98 V, fast silicon at 85 C and 1.62 V, and the resistors and
+capacitors at the corner opposite to the transistors, cold and hot. The crossings are in benches/crossed.toml,
+a configuration for `signoff sim` that adds them to the channel's, and the record is doc/records/crossed.txt
+(about 10 minutes). There every run completes and every row is met.
 
 ## Quick start
 
@@ -134,6 +142,7 @@ time.
 The datasheet, doc/datasheet.md, is the user guide for integrating Plevo. After a sign-off run,
 `make datasheet` regenerates its tables and plots from that run. `make model` compiles the Verilog-A
 model, and `make records` writes the long records of the model into doc/records/ (about 3 minutes).
+`make crossed` writes the record of the crossed corners there too.
 
 ## Where results are written
 
@@ -143,8 +152,9 @@ model, and `make records` writes the long records of the model into doc/records/
 | build/layout/ | The drawn cells' GDS, with Magic's log |
 | build/signoff/plevo/, build/signoff/plevo_core/ | One sign-off run each: report.json with the verdict and every figure, spec/table.md and spec/values.csv, and each bench's deck, log and post-script output by corner |
 | build/signoff/plevo.sim.BENCH/ | A single bench run by `signoff sim`, and the model runs of the long records |
+| build/signoff/plevo.crossed/ | The runs of `make crossed` at the crossed corners |
 | build/model/ | The compiled model, plevo.osdi |
-| doc/records/ | The long records, each with its command, date and commit |
+| doc/records/ | The long records and the crossed-corner record, each with its command, date and commit |
 
 ## Layout of the repository
 
@@ -153,9 +163,9 @@ model, and `make records` writes the long records of the model into doc/records/
 | xschem/ | The five leaf cells as xschem schematics. `make netlist` writes their subcircuits into build/netlist. |
 | spice/plevo.spice | The top cell, which instantiates the leaves and nothing else. |
 | layout/ | One Magic script for each drawn cell, a GDS post-step that adds the resistor layers that Magic leaves out, and the picture renderer. `make layout` builds the GDS, `make pictures` the PNGs in doc/. |
-| benches/ | One ngspice deck for each bench, with a shared fixture (source impedance, load, range pin). |
+| benches/ | One ngspice deck for each bench, with a shared fixture (source impedance, load, range pin), and crossed.toml, the crossed corners for `make crossed`. |
 | model/plevo.va | The Verilog-A model of the channel. `make model` compiles it with OpenVAF into build/model. |
-| plevo_meas/ | Measurements that a `.meas` can't make (loop gain, settling, start-up, tone, clipping), the model bench that fits and compares the model, and the long records. |
+| plevo_meas/ | Measurements that a `.meas` can't make (loop gain, settling, start-up, tone, clipping), the model bench that fits and compares the model, the long records and the crossed-corner record. |
 | tests/ | pytest tests of plevo_meas. Test inputs written by the project are in tests/cases, planted faults in tests/faults. |
 | signoff/ | The two sign-off configurations, the locked limits and the pending list. |
 | doc/ | The datasheet with its generator (datasheet.py) and plots, the design review, design notes, the record of attempts, the layout pictures, and the long records in doc/records. |
