@@ -60,21 +60,21 @@ drawn. The datasheet gives the least, typical and greatest figure of every row f
 | noise_1k, input-referred noise at 1 kHz, high range | at most 2 pA/rtHz | 1.029 pA/rtHz | 1.029 pA/rtHz | ff_hot | met |
 | zt_high, transimpedance at 100 kHz against 50 kOhm | within 1.5 dB | -0.978 dB | -0.978 dB | ff_cold | met |
 | zt_low, transimpedance at 100 kHz against 5 kOhm | within 1.5 dB | -1.030 dB | -1.030 dB | ff_cold | met |
-| zt_low_ss_high_supply, low range at ss, -20 C, 1.98 V | within 1.5 dB | +0.830 dB | +0.832 dB | ss_cold at 1.98 V | met |
+| zt_low_ss_high_supply (own row), low range at ss, -20 C, 1.98 V | within 1.5 dB | +0.832 dB | +0.832 dB | ss_cold at 1.98 V | met |
 | bw_high, -3 dB bandwidth, high range | at least 2 MHz | 2.73 MHz | 2.73 MHz | ss_hot | met |
 | bw_low, -3 dB bandwidth, low range | at least 2 MHz | 11.97 MHz | 11.98 MHz | ss_hot | met |
 | pm_dm_high, differential loop phase margin | at least 55 deg | 85.1 deg | 85.3 deg | ff_hot | met |
 | pm_dm_low | at least 55 deg | 71.3 deg | 71.4 deg | ff_cold | met |
 | pm_cm_high, common-mode loop phase margin | at least 55 deg | 76.4 deg | 75.8 deg | ff_cold | met |
 | pm_cm_low | at least 55 deg | 76.7 deg | 76.2 deg | ff_cold | met |
-| settle_up, error 5 us after the low-to-high toggle | at most 1 % | 2.3e-7 % | 0 % | ff_cold (schematic tt) | met |
-| settle_down, error 5 us after the high-to-low toggle | at most 1 % | 6.1e-7 % | 5.1e-8 % | tt (schematic ss_cold) | met |
+| settle_up, error 5 us after the low-to-high toggle | at most 1 % | 1.7e-7 % | 0 % | ff_hot (schematic tt) | met |
+| settle_down, error 5 us after the high-to-low toggle | at most 1 % | 8.1e-7 % | 5.1e-8 % | ss_hot (schematic ss_cold) | met |
 | mc_yield, share of 30 samples meeting rows 2 and 3 | at least 29 of 30 | 30 of 30 | 30 of 30 | ss_cold, ss_hot | met |
 | idd, supply current | at most 1.2 mA | 0.356 mA | | tt | met |
 | vce_startup, largest npn VCE through every start-up case | at most 1.5 V | 1.371 V | | ss_cold | met |
 | vce_toggle, largest npn VCE through both toggles | at most 1.5 V | 0.952 V | 0.953 V | ff_cold | met |
 | tail_saturation, tail VDS less its saturation voltage | at least 0 mV | 236 mV | | ss_cold | met |
-| startup_vod, output error 20 us after valid references | at most 1 % | 5.5e-7 % | | ff_hot | met |
+| startup_vod, output error 20 us after valid references | at most 1 % | 1.1e-6 % | | ff_hot | met |
 | startup_vocm, common mode against 1.1 V | at most 25 mV | 2.5 mV | | ff_hot | met |
 | function_high_tt, 20 kHz tone gain, high range | within 0.5 dB | -0.004 dB | | tt | met |
 | function_low_tt, 20 kHz tone gain, low range | within 0.5 dB | +0.011 dB | | tt | met |
@@ -82,6 +82,8 @@ drawn. The datasheet gives the least, typical and greatest figure of every row f
 | function_low | within 1.5 dB | -1.030 dB | | ff_cold | met |
 | model_high, model less transistors at 100 kHz, high range | within 0.3 dB | +0.0035 dB | | ff_hot | met |
 | model_low, model less transistors at 100 kHz, low range | within 0.3 dB | +0.020 dB | | ff_hot | met |
+| model_high_ss_high_supply (own row), the same at ss, -20 C, 1.98 V | within 0.3 dB | +0.0001 dB | | ss_cold at 1.98 V | met |
+| model_low_ss_high_supply (own row), the same in the low range | within 0.3 dB | +0.0025 dB | | ss_cold at 1.98 V | met |
 | overload_sign_high (own row), output at the end of a 96 uA pulse, high range | at least 0.4 V | 1.393 V | | ss_cold | met |
 | overload_veb_high (own row), input pair's reverse VEB in overload, high range | at most 0.5 V | 0.102 V | | ff_hot | met |
 | overload_veb_low (own row), the same in the low range | at most 0.5 V | 0.180 V | | ff_hot | met |

@@ -98,7 +98,7 @@ figure extracted only when every cell of its testbench is drawn, as the README's
 
 <!-- BEGIN generated: run -->
 
-The tables and plots of this datasheet come from the sign-off run of the configuration plevo (written on 2026-12-19, verdict SIGNOFF PASS) and from that of plevo_core (written on 2026-12-19, verdict SIGNOFF OPEN), on commit 0b01a93.
+The tables and plots of this datasheet come from the sign-off run of the configuration plevo (written on 2026-12-20, verdict SIGNOFF PASS) and from that of plevo_core (written on 2026-12-20, verdict SIGNOFF OPEN), on commit 4db7cb9.
 
 | Corner | Process | vdd | Temperature | Resistors, capacitors, HBT |
 |---|---|---|---|---|
@@ -117,21 +117,21 @@ The tables and plots of this datasheet come from the sign-off run of the configu
 | noise_1k | Input-referred current noise | high range, 1 kHz, noiseless source resistance | 0.7043 | 0.8394 | 1.029 | pA/rtHz | at most 2 | extracted core | met |
 | zt_high | Transimpedance error against 50 kOhm | high range, 100 kHz | -0.9778 | -0.00621 | 0.9122 | dB | -1.5 to 1.5 | extracted core | met |
 | zt_low | Transimpedance error against 5 kOhm | low range, 100 kHz | -1.03 | 0.01087 | 0.9757 | dB | -1.5 to 1.5 | extracted core | met |
-| zt_low_ss_high_supply | Transimpedance error against 5 kOhm | low range, 100 kHz, ss_cold at vdd 1.98 V | 0.8295 | - | 0.8295 | dB | -1.5 to 1.5 | extracted core | met |
+| zt_low_ss_high_supply | Transimpedance error against 5 kOhm | low range, 100 kHz, ss_cold at vdd 1.98 V | 0.8322 | - | 0.8322 | dB | -1.5 to 1.5 | extracted core | met |
 | bw_high | -3 dB bandwidth | high range | 2.734 | 3.655 | 4.919 | MHz | at least 2 | extracted core | met |
 | bw_low | -3 dB bandwidth | low range | 11.97 | 16.09 | 21.82 | MHz | at least 2 | extracted core | met |
 | pm_dm_high | Differential loop phase margin | high range | 85.12 | 89.78 | 94.02 | deg | at least 55 | extracted core | met |
 | pm_dm_low | Differential loop phase margin | low range | 71.33 | 74.48 | 77.07 | deg | at least 55 | extracted core | met |
 | pm_cm_high | Common-mode loop phase margin | high range | 76.37 | 77.9 | 79.95 | deg | at least 55 | extracted core | met |
 | pm_cm_low | Common-mode loop phase margin | low range | 76.72 | 78.34 | 80.45 | deg | at least 55 | extracted core | met |
-| settle_up | Settling error 5 us after a range change | low to high, 4 uA DC input | 4.18e-11 | 5.67e-9 | 2.28e-7 | % | at most 1 | extracted core | met |
-| settle_down | Settling error 5 us after a range change | high to low, 4 uA DC input | 2.32e-8 | 6.06e-7 | 6.06e-7 | % | at most 1 | extracted core | met |
+| settle_up | Settling error 5 us after a range change | low to high, 4 uA DC input | 3.98e-8 | 4.46e-8 | 1.70e-7 | % | at most 1 | extracted core | met |
+| settle_down | Settling error 5 us after a range change | high to low, 4 uA DC input | 7.05e-8 | 2.30e-7 | 8.07e-7 | % | at most 1 | extracted core | met |
 | mc_yield | Samples meeting the transimpedance and bandwidth rows | mismatch, 30 samples at ss_cold and ss_hot | 30 | - | 30 | of 30 | at least 29 | extracted core | met |
 | idd | Supply current | 4 uA DC input, tt only | 0.3564 | 0.3564 | 0.3564 | mA | at most 1.2 | extracted core | met |
 | vce_startup | Largest npn collector-emitter voltage | every start-up sequence | 0.9591 | 1.117 | 1.371 | V | at most 1.5 | extracted core | met |
 | vce_toggle | Largest npn collector-emitter voltage | both range changes, 4 uA DC input | 0.4088 | 0.6768 | 0.9515 | V | at most 1.5 | extracted core | met |
 | tail_saturation | Input-pair tail margin to saturation | bases at 1.1 V | 235.6 | 292 | 363.6 | mV | at least 0 | extracted core | met |
-| startup_vod | Output error 20 us after valid references | 4 uA DC input | 2.89e-7 | 4.99e-7 | 5.53e-7 | % | at most 1 | extracted core | met |
+| startup_vod | Output error 20 us after valid references | 4 uA DC input | 2.77e-7 | 4.99e-7 | 1.11e-6 | % | at most 1 | extracted core | met |
 | startup_vocm | Output common-mode error against vcmref | 20 us after valid references | 0.1809 | 0.1809 | 2.535 | mV | at most 25 | extracted core | met |
 | function_high_tt | Gain error of a 20 kHz tone | high range, 0.8 Vpp output, tt only | -0.003536 | -0.003536 | -0.003536 | dB | -0.5 to 0.5 | extracted core | met |
 | function_low_tt | Gain error of a 20 kHz tone | low range, 0.8 Vpp output, tt only | 0.01086 | 0.01086 | 0.01086 | dB | -0.5 to 0.5 | extracted core | met |
@@ -139,11 +139,13 @@ The tables and plots of this datasheet come from the sign-off run of the configu
 | function_low | Gain error of a 20 kHz tone | low range, 0.8 Vpp output | -1.03 | 0.01086 | 0.9759 | dB | -1.5 to 1.5 | extracted core | met |
 | model_high | Model less transistors, transimpedance | high range, 100 kHz | 5.02e-5 | 8.91e-5 | 0.003547 | dB | -0.3 to 0.3 | model less extracted core | met |
 | model_low | Model less transistors, transimpedance | low range, 100 kHz | -4.03e-4 | 9.59e-4 | 0.02006 | dB | -0.3 to 0.3 | model less extracted core | met |
+| model_high_ss_high_supply | Model less transistors, transimpedance | high range, 100 kHz, ss_cold at vdd 1.98 V | 1.05e-4 | - | 1.05e-4 | dB | -0.3 to 0.3 | model less extracted core | met |
+| model_low_ss_high_supply | Model less transistors, transimpedance | low range, 100 kHz, ss_cold at vdd 1.98 V | 0.002452 | - | 0.002452 | dB | -0.3 to 0.3 | model less extracted core | met |
 | overload_sign_high | Differential output in overload | high range, end of a 96 uA input pulse | 1.393 | 1.697 | 1.938 | V | at least 0.4 | extracted core | met |
 | overload_veb_high | Largest reverse emitter-base voltage of the input pair | high range, overload sweep and pulse | 0.03904 | 0.08181 | 0.1015 | V | at most 0.5 | extracted core | met |
 | overload_veb_low | Largest reverse emitter-base voltage of the input pair | low range, overload sweep and pulse | 0.03243 | 0.135 | 0.1795 | V | at most 0.5 | extracted core | met |
 | offset_3sigma | Untrimmed differential output offset | high range, zero input, 30 samples at tt, mean and 3 sigma | -8.375 | - | 8.56 | mV | -10 to 10 | extracted core | met (stretch) |
-| thd_high | Total harmonic distortion | high range, 0.8 Vpp output, 20 kHz | -128.2 | -119.2 | -100.6 | dB | at most -50 | extracted core | met (stretch) |
+| thd_high | Total harmonic distortion | high range, 0.8 Vpp output, 20 kHz | -128.3 | -119.2 | -100.6 | dB | at most -50 | extracted core | met (stretch) |
 
 <!-- END generated: electrical -->
 
@@ -214,19 +216,19 @@ The drawn core takes 17550 um2 in all.
 
 ![Differential transimpedance of each range at tt, ss_hot, ff_cold (ac bench)](plots/transimpedance.png)
 
-*Differential transimpedance of each range at tt, ss_hot, ff_cold (ac bench), from the plevo run on commit 0b01a93.*
+*Differential transimpedance of each range at tt, ss_hot, ff_cold (ac bench), from the plevo run on commit 4db7cb9.*
 
 ![Input-referred current noise of each range at tt, ss_hot, ff_cold, source resistance noiseless (noise bench)](plots/noise.png)
 
-*Input-referred current noise of each range at tt, ss_hot, ff_cold, source resistance noiseless (noise bench), from the plevo run on commit 0b01a93.*
+*Input-referred current noise of each range at tt, ss_hot, ff_cold, source resistance noiseless (noise bench), from the plevo run on commit 4db7cb9.*
 
 ![Range change with a 4 uA DC input, low to high at 10 us and back at 20 us, at tt (toggle bench)](plots/toggle.png)
 
-*Range change with a 4 uA DC input, low to high at 10 us and back at 20 us, at tt (toggle bench), from the plevo run on commit 0b01a93.*
+*Range change with a 4 uA DC input, low to high at 10 us and back at 20 us, at tt (toggle bench), from the plevo run on commit 4db7cb9.*
 
 ![Every start-up sequence with a 4 uA DC input at tt, the supply ramped over the first 10 us (startup bench)](plots/startup.png)
 
-*Every start-up sequence with a 4 uA DC input at tt, the supply ramped over the first 10 us (startup bench), from the plevo run on commit 0b01a93.*
+*Every start-up sequence with a 4 uA DC input at tt, the supply ramped over the first 10 us (startup bench), from the plevo run on commit 4db7cb9.*
 
 <!-- END generated: plots -->
 
@@ -257,27 +259,27 @@ run are given below.
 
 <!-- BEGIN generated: model -->
 
-| Parameter | Unit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|---|
-| Op-amp open-loop gain (a0) | V/V | 164587 | 192101 | 109952 | 202666 | 7446 |
-| Op-amp first pole (fp1) | kHz | 0.08524 | 0.07689 | 0.0975 | 0.09062 | 1.777 |
-| Op-amp second pole (fp2) | MHz | 347.4 | 364.8 | 291.3 | 400.1 | 293.7 |
-| Op-amp input capacitance (cin) | pF | 0.1314 | 0.1417 | 0.1375 | 0.1243 | 0.1251 |
-| Op-amp output resistance (rout) | Ohm | 657.2 | 617.2 | 742.1 | 593.6 | 716.2 |
-| Feedback resistor of each side (rf) | kOhm | 24.99 | 27.29 | 27.79 | 22.34 | 22.75 |
-| Feedback capacitor of each side (cf) | pF | 1.213 | 1.332 | 1.334 | 1.091 | 1.093 |
-| Low-range branch with its switch on (rlo) | kOhm | 2.782 | 3.062 | 3.111 | 2.466 | 2.517 |
-| Low-range branch capacitance (clo) | fF | -22.15 | -23.09 | -24.34 | -20.25 | -21.7 |
-| Input voltage noise, white (en) | nV/rtHz | 7.799 | 6.551 | 9.389 | 6.528 | 9.534 |
-| Input voltage noise, 1/f corner (en_corner) | Hz | 1710 | 1511 | 1713 | 1708 | 1830 |
-| Input voltage noise, slope of the 1/f part in power (en_exponent) |  | 1.12 | 1.12 | 1.12 | 1.12 | 1.13 |
-| Input current noise, white (in) | pA/rtHz | 0.06447 | 0.07105 | 0.09988 | 0.04416 | 0.06631 |
-| Input current noise, 1/f corner (in_corner) | Hz | 8238 | 8983 | 16805 | 2845 | 4576 |
-| Input current noise, slope of the 1/f part in power (in_exponent) |  | 1 | 1 | 1 | 1.01 | 1.01 |
-| Supply current (idd) | uA | 356.4 | 352.9 | 354.3 | 359.5 | 359.9 |
-| iref pin resistance at 10 uA (riref) | kOhm | 71.01 | 78.99 | 71.44 | 69 | 61.56 |
-| Model less transistors, 100 kHz, high range (zt_high_delta) | dB | 8.91e-5 | 1.31e-4 | 2.31e-4 | 5.02e-5 | 0.003547 |
-| Model less transistors, 100 kHz, low range (zt_low_delta) | dB | 9.59e-4 | -4.03e-4 | 0.002088 | 4.04e-4 | 0.02006 |
+| Parameter | Unit | tt | ss_cold | ss_hot | ff_cold | ff_hot | ss_cold_vdd_1.98 |
+|---|---|---|---|---|---|---|---|
+| Op-amp open-loop gain (a0) | V/V | 164587 | 192101 | 109952 | 202666 | 7446 | 232799 |
+| Op-amp first pole (fp1) | kHz | 0.08524 | 0.07689 | 0.0975 | 0.09062 | 1.777 | 0.06364 |
+| Op-amp second pole (fp2) | MHz | 347.4 | 364.8 | 291.3 | 400.1 | 293.7 | 378.5 |
+| Op-amp input capacitance (cin) | pF | 0.1314 | 0.1417 | 0.1373 | 0.1243 | 0.1251 | 0.1325 |
+| Op-amp output resistance (rout) | Ohm | 657.2 | 617.2 | 742.1 | 593.6 | 716.2 | 614 |
+| Feedback resistor of each side (rf) | kOhm | 24.99 | 27.29 | 27.79 | 22.34 | 22.75 | 27.29 |
+| Feedback capacitor of each side (cf) | pF | 1.213 | 1.332 | 1.334 | 1.091 | 1.093 | 1.332 |
+| Low-range branch with its switch on (rlo) | kOhm | 2.782 | 3.062 | 3.111 | 2.466 | 2.517 | 3.061 |
+| Low-range branch capacitance (clo) | fF | -22.15 | -23.09 | -24.34 | -20.25 | -21.7 | -23.14 |
+| Input voltage noise, white (en) | nV/rtHz | 7.799 | 6.551 | 9.389 | 6.528 | 9.534 | 6.556 |
+| Input voltage noise, 1/f corner (en_corner) | Hz | 1710 | 1511 | 1713 | 1708 | 1830 | 1520 |
+| Input voltage noise, slope of the 1/f part in power (en_exponent) |  | 1.12 | 1.12 | 1.12 | 1.12 | 1.13 | 1.12 |
+| Input current noise, white (in) | pA/rtHz | 0.06447 | 0.07105 | 0.09988 | 0.04416 | 0.06631 | 0.07098 |
+| Input current noise, 1/f corner (in_corner) | Hz | 8238 | 8983 | 16805 | 2845 | 4576 | 8984 |
+| Input current noise, slope of the 1/f part in power (in_exponent) |  | 1 | 1 | 1 | 1.01 | 1.01 | 1 |
+| Supply current (idd) | uA | 356.4 | 352.9 | 354.3 | 359.5 | 359.9 | 353.3 |
+| iref pin resistance at 10 uA (riref) | kOhm | 71.01 | 78.99 | 71.44 | 69 | 61.56 | 78.99 |
+| Model less transistors, 100 kHz, high range (zt_high_delta) | dB | 8.91e-5 | 1.31e-4 | 2.30e-4 | 5.02e-5 | 0.003547 | 1.05e-4 |
+| Model less transistors, 100 kHz, low range (zt_low_delta) | dB | 9.59e-4 | -4.03e-4 | 0.002088 | 4.04e-4 | 0.02006 | 0.002452 |
 
 <!-- END generated: model -->
 
