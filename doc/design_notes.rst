@@ -342,8 +342,10 @@ Two fixes, and neither changes the circuit:
 
 - **Pivot threshold.** Every run of both configurations uses a relative pivot threshold of 1e-2 in place
   of ngspice's 1e-3. That choice only changes which pivots the solver takes, not the solution. The toggle
-  and model runs then converged, and the locked corners' toggle and model figures came out as before (for
-  example vce_max 0.952 V at ff_cold, model_low +0.020 dB at ff_hot).
+  and model runs then converged. In the sign-off run on commit db68068 every figure at the locked corners
+  agrees with the run on commit 0b01a93 to the README's rounding, except two kinds. The settling and
+  start-up errors, of order 1e-7 % against 1 %, moved within that order (startup_vod went from 5.5e-7 % to
+  1.1e-6 %), and the nodeset below moved zt_low_ss_high_supply.
 - **Nodeset.** The channel decks of the ac, clip and model benches start the inputs and outputs at the
   reference with a nodeset. This removed the transient fallback at x_ss_cold_hv. It reaches the same
   point: zt_low_err at ss_cold and 1.98 V is 0.832 dB, against 0.830 dB through the fallback and 0.832 dB

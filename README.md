@@ -45,11 +45,12 @@ valid.
 ## Results
 
 The table comes from one `signoff run signoff/plevo_core.toml` and one `signoff run signoff/plevo.toml`
-on commit 0b01a93, on 2026-12-19, run by `make signoff`. The channel's run ends in SIGNOFF PASS. Every
+on commit db68068, on 2026-12-20, run by `make signoff`; the later commits change no input of these runs.
+The channel's run ends in SIGNOFF PASS. Every
 figure of the channel is from ngspice with the op-amp core (plevo_input_stage and plevo_second_stage)
 extracted from its layout and the bias, CMFB and feedback cells as schematic transistors. For rows 1 to
-6 of the specification the schematic figure stands beside it, from `signoff sim signoff/plevo.toml BENCH
---schematic` on commit 8fe238f, whose circuits, benches and measurement code are those of 0b01a93. Each
+6 of the specification the schematic figure stands beside it, from `signoff sim signoff/plevo.toml noise
+ac loop toggle mc --schematic` on commit d5a2cf8, whose circuits and benches are those of db68068. Each
 figure is the worst over the corners that the row runs. The corners are tt (1.8 V, 27 C), ss_cold and
 ss_hot (ss, 1.62 V, -20 C and 85 C), and ff_cold and ff_hot (ff, 1.98 V, -20 C and 85 C). signoff labels
 each row "met on the schematic" even where the core was extracted, because the other three cells are not
@@ -60,15 +61,15 @@ drawn. The datasheet gives the least, typical and greatest figure of every row f
 | noise_1k, input-referred noise at 1 kHz, high range | at most 2 pA/rtHz | 1.029 pA/rtHz | 1.029 pA/rtHz | ff_hot | met |
 | zt_high, transimpedance at 100 kHz against 50 kOhm | within 1.5 dB | -0.978 dB | -0.978 dB | ff_cold | met |
 | zt_low, transimpedance at 100 kHz against 5 kOhm | within 1.5 dB | -1.030 dB | -1.030 dB | ff_cold | met |
-| zt_low_ss_high_supply (own row), low range at ss, -20 C, 1.98 V | within 1.5 dB | +0.832 dB | +0.832 dB | ss_cold at 1.98 V | met |
+| zt_low_ss_high_supply (own row), low range at ss, -20 C, 1.98 V | within 1.5 dB | +0.832 dB | +0.829 dB | ss_cold at 1.98 V | met |
 | bw_high, -3 dB bandwidth, high range | at least 2 MHz | 2.73 MHz | 2.73 MHz | ss_hot | met |
 | bw_low, -3 dB bandwidth, low range | at least 2 MHz | 11.97 MHz | 11.98 MHz | ss_hot | met |
 | pm_dm_high, differential loop phase margin | at least 55 deg | 85.1 deg | 85.3 deg | ff_hot | met |
 | pm_dm_low | at least 55 deg | 71.3 deg | 71.4 deg | ff_cold | met |
 | pm_cm_high, common-mode loop phase margin | at least 55 deg | 76.4 deg | 75.8 deg | ff_cold | met |
 | pm_cm_low | at least 55 deg | 76.7 deg | 76.2 deg | ff_cold | met |
-| settle_up, error 5 us after the low-to-high toggle | at most 1 % | 1.7e-7 % | 0 % | ff_hot (schematic tt) | met |
-| settle_down, error 5 us after the high-to-low toggle | at most 1 % | 8.1e-7 % | 5.1e-8 % | ss_hot (schematic ss_cold) | met |
+| settle_up, error 5 us after the low-to-high toggle | at most 1 % | 1.7e-7 % | 5.0e-9 % | ff_hot (schematic tt) | met |
+| settle_down, error 5 us after the high-to-low toggle | at most 1 % | 8.1e-7 % | 5.0e-8 % | ss_hot (schematic ff_hot) | met |
 | mc_yield, share of 30 samples meeting rows 2 and 3 | at least 29 of 30 | 30 of 30 | 30 of 30 | ss_cold, ss_hot | met |
 | idd, supply current | at most 1.2 mA | 0.356 mA | | tt | met |
 | vce_startup, largest npn VCE through every start-up case | at most 1.5 V | 1.371 V | | ss_cold | met |

@@ -58,6 +58,16 @@ covers it.
 | Load, each output to vss | 2 pF |
 | Range pin drive | through 1 kOhm, with 1 ns edges |
 
+The tables below hold at five corners: tt, and slow and fast silicon, each cold and hot, at the lowest and
+highest supply. The short benches of every block also ran at six crossed corners:
+
+- slow silicon cold at 1.98 V;
+- fast silicon hot at 1.62 V;
+- the resistors and capacitors at the corner opposite to the transistors, cold and hot.
+
+Every row was met there, with the least phase margin 70.0 deg and the least high-range bandwidth 2.76 MHz.
+The crossed-corner record in doc/records gives every figure and names the run that made it.
+
 ## Start-up
 
 You can apply iref and vcmref before or after the supply, together or in either order, and ramp each of
@@ -98,7 +108,7 @@ figure extracted only when every cell of its testbench is drawn, as the README's
 
 <!-- BEGIN generated: run -->
 
-The tables and plots of this datasheet come from the sign-off run of the configuration plevo (written on 2026-12-20, verdict SIGNOFF PASS) and from that of plevo_core (written on 2026-12-20, verdict SIGNOFF OPEN), on commit 4db7cb9.
+The tables and plots of this datasheet come from the sign-off run of the configuration plevo (written on 2026-12-20, verdict SIGNOFF PASS) and from that of plevo_core (written on 2026-12-20, verdict SIGNOFF OPEN), on commit d5a2cf8.
 
 | Corner | Process | vdd | Temperature | Resistors, capacitors, HBT |
 |---|---|---|---|---|
@@ -216,19 +226,19 @@ The drawn core takes 17550 um2 in all.
 
 ![Differential transimpedance of each range at tt, ss_hot, ff_cold (ac bench)](plots/transimpedance.png)
 
-*Differential transimpedance of each range at tt, ss_hot, ff_cold (ac bench), from the plevo run on commit 4db7cb9.*
+*Differential transimpedance of each range at tt, ss_hot, ff_cold (ac bench), from the plevo run on commit d5a2cf8.*
 
 ![Input-referred current noise of each range at tt, ss_hot, ff_cold, source resistance noiseless (noise bench)](plots/noise.png)
 
-*Input-referred current noise of each range at tt, ss_hot, ff_cold, source resistance noiseless (noise bench), from the plevo run on commit 4db7cb9.*
+*Input-referred current noise of each range at tt, ss_hot, ff_cold, source resistance noiseless (noise bench), from the plevo run on commit d5a2cf8.*
 
 ![Range change with a 4 uA DC input, low to high at 10 us and back at 20 us, at tt (toggle bench)](plots/toggle.png)
 
-*Range change with a 4 uA DC input, low to high at 10 us and back at 20 us, at tt (toggle bench), from the plevo run on commit 4db7cb9.*
+*Range change with a 4 uA DC input, low to high at 10 us and back at 20 us, at tt (toggle bench), from the plevo run on commit d5a2cf8.*
 
 ![Every start-up sequence with a 4 uA DC input at tt, the supply ramped over the first 10 us (startup bench)](plots/startup.png)
 
-*Every start-up sequence with a 4 uA DC input at tt, the supply ramped over the first 10 us (startup bench), from the plevo run on commit 4db7cb9.*
+*Every start-up sequence with a 4 uA DC input at tt, the supply ramped over the first 10 us (startup bench), from the plevo run on commit d5a2cf8.*
 
 <!-- END generated: plots -->
 
