@@ -316,7 +316,7 @@ Crossed corners
 The short benches of every block ran once, outside CI, at six crossings that the specification's ranges
 allow beyond the five locked corners (`make crossed`, which writes doc/records/crossed.txt):
 
-- slow silicon at -20 C and 1.98 V (x_ss_cold_hv), where the collectors sit highest;
+- slow silicon at -20 C and 1.98 V (x_ss_cold_hv);
 - fast silicon at 85 C and 1.62 V (x_ff_hot_lv);
 - slow transistors with fast resistors and capacitors, at -20 C and 85 C (x_ss_cold_fp, x_ss_hot_fp);
 - fast transistors with slow resistors and capacitors, at -20 C and 85 C (x_ff_cold_sp, x_ff_hot_sp).
@@ -361,6 +361,7 @@ met. Its least margins are close to the locked corners' ones:
 - bw_high: 2.76 MHz at x_ff_hot_sp;
 - noise_1k: 1.09 pA/rtHz at x_ss_hot_fp;
 - vce_startup: 1.270 V at x_ff_cold_sp.
- The two own rows model_high_ss_high_supply and model_low_ss_high_supply now hold the model at ss,
+
+The two own rows model_high_ss_high_supply and model_low_ss_high_supply now hold the model at ss,
 -20 C and 1.98 V. The crossings of resistors and capacitors against transistors need a corner that the
 locked table does not have, so they stay in the crossed record.
