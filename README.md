@@ -45,9 +45,9 @@ valid.
 ## Results
 
 The table comes from one `signoff run signoff/plevo_core.toml` and one `signoff run signoff/plevo.toml`
-on commit db68068, on 2026-12-20, run by `make signoff`; the later commits change no input of these runs.
-The channel's run ends in SIGNOFF PASS. Every
-figure of the channel is from ngspice with the op-amp core (plevo_input_stage and plevo_second_stage)
+on commit db68068, on 2026-12-20, run by `make signoff`. The later commits change only documents, the
+datasheet's generator, comments and the crossed-corner record. The channel's run ends in SIGNOFF PASS.
+Every figure of the channel is from ngspice with the op-amp core (plevo_input_stage and plevo_second_stage)
 extracted from its layout and the bias, CMFB and feedback cells as schematic transistors. For rows 1 to
 6 of the specification the schematic figure stands beside it, from `signoff sim signoff/plevo.toml noise
 ac loop toggle mc --schematic` on commit d5a2cf8, whose circuits and benches are those of db68068. Each
