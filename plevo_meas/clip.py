@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from plevo_meas.settle import RANGE_OHMS, vce_max
+from plevo_meas.settle import RANGE_OHMS, check_ratio, vce_max
 from plevo_meas.wrdata import MeasurementError, read_columns, report, run_folder, run_script
 
 FULL_SCALE_VOLTS = 0.4
@@ -16,16 +16,6 @@ MONOTONIC_TOLERANCE = 1e-3
 
 RECOVERY_BAND = 0.01
 SETTLED_SPAN = 5e-6
-
-
-def check_ratio(value, expected, label):
-    """Fail unless a value lies within 3.5 dB of what the range should give."""
-    if expected == 0:
-        raise MeasurementError(f"{label}: nothing to compare with, since the expected value is zero")
-    ratio = value / expected
-    if not 2 / 3 < ratio < 3 / 2:
-        raise MeasurementError(f"{label}: {value:.4g} is {ratio:.3g} times the expected {expected:.4g}")
-    return value
 
 
 def polarity(current):

@@ -108,18 +108,18 @@ wrdata feedback_low.txt i(vinn)
 """
 
 CHANNEL_DECK = """\
-Plevo channel at 100 kHz, {what}
+Plevo channel, {what}
 .include {header}
 {cells}
-.param source_noise=1
+.param source_noise={source_noise}
 {fixture}
 
 xchannel inp inn outp outn rsel_drive iref vcmref vdd plevo_fixture
 vsupply vdd 0 {{vdd}}
 vreference vcmref 0 {{vcmref}}
 ireference 0 iref 10u
-vrange rsel_drive 0 {{vdd}}
-isignal inn inp dc 0 ac 1
+vrange rsel_drive 0 {range_level}
+isignal inn inp {signal}
 
 * inputs and outputs start at the reference: at -20 C and 1.98 V the extracted channel's
 * operating point otherwise fell back to a transient one
@@ -127,14 +127,18 @@ isignal inn inp dc 0 ac 1
 
 .control
 set wr_singlescale
-ac dec 10 {compare_low} {compare_high}
-wrdata {name}_high.txt v(outp) - v(outn)
-alter vrange dc=0
-ac dec 10 {compare_low} {compare_high}
-wrdata {name}_low.txt v(outp) - v(outn)
+{analysis}
 .endc
 .end
 """
+
+# both ranges around the comparison frequency, high range first
+COMPARE_ANALYSIS = """\
+ac dec 10 {low} {high}
+wrdata {name}_high.txt v(outp) - v(outn)
+alter vrange dc=0
+ac dec 10 {low} {high}
+wrdata {name}_low.txt v(outp) - v(outn)"""
 
 MODEL_SUBCIRCUIT = """\
 * the Verilog-A model in the channel's place
@@ -313,10 +317,16 @@ def fit_blocks(folder, header, netlist):
     }
 
 
+def channel_deck(what, header, cells, fixture, analysis, range_level="{vdd}", signal="dc 0 ac 1", source_noise=1):
+    """Return a deck of the channel in the bench fixture, the transistors or the model as cells say."""
+    return CHANNEL_DECK.format(what=what, header=header, cells=cells, fixture=fixture, analysis=analysis,
+                               range_level=range_level, signal=signal, source_noise=source_noise)
+
+
 def channel_transimpedance(folder, name, header, cells, fixture):
     """Simulate a channel at the comparison frequency and return its transimpedance in dB ohm in each range."""
-    simulate(folder, name, CHANNEL_DECK.format(header=header, cells=cells, fixture=fixture, name=name,
-                                               what=name, compare_low=COMPARE_HZ / 10, compare_high=COMPARE_HZ * 10))
+    analysis = COMPARE_ANALYSIS.format(name=name, low=COMPARE_HZ / 10, high=COMPARE_HZ * 10)
+    simulate(folder, name, channel_deck(f"{name} at 100 kHz", header, cells, fixture, analysis))
     result = {}
     for range_name in ("high", "low"):
         frequency, output = read_complex(folder / f"{name}_{range_name}.txt", 1)

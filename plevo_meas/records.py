@@ -11,6 +11,7 @@ import numpy as np
 
 from plevo_meas import model
 from plevo_meas.settle import RANGE_OHMS
+from plevo_meas.tone import harmonic_amplitudes, thd_db
 from plevo_meas.wrdata import MeasurementError, read_columns, read_complex
 
 CONFIGURATION = "signoff/plevo.toml"
@@ -19,29 +20,8 @@ PARAMETERS = ["a0", "fp1", "fp2", "cin", "rout", "rf", "cf", "rlo", "clo",
               "en", "en_corner", "en_exponent", "in", "in_corner", "in_exponent", "idd", "riref"]
 FULL_SCALE_VPP = 0.8
 TONE_HZ = 20e3
-HARMONICS = range(2, 6)
-
-CHANNEL = """\
-Plevo model record, {what}
-.include {header}
-{subcircuit}
-.param source_noise={source_noise}
-{fixture}
-
-xchannel inp inn outp outn rsel_drive iref vcmref vdd plevo_fixture
-vsupply vdd 0 {{vdd}}
-vreference vcmref 0 {{vcmref}}
-ireference 0 iref 10u
-vrange rsel_drive 0 {range_level}
-isignal inn inp {signal}
-
-.control
-set wr_singlescale
-{analysis}
-.endc
-.end
-"""
-
+# harmonics up to the fifth, from the last two periods
+HARMONICS = 5
 
 def fit(root, corner):
     """Run the model bench at one corner through signoff and return its fitted parameters and run folder."""
@@ -58,10 +38,10 @@ def fit(root, corner):
 def simulate_model(root, folder, name, parameters, range_name, analysis, signal="dc 0 ac 1", source_noise=1):
     """Run one deck of the model in the fixture, in the given range, inside the model bench's run folder."""
     card = " ".join(f"{key}={value:.8g}" for key, value in parameters.items())
-    text = CHANNEL.format(what=name, header=folder / "header.spice",
-                          subcircuit=model.MODEL_SUBCIRCUIT.format(parameters=card),
-                          fixture=model.fixture_text(root, True), source_noise=source_noise,
-                          range_level="{vdd}" if range_name == "high" else "0", signal=signal, analysis=analysis)
+    text = model.channel_deck(f"model record, {name}", folder / "header.spice",
+                              model.MODEL_SUBCIRCUIT.format(parameters=card), model.fixture_text(root, True),
+                              analysis, range_level="{vdd}" if range_name == "high" else "0", signal=signal,
+                              source_noise=source_noise)
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(root / "build" / "signoff" / "plevo.sim.model" / "spice"))
     model.simulate(folder, name, text, environment)
 
@@ -105,21 +85,6 @@ def noise_record(root):
     return lines
 
 
-def harmonic_distortion(time, signal, tone_hz):
-    """Return the THD in dB of the last two whole periods of a uniformly sampled waveform, from harmonics 2 to 5."""
-    period = 1 / tone_hz
-    keep = time >= time[-1] - 2 * period - 1e-15
-    samples = signal[keep][:-1]
-    if len(samples) < 64:
-        raise MeasurementError(f"{len(samples)} samples in two periods, too few for the harmonics")
-    spectrum = np.abs(np.fft.rfft(samples - samples.mean()))
-    fundamental = spectrum[2]
-    if fundamental <= 0:
-        raise MeasurementError("no fundamental in the output")
-    harmonics = math.sqrt(sum(spectrum[2 * order] ** 2 for order in HARMONICS))
-    return 20 * math.log10(max(harmonics, 1e-300) / fundamental), 2 * fundamental / len(samples)
-
-
 def thd_record(root):
     """THD of a 20 kHz tone against output amplitude in each range at tt, up to and past clipping."""
     parameters, folder = fit(root, "tt")
@@ -138,7 +103,9 @@ def thd_record(root):
             simulate_model(root, folder, name, parameters, range_name, analysis,
                            signal=f"dc 0 sin(0 {amplitude:.6g} {TONE_HZ:g})")
             time, output = read_columns(folder / f"{name}.txt", 1)
-            thd, output_amplitude = harmonic_distortion(time, output, TONE_HZ)
+            last = time >= time[-1] - 2 / TONE_HZ - 1e-15
+            amplitudes = harmonic_amplitudes(time[last], output[last], TONE_HZ, HARMONICS)
+            thd, output_amplitude = thd_db(amplitudes), amplitudes[0]
             lines.append(f"{amplitude * 1e6:12.4g} {share:20.3g} {2 * output_amplitude:14.4g} {thd:10.1f}")
         lines.append("")
     lines.append("The model's output limits are its default parameters, from the clipping bench at tt. Below clipping the")

@@ -46,15 +46,19 @@ def settling_error(value, final):
     return abs(value - final) / abs(final) * 100
 
 
+def check_ratio(value, expected, label):
+    """Fail unless a value lies within 3.5 dB of what the range should give, a ratio between 2/3 and 3/2."""
+    if expected == 0:
+        raise MeasurementError(f"{label}: nothing to compare with, since the expected value is zero")
+    ratio = value / expected
+    if not 2 / 3 < ratio < 3 / 2:
+        raise MeasurementError(f"{label}: {value:.4g} is {ratio:.3g} times the expected {expected:.4g}")
+    return value
+
+
 def check_transimpedance(output, current, nominal, label):
     """Fail unless a settled reference output is the input current times the nominal transimpedance, within 3.5 dB."""
-    ratio = output / (current * nominal)
-    if not 2 / 3 < ratio < 3 / 2:
-        raise MeasurementError(
-            f"{label}: settled output {output:.4g} V is {ratio:.3g} times the expected "
-            f"{current * nominal:.4g} V, so it can't serve as a final value"
-        )
-    return output
+    return check_ratio(output, current * nominal, f"{label}, settled output in V, which must serve as a final value")
 
 
 def vce_max(collector1, collector2, tail):
