@@ -37,7 +37,7 @@ so VCE stays under the clamp's threshold plus VBE for any order and rate of vdd,
 the collector sits well under a threshold above its base (the headroom bench prints the base-collector
 voltage as vbc_rest), so the clamp stays off there. The clamp was first 20/0.5. With iref present and vcmref still at 0 V, the
 broken loop drives the outputs apart, and as vcmref arrived the collector rose to 1.406 V at ss_cold,
-where the PMOS threshold is highest (sign-off run on the circuit of commit 8dbd45e). At 80/0.5 the clamp's threshold is lower for the same current. The record of attempts gives the
+where the PMOS threshold is highest (sign-off run on the circuit of commit 8dbd45e). At 80/0.5 the clamp needs less gate overdrive for the same current, so the collector stops lower. The record of attempts gives the
 figures. The
 startup bench's largest VCE over every case is in the README's results table.
 

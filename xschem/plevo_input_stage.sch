@@ -199,8 +199,9 @@ N -1880 100 -1870 100 {}
 N -1870 100 -1870 70 {}
 N -1870 70 -1880 70 {}
 T {clamp, conducts once c1 is
-a threshold above inp; wide
-for a low threshold at ss_cold} -1860 170 0 0 0.2 0.2 {}
+a threshold above inp; wide, so
+it sinks the collector current
+with little overdrive at ss_cold} -1860 170 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_nmos.sym} 1460 100 0 1 {name=MW2 l=100u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 1440 70 1440 -100 {}
@@ -228,5 +229,6 @@ N 1870 100 1870 70 {}
 N 1870 70 1880 70 {}
 C {lab_pin.sym} 1920 100 0 1 {name=l44 lab=inn}
 T {clamp, conducts once c2 is
-a threshold above inn; wide
-for a low threshold at ss_cold} 1860 170 0 1 0.2 0.2 {}
+a threshold above inn; wide, so
+it sinks the collector current
+with little overdrive at ss_cold} 1860 170 0 1 0.2 0.2 {}
