@@ -45,16 +45,16 @@ valid.
 ## Results
 
 The table comes from one `signoff run signoff/plevo_core.toml` and one `signoff run signoff/plevo.toml`
-on commit db68068, on 2026-12-20, run by `make signoff`. The later commits change only documents, the
-datasheet's generator, comments and the crossed-corner record. The channel's run ends in SIGNOFF PASS.
-Every figure of the channel is from ngspice with the op-amp core (plevo_input_stage and plevo_second_stage)
-extracted from its layout and the bias, CMFB and feedback cells as schematic transistors. For rows 1 to
-6 of the specification the schematic figure stands beside it, from `signoff sim signoff/plevo.toml noise
-ac loop toggle mc --schematic` on commit d5a2cf8, whose circuits and benches are those of db68068. Each
-figure is the worst over the corners that the row runs. The corners are tt (1.8 V, 27 C), ss_cold and
-ss_hot (ss, 1.62 V, -20 C and 85 C), and ff_cold and ff_hot (ff, 1.98 V, -20 C and 85 C). signoff labels
-each row "met on the schematic" even where the core was extracted, because the other three cells are not
-drawn. The datasheet gives the least, typical and greatest figure of every row from the same run.
+on commit d00c748, on 2026-12-20, run by `make signoff`. The later commits change only documents and the
+records in doc/records. The channel's run ends in SIGNOFF PASS. Every figure of the channel is from
+ngspice with the op-amp core (plevo_input_stage and plevo_second_stage) extracted from its layout and the
+bias, CMFB and feedback cells as schematic transistors. For rows 1 to 6 of the specification the
+schematic figure stands beside it, from `signoff sim signoff/plevo.toml noise ac loop toggle mc
+--schematic` on the same commit. Each figure is the worst over the corners that the row runs. The corners
+are tt (1.8 V, 27 C), ss_cold and ss_hot (ss, 1.62 V, -20 C and 85 C), and ff_cold and ff_hot (ff, 1.98
+V, -20 C and 85 C). signoff labels each row "met on the schematic" even where the core was extracted,
+because the other three cells are not drawn. The datasheet gives the least, typical and greatest figure
+of every row from the same run.
 
 | Row | Limit | Extracted core | Schematic | Where | Status |
 |---|---|---|---|---|---|
