@@ -31,15 +31,16 @@ bench, record of attempts). A weak pull-down on each collector (0.3/100 NMOS wit
 holds the collectors low before any bias arrives, and an earlier bench that ramped the references in over
 10 us had hidden the hazard.
 
-Each collector now has a clamp, an sg13_hv PMOS (80/0.5) from the collector to vss with its gate on its own
-base and its n-well on its own collector. It conducts once the collector rises a threshold above the base,
-so VCE stays under the clamp's threshold plus VBE for any order and rate of vdd, iref and vcmref. At rest
-the collector sits well under a threshold above its base (the headroom bench prints the base-collector
-voltage as vbc_rest), so the clamp stays off there. The clamp was first 20/0.5. With iref present and vcmref still at 0 V, the
-broken loop drives the outputs apart, and as vcmref arrived the collector rose to 1.406 V at ss_cold,
-where the PMOS threshold is highest (sign-off run on the circuit of commit 8dbd45e). At 80/0.5 the clamp needs less gate overdrive for the same current, so the collector stops lower. The record of attempts gives the
-figures. The
-startup bench's largest VCE over every case is in the README's results table.
+Each collector now has a clamp, an sg13_hv PMOS (80/0.5) from the collector to vss with its gate on its
+own base and its n-well on its own collector. It conducts once the collector rises a threshold above the
+base, so VCE stays under the clamp's threshold plus VBE for any order and rate of vdd, iref and vcmref.
+At rest the collector sits well under a threshold above its base (the headroom bench prints the
+base-collector voltage as vbc_rest), so the clamp stays off there. The clamp was first 20/0.5. With iref
+present and vcmref still at 0 V, the broken loop drives the outputs apart, and as vcmref arrived the
+collector rose to 1.406 V at ss_cold, where the PMOS threshold is highest (sign-off run on the circuit of
+commit 8dbd45e). At 80/0.5 the clamp needs less gate overdrive for the same current, so the collector
+stops lower. The record of attempts gives the figures. The startup bench's largest VCE over every case is
+in the README's results table.
 
 Note that a clamp whose drain returns to the tail node instead of vss was tried first. With vcmref stalled
 part-way, its current lifted the tail above the bases and the channel came to rest with its outputs far
