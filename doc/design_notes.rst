@@ -290,7 +290,10 @@ datasheet gives the low range's clipping current as its limit.
 The clamp costs start-up margin. In the start-up case where iref arrives 20 us before vcmref, the outputs
 are driven apart, the clamp pulls the higher base down, and the tail falls with it. The largest VCE of
 that case at ss_cold is 1.371 V (startup bench, same run) against 1.5 V, where every case stayed under
-0.96 V on slow silicon before the clamp (sign-off run on commit ab6c7ed). Two units in
+0.96 V on slow silicon before the clamp (sign-off run on commit ab6c7ed). The bench limits ngspice's time
+step to 1 us. The same deck at ss_cold with the step limited to 100 ns, run in ngspice outside the bench from the
+sign-off run of commit d00c748, gives 1.371 V for that case too (1.3708 V at 25.5 us against 1.3714 V
+at 25.4 us), and no case moves by more than 1 mV, so the bench's step hides no higher peak. Two units in
 series each way kept it at 0.913 V but let the high range reverse again (vod_pulse_high -1.12 V at tt),
 so the single unit stays. With the clamp, the ac bench's operating point at ss_cold and 1.98 V first
 converged only through ngspice's transient fallback. Its figure, 0.830 dB for zt_low_ss_high_supply,
