@@ -25,7 +25,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from plevo_meas.settle import RANGE_OHMS, STARTUP_CHANNELS  # noqa: E402
+from plevo_meas.settle import FULL_SCALE_VPP, RANGE_OHMS, STARTUP_CHANNELS  # noqa: E402
 from plevo_meas.wrdata import MeasurementError, read_columns, read_complex  # noqa: E402
 
 # clip bench figures, input current at clipping in uA
@@ -115,7 +115,6 @@ FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
 LOGS = ("run.log", "post.log", "command.log")
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 CORE_CELLS = ("plevo_input_stage", "plevo_second_stage")
-FULL_SCALE_VPP = 0.8
 
 Value = namedtuple("Value", "where value unit netlist")
 Run = namedtuple("Run", "folder config report values date")

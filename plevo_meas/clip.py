@@ -2,10 +2,9 @@
 
 import numpy as np
 
-from plevo_meas.settle import RANGE_OHMS, check_ratio, vce_max
+from plevo_meas.settle import FULL_SCALE_VPP, RANGE_OHMS, check_ratio, vce_max
 from plevo_meas.wrdata import MeasurementError, read_columns, report, run_folder, run_script
 
-FULL_SCALE_VOLTS = 0.4
 COMPRESSION_DB = 1.0
 
 # fit the small-signal slope up to half full scale
@@ -121,7 +120,7 @@ def recovery_time(time, current, output, band=RECOVERY_BAND):
 def sweep_range(folder, name):
     """Print the clipping figures of one range from its sweep and its recovery run."""
     nominal = RANGE_OHMS[name]
-    full_scale = FULL_SCALE_VOLTS / nominal
+    full_scale = FULL_SCALE_VPP / 2 / nominal
 
     # clip against the sweep's own small-signal slope
     current, output, collector1, collector2, tail, base1, base2 = read_columns(folder / f"clip_{name}.txt", 6)

@@ -149,6 +149,12 @@ nmodel inp inn outp outn rsel iref vcmref vdd vss plevo_card
 """
 
 
+def model_cells(parameters):
+    """Return the model's subcircuit with its parameters on the card."""
+    card = " ".join(f"{name}={value:.8g}" for name, value in parameters.items())
+    return MODEL_SUBCIRCUIT.format(parameters=card)
+
+
 def read_log_values(text, names):
     """Return the values that an ngspice log prints as 'name = number', failing on any that is absent."""
     values = {}
@@ -349,8 +355,7 @@ def main():
 
     # compare the model with the transistors
     transistors = channel_transimpedance(folder, "transistors", header, f".include {netlist}", fixture_text(root, False))
-    card = " ".join(f"{name}={value:.8g}" for name, value in parameters.items())
-    model = channel_transimpedance(folder, "model", header, MODEL_SUBCIRCUIT.format(parameters=card),
+    model = channel_transimpedance(folder, "model", header, model_cells(parameters),
                                    fixture_text(root, True))
     for range_name in ("high", "low"):
         report(f"zt_{range_name}_transistors_db", transistors[range_name])

@@ -10,7 +10,8 @@ from pathlib import Path
 import numpy as np
 
 from plevo_meas import model
-from plevo_meas.settle import RANGE_OHMS
+from plevo_meas.loop import crossings
+from plevo_meas.settle import FULL_SCALE_VPP, RANGE_OHMS
 from plevo_meas.tone import harmonic_amplitudes, thd_db
 from plevo_meas.wrdata import MeasurementError, read_columns, read_complex
 
@@ -18,10 +19,10 @@ CONFIGURATION = "signoff/plevo.toml"
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 PARAMETERS = ["a0", "fp1", "fp2", "cin", "rout", "rf", "cf", "rlo", "clo",
               "en", "en_corner", "en_exponent", "in", "in_corner", "in_exponent", "idd", "riref"]
-FULL_SCALE_VPP = 0.8
 TONE_HZ = 20e3
 # harmonics up to the fifth, from the last two periods
 HARMONICS = 5
+
 
 def fit(root, corner):
     """Run the model bench at one corner through signoff and return its fitted parameters and run folder."""
@@ -37,9 +38,8 @@ def fit(root, corner):
 
 def simulate_model(root, folder, name, parameters, range_name, analysis, signal="dc 0 ac 1", source_noise=1):
     """Run one deck of the model in the fixture, in the given range, inside the model bench's run folder."""
-    card = " ".join(f"{key}={value:.8g}" for key, value in parameters.items())
     text = model.channel_deck(f"model record, {name}", folder / "header.spice",
-                              model.MODEL_SUBCIRCUIT.format(parameters=card), model.fixture_text(root, True),
+                              model.model_cells(parameters), model.fixture_text(root, True),
                               analysis, range_level="{vdd}" if range_name == "high" else "0", signal=signal,
                               source_noise=source_noise)
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(root / "build" / "signoff" / "plevo.sim.model" / "spice"))
@@ -117,13 +117,10 @@ def thd_record(root):
 def bandwidth(frequency, values):
     """Return the -3 dB frequency against the value at the first frequency, and the peaking in dB."""
     magnitude = 20 * np.log10(np.abs(values))
-    below = np.nonzero(magnitude < magnitude[0] - 3)[0]
-    if len(below) == 0:
+    falls = crossings(frequency, magnitude, magnitude[0] - 3)
+    if not falls:
         raise MeasurementError("the response does not fall by 3 dB in the sweep")
-    index = below[0]
-    share = (magnitude[index - 1] - (magnitude[0] - 3)) / (magnitude[index - 1] - magnitude[index])
-    edge = 10 ** (np.log10(frequency[index - 1]) + share * (np.log10(frequency[index]) - np.log10(frequency[index - 1])))
-    return edge, max(0.0, float(magnitude.max() - magnitude[0]))
+    return falls[0][2], max(0.0, float(magnitude.max() - magnitude[0]))
 
 
 def zt_record(root):

@@ -9,6 +9,8 @@ from plevo_meas.wrdata import MeasurementError, corner_parameter, read_columns, 
 HIGH_OHMS = 50e3
 LOW_OHMS = 5e3
 RANGE_OHMS = {"high": HIGH_OHMS, "low": LOW_OHMS}
+# full-scale differential output, peak to peak
+FULL_SCALE_VPP = 0.8
 
 # toggle bench timing
 TOGGLE_UP = 10e-6
