@@ -21,8 +21,9 @@ N -200 -200 -190 -200 {}
 N -190 -200 -190 -230 {}
 N -190 -230 -200 -230 {}
 N -200 -170 -200 70 {}
-T {gm2 1.7 mS at 150 uA, wide
-for low VSG and VCE} -190 -140 0 0 0.2 0.2 {}
+T {gm2 1.7 mS at 150 uA; wide for a
+low VSG, so the collector, at vdd
+less VSG, keeps VCE at 1.62 V} -190 -140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -220 100 0 0 {name=MN1 l=1u w=300u ng=30 m=1 model=sg13_hv_nmos spiceprefix=X}
 N -200 130 -200 200 {}
 N -200 100 -190 100 {}
@@ -53,8 +54,9 @@ N 200 -200 190 -200 {}
 N 190 -200 190 -230 {}
 N 190 -230 200 -230 {}
 N 200 -170 200 70 {}
-T {gm2 1.7 mS at 150 uA, wide
-for low VSG and VCE} 190 -140 0 1 0.2 0.2 {}
+T {gm2 1.7 mS at 150 uA; wide for a
+low VSG, so the collector, at vdd
+less VSG, keeps VCE at 1.62 V} 190 -140 0 1 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 220 100 0 1 {name=MN2 l=1u w=300u ng=30 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 200 130 200 200 {}
 N 200 100 190 100 {}
