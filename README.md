@@ -45,7 +45,7 @@ valid.
 ## Results
 
 The table comes from one `signoff run signoff/plevo_core.toml` and one `signoff run signoff/plevo.toml`
-on commit d00c748, on 2026-12-20, run by `make signoff`. The later commits change only documents and the
+on commit 90b3f3c, on 2026-12-20, run by `make signoff`. The later commits change only documents and the
 records in doc/records. The channel's run ends in SIGNOFF PASS. Every figure of the channel is from
 ngspice with the op-amp core (plevo_input_stage and plevo_second_stage) extracted from its layout and the
 bias, CMFB and feedback cells as schematic transistors. For rows 1 to 6 of the specification the

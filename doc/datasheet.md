@@ -108,7 +108,7 @@ figure extracted only when every cell of its testbench is drawn, as the README's
 
 <!-- BEGIN generated: run -->
 
-The tables and plots of this datasheet come from the sign-off run of the configuration plevo (written on 2026-12-20, verdict SIGNOFF PASS) and from that of plevo_core (written on 2026-12-20, verdict SIGNOFF OPEN), on commit d00c748.
+The tables and plots of this datasheet come from the sign-off run of the configuration plevo (written on 2026-12-20, verdict SIGNOFF PASS) and from that of plevo_core (written on 2026-12-20, verdict SIGNOFF OPEN), on commit 90b3f3c.
 
 | Corner | Process | vdd | Temperature | Resistors, capacitors, HBT |
 |---|---|---|---|---|
@@ -226,19 +226,19 @@ The drawn core takes 17550 um2 in all.
 
 ![Differential transimpedance of each range at tt, ss_hot, ff_cold (ac bench)](plots/transimpedance.png)
 
-*Differential transimpedance of each range at tt, ss_hot, ff_cold (ac bench), from the plevo run on commit d00c748.*
+*Differential transimpedance of each range at tt, ss_hot, ff_cold (ac bench), from the plevo run on commit 90b3f3c.*
 
 ![Input-referred current noise of each range at tt, ss_hot, ff_cold, source resistance noiseless (noise bench)](plots/noise.png)
 
-*Input-referred current noise of each range at tt, ss_hot, ff_cold, source resistance noiseless (noise bench), from the plevo run on commit d00c748.*
+*Input-referred current noise of each range at tt, ss_hot, ff_cold, source resistance noiseless (noise bench), from the plevo run on commit 90b3f3c.*
 
 ![Range change with a 4 uA DC input, low to high at 10 us and back at 20 us, at tt (toggle bench)](plots/toggle.png)
 
-*Range change with a 4 uA DC input, low to high at 10 us and back at 20 us, at tt (toggle bench), from the plevo run on commit d00c748.*
+*Range change with a 4 uA DC input, low to high at 10 us and back at 20 us, at tt (toggle bench), from the plevo run on commit 90b3f3c.*
 
 ![Every start-up sequence with a 4 uA DC input at tt, the supply ramped over the first 10 us (startup bench)](plots/startup.png)
 
-*Every start-up sequence with a 4 uA DC input at tt, the supply ramped over the first 10 us (startup bench), from the plevo run on commit d00c748.*
+*Every start-up sequence with a 4 uA DC input at tt, the supply ramped over the first 10 us (startup bench), from the plevo run on commit 90b3f3c.*
 
 <!-- END generated: plots -->
 
