@@ -29,6 +29,8 @@ wrdata zt_high.txt v(outp,outn)
 let zt_high_err = zt_100k_db - db(50k)
 let bw_high = bw_hz / 1e6
 print zt_high_err bw_high
+let zt_degrees = 180 / pi * cph(v(outp) - v(outn))
+meas ac phase_high find zt_degrees at=1meg
 let pass_high = abs(zt_high_err) le 1.5 and bw_high ge 2
 
 * low range
@@ -43,6 +45,8 @@ wrdata zt_low.txt v(outp,outn)
 let zt_low_err = zt_100k_db - db(5k)
 let bw_low = bw_hz / 1e6
 print zt_low_err bw_low
+let zt_degrees = 180 / pi * cph(v(outp) - v(outn))
+meas ac phase_low find zt_degrees at=1meg
 let pass_low = abs(zt_low_err) le 1.5 and bw_low ge 2
 
 * Monte Carlo flag of the transimpedance and bandwidth rows

@@ -9,13 +9,25 @@ vreference vcmref 0 {vcmref}
 ireference 0 iref 10u
 vrange rsel_drive 0 {vdd}
 
+* Replicas of the bias master and of the CMFB's error device and tail, each held at its original's
+* terminal voltages by a sensing source. A device inside a drawn cell is renumbered and can't be read
+* by name, while a bench device keeps its name.
+emaster_bias master_gate 0 xchannel.xdut.nb 0 1
+xmaster_replica master_gate master_gate 0 0 sg13_hv_nmos w=40u l=2u ng=2 m=1
+eerror_gate error_gate 0 xchannel.xdut.xcmfb.vsense 0 1
+eerror_drain error_drain 0 xchannel.xdut.cmc 0 1
+eerror_source error_source 0 xchannel.xdut.xcmfb.es 0 1
+xerror_replica error_drain error_gate error_source 0 sg13_hv_nmos w=12u l=0.8u ng=2 m=1
+etail_gate tail_gate 0 xchannel.xdut.nb 0 1
+xtail_replica error_source tail_gate 0 0 sg13_hv_nmos w=58u l=1u ng=4 m=1
+
 .control
-save xchannel.xdut.tail inp inn @n.xchannel.xdut.xbias.xm1.nsg13_hv_nmos[vdss]
-save xchannel.xdut.cmc xchannel.xdut.xcmfb.es xchannel.xdut.c1 xchannel.xdut.c2
-save @n.xchannel.xdut.xcmfb.xmn1.nsg13_hv_nmos[vdss] @n.xchannel.xdut.xcmfb.xmt.nsg13_hv_nmos[vdss]
+save xchannel.xdut.tail inp inn xchannel.xdut.c1 xchannel.xdut.c2
+save xchannel.xdut.cmc xchannel.xdut.xcmfb.es
+save @n.xmaster_replica.nsg13_hv_nmos[vdss] @n.xerror_replica.nsg13_hv_nmos[vdss] @n.xtail_replica.nsg13_hv_nmos[vdss]
 tran 10n 10u 0 100n
 meas tran tail_volts find v(xchannel.xdut.tail) at=10u
-meas tran master_vdsat find @n.xchannel.xdut.xbias.xm1.nsg13_hv_nmos[vdss] at=10u
+meas tran master_vdsat find @n.xmaster_replica.nsg13_hv_nmos[vdss] at=10u
 meas tran base_volts find v(inp) at=10u
 let tail_margin = (tail_volts - master_vdsat) * 1000
 print tail_margin
@@ -30,8 +42,8 @@ print vbc_rest
 * CMFB stack margins, for information
 meas tran cmc_volts find v(xchannel.xdut.cmc) at=10u
 meas tran error_source_volts find v(xchannel.xdut.xcmfb.es) at=10u
-meas tran error_vdsat find @n.xchannel.xdut.xcmfb.xmn1.nsg13_hv_nmos[vdss] at=10u
-meas tran error_tail_vdsat find @n.xchannel.xdut.xcmfb.xmt.nsg13_hv_nmos[vdss] at=10u
+meas tran error_vdsat find @n.xerror_replica.nsg13_hv_nmos[vdss] at=10u
+meas tran error_tail_vdsat find @n.xtail_replica.nsg13_hv_nmos[vdss] at=10u
 let cmfb_pair_margin = (cmc_volts - error_source_volts - error_vdsat) * 1000
 let cmfb_tail_margin = (error_source_volts - error_tail_vdsat) * 1000
 print cmfb_pair_margin cmfb_tail_margin
