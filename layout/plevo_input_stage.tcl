@@ -68,8 +68,8 @@ proc pin {name index layer x y} {
 # unjoined, because joined gate bars run past the ends into M1.b of the S/D contacts.
 puts "plevo_input_stage: building devices"
 set mos {m 1 guard 0 topc 1 botc 1 conn_gates 1 viagate 100 viasrc 80 viadrn 80 full_metal 1 doports 0}
-set tail_cell  [magic::gencell_makecell sg13g2::sg13_hv_nmos w 10 l 1 nf 4 {*}$mos]
-set bleed_cell [magic::gencell_makecell sg13g2::sg13_hv_nmos w 6 l 5 nf 1 {*}$mos]
+set tail_cell  [magic::gencell_makecell sg13g2::sg13_hv_nmos w 20 l 2 nf 4 {*}$mos]
+set bleed_cell [magic::gencell_makecell sg13g2::sg13_hv_nmos w 8 l 5 nf 1 {*}$mos]
 set weak_cell  [magic::gencell_makecell sg13g2::sg13_hv_nmos w 0.3 l 100 nf 1 {*}[dict replace $mos conn_gates 0]]
 set load_cell  [magic::gencell_makecell sg13g2::sg13_hv_pmos w 11.5 l 1 nf 2 {*}$mos]
 set dummy_cell [magic::gencell_makecell sg13g2::sg13_hv_pmos w 11.5 l 1 nf 1 {*}$mos]
@@ -77,7 +77,7 @@ set clamp_cell [magic::gencell_makecell sg13g2::sg13_hv_pmos w 10 l 0.5 nf 8 {*}
 set res_cell   [magic::gencell_makecell sg13g2::rppd w 1 l 66.9 bar 0 guard 0 doports 0]
 load plevo_input_stage
 
-# Generator geometry from each device's centre: MT stripes every 1.38 um, bleed stripes at
+# Generator geometry from each device's centre: MT stripes every 2.38 um, bleed stripes at
 # +-2.69 um, load stripes at 0 and +-1.38 um, clamp stripes every 0.88 um out to +-3.52 um, gate bars
 # (Metal2) from w/2 + 0.075 to w/2 + 0.365 um, pull-down contacts at +-50.19 um and
 # resistor ends at +-33.69 um.
@@ -89,7 +89,7 @@ set x_c 15.2           ;# c1 and c2 straps (Metal2)
 set x_in 16.4          ;# inp and inn straps
 set x_clamp 23.14
 set y_clamp 10.665
-set y_tail -11.5
+set y_tail -16.5
 set x_bleed 9.5
 set y_load 35.0
 set y_res 47.8
@@ -154,10 +154,10 @@ ring psd psc -14.36 -4.29 14.36 26.07
 # Draw the straps
 rect m2 -0.5 -5.9 0.5 21.73
 rect via2 -0.3 -5.8 0.3 -5.5
-rect m3 -0.4 -10.5 0.4 -5.4
+rect m3 -0.4 [expr {$y_tail + 1.0}] 0.4 -5.4
 foreach s {-1 1} {
     mrect m2 $s [expr {$x_in - 0.3}] -2.8 [expr {$x_in + 0.3}] 19.8
-    mrect m2 $s [expr {$x_c - 0.3}] -10.6 [expr {$x_c + 0.3}] [expr {$y_climb + 0.2}]
+    mrect m2 $s [expr {$x_c - 0.3}] [expr {$y_tail + 0.9}] [expr {$x_c + 0.3}] [expr {$y_climb + 0.2}]
 }
 
 # Place the clamps, each in its own n-well on its own collector. The four inner stripes
@@ -196,17 +196,17 @@ place $bleed_cell [expr {-$x_bleed}] $y_tail
 place $bleed_cell $x_bleed $y_tail h
 # Make the thick-oxide rings 0.4 um wide, because a 0.3 um ring alone leaves its
 # ThickGateOx under TGO.f.
-ring hvpsd hvpsc -13.3 [expr {$y_tail - 6.2}] 13.3 [expr {$y_tail + 6.2}] 0.4
+ring hvpsd hvpsc -13.3 [expr {$y_tail - 11.2}] 13.3 [expr {$y_tail + 11.2}] 0.4
 
 # join the tail drains, the inner stripes
-rect m3 -1.6 [expr {$y_tail + 1.0}] 1.6 [expr {$y_tail + 1.4}]
-foreach x {-1.38 1.38} {
+rect m3 -2.6 [expr {$y_tail + 1.0}] 2.6 [expr {$y_tail + 1.4}]
+foreach x {-2.38 2.38} {
     via via2 $x [expr {$y_tail + 1.2}]
 }
 
 # tie the sources to the ring
 rect m3 -13.3 [expr {$y_tail - 1.4}] 13.3 [expr {$y_tail - 1.0}]
-foreach x [list -2.76 0 2.76 [expr {-$x_bleed + 2.69}] [expr {$x_bleed - 2.69}]] {
+foreach x [list -4.76 0 4.76 [expr {-$x_bleed + 2.69}] [expr {$x_bleed - 2.69}]] {
     via via2 $x [expr {$y_tail - 1.2}]
 }
 stack -13.1 [expr {$y_tail - 1.2}]
@@ -219,11 +219,11 @@ foreach s {-1 1} {
     via via2 [expr {$s * ($x_bleed + 2.69)}] [expr {$y_tail + 1.2}]
 
     # join the nb gates
-    mrect m2 $s [expr {$x_bleed + 0.2}] [expr {$y_tail + 3.3}] [expr {$x_bleed - 0.2}] [expr {$y_tail + 5.365}]
-    mrect m2 $s [expr {$x_bleed + 0.2}] [expr {$y_tail + 5.075}] 2.76 [expr {$y_tail + 5.365}]
+    mrect m2 $s [expr {$x_bleed + 0.2}] [expr {$y_tail + 4.1}] [expr {$x_bleed - 0.2}] [expr {$y_tail + 10.365}]
+    mrect m2 $s [expr {$x_bleed + 0.2}] [expr {$y_tail + 10.075}] 4.0 [expr {$y_tail + 10.365}]
 
     # join the ring to the array's
-    mrect m1 $s 7.3 [expr {$y_tail + 5.8}] 6.7 -3.99
+    mrect m1 $s 7.3 [expr {$y_tail + 10.8}] 6.7 -3.99
 }
 
 # Place the loads as D MP1 MP2 MP2 MP1 D in one n-well
@@ -339,7 +339,7 @@ pin c1 3 m2 [expr {-$x_c}] 30.0
 pin c2 4 m2 $x_c 30.0
 pin tail 5 m2 0 3.5
 pin cmc 6 m2 0 [expr {$y_load + 5.97}]
-pin nb 7 m2 -5.0 [expr {$y_tail + 5.22}]
+pin nb 7 m2 -5.0 [expr {$y_tail + 10.22}]
 pin vdd 8 m1 0 [expr {$y_load + 6.8}]
 pin vss 9 m1 0 -4.14
 

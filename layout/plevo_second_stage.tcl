@@ -32,19 +32,19 @@ proc pin {name index layer x y} {
 # and MP2, each in its own guard ring. Row B holds RZ1, CC1, CC2 and RZ2, each Miller capacitor above its
 # own side.
 
-# Devices, sized as in the schematic. The generator's w is one finger's: MP 20 x 10 um, MN 30 x 10 um.
+# Devices, sized as in the schematic. The generator's w is one finger's: MP 20 x 10 um, MN 30 x 14.5 um.
 # S/D vias at 90 % leave room for the gate via bands. Resistor: 'bar 0' (CntB.h1). Capacitor: no guard
 # ring, so it stays a cap_cmim; the generator caps its side at 30 um, which the kit allows up to 75 um
 # (MIM.g), so it is drawn here without the generator's check.
 set mos {m 1 guard 1 topc 1 botc 1 conn_gates 1 viagate 100 viasrc 90 viadrn 90 full_metal 1 doports 0}
 set mp [magic::gencell_makecell sg13g2::sg13_hv_pmos w 10 l 0.5 nf 20 {*}$mos]
-set mn [magic::gencell_makecell sg13g2::sg13_hv_nmos w 10 l 1 nf 30 {*}$mos]
+set mn [magic::gencell_makecell sg13g2::sg13_hv_nmos w 14.5 l 1 nf 30 {*}$mos]
 set rz [magic::gencell_makecell sg13g2::rppd w 2 l 7.4 bar 0 doports 0]
 set cc [magic::gencell_makecell sg13g2::cap_cmim w 51.5 l 51.5 doports 0]
 load plevo_second_stage
 
 # Generator geometry (device centre at 0): finger pitch l + 0.38, S/D stripes at +-nf/2 pitches, Metal2
-# stripes within +-4.48, gate via bands at y = +-5.22 (Metal2 +-0.145), guard ring contacts at
+# stripes within +-4.48, gate via bands at y = +-5.22 (NMOS +-7.47, Metal2 +-0.145), guard ring contacts at
 # nf/2 pitches + 0.51 (Metal1 0.16 wide); rppd ends (Metal2) at y = +-3.94, its ring contact at y = +-4.69.
 set pp 0.88; set hp 8.8        ;# PMOS finger pitch, half the span of its stripes
 set pn 1.38; set hn 20.7       ;# NMOS
@@ -144,14 +144,14 @@ foreach x {-16 0 16} {
 # vdd rail
 rect m3 [expr {-$xp - $rnp - 0.58}] -8.6 [expr {$xp + $rnp + 0.58}] -7.0
 # nb: Metal2 bridge between the two NMOS gate bands
-rect m2 [expr {-$xn + $hn - 0.8}] 5.075 [expr {$xn - $hn + 0.8}] 5.365
+rect m2 [expr {-$xn + $hn - 0.8}] 7.325 [expr {$xn - $hn + 0.8}] 7.615
 
 # ports, in the schematic's order
 pin c1 1 m2 [expr {-$xr}] 10.0
 pin c2 2 m2 $xr 10.0
 pin outp 3 m3 [expr {-$xn - $hn - 2.0}] 2.3
 pin outn 4 m3 [expr {$xn + $hn + 2.0}] 2.3
-pin nb 5 m2 0 5.22
+pin nb 5 m2 0 7.47
 pin vdd 6 m3 0 -7.8
 pin vss 7 m3 -8.0 -2.3
 

@@ -17,18 +17,15 @@ N 0 -70 0 -30 {}
 T {2 kOhm, separates
 the iref pin from nb} -40 -130 0 1 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} -20 0 0 0 {name=M1 l=1u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -20 0 0 0 {name=M1 l=2u w=40u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 N -40 0 -40 -50 {}
 N -40 -50 0 -50 {}
 N 0 30 0 100 {}
 N 0 0 10 0 {}
 N 10 0 10 30 {}
 N 10 30 0 30 {}
-T {master, 10 uA at the
-tail's L and density} 20 50 0 0 0.2 0.2 {}
+T {master, 10 uA at the tail's
+L and density, 4x area for
+the I/Q phase match} 20 50 0 0 0.2 0.2 {}
 
 N 0 -50 400 -50 {}
-N 200 -50 200 -20 {}
-C {sg13g2_pr/cap_cpara.sym} 200 10 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
-N 200 40 200 100 {}
-T {wire estimate} 215 50 0 0 0.2 0.2 {}

@@ -19,7 +19,7 @@ N -260 -120 -140 -120 {}
 N -700 -200 260 -200 {}
 N 260 -200 260 -120 {}
 N 140 -120 260 -120 {}
-N -260 20 380 20 {}
+N -260 20 260 20 {}
 C {lab_wire.sym} -60 20 0 0 {name=l1 lab=vsense}
 
 C {sg13g2_pr/rhigh.sym} -260 -50 0 1 {name=RS1 w=0.5e-6 l=68e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
@@ -44,10 +44,6 @@ N 140 -20 140 20 {}
 T {0.3 pF, bypasses the sense
 resistor at high frequency} 20 40 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/cap_cpara.sym} 380 80 0 0 {name=CW2 model=cparasitic C=10f spiceprefix=X}
-N 380 20 380 50 {}
-N 380 110 380 240 {}
-T {wire estimate} 395 120 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/rppd.sym} 860 -380 0 1 {name=RP1 w=1e-6 l=77e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 N 860 -460 860 -410 {}
@@ -66,12 +62,8 @@ N 860 -260 860 -140 {}
 T {cmc master, 40/1 keeps the
 cmc pole above 13 MHz} 680 -300 0 1 0.2 0.2 {}
 
-N 860 -200 680 -200 {}
-N 680 -200 680 -180 {}
+N 860 -200 780 -200 {}
 C {lab_wire.sym} 780 -200 0 0 {name=l3 lab=cmc}
-C {sg13g2_pr/cap_cpara.sym} 680 -150 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
-N 680 -120 680 240 {}
-T {wire estimate} 695 -115 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_nmos.sym} 880 -110 0 1 {name=MN1 l=0.8u w=12u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 860 -110 850 -110 {}
@@ -109,12 +101,12 @@ C {lab_pin.sym} 1100 -110 0 0 {name=l8 lab=vcmref}
 T {12/0.8 keeps tail and drain
 saturated at ss_cold} 1160 -60 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 980 40 0 0 {name=MT l=1u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 980 40 0 0 {name=MT l=1u w=58u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 1000 -40 1000 10 {}
 N 1000 70 1000 240 {}
 N 1000 40 1010 40 {}
 N 1010 40 1010 70 {}
 N 1010 70 1000 70 {}
 C {lab_pin.sym} 960 40 0 0 {name=l9 lab=nb}
-T {2x bias master,
-tail 20 uA} 1020 90 0 0 0.2 0.2 {}
+T {tail 20 uA, widened for
+the master's 2 um length} 1020 90 0 0 0.2 0.2 {}

@@ -28,11 +28,11 @@ N -1000 -300 -1000 -130 {}
 N -1000 -70 -1000 140 {}
 T {Cf 1.2 pF, Rf Cf pole 5.3 MHz,
 top plate on the virtual ground} -985 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -660 -200 0 0 {name=RLO1 w=1e-6 l=9.59e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -660 -200 0 0 {name=RLO1 w=2e-6 l=19.34e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 N -660 -300 -660 -230 {}
 N -660 -170 -660 -80 {}
-T {Rlo 2.53 kOhm, 2.778 kOhm
-less the switch at tt} -700 -220 0 1 0.2 0.2 {}
+T {Rlo 2.53 kOhm, 2.778 kOhm less the
+switch at tt; 2 um wide for the I/Q match} -700 -220 0 1 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -680 -50 2 1 {name=MPS1 l=0.45u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 N -660 -20 -660 140 {}
 N -660 -50 -650 -50 {}
@@ -56,11 +56,6 @@ C {lab_wire.sym} -540 -120 0 0 {name=l3 lab=low1}
 T {kept small, barely on at 1.1 V,
 offsets part of the PMOS
 gate charge} -430 10 0 1 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} -1300 210 0 0 {name=CW1 model=cparasitic C=40f spiceprefix=X}
-N -1300 140 -1300 180 {}
-N -1300 240 -1300 320 {}
-T {switch n-well to substrate
-30 fF and wiring} -1220 190 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/rppd.sym} 1200 -100 0 1 {name=RF2 w=1e-6 l=97e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 N 1200 -300 1200 -130 {}
@@ -72,11 +67,11 @@ N 1000 -300 1000 -130 {}
 N 1000 -70 1000 140 {}
 T {Cf 1.2 pF, Rf Cf pole 5.3 MHz,
 top plate on the virtual ground} 985 -50 0 1 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 660 -200 0 1 {name=RLO2 w=1e-6 l=9.59e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 660 -200 0 1 {name=RLO2 w=2e-6 l=19.34e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 N 660 -300 660 -230 {}
 N 660 -170 660 -80 {}
-T {Rlo 2.53 kOhm, 2.778 kOhm
-less the switch at tt} 700 -220 0 0 0.2 0.2 {}
+T {Rlo 2.53 kOhm, 2.778 kOhm less the
+switch at tt; 2 um wide for the I/Q match} 700 -220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 680 -50 2 0 {name=MPS2 l=0.45u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 660 -20 660 140 {}
 N 660 -50 650 -50 {}
@@ -100,11 +95,6 @@ C {lab_wire.sym} 540 -120 0 1 {name=l6 lab=low2}
 T {kept small, barely on at 1.1 V,
 offsets part of the PMOS
 gate charge} 430 10 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1300 210 0 1 {name=CW2 model=cparasitic C=40f spiceprefix=X}
-N 1300 140 1300 180 {}
-N 1300 240 1300 320 {}
-T {switch n-well to substrate
-30 fF and wiring} 1220 190 0 1 0.2 0.2 {}
 
 N -1500 -360 -200 -360 {}
 N -200 -360 -200 -280 {}
@@ -146,12 +136,7 @@ T {turns the switches on
 within 1 ns} 130 -165 0 0 0.2 0.2 {}
 
 N 120 -280 260 -280 {}
-N 260 -280 260 -260 {}
 C {lab_wire.sym} 240 -280 0 0 {name=l8 lab=high_range}
-C {sg13g2_pr/cap_cpara.sym} 260 -230 0 0 {name=CW3 model=cparasitic C=20f spiceprefix=X}
-N 260 -200 260 320 {}
-T {gate line to
-both switches} 275 -190 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/npn13G2.sym} -60 230 0 0 {name=QC1 model=npn13G2 spiceprefix=X Nx=1
 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}

@@ -56,15 +56,15 @@ plus bleed plus pull-down} 420 -230 0 1 0.2 0.2 {}
 N -100 -290 100 -290 {}
 C {lab_wire.sym} -40 -290 0 0 {name=l6 lab=cmc}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} -20 190 0 0 {name=MT l=1u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -20 190 0 0 {name=MT l=2u w=80u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 0 100 0 160 {}
 N 0 220 0 300 {}
 N 0 190 10 190 {}
 N 10 190 10 220 {}
 N 10 220 0 220 {}
 C {lab_pin.sym} -40 190 0 0 {name=l7 lab=nb}
-T {2x bias master, 20 uA,
-vdss 0.12 V at ss_cold} 20 240 0 0 0.2 0.2 {}
+T {2x bias master, 20 uA, 4x area
+for the I/Q phase match} 20 240 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/npn13G2.sym} -1280 0 0 0 {name=Q1A model=npn13G2 spiceprefix=X Nx=1
 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
@@ -183,14 +183,14 @@ N -1430 130 -1440 130 {}
 C {lab_pin.sym} -1480 100 0 0 {name=l40 lab=vdd}
 T {0.2 uA pull-down holds c1
 low until nb and cmc are up} -1420 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -1680 100 0 0 {name=MB1 l=5u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -1680 100 0 0 {name=MB1 l=5u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N -1660 70 -1660 -100 {}
 N -1660 130 -1660 300 {}
 N -1660 100 -1650 100 {}
 N -1650 100 -1650 130 {}
 N -1650 130 -1660 130 {}
 C {lab_pin.sym} -1700 100 0 0 {name=l41 lab=nb}
-T {bleed 1 uA, 30 um2 gate
+T {bleed 1 uA, 40 um2 gate
 for low 1/f noise} -1640 170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -1900 100 0 0 {name=MC1 l=0.5u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 N -1880 70 -1880 -100 {}
@@ -212,14 +212,14 @@ N 1430 130 1440 130 {}
 C {lab_pin.sym} 1480 100 0 1 {name=l42 lab=vdd}
 T {0.2 uA pull-down holds c2
 low until nb and cmc are up} 1420 170 0 1 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 100 0 1 {name=MB2 l=5u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 100 0 1 {name=MB2 l=5u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 1660 70 1660 -100 {}
 N 1660 130 1660 300 {}
 N 1660 100 1650 100 {}
 N 1650 100 1650 130 {}
 N 1650 130 1660 130 {}
 C {lab_pin.sym} 1700 100 0 1 {name=l43 lab=nb}
-T {bleed 1 uA, 30 um2 gate
+T {bleed 1 uA, 40 um2 gate
 for low 1/f noise} 1640 170 0 1 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1900 100 0 1 {name=MC2 l=0.5u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 1880 70 1880 -100 {}

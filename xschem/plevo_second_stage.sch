@@ -24,14 +24,14 @@ N -200 -170 -200 70 {}
 T {gm2 1.7 mS at 150 uA; wide for a
 low VSG, so the collector, at vdd
 less VSG, keeps VCE at 1.62 V} -190 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -220 100 0 0 {name=MN1 l=1u w=300u ng=30 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -220 100 0 0 {name=MN1 l=1u w=435u ng=30 m=1 model=sg13_hv_nmos spiceprefix=X}
 N -200 130 -200 200 {}
 N -200 100 -190 100 {}
 N -190 100 -190 130 {}
 N -190 130 -200 130 {}
 C {lab_pin.sym} -240 100 0 0 {name=l1 lab=nb}
-T {15x bias master,
-sink 150 uA} -190 150 0 0 0.2 0.2 {}
+T {sink 150 uA, widened for
+the master's 2 um length} -190 150 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/rppd.sym} -400 -140 2 1 {name=RZ1 w=2e-6 l=7.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 N -400 -200 -400 -170 {}
@@ -57,14 +57,14 @@ N 200 -170 200 70 {}
 T {gm2 1.7 mS at 150 uA; wide for a
 low VSG, so the collector, at vdd
 less VSG, keeps VCE at 1.62 V} 190 -140 0 1 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 220 100 0 1 {name=MN2 l=1u w=300u ng=30 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 220 100 0 1 {name=MN2 l=1u w=435u ng=30 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 200 130 200 200 {}
 N 200 100 190 100 {}
 N 190 100 190 130 {}
 N 190 130 200 130 {}
 C {lab_pin.sym} 240 100 0 1 {name=l5 lab=nb}
-T {15x bias master,
-sink 150 uA} 190 150 0 1 0.2 0.2 {}
+T {sink 150 uA, widened for
+the master's 2 um length} 190 150 0 1 0.2 0.2 {}
 
 C {sg13g2_pr/rppd.sym} 400 -140 2 0 {name=RZ2 w=2e-6 l=7.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 N 400 -200 400 -170 {}
