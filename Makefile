@@ -3,19 +3,18 @@
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS := plevo_bias plevo_input_stage plevo_second_stage plevo_cmfb plevo_feedback
-DRAWN := plevo_input_stage plevo_second_stage
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-LAYOUTS := $(DRAWN:%=build/layout/%.gds)
-PICTURES := $(DRAWN:%=doc/layout_%.png)
+LAYOUTS := $(CELLS:%=build/layout/%.gds)
+PICTURES := $(CELLS:%=doc/layout_%.png) doc/layout_plevo.png
 PYTHON_EXE ?= python3
 
 .PHONY: all netlist layout model pictures sim pytest signoff datasheet test clean records record-noise record-thd record-zt crossed
 
 all: netlist layout model
 
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) build/netlist/plevo.spice
 
-layout: $(LAYOUTS)
+layout: $(LAYOUTS) build/layout/plevo.gds
 
 model: build/model/plevo.osdi
 
@@ -28,7 +27,12 @@ build/netlist/%.spice: xschem/%.sch
 		|| { echo "xschem failed on $*"; cat build/netlist/$*.log; rm -f $@; exit 1; }
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; cat build/netlist/$*.log; rm -f $@; exit 1; }
 
-# draw each core cell from its Magic script, then add the resistor layers that Magic leaves out
+# gather the leaves and the top cell into the macro's schematic
+build/netlist/plevo.spice: $(NETLISTS) spice/plevo.spice
+	@echo "netlist plevo"
+	@cat $^ > $@
+
+# draw each leaf from its Magic script, then add the resistor layers that Magic leaves out
 build/layout/%.gds: layout/%.tcl layout/gds_fix.py
 	@mkdir -p build/layout
 	@echo "layout $*"
@@ -43,6 +47,15 @@ build/model/plevo.osdi: model/plevo.va
 	@mkdir -p build/model
 	@echo "model plevo"
 	@openvaf $< -o $@ > build/model/openvaf.log 2>&1 || { echo "openvaf failed on $<"; cat build/model/openvaf.log; rm -f $@; exit 1; }
+
+# place the drawn leaves into the macro, which Magic writes with its LEF
+build/layout/plevo.gds: layout/plevo.tcl $(LAYOUTS)
+	@mkdir -p build/layout
+	@echo "layout plevo"
+	@rm -f $@ build/layout/plevo.lef
+	@cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > plevo.log 2>&1 \
+		|| { echo "magic failed on plevo"; cat plevo.log; exit 1; }
+	@test -s $@ -a -s build/layout/plevo.lef || { echo "magic wrote no GDS or LEF for plevo"; cat build/layout/plevo.log; exit 1; }
 
 # a picture of each drawn cell for the documents
 pictures: $(PICTURES)
