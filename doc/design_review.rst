@@ -5,7 +5,10 @@ The plan was read by reviewers who had no part in it, with only the requirements
 They worked concrete cases by hand from the PDK's model parameters and simulated nothing. Findings R1 to
 R10 come from the first reading and R11 to R14 from a second one. R15 to R23 come from a reading of the
 first-cut channel, its netlists, benches, measurement code, waveforms and operating points. R24 comes from
-the clip bench's runs on the channel with the drawn core. The table gives each failing case, its
+the clip bench's runs on the channel with the drawn core. R25 to R33 come from a reading of the
+signed-off channel and of the plan for the drawn channel, the I/Q pair and power-down, by one reviewer
+who had no part in it and recomputed the figures from the PDK's models and the channel's Monte Carlo
+runs. The table gives each failing case, its
 severity, the fix carried into the design and the bench or sign-off row that covers it.
 
 .. list-table::
@@ -178,3 +181,71 @@ severity, the fix carried into the design and the bench or sign-off row that cov
        range still falls towards zero beyond about twice full scale, which stays listed in
        signoff/pending.
      - clip bench (own rows overload_sign_high, overload_veb_high, overload_veb_low)
+   * - R25
+     - The I/Q pair at ss_cold and ss_hot in the high range. One channel's phase at 1 MHz spread by 0.267
+       and 0.292 degrees over 30 samples, so I less Q would reach 1.13 to 1.24 degrees at 3 sigma against
+       1 degree. The gain-bandwidth follows the tail current, whose random mismatch to its 20/1 master was
+       about 2.9%. The low range's transimpedance spread by 0.021 dB through the 9.6 um Rlo.
+     - serious
+     - The tail and the bias master have four times their gate area at the same W/L (80/2 and 40/2, both in
+       20 um fingers). The CMFB tail, the sinks and the bleeds are widened for the master's longer length,
+       and Rlo is drawn 2 um wide and 19.34 um long. The spread fell to 0.126 and 0.144 degrees and 0.013
+       dB (record of attempts).
+     - stretch rows phase_high_sigma, phase_low_sigma and zt_low_sigma (ac deck, 30 samples at ss_cold and
+       ss_hot)
+   * - R26
+     - Power-down with en low at ff_hot. With every current source off the weak pull-downs hold the
+       collectors near 0.95 V, so the output PMOS drives each output to vdd through Rf into the source.
+       Pulling the collectors up instead turns on the collector clamps.
+     - serious
+     - Not built yet. The power-down mode needs a switch in series with each output PMOS's source, or an
+       equivalent, and is planned with the new output stage.
+     - none yet
+   * - R27
+     - The macro has neither the leaves nor the break point that the loop deck needs, so its four
+       phase-margin rows could never be judged.
+     - serious
+     - A command bench (plevo_meas.loop_macro) flattens the netlist under test, moves the second stage's
+       output terminals onto new nodes, found by model and terminals, and inserts the same double-injection
+       probes. It runs in the channel's configuration too, beside the loop deck.
+     - plevo_macro rows macro_pm_dm_high, macro_pm_dm_low, macro_pm_cm_high, macro_pm_cm_low; the
+       loop_macro bench against the loop bench in the channel's run; pytest test_loop_macro
+   * - R28
+     - The headroom deck read the saturation voltages of devices inside plevo_bias and plevo_cmfb by name,
+       which fails once those cells are drawn and voids the run.
+     - serious
+     - Replicas of the bias master, the CMFB error device and the CMFB tail are placed in the deck and held
+       at their originals' terminal voltages by sensing sources. On the layout of commit a577040 both decks
+       gave the same figures at every corner (tail_margin 235.6 mV at ss_cold).
+     - tail_saturation and core_tail_saturation, with every leaf drawn
+   * - R29
+     - Both planted circuit faults patched the feedback schematic only, so once the feedback cell is drawn
+       the benches would simulate the unchanged layout.
+     - serious
+     - Each slip is planted in the schematic and the layout script together and rebuilt with both.
+     - the faults check of the channel's run, with plevo_feedback drawn
+   * - R30
+     - CI time with the start-up bench in three configurations.
+     - minor
+     - The start-up bench runs in the channel's configuration only.
+     - the wall time that .ci/run prints
+   * - R31
+     - The switch PMOS's n-well adds about 30 to 40 fF to each input, which neither the PDK's model nor
+       Magic's extraction holds.
+     - minor
+     - An unsimulated estimate of about 0.4 degrees of low-range phase margin, far inside the margin.
+     - none; the estimate stands here
+   * - R32
+     - A drawn-pair row on I less Q gain at 100 kHz can't fail, because capacitance-only extraction moves it
+       by under 0.001 dB for 100 fF of input asymmetry.
+     - minor
+     - The drawn pair is to be judged on I less Q phase at 1 MHz.
+     - the pair's configuration, not built yet
+   * - R33
+     - Supply rejection at ff_hot. A 100 mV step on vdd moved the high range's differential output by 0.83
+       mV, against 0.01 to 0.06 mV at the other corners, because the collector clamps conduct below
+       threshold at rest there and lower the op-amp's DC gain from 164,587 to 7,427.
+     - minor
+     - Not built yet. The clamps are to be re-sized to stay off at rest at every corner when the output
+       stage and bias change, with a supply-rejection bench.
+     - none yet
