@@ -58,3 +58,34 @@ schematic the cost is noise_1k 1.029 pA/rtHz at ff_hot (1.024 before), pm_dm_low
 (73.2) and bw_high 2.73 MHz at ss_hot (2.70), each from `signoff sim signoff/plevo.toml BENCH --corner
 CORNER --schematic` on commit d05156e. The startup bench's figures with the wider clamps, at every
 corner, are in the README's results table.
+
+One channel's spread, which sets the I/Q match
+----------------------------------------------
+
+The matched Q channel needs each channel's transimpedance phase at 1 MHz and its low-range transimpedance at
+100 kHz to spread little over mismatch. Three stretch rows print one channel's sigma over 30 fixed-seed
+samples at ss_cold and ss_hot (the ac deck, bench mc). Their bound is the pair's limit over 3 sqrt(2):
+0.236 degrees for the phase and 0.0236 dB for the gain, because the two channels' errors are independent.
+
+Before, on the sizes of commit a577040 with the op-amp core extracted (`signoff sim signoff/plevo.toml mc`,
+with the rows added): phase_high_sigma 0.266 degrees at ss_cold and 0.292 at ss_hot, which misses the
+bound, phase_low_sigma 0.170 and 0.196, and zt_low_sigma 0.0211 and 0.0208 dB.
+
+Attempt 1: larger tail and master, wider Rlo
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The high range's gain-bandwidth follows the tail current, so its phase at 1 MHz follows the random
+mismatch between the tail (40/1) and its master in plevo_bias (20/1). Both now have four times their gate
+area at the same W/L, the tail 80/2 and the master 40/2, both in 20 um fingers, which halves that
+mismatch. The other nb mirrors keep their 1 um length and are widened to keep their currents with the
+longer master: the CMFB tail from 40 to 58 um, each sink from 300 to 435 um, each bleed from 6 to 8 um
+(mirror currents from a DC run at 27 C on the PDK's typical models). Rlo is drawn 2 um wide and 19.34 um
+long, the same resistance at tt, to halve its random error.
+
+After, with the same command on commit ea6d639 (the leaves other than the core still schematic):
+phase_high_sigma 0.126 degrees at ss_cold and 0.144 at ss_hot, phase_low_sigma 0.080 and 0.098, and
+zt_low_sigma 0.0133 and 0.0124 dB. All three rows are met. On the same commit the rows that the change
+could move held at every corner: tail_saturation 233.0 mV at ss_cold (235.6 before), bw_high 2.75 MHz
+at ss_hot, pm_dm_low 71.6 degrees and pm_cm_low 77.6 degrees at ff_cold, and idd 0.355 mA at tt
+(`signoff sim signoff/plevo.toml BENCH` for headroom, ac, loop and supply). The sign-off figures on every
+drawn leaf are in the README's results table.
