@@ -18,21 +18,39 @@ N -1500 140 -420 140 {}
 N 1500 -300 660 -300 {}
 N 1500 140 420 140 {}
 
-C {sg13g2_pr/rppd.sym} -1200 -100 0 0 {name=RF1 w=1e-6 l=97e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-N -1200 -300 -1200 -130 {}
-N -1200 -70 -1200 140 {}
-T {Rf 25 kOhm, 1 um wide
-for matching} -1185 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -1200 -250 0 0 {name=RF1A w=1e-6 l=24.05e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -1200 -170 0 0 {name=RF1B w=1e-6 l=24.05e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -1200 -90 0 0 {name=RF1C w=1e-6 l=24.05e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -1200 -10 0 0 {name=RF1D w=1e-6 l=24.05e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+N -1200 -300 -1200 -280 {}
+N -1200 -220 -1200 -200 {}
+N -1200 -140 -1200 -120 {}
+N -1200 -60 -1200 -40 {}
+N -1200 20 -1200 140 {}
+C {lab_wire.sym} -1200 -210 0 0 {name=lrf11 lab=rf1_1}
+C {lab_wire.sym} -1200 -130 0 0 {name=lrf12 lab=rf1_2}
+C {lab_wire.sym} -1200 -50 0 0 {name=lrf13 lab=rf1_3}
+T {Rf 25 kOhm, 1 um wide for matching, in four
+1 x 24.05 um segments interleaved with RF2:
+each carries its own end resistance, so four
+24.05 um give 24.995 kOhm at tt, as one
+1 x 97 um strip gave 24.991 kOhm} -1185 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -1000 -100 2 1 {name=CF1 model=cap_cmim w=28.2e-6 l=28.2e-6 m=1 spiceprefix=X}
 N -1000 -300 -1000 -130 {}
 N -1000 -70 -1000 140 {}
 T {Cf 1.2 pF, Rf Cf pole 5.3 MHz,
 top plate on the virtual ground} -985 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -660 -200 0 0 {name=RLO1 w=2e-6 l=19.34e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-N -660 -300 -660 -230 {}
-N -660 -170 -660 -80 {}
+C {sg13g2_pr/rppd.sym} -660 -250 0 0 {name=RLO1A w=2e-6 l=9.53e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -660 -170 0 0 {name=RLO1B w=2e-6 l=9.53e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+N -660 -300 -660 -280 {}
+N -660 -220 -660 -200 {}
+N -660 -140 -660 -80 {}
+C {lab_wire.sym} -660 -210 0 0 {name=lrlo1 lab=rlo1_1}
 T {Rlo 2.53 kOhm, 2.778 kOhm less the
-switch at tt; 2 um wide for the I/Q match} -700 -220 0 1 0.2 0.2 {}
+switch at tt; 2 um wide for the I/Q match;
+two 2 x 9.53 um segments interleaved with
+RLO2, 2.533 kOhm at tt as one 2 x 19.34 um
+strip gave 2.534 kOhm} -700 -260 0 1 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -680 -50 2 1 {name=MPS1 l=0.45u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 N -660 -20 -660 140 {}
 N -660 -50 -650 -50 {}
@@ -57,21 +75,39 @@ T {kept small, barely on at 1.1 V,
 offsets part of the PMOS
 gate charge} -430 10 0 1 0.2 0.2 {}
 
-C {sg13g2_pr/rppd.sym} 1200 -100 0 1 {name=RF2 w=1e-6 l=97e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-N 1200 -300 1200 -130 {}
-N 1200 -70 1200 140 {}
-T {Rf 25 kOhm, 1 um wide
-for matching} 1185 -40 0 1 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 -250 0 1 {name=RF2A w=1e-6 l=24.05e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 -170 0 1 {name=RF2B w=1e-6 l=24.05e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 -90 0 1 {name=RF2C w=1e-6 l=24.05e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 -10 0 1 {name=RF2D w=1e-6 l=24.05e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+N 1200 -300 1200 -280 {}
+N 1200 -220 1200 -200 {}
+N 1200 -140 1200 -120 {}
+N 1200 -60 1200 -40 {}
+N 1200 20 1200 140 {}
+C {lab_wire.sym} 1200 -210 0 1 {name=lrf21 lab=rf2_1}
+C {lab_wire.sym} 1200 -130 0 1 {name=lrf22 lab=rf2_2}
+C {lab_wire.sym} 1200 -50 0 1 {name=lrf23 lab=rf2_3}
+T {Rf 25 kOhm, 1 um wide for matching, in four
+1 x 24.05 um segments interleaved with RF1:
+each carries its own end resistance, so four
+24.05 um give 24.995 kOhm at tt, as one
+1 x 97 um strip gave 24.991 kOhm} 1185 40 0 1 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1000 -100 2 0 {name=CF2 model=cap_cmim w=28.2e-6 l=28.2e-6 m=1 spiceprefix=X}
 N 1000 -300 1000 -130 {}
 N 1000 -70 1000 140 {}
 T {Cf 1.2 pF, Rf Cf pole 5.3 MHz,
 top plate on the virtual ground} 985 -50 0 1 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 660 -200 0 1 {name=RLO2 w=2e-6 l=19.34e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-N 660 -300 660 -230 {}
-N 660 -170 660 -80 {}
+C {sg13g2_pr/rppd.sym} 660 -250 0 1 {name=RLO2A w=2e-6 l=9.53e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 660 -170 0 1 {name=RLO2B w=2e-6 l=9.53e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+N 660 -300 660 -280 {}
+N 660 -220 660 -200 {}
+N 660 -140 660 -80 {}
+C {lab_wire.sym} 660 -210 0 1 {name=lrlo2 lab=rlo2_1}
 T {Rlo 2.53 kOhm, 2.778 kOhm less the
-switch at tt; 2 um wide for the I/Q match} 700 -220 0 0 0.2 0.2 {}
+switch at tt; 2 um wide for the I/Q match;
+two 2 x 9.53 um segments interleaved with
+RLO1, 2.533 kOhm at tt as one 2 x 19.34 um
+strip gave 2.534 kOhm} 700 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 680 -50 2 0 {name=MPS2 l=0.45u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 660 -20 660 140 {}
 N 660 -50 650 -50 {}
