@@ -175,7 +175,7 @@ def simulate(folder, name, text, environment=None):
     """Write a deck into the run folder, run ngspice on it, and return its log; fail on any error."""
     deck = folder / f"{name}.sp"
     deck.write_text(text)
-    print(f"model: simulating {name}", flush=True)
+    print(f"simulating {name}", flush=True)
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, env=environment)
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
