@@ -97,6 +97,9 @@ ROWS = {
     "overload_veb_low": ("Largest reverse emitter-base voltage of the input pair", "low range, overload sweep and pulse"),
     "offset_3sigma": ("Untrimmed differential output offset", "high range, zero input"),
     "thd_high": ("Total harmonic distortion", "high range, 0.8 Vpp output, 20 kHz"),
+    "phase_high_sigma": ("Spread of the transimpedance phase at 1 MHz", "high range, one channel, mismatch"),
+    "phase_low_sigma": ("Spread of the transimpedance phase at 1 MHz", "low range, one channel, mismatch"),
+    "zt_low_sigma": ("Spread of the transimpedance at 100 kHz", "low range, one channel, mismatch"),
 }
 
 # rows shown on another scale than printed
@@ -114,7 +117,7 @@ MARKER = re.compile(r"<!-- (BEGIN|END) generated: ([\w-]+) -->")
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
 LOGS = ("run.log", "post.log", "command.log")
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
-CORE_CELLS = ("plevo_input_stage", "plevo_second_stage")
+LEAF_CELLS = ("plevo_bias", "plevo_input_stage", "plevo_second_stage", "plevo_cmfb", "plevo_feedback")
 
 Value = namedtuple("Value", "where value unit netlist")
 Run = namedtuple("Run", "folder config report values date")
@@ -192,14 +195,17 @@ def load_configuration(path):
         raise DatasheetError(f"{path}: unreadable ({error})") from None
 
     merged = {key: [] for key in ("corner", "spec", "bench", "cell")}
+    merged["library"] = {}
     included = config.get("include", [])
     for name in [included] if isinstance(included, str) else included:
         part = load_configuration(ROOT / name)
-        for key in merged:
+        for key in ("corner", "spec", "bench", "cell"):
             merged[key] += part[key]
-    for key in merged:
+        merged["library"].update(part["library"])
+    for key in ("corner", "spec", "bench", "cell"):
         merged[key] += config.get(key, [])
     merged["name"] = config.get("name", path.stem)
+    merged["library"] = {**merged.get("library", {}), **config.get("library", {})}
     return merged
 
 
@@ -277,11 +283,19 @@ def bench_names(config):
     return {bench["name"] for bench in config["bench"]}
 
 
+def drawn_cells(config):
+    """Return the cells that a configuration gives a layout, from its library and its own cell entries."""
+    library = config.get("library", {})
+    layouts = {name: library.get("layout", "") for name in library.get("cells", [])}
+    layouts.update({cell["name"]: cell.get("layout", layouts.get(cell["name"], "")) for cell in config["cell"]})
+    return [name for name, layout in layouts.items() if layout]
+
+
 def source_label(config):
     """Name what the channel's benches simulate, from the cells that the configuration draws."""
-    drawn = [cell["name"] for cell in config["cell"] if cell.get("layout")]
-    if sorted(drawn) == sorted(CORE_CELLS):
-        return "extracted core"
+    drawn = drawn_cells(config)
+    if sorted(drawn) == sorted(LEAF_CELLS):
+        return "extracted leaves"
     if not drawn:
         return "schematic"
     return "extracted " + ", ".join(drawn)
@@ -401,12 +415,13 @@ def electrical_section(run):
     return text
 
 
-def run_section(channel, core, commit, draft_files):
+def run_section(channel, core, macro, commit, draft_files):
     """Name the runs that the tables and plots come from, with their corners."""
-    text = (f"The tables and plots of this datasheet come from the sign-off run of the configuration "
-            f"{channel.config['name']} (written on {channel.date}, verdict SIGNOFF {channel.report['verdict']}) "
-            f"and from that of {core.config['name']} (written on {core.date}, verdict SIGNOFF "
-            f"{core.report['verdict']}), on commit {commit}.")
+    text = (f"The tables and plots of this datasheet come from the sign-off runs of the configurations "
+            f"{channel.config['name']} (written on {channel.date}, verdict SIGNOFF {channel.report['verdict']}), "
+            f"{core.config['name']} (written on {core.date}, verdict SIGNOFF {core.report['verdict']}) and "
+            f"{macro.config['name']} (written on {macro.date}, verdict SIGNOFF {macro.report['verdict']}), "
+            f"on commit {commit}.")
     if draft_files:
         text += (f" This is a development draft. The runs' inputs differ from commit {commit} in "
                  f"{', '.join(draft_files)}, so the figures do not describe that commit.")
@@ -474,7 +489,7 @@ def core_section(core):
     for name in ("drc", "lvs"):
         if name not in checks:
             raise DatasheetError(f"{core.folder / 'report.json'}: no {name} check")
-    cells = [cell["name"] for cell in core.config["cell"] if cell.get("layout")]
+    cells = drawn_cells(core.config)
     if not cells:
         raise DatasheetError(f"the configuration {core.config['name']} draws no cell")
     area_rows = {spec["figure"]: spec["name"] for spec in core.config["spec"] if spec["figure"].endswith(".area_um2")}
@@ -497,7 +512,99 @@ def core_section(core):
             results.append(item["text"] if item.get("status") == "pass" else f"{item.get('status')}: {item['text']}")
         rows.append([cell, f"{area:.0f}", *results])
     return (table(["Cell", "Area (um2)", "DRC", "LVS"], rows)
-            + f"\n\nThe drawn core takes {total:.0f} um2 in all.")
+            + f"\n\nThe drawn leaves take {total:.0f} um2 in all.")
+
+
+LefPin = namedtuple("LefPin", "name direction layers box")
+
+
+def read_lef(path):
+    """Return a macro's size (width, height in um) and its pins from a LEF file."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no such file")
+    size, pins, pin, layer = None, [], None, None
+    for line_number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.replace(";", " ").split()
+        if not words:
+            continue
+        try:
+            if words[0] == "SIZE":
+                size = (float(words[1]), float(words[3]))
+            elif words[0] == "PIN":
+                pin = {"name": words[1], "direction": "", "layers": [], "rects": []}
+            elif pin and words[0] == "DIRECTION":
+                pin["direction"] = words[1].lower()
+            elif pin and words[0] == "LAYER":
+                layer = words[1]
+            elif pin and words[0] == "RECT":
+                pin["rects"].append([float(word) for word in words[1:5]])
+                if layer not in pin["layers"]:
+                    pin["layers"].append(layer)
+            elif pin and words[:2] == ["END", pin["name"]]:
+                if not pin["rects"]:
+                    raise DatasheetError(f"{path}: pin {pin['name']} has no RECT")
+                rects = np.array(pin["rects"])
+                box = (rects[:, 0].min(), rects[:, 1].min(), rects[:, 2].max(), rects[:, 3].max())
+                pins.append(LefPin(pin["name"], pin["direction"], pin["layers"], box))
+                pin = None
+        except (IndexError, ValueError):
+            raise DatasheetError(f"{path}:{line_number}: unreadable line {line.strip()!r}") from None
+    if size is None:
+        raise DatasheetError(f"{path}: no SIZE")
+    if pin is not None:
+        raise DatasheetError(f"{path}: pin {pin['name']} has no END")
+    if not pins:
+        raise DatasheetError(f"{path}: no PIN")
+    return size, pins
+
+
+def pin_edge(box, size):
+    """Name the macro edge that a pin's box touches, or 'inside'."""
+    x1, y1, x2, y2 = box
+    width, height = size
+    touching = [edge for edge, gap in (("left", x1), ("right", width - x2), ("bottom", y1), ("top", height - y2))
+                if gap < 1e-3]
+    return " and ".join(touching) if touching else "inside"
+
+
+def macro_section(macro, lef_path):
+    """Return the macro's size, checks, pins and rows from its run and its LEF."""
+    checks = macro.report["checks"]
+    cells = drawn_cells(macro.config)
+    if len(cells) != 1:
+        raise DatasheetError(f"the configuration {macro.config['name']} draws {len(cells)} cells, not one macro")
+    cell = cells[0]
+    results = []
+    for name in ("drc", "lvs", "lef"):
+        item = next((item for item in checks.get(name, {}).get("items", []) if item.get("name") == cell), None)
+        if item is None:
+            raise DatasheetError(f"{macro.folder / 'report.json'}: no {name} item for {cell}")
+        results.append(f"{name.upper()} {item['text'] if item.get('status') == 'pass' else item.get('status') + ': ' + item['text']}")
+    area = macro.report["figures"].get(f"{cell}.area_um2")
+    if area is None:
+        raise DatasheetError(f"{macro.folder / 'report.json'}: no area of {cell}")
+
+    size, pins = read_lef(lef_path)
+    pin_rows = []
+    for pin in pins:
+        x1, y1, x2, y2 = pin.box
+        pin_rows.append([pin.name, pin.direction, ", ".join(pin.layers), f"{(x1 + x2) / 2:.2f}", f"{(y1 + y2) / 2:.2f}",
+                         pin_edge(pin.box, size)])
+
+    corners = corner_names(macro.config)
+    row_lines = []
+    for spec in macro.config["spec"]:
+        least, typical, greatest = summarise_row(spec, macro.values, corners, macro.folder / "spec" / "values.csv")
+        row_lines.append([spec["name"], number(least), "-" if typical is None else number(typical), number(greatest),
+                          spec.get("unit", ""), limit_text(spec), row_status(macro.report, spec)])
+
+    return (f"The macro {cell} is {size[0]:g} um wide and {size[1]:g} um high ({area:.0f} um2), with its origin at "
+            f"the lower left corner. {'. '.join(results)}.\n\n"
+            + table(["Pin", "Direction", "Layer", "x (um)", "y (um)", "Edge"], pin_rows)
+            + "\n\nThe pin positions are the centres of the pins' shapes in the macro's LEF. The rows below are "
+            "simulated on the macro extracted flat, so the top-level wiring counts.\n\n"
+            + table(["Row", "Min", "Typ", "Max", "Unit", "Limit", "Status"], row_lines))
 
 
 def model_section(run):
@@ -691,26 +798,28 @@ def replace_sections(text, contents, origin="datasheet"):
     return "".join(pieces) + text[position:]
 
 
-def generate(channel_folder, core_folder, datasheet, plots_folder, draft):
-    """Write the datasheet's generated sections and plots from two sign-off runs."""
+def generate(channel_folder, core_folder, macro_folder, lef, datasheet, plots_folder, draft):
+    """Write the datasheet's generated sections and plots from three sign-off runs and the macro's LEF."""
     datasheet = Path(datasheet)
     if not datasheet.is_file():
         raise DatasheetError(f"{datasheet}: no such file")
 
-    print(f"datasheet: reading {channel_folder} and {core_folder}", flush=True)
+    print(f"datasheet: reading {channel_folder}, {core_folder} and {macro_folder}", flush=True)
     channel = load_run(channel_folder)
     core = load_run(core_folder)
+    macro = load_run(macro_folder)
     commit = git("rev-parse", "--short", "HEAD").strip()
-    changed = sorted(set(changed_inputs(channel.report)) | set(changed_inputs(core.report)))
+    changed = sorted(set().union(*(changed_inputs(run.report) for run in (channel, core, macro))))
     if changed and not draft:
         raise DatasheetError(f"the runs' inputs differ from the working tree in {', '.join(changed)}, so the "
                              f"runs don't describe commit {commit}. Rerun the sign-off, or pass --draft.")
 
     contents = {
-        "run": run_section(channel, core, commit, changed if draft else []),
+        "run": run_section(channel, core, macro, commit, changed if draft else []),
         "electrical": electrical_section(channel),
         "clipping": clipping_section(channel),
         "core": core_section(core),
+        "macro": macro_section(macro, lef),
         "model": model_section(channel),
     }
     link = Path(os.path.relpath(Path(plots_folder).resolve(), datasheet.resolve().parent)).as_posix()
@@ -733,14 +842,18 @@ def main(arguments=None):
     parser.add_argument("--channel", default=ROOT / "build/signoff/plevo", type=Path,
                         help="the channel's run folder")
     parser.add_argument("--core", default=ROOT / "build/signoff/plevo_core", type=Path,
-                        help="the drawn core's run folder")
+                        help="the drawn leaves' run folder")
+    parser.add_argument("--macro", default=ROOT / "build/signoff/plevo_macro", type=Path,
+                        help="the drawn macro's run folder")
+    parser.add_argument("--lef", default=ROOT / "build/layout/plevo.lef", type=Path, help="the macro's LEF")
     parser.add_argument("--datasheet", default=ROOT / "doc/datasheet.md", type=Path)
     parser.add_argument("--plots", default=ROOT / "doc/plots", type=Path)
     parser.add_argument("--draft", action="store_true",
                         help="accept runs whose inputs differ from the working tree, and mark the output as a draft")
     options = parser.parse_args(arguments)
     try:
-        generate(options.channel, options.core, options.datasheet, options.plots, options.draft)
+        generate(options.channel, options.core, options.macro, options.lef, options.datasheet, options.plots,
+                 options.draft)
     except (DatasheetError, MeasurementError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         sys.exit(1)

@@ -369,3 +369,32 @@ met. Its least margins are close to the locked corners' ones:
 The two own rows model_high_ss_high_supply and model_low_ss_high_supply now hold the model at ss,
 -20 C and 1.98 V. The crossings of resistors and capacitors against transistors need a corner that the
 locked table does not have, so they stay in the crossed record.
+
+The bias master's drain missed its diode connection
+---------------------------------------------------
+
+When the bias master was redrawn in 20 um fingers to match the tail, LVS of plevo_bias found its drain
+unconnected and both dummy gates floating. The diode connection and the dummy ties started at the finger's
+edge, 9.4 um from the centre, while the generator stops each source and drain stripe at 90 % of the finger
+width (8.98 um), where its vias end. The straps now start at 8.9 um, inside the stripes, and LVS matches.
+
+The CMFB pair's dummies stayed in LVS
+-------------------------------------
+
+The error pair is one diffusion of six fingers, D MN2 MN1 MN1 MN2 D. With the dummy gates on vss, LVS kept
+the two dummies as extra devices, because their source side is es and not vss, so they are not shorted.
+Each dummy now has its gate, source and drain on dref, so LVS drops it. That adds a little gate capacitance
+to dref and none to cmc.
+
+The macro's loop bench reads 0.65 degrees more common-mode margin
+-----------------------------------------------------------------
+
+Run in the channel's configuration with every leaf extracted, the loop_macro command gave phase margins
+within 0.2 degrees of the loop deck in the differential loops and up to 0.65 degrees more in the
+common-mode loops, at tt and ff_cold. The cause is where each bench breaks the loop. The loop deck
+instantiates the extracted second stage and breaks the loop outside it, so the cell's own coupling
+capacitances from each output to c1, nb and z stay on the driver side. The command moves only the
+terminals of the output PMOS, the sinks and Cc, so those capacitances stay on outp and outn. With them
+moved to the driver side in a copy of the ff_cold deck, the command gave the loop deck's margins to every
+printed digit. Both breaks are legitimate, and the difference is inside the 1 degree that the two must
+agree to.

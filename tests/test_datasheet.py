@@ -163,3 +163,37 @@ def test_numbers():
 def test_every_row_of_the_specification_has_a_line():
     config = datasheet.load_configuration(ROOT / "signoff" / "plevo.toml")
     assert {spec["name"] for spec in config["spec"]} == set(datasheet.ROWS)
+
+
+def test_lef_size_and_pins():
+    size, pins = datasheet.read_lef(CASES / "datasheet_macro.lef")
+    assert size == (300.0, 250.0)
+    by_name = {pin.name: pin for pin in pins}
+    assert list(by_name) == ["inp", "outn", "vdd", "rsel"]
+    assert by_name["outn"].direction == "output"
+    assert by_name["outn"].layers == ["Metal3", "Metal4"]
+    assert by_name["outn"].box == (296.0, 100.0, 300.0, 104.0)
+    assert datasheet.pin_edge(by_name["inp"].box, size) == "left"
+    assert datasheet.pin_edge(by_name["outn"].box, size) == "right"
+    assert datasheet.pin_edge(by_name["vdd"].box, size) == "top"
+    assert datasheet.pin_edge(by_name["rsel"].box, size) == "inside"
+
+
+@pytest.mark.parametrize("edit, message", [
+    (("SIZE 300.000 BY 250.000 ;", ""), "no SIZE"),
+    (("RECT 0.000 40.000 1.000 42.000 ;", "RECT 0.000 40.000 ;"), "unreadable line"),
+    (("        RECT 150.000 120.000 151.000 121.000 ;\n", ""), "pin rsel has no RECT"),
+    (("  END rsel\n", ""), "pin rsel has no END"),
+])
+def test_garbled_lef_fails(tmp_path, edit, message):
+    text = (CASES / "datasheet_macro.lef").read_text()
+    assert edit[0] in text
+    path = tmp_path / "garbled.lef"
+    path.write_text(text.replace(*edit))
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        datasheet.read_lef(path)
+
+
+def test_missing_lef_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="no such file"):
+        datasheet.read_lef(tmp_path / "plevo.lef")

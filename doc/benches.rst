@@ -1,0 +1,96 @@
+Benches
+=======
+
+Every bench is a plain ngspice deck in benches/ that instantiates the channel through a shared fixture
+(the mixer's source impedance to vcmref, 2 pF on each output, and the range pin driven through 1 kOhm
+with 1 ns edges), or a command in plevo_meas/ that writes and runs its own decks. Measurements that a
+``.meas`` can't make are Python in plevo_meas/, with pytest tests in tests/.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 36 50
+
+   * - Bench
+     - Analysis
+     - Figures
+   * - noise
+     - ``.noise`` at 1 kHz, high range, source resistance noiseless
+     - in_1k, and rppd_thermal_ratio, which shows that the PDK's rppd makes thermal noise
+   * - ac
+     - ``.ac`` in both ranges
+     - zt_high_err, zt_low_err, bw_high, bw_low, phase_high and phase_low (the transimpedance phase at
+       1 MHz), and the Monte Carlo flag pass
+   * - loop
+     - ``.ac`` with Middlebrook double injection at both outputs of the second stage, whose leaves the deck
+       instantiates one by one
+     - pm_dm_high, pm_dm_low, pm_cm_high, pm_cm_low, and each loop's unity-gain frequency and gain margin
+   * - loop_macro
+     - a command (plevo_meas.loop_macro) that flattens the netlist under test, moves the second stage's
+       output terminals (output PMOS drains, sink drains and the output plates of Cc, found by model and
+       terminals) onto new nodes and runs the loop deck's probes on it
+     - the same figures as the loop bench. It is the macro's loop bench, and runs beside the loop deck in
+       the channel's configuration.
+   * - toggle
+     - ``.tran`` with a 4 uA input, up at 10 us and down at 20 us
+     - err_up, err_down, vce_max
+   * - startup
+     - ``.tran`` of nine channels from a 10 us supply ramp: references early, late, iref first, vcmref
+       first, ramped over 1 us or 1 ms, and vcmref stalled at 0.5 V
+     - vod_err, vocm_err, vce_max
+   * - headroom
+     - short ``.tran`` with the bases at 1.1 V
+     - tail_margin, and for information each npn's VBC at rest and the CMFB stack's margins. The
+       saturation voltages come from replicas in the deck, held at their originals' terminal voltages.
+   * - supply
+     - ``.tran`` at tt
+     - idd
+   * - func
+     - ``.tran`` with a 20 kHz tone in both ranges
+     - gain_high_err, gain_low_err, thd_high
+   * - mc
+     - the ac deck, 30 mismatch samples at ss_cold and ss_hot
+     - pass, and each channel's spread of phase_high, phase_low and zt_low_err
+   * - offset
+     - short ``.tran`` with zero input, 30 mismatch samples at tt
+     - vos
+   * - clip
+     - ``.dc`` sweep of the input current and a ``.tran`` overload pulse, in each range
+     - clip_high_ua, clip_low_ua and the other clipping figures for the datasheet, and vod_pulse_high,
+       veb_max_high and veb_max_low, which the own overload rows judge
+   * - model
+     - a command (plevo_meas.model): the op-amp core open loop and the feedback network of each range, then
+       the model and the transistor channel at 100 kHz
+     - the fitted parameters, and zt_high_delta and zt_low_delta, the model less the transistors in dB
+
+The settling and start-up errors are magnitudes. Each final value comes from a separate channel in the
+same deck that is held settled in the same range, and the measurement fails when that channel's
+transimpedance is off by more than 3.5 dB. A start-up channel is judged 20 us after its references are
+valid, and VCE is watched over every channel, the stalled one included.
+
+Which configuration runs which bench
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Configuration
+     - Benches
+   * - plevo
+     - every bench above, on the five leaves extracted
+   * - plevo_core
+     - headroom, loop, ac and supply, one locked row on each drawn leaf
+   * - plevo_macro
+     - noise, ac, toggle, supply and loop_macro (as its loop bench), on the macro extracted flat
+
+The start-up bench runs in the channel's configuration only, because it takes 4 to 5 minutes a corner.
+
+Crossed corners
+---------------
+
+``make crossed`` runs the short benches of every block once, outside CI, at six crossings beyond the locked
+corners: slow silicon at -20 C and 1.98 V, fast silicon at 85 C and 1.62 V, and the resistors and
+capacitors at the corner opposite to the transistors, cold and hot. The crossings are in
+benches/crossed.toml, a configuration for ``signoff sim`` that adds them to the channel's, and the record is
+doc/records/crossed.txt (about 10 minutes). The design notes (Crossed corners) say what failed there and
+how it was mended.
