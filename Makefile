@@ -80,9 +80,10 @@ crossed: netlist layout model
 pytest:
 	python3 -m pytest -v tests
 
-# sign off the drawn core, then the channel
+# sign off the drawn leaves, the drawn macro, then the channel
 signoff: netlist layout model
 	signoff run signoff/plevo_core.toml
+	signoff run signoff/plevo_macro.toml
 	signoff run signoff/plevo.toml
 
 # datasheet tables and plots from the last sign-off runs, which this target does not start
