@@ -100,6 +100,10 @@ ROWS = {
     "phase_high_sigma": ("Spread of the transimpedance phase at 1 MHz", "high range, one channel, mismatch"),
     "phase_low_sigma": ("Spread of the transimpedance phase at 1 MHz", "low range, one channel, mismatch"),
     "zt_low_sigma": ("Spread of the transimpedance at 100 kHz", "low range, one channel, mismatch"),
+    "flat_pm_dm_high": ("Differential loop phase margin, loop broken in the flat netlist", "high range"),
+    "flat_pm_dm_low": ("Differential loop phase margin, loop broken in the flat netlist", "low range"),
+    "flat_pm_cm_high": ("Common-mode loop phase margin, loop broken in the flat netlist", "high range"),
+    "flat_pm_cm_low": ("Common-mode loop phase margin, loop broken in the flat netlist", "low range"),
 }
 
 # rows shown on another scale than printed

@@ -193,22 +193,19 @@ The overload pulse is 96 uA in the high range and 480 uA in the low range, for 5
 
 <!-- END generated: clipping -->
 
-## Drawn core
+## Drawn leaves
 
-The op-amp core is drawn in Magic. plevo_input_stage places the 16 npn13G2 units in a 4 by 4
-common-centroid array, with the loads and their degeneration resistors interdigitated. plevo_second_stage
-is mirror-symmetric about its centre line, with each Miller capacitor beside its own side. The bias, CMFB
-and feedback cells are not drawn yet. The areas below are the bounding boxes of the drawn cells, from the
-sign-off run of the drawn core, which also requires zero DRC errors and an LVS match on each cell.
+Every leaf is drawn in Magic. plevo_input_stage places the 16 npn13G2 units in a 4 by 4 common-centroid
+array, with the loads and their degeneration resistors interdigitated. plevo_second_stage is
+mirror-symmetric about its centre line, with each Miller capacitor beside its own side. plevo_feedback
+interleaves the segments of Rf1 and Rf2, and those of Rlo1 and Rlo2, between dummy strips, with each Cf
+beside its own Rf and each range switch in its own n-well by its input. plevo_cmfb interleaves its sense
+and load resistors between dummies and draws its error pair as a common centroid. plevo_bias draws the
+master in the tail's 20 um fingers between dummies. The areas below are the bounding boxes of the cells,
+from the sign-off run of the drawn leaves, which also requires zero DRC errors and an LVS match on each
+cell.
 
 <!-- BEGIN generated: core -->
-
-| Cell | Area (um2) | DRC | LVS |
-|---|---|---|---|
-| plevo_input_stage | 7944 | no violation | 27 devices and 9 ports match |
-| plevo_second_stage | 9605 | no violation | 8 devices and 7 ports match |
-
-The drawn core takes 17550 um2 in all.
 
 <!-- END generated: core -->
 
@@ -219,6 +216,33 @@ The drawn core takes 17550 um2 in all.
 ![Layout of plevo_second_stage](layout_plevo_second_stage.png)
 
 *Layout of plevo_second_stage*
+
+![Layout of plevo_feedback](layout_plevo_feedback.png)
+
+*Layout of plevo_feedback*
+
+![Layout of plevo_cmfb](layout_plevo_cmfb.png)
+
+*Layout of plevo_cmfb*
+
+![Layout of plevo_bias](layout_plevo_bias.png)
+
+*Layout of plevo_bias*
+
+## Drawn macro
+
+The channel is one macro, plevo, which places the five leaves with the nets between them in its top cell.
+The inputs enter on the left edge and the outputs leave on the right edge, and vdd and vss run in rings
+around the cell. You place it as one block, from its GDS and its LEF, and connect every pin in the table
+below. Each pin is labelled on metal in the top cell.
+
+<!-- BEGIN generated: macro -->
+
+<!-- END generated: macro -->
+
+![Layout of the macro plevo](layout_plevo.png)
+
+*Layout of the macro plevo*
 
 ## Plots
 
