@@ -53,6 +53,11 @@ isignal9 inn9 inp9 dc {idc}
 isignal10 inn10 inp10 dc {idc}
 isignal11 inn11 inp11 dc {idc}
 
+* A gmin of 1e-11 S, not ngspice's 1e-12 S: with every leaf extracted the channel whose references arrive
+* 20 us late stopped at tt with "timestep too small" as its iref ramped up from zero (design notes, Start-up
+* stalled with every leaf extracted)
+.option gmin=1e-11
+
 .control
 set wr_singlescale
 save outp1 outn1 outp2 outn2 outp3 outn3 outp4 outn4 outp5 outn5 outp6 outn6

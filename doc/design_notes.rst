@@ -398,3 +398,15 @@ terminals of the output PMOS, the sinks and Cc, so those capacitances stay on ou
 moved to the driver side in a copy of the ff_cold deck, the command gave the loop deck's margins to every
 printed digit. Both breaks are legitimate, and the difference is inside the 1 degree that the two must
 agree to.
+
+Start-up stalled with every leaf extracted
+------------------------------------------
+
+The first sign-off run with all five leaves extracted stopped the startup bench at tt with "timestep too
+small" at 20.2 us, in the channel whose iref and vcmref arrive 20 us after the supply, as its iref ramped
+up from zero. The failing node moved between runs (an input-pair npn, then nb of that channel's bias).
+With the same deck run by hand and selft=0 restored on every npn13G2 unit, it stopped at the same point,
+so the npn's self-heating network is not the cause. A maximum step of 200 ns and a 1e12 Ohm shunt on every
+node did not help either. The startup deck now sets gmin to 1e-11 S, ten times ngspice's default, which
+adds 10 pS across each junction, far below any conductance in the channel. With it the same channel at tt
+gives vce_max 1.130 V and vocm_err 4.36 mV. The figures at every corner are in the README's results table.

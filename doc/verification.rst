@@ -1,5 +1,5 @@
-Benches
-=======
+Verification
+============
 
 Every bench is a plain ngspice deck in benches/ that instantiates the channel through a shared fixture
 (the mixer's source impedance to vcmref, 2 pF on each output, and the range pin driven through 1 kOhm
@@ -67,8 +67,8 @@ same deck that is held settled in the same range, and the measurement fails when
 transimpedance is off by more than 3.5 dB. A start-up channel is judged 20 us after its references are
 valid, and VCE is watched over every channel, the stalled one included.
 
-Which configuration runs which bench
-------------------------------------
+Configurations
+--------------
 
 .. list-table::
    :header-rows: 1
@@ -85,6 +85,36 @@ Which configuration runs which bench
 
 The start-up bench runs in the channel's configuration only, because it takes 4 to 5 minutes a corner.
 
+Planted faults
+--------------
+
+Each planted fault is a patch in tests/faults/ that signoff applies to a copy of the project, rebuilds, and
+runs against the check that must catch it. Each patch begins by saying that it is a deliberate test bug.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 45
+
+   * - Fault
+     - Configuration
+     - Caught by
+   * - feedback_switch_gate.patch: side 1's range switch gated from the wrong buffer node, in the
+       schematic and the layout script alike
+     - plevo
+     - zt_high on the ac bench
+   * - feedback_switch_width.patch: side 2's range-switch PMOS entered as 8u instead of 80u, in the
+       schematic and the layout script alike
+     - plevo
+     - model_low on the model bench, because the model takes its feedback network from side 1. The patched
+       layout also breaks DRC (rule M2.b at the 1 um fingers), which this configuration does not run.
+   * - second_stage_open_via.patch: the via up to each Miller capacitor's top plate left out
+     - plevo_core
+     - LVS of plevo_second_stage
+   * - macro_feedback_crossed.patch: the feedback cell's two output connections swapped in the macro's
+       wiring, so outp reaches inp through Rf and Cf
+     - plevo_macro
+     - LVS of plevo
+
 Crossed corners
 ---------------
 
@@ -94,3 +124,38 @@ capacitors at the corner opposite to the transistors, cold and hot. The crossing
 benches/crossed.toml, a configuration for ``signoff sim`` that adds them to the channel's, and the record is
 doc/records/crossed.txt (about 10 minutes). The design notes (Crossed corners) say what failed there and
 how it was mended.
+
+Repository
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Path
+     - Contents
+   * - xschem/
+     - The five leaf cells as xschem schematics, and plevo.sym, the top cell's symbol. ``make netlist``
+       writes their subcircuits and the macro's schematic into build/netlist.
+   * - spice/plevo.spice
+     - The top cell, which instantiates the leaves and nothing else.
+   * - layout/
+     - One Magic script for each leaf and one for the macro, a GDS post-step that adds the resistor layers
+       that Magic leaves out, and the picture renderer. ``make layout`` builds the GDS and the macro's LEF,
+       ``make pictures`` the PNGs in doc/.
+   * - benches/
+     - One ngspice deck for each bench, with a shared fixture, and crossed.toml, the crossed corners for
+       ``make crossed``.
+   * - model/plevo.va
+     - The Verilog-A model of the channel. ``make model`` compiles it with OpenVAF into build/model.
+   * - plevo_meas/
+     - Measurements that a ``.meas`` can't make (loop gain, the flat loop break, settling, start-up, tone,
+       clipping), the model bench, the long records and the crossed-corner record.
+   * - tests/
+     - pytest tests of plevo_meas, the datasheet generator and the symbol. Test inputs written by the
+       project are in tests/cases, planted faults in tests/faults.
+   * - signoff/
+     - The three sign-off configurations, the locked limits and the pending list.
+   * - doc/
+     - The datasheet with its generator and plots, this page, the design review, the design notes, the
+       record of attempts, the layout pictures, and the long records in doc/records.
