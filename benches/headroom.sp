@@ -19,7 +19,7 @@ eerror_drain error_drain 0 xchannel.xdut.cmc 0 1
 eerror_source error_source 0 xchannel.xdut.xcmfb.es 0 1
 xerror_replica error_drain error_gate error_source 0 sg13_hv_nmos w=12u l=0.8u ng=2 m=1
 etail_gate tail_gate 0 xchannel.xdut.nb 0 1
-xtail_replica error_source tail_gate 0 0 sg13_hv_nmos w=58u l=1u ng=4 m=1
+xtail_replica error_source tail_gate 0 0 sg13_hv_nmos w=60u l=1u ng=4 m=1
 
 .control
 save xchannel.xdut.tail inp inn xchannel.xdut.c1 xchannel.xdut.c2

@@ -410,3 +410,17 @@ so the npn's self-heating network is not the cause. A maximum step of 200 ns and
 node did not help either. The startup deck now sets gmin to 1e-11 S, ten times ngspice's default, which
 adds 10 pS across each junction, far below any conductance in the channel. With it the same channel at tt
 gives vce_max 1.130 V and vocm_err 4.36 mV. The figures at every corner are in the README's results table.
+
+The output common mode moved with the re-centred CMFB tail
+----------------------------------------------------------
+
+When the bias master grew to 40/2, the CMFB tail kept its 1 um length and was widened from 40 to 58 um for
+the same current at tt in a DC run of the mirrors alone. In the channel the output common mode then sat
+2.1 to 9.9 mV above vcmref (ss_hot worst), against -0.5 to +2.5 mV before, and the first sign-off run with
+every leaf drawn gave startup_vocm 10.0 mV. The schematic gave the same figures, so the layout was not the
+cause. The common-mode loop balances only when the CMFB tail carries twice what the cmc master needs to
+feed the input-stage loads, and its mirror ratio to a 2 um master moves with the tail's drain voltage,
+process and temperature. A width sweep moved the common mode by about 2.5 mV per um (schematic, cm check
+outside the benches). At 60 um the output common mode is -4.9 to +3.9 mV over the five corners (ff_cold
+and ss_hot) on the extracted leaves. A tail at the master's 2 um length (80/2) tracks better (-3.7 to -0.1
+mV on the schematic) but does not fit the drawn CMFB's tap ring, and both are far inside the 25 mV row.

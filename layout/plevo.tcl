@@ -59,7 +59,7 @@ set fb_len 250.0;   set fb_h 84.0
 # read off the CMFB's pins, which can still move
 set cmfb_vcmref 3.5
 set cmfb_cmc 10.2
-set cmfb_nb 1.73
+set cmfb_nb 1.48
 set cmfb_outp 44.3
 set cmfb_outn 45.8
 set cmfb_w 79.02

@@ -64,7 +64,7 @@ proc pin {name index layer x y} {
 puts "plevo_cmfb: building devices"
 set mos {m 1 guard 0 topc 1 botc 1 conn_gates 1 viagate 100 viasrc 80 viadrn 80 full_metal 1 doports 0}
 set pair_cell  [magic::gencell_makecell sg13g2::sg13_hv_nmos w 6 l 0.8 nf 6 {*}[dict replace $mos conn_gates 0]]
-set tail_cell  [magic::gencell_makecell sg13g2::sg13_hv_nmos w 14.5 l 1 nf 4 {*}$mos]
+set tail_cell  [magic::gencell_makecell sg13g2::sg13_hv_nmos w 15 l 1 nf 4 {*}$mos]
 set load_cell  [magic::gencell_makecell sg13g2::sg13_hv_pmos w 10 l 1 nf 2 {*}$mos]
 set dummy_cell [magic::gencell_makecell sg13g2::sg13_hv_pmos w 10 l 1 nf 1 {*}$mos]
 set rp_cell    [magic::gencell_makecell sg13g2::rppd w 1 l 38.5 bar 0 guard 0 doports 0]
@@ -74,7 +74,7 @@ load plevo_cmfb
 
 # Generator geometry from each device's centre: pair stripes every 1.18 um out to
 # +-3.54 um and gate pads at +-3.22 um; tail stripes every 1.38 um and gate bars at
-# +-7.47 um; load stripes at 0 and +-1.38 um, gate bars at +-5.22 um; rppd ends at
+# +-7.72 um; load stripes at 0 and +-1.38 um, gate bars at +-5.22 um; rppd ends at
 # +-19.49 um, rhigh ends at +-17.24 um; cap_cmim Metal5 +-7.6, MIM +-7.0, TopMetal1 +-6.8 um.
 
 # Set the floorplan: the loads, the error pair with its tail and the capacitors in
@@ -271,7 +271,7 @@ rect m4 3.0 [expr {$y_sp2 - 0.2}] 3.4 [expr {$y_r4 + 0.2}]
 via via3 3.2 $y_sp2
 
 # run nb along the bottom into the tail's lower gate bar
-rect m2 0 [expr {$y_tail - 7.615}] [expr {$x_tail - 2.76}] [expr {$y_tail - 7.325}]
+rect m2 0 [expr {$y_tail - 7.865}] [expr {$x_tail - 2.76}] [expr {$y_tail - 7.575}]
 
 # run vcmref below the loads to the MN2 gates
 set y_vcm 3.5
@@ -315,7 +315,7 @@ pin outp 1 m4 $x_outp [expr {$height - 0.3}]
 pin outn 2 m4 $x_outn [expr {$height - 0.3}]
 pin vcmref 3 m3 0.3 $y_vcm
 pin cmc 4 m3 0.3 $y_cmc
-pin nb 5 m2 0.3 [expr {$y_tail - 7.47}]
+pin nb 5 m2 0.3 [expr {$y_tail - 7.72}]
 pin vdd 6 m3 [expr {$width / 2}] [expr {$height - 0.7}]
 pin vss 7 m3 [expr {$width / 2}] 0.7
 

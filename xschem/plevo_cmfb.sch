@@ -101,7 +101,7 @@ C {lab_pin.sym} 1100 -110 0 0 {name=l8 lab=vcmref}
 T {12/0.8 keeps tail and drain
 saturated at ss_cold} 1160 -60 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 980 40 0 0 {name=MT l=1u w=58u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 980 40 0 0 {name=MT l=1u w=60u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 1000 -40 1000 10 {}
 N 1000 70 1000 240 {}
 N 1000 40 1010 40 {}
