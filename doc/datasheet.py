@@ -523,11 +523,11 @@ LefPin = namedtuple("LefPin", "name direction layers box")
 
 
 def read_lef(path):
-    """Return a macro's size (width, height in um) and its pins from a LEF file."""
+    """Return a macro's size (width, height in um) and its pins, placed from its lower left corner, from a LEF file."""
     path = Path(path)
     if not path.is_file():
         raise DatasheetError(f"{path}: no such file")
-    size, pins, pin, layer = None, [], None, None
+    size, origin, pins, pin, layer = None, (0.0, 0.0), [], None, None
     for line_number, line in enumerate(path.read_text().splitlines(), 1):
         words = line.replace(";", " ").split()
         if not words:
@@ -535,6 +535,8 @@ def read_lef(path):
         try:
             if words[0] == "SIZE":
                 size = (float(words[1]), float(words[3]))
+            elif words[0] == "ORIGIN":
+                origin = (float(words[1]), float(words[2]))
             elif words[0] == "PIN":
                 pin = {"name": words[1], "direction": "", "layers": [], "rects": []}
             elif pin and words[0] == "DIRECTION":
@@ -542,7 +544,8 @@ def read_lef(path):
             elif pin and words[0] == "LAYER":
                 layer = words[1]
             elif pin and words[0] == "RECT":
-                pin["rects"].append([float(word) for word in words[1:5]])
+                x1, y1, x2, y2 = (float(word) for word in words[1:5])
+                pin["rects"].append([x1 + origin[0], y1 + origin[1], x2 + origin[0], y2 + origin[1]])
                 if layer not in pin["layers"]:
                     pin["layers"].append(layer)
             elif pin and words[:2] == ["END", pin["name"]]:
@@ -581,10 +584,13 @@ def macro_section(macro, lef_path):
     cell = cells[0]
     results = []
     for name in ("drc", "lvs", "lef"):
-        item = next((item for item in checks.get(name, {}).get("items", []) if item.get("name") == cell), None)
-        if item is None:
+        items = [item for item in checks.get(name, {}).get("items", [])
+                 if item.get("name") == cell or item.get("name", "").startswith(cell + "/")]
+        if not items:
             raise DatasheetError(f"{macro.folder / 'report.json'}: no {name} item for {cell}")
-        results.append(f"{name.upper()} {item['text'] if item.get('status') == 'pass' else item.get('status') + ': ' + item['text']}")
+        texts = [item["text"] if item.get("status") == "pass" else f"{item.get('status')}: {item['text']}"
+                 for item in items]
+        results.append(f"{name.upper()}: {', '.join(texts)}")
     area = macro.report["figures"].get(f"{cell}.area_um2")
     if area is None:
         raise DatasheetError(f"{macro.folder / 'report.json'}: no area of {cell}")

@@ -397,7 +397,44 @@ capacitances from each output to c1, nb and z stay on the driver side. The comma
 terminals of the output PMOS, the sinks and Cc, so those capacitances stay on outp and outn. With them
 moved to the driver side in a copy of the ff_cold deck, the command gave the loop deck's margins to every
 printed digit. Both breaks are legitimate, and the difference is inside the 1 degree that the two must
-agree to.
+agree to. The channel's sign-off run on commit 9390e11 runs both at every corner (loop deck first, then
+the command, in degrees):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - pm_dm_high
+     - pm_dm_low
+     - pm_cm_high
+     - pm_cm_low
+   * - tt
+     - 90.03, 90.20
+     - 74.32, 74.47
+     - 77.88, 78.49
+     - 78.30, 78.89
+   * - ss_cold
+     - 94.37, 94.53
+     - 77.21, 77.37
+     - 80.14, 80.70
+     - 80.60, 81.14
+   * - ss_hot
+     - 93.33, 93.49
+     - 76.35, 76.49
+     - 79.76, 80.30
+     - 80.26, 80.79
+   * - ff_cold
+     - 86.38, 86.57
+     - 71.54, 71.69
+     - 76.24, 76.90
+     - 76.58, 77.23
+   * - ff_hot
+     - 85.32, 85.50
+     - 71.87, 72.01
+     - 76.60, 77.25
+     - 76.95, 77.59
+
+The largest difference is 0.66 degrees (pm_cm_high at ff_cold).
 
 Start-up stalled with every leaf extracted
 ------------------------------------------

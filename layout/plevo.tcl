@@ -41,8 +41,8 @@ proc vias {cut x1 x2 y {pitch 1.0}} {
     }
 }
 
-proc pin {name index layer x y} {
-    box values [fmt $x]um [fmt $y]um [fmt $x]um [fmt $y]um
+proc pin {name index layer x y dx dy} {
+    box values [fmt [expr {$x - $dx}]]um [fmt [expr {$y - $dy}]]um [fmt [expr {$x + $dx}]]um [fmt [expr {$y + $dy}]]um
     label $name FreeSans 0.5 0 0 0 c $layer
     port make $index
 }
@@ -289,18 +289,25 @@ rect m2 [expr {$x_rsel - 0.4}] [expr {$fb_top - 0.5}] [expr {$x_rsel + 0.4}] $y_
 
 # Label the ports, in the schematic's order
 puts "plevo: labelling ports and writing GDS and LEF"
-pin inp 1 m3 [expr {$x_left + 0.5}] $y_fbinp
-pin inn 2 m3 [expr {$x_left + 0.5}] $y_fbinn
-pin outp 3 m3 [expr {$x_right - 0.5}] $y_fboutp
-pin outn 4 m3 [expr {$x_right - 0.5}] $y_fboutn
-pin rsel 5 m2 $x_rsel [expr {$y_top - 0.5}]
-pin iref 6 m3 [expr {$x_left + 0.5}] $y_iref
-pin vcmref 7 m3 $x_vcm [expr {$y_bottom + 0.5}]
-pin vdd 8 m4 [expr {$x_left + 1.5}] 100.0
-pin vss 9 m4 [expr {$xl + 1.5}] 100.0
+pin inp 1 m3 [expr {$x_left + 0.5}] $y_fbinp 0.5 0.5
+pin inn 2 m3 [expr {$x_left + 0.5}] $y_fbinn 0.5 0.5
+pin outp 3 m3 [expr {$x_right - 0.5}] $y_fboutp 0.5 0.4
+pin outn 4 m3 [expr {$x_right - 0.5}] $y_fboutn 0.5 0.4
+pin rsel 5 m2 $x_rsel [expr {$y_top - 0.5}] 0.35 0.5
+pin iref 6 m3 [expr {$x_left + 0.5}] $y_iref 0.5 0.35
+pin vcmref 7 m3 $x_vcm [expr {$y_bottom + 0.5}] 0.45 0.5
+pin vdd 8 m4 [expr {$x_left + 1.5}] 100.0 1.5 1.5
+pin vss 9 m4 [expr {$xl + 1.5}] 100.0 1.5 1.5
+
+# give each port its direction and use for the LEF
+foreach {name class use} {inp input signal inn input signal outp output signal outn output signal
+        rsel input signal iref input signal vcmref input signal vdd inout power vss inout ground} {
+    port $name class $class
+    port $name use $use
+}
 
 select top cell
 puts "plevo bbox: [box values]"
 gds write plevo.gds
-lef write plevo
+lef write plevo -pinonly
 quit -noprompt

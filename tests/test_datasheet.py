@@ -172,7 +172,7 @@ def test_lef_size_and_pins():
     assert list(by_name) == ["inp", "outn", "vdd", "rsel"]
     assert by_name["outn"].direction == "output"
     assert by_name["outn"].layers == ["Metal3", "Metal4"]
-    assert by_name["outn"].box == (296.0, 100.0, 300.0, 104.0)
+    assert by_name["outn"].box == (296.0, 101.0, 300.0, 105.0)
     assert datasheet.pin_edge(by_name["inp"].box, size) == "left"
     assert datasheet.pin_edge(by_name["outn"].box, size) == "right"
     assert datasheet.pin_edge(by_name["vdd"].box, size) == "top"
@@ -181,7 +181,7 @@ def test_lef_size_and_pins():
 
 @pytest.mark.parametrize("edit, message", [
     (("SIZE 300.000 BY 250.000 ;", ""), "no SIZE"),
-    (("RECT 0.000 40.000 1.000 42.000 ;", "RECT 0.000 40.000 ;"), "unreadable line"),
+    (("RECT -2.000 40.000 -1.000 42.000 ;", "RECT -2.000 40.000 ;"), "unreadable line"),
     (("        RECT 150.000 120.000 151.000 121.000 ;\n", ""), "pin rsel has no RECT"),
     (("  END rsel\n", ""), "pin rsel has no END"),
 ])

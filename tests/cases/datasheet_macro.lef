@@ -5,14 +5,14 @@ END UNITS
 MACRO plevo
   CLASS BLOCK ;
   FOREIGN plevo ;
-  ORIGIN 0.000 0.000 ;
+  ORIGIN 2.000 1.000 ;
   SIZE 300.000 BY 250.000 ;
   PIN inp
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.000 40.000 1.000 42.000 ;
+        RECT -2.000 40.000 -1.000 42.000 ;
     END
   END inp
   PIN outn
@@ -20,9 +20,9 @@ MACRO plevo
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 299.000 100.000 300.000 104.000 ;
+        RECT 297.000 100.000 298.000 104.000 ;
       LAYER Metal4 ;
-        RECT 296.000 100.000 300.000 101.000 ;
+        RECT 294.000 100.000 298.000 101.000 ;
     END
   END outn
   PIN vdd
@@ -30,7 +30,7 @@ MACRO plevo
     USE POWER ;
     PORT
       LAYER Metal4 ;
-        RECT 100.000 249.000 140.000 250.000 ;
+        RECT 100.000 248.000 140.000 249.000 ;
     END
   END vdd
   PIN rsel
