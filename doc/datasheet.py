@@ -609,10 +609,11 @@ def macro_section(macro, lef_path):
         row_lines.append([spec["name"], number(least), "-" if typical is None else number(typical), number(greatest),
                           spec.get("unit", ""), limit_text(spec), row_status(macro.report, spec)])
 
-    return (f"The macro {cell} is {size[0]:g} um wide and {size[1]:g} um high ({area:.0f} um2), with its origin at "
-            f"the lower left corner. {'. '.join(results)}.\n\n"
+    return (f"The macro {cell} is {size[0]:g} um wide and {size[1]:g} um high ({area:.0f} um2). "
+            f"{'. '.join(results)}.\n\n"
             + table(["Pin", "Direction", "Layer", "x (um)", "y (um)", "Edge"], pin_rows)
-            + "\n\nThe pin positions are the centres of the pins' shapes in the macro's LEF. The rows below are "
+            + "\n\nThe pin positions are the centres of the pins' shapes in the macro's LEF, measured from the "
+            "macro's lower left corner. The rows below are "
             "simulated on the macro extracted flat, so the top-level wiring counts.\n\n"
             + table(["Row", "Min", "Typ", "Max", "Unit", "Limit", "Status"], row_lines))
 

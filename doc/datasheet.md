@@ -98,17 +98,15 @@ and the npn collector-emitter voltage through both changes is row vce_toggle.
 
 ## Electrical characteristics
 
-Every figure of the channel is simulated in ngspice with the op-amp core (plevo_input_stage and
-plevo_second_stage) extracted from its layout, and with the bias, CMFB and feedback cells as schematic
-transistors with estimated wire loads. Typ is the value at tt. Min and max are the least and greatest
-values over the corners that the row runs, and for a mismatch row they are the edges of its samples'
-statistic. A dash in the Typ column marks a row with no single value at tt. The limit is the
-specification's. Note that the run's values.csv labels every figure "schematic", because signoff calls a
-figure extracted only when every cell of its testbench is drawn, as the README's Results section explains.
+Every figure of the channel is simulated in ngspice with the five leaves extracted from their layouts.
+Typ is the value at tt. Min and max are the least and greatest values over the corners that the row runs,
+and for a mismatch row they are the edges of its samples' statistic. A dash in the Typ column marks a row
+with no single value at tt. The limit is the specification's. Rows 1 to 5 of the specification, the
+toggle's VCE and the supply current are also simulated on the macro extracted flat (Drawn macro).
 
 <!-- BEGIN generated: run -->
 
-The tables and plots of this datasheet come from the sign-off run of the configuration plevo (written on 2026-12-20, verdict SIGNOFF PASS) and from that of plevo_core (written on 2026-12-20, verdict SIGNOFF OPEN), on commit 90b3f3c.
+The tables and plots of this datasheet come from the sign-off runs of the configurations plevo (written on 2026-12-20, verdict SIGNOFF PASS), plevo_core (written on 2026-12-20, verdict SIGNOFF PASS) and plevo_macro (written on 2026-12-20, verdict SIGNOFF PASS), on commit 72a9b37.
 
 | Corner | Process | vdd | Temperature | Resistors, capacitors, HBT |
 |---|---|---|---|---|
@@ -124,38 +122,45 @@ The tables and plots of this datasheet come from the sign-off run of the configu
 
 | Row | Parameter | Condition | Min | Typ | Max | Unit | Limit | Source | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| noise_1k | Input-referred current noise | high range, 1 kHz, noiseless source resistance | 0.7043 | 0.8394 | 1.029 | pA/rtHz | at most 2 | extracted core | met |
-| zt_high | Transimpedance error against 50 kOhm | high range, 100 kHz | -0.9778 | -0.00621 | 0.9122 | dB | -1.5 to 1.5 | extracted core | met |
-| zt_low | Transimpedance error against 5 kOhm | low range, 100 kHz | -1.03 | 0.01087 | 0.9757 | dB | -1.5 to 1.5 | extracted core | met |
-| zt_low_ss_high_supply | Transimpedance error against 5 kOhm | low range, 100 kHz, ss_cold at vdd 1.98 V | 0.8322 | - | 0.8322 | dB | -1.5 to 1.5 | extracted core | met |
-| bw_high | -3 dB bandwidth | high range | 2.734 | 3.655 | 4.919 | MHz | at least 2 | extracted core | met |
-| bw_low | -3 dB bandwidth | low range | 11.97 | 16.09 | 21.82 | MHz | at least 2 | extracted core | met |
-| pm_dm_high | Differential loop phase margin | high range | 85.12 | 89.78 | 94.02 | deg | at least 55 | extracted core | met |
-| pm_dm_low | Differential loop phase margin | low range | 71.33 | 74.48 | 77.07 | deg | at least 55 | extracted core | met |
-| pm_cm_high | Common-mode loop phase margin | high range | 76.37 | 77.9 | 79.95 | deg | at least 55 | extracted core | met |
-| pm_cm_low | Common-mode loop phase margin | low range | 76.72 | 78.34 | 80.45 | deg | at least 55 | extracted core | met |
-| settle_up | Settling error 5 us after a range change | low to high, 4 uA DC input | 3.98e-8 | 4.46e-8 | 1.70e-7 | % | at most 1 | extracted core | met |
-| settle_down | Settling error 5 us after a range change | high to low, 4 uA DC input | 7.05e-8 | 2.30e-7 | 8.07e-7 | % | at most 1 | extracted core | met |
-| mc_yield | Samples meeting the transimpedance and bandwidth rows | mismatch, 30 samples at ss_cold and ss_hot | 30 | - | 30 | of 30 | at least 29 | extracted core | met |
-| idd | Supply current | 4 uA DC input, tt only | 0.3564 | 0.3564 | 0.3564 | mA | at most 1.2 | extracted core | met |
-| vce_startup | Largest npn collector-emitter voltage | every start-up sequence | 0.9591 | 1.117 | 1.371 | V | at most 1.5 | extracted core | met |
-| vce_toggle | Largest npn collector-emitter voltage | both range changes, 4 uA DC input | 0.4088 | 0.6768 | 0.9515 | V | at most 1.5 | extracted core | met |
-| tail_saturation | Input-pair tail margin to saturation | bases at 1.1 V | 235.6 | 292 | 363.6 | mV | at least 0 | extracted core | met |
-| startup_vod | Output error 20 us after valid references | 4 uA DC input | 2.77e-7 | 4.99e-7 | 1.11e-6 | % | at most 1 | extracted core | met |
-| startup_vocm | Output common-mode error against vcmref | 20 us after valid references | 0.1809 | 0.1809 | 2.535 | mV | at most 25 | extracted core | met |
-| function_high_tt | Gain error of a 20 kHz tone | high range, 0.8 Vpp output, tt only | -0.003536 | -0.003536 | -0.003536 | dB | -0.5 to 0.5 | extracted core | met |
-| function_low_tt | Gain error of a 20 kHz tone | low range, 0.8 Vpp output, tt only | 0.01086 | 0.01086 | 0.01086 | dB | -0.5 to 0.5 | extracted core | met |
-| function_high | Gain error of a 20 kHz tone | high range, 0.8 Vpp output | -0.9764 | -0.003536 | 0.9172 | dB | -1.5 to 1.5 | extracted core | met |
-| function_low | Gain error of a 20 kHz tone | low range, 0.8 Vpp output | -1.03 | 0.01086 | 0.9759 | dB | -1.5 to 1.5 | extracted core | met |
-| model_high | Model less transistors, transimpedance | high range, 100 kHz | 5.02e-5 | 8.91e-5 | 0.003547 | dB | -0.3 to 0.3 | model less extracted core | met |
-| model_low | Model less transistors, transimpedance | low range, 100 kHz | -4.03e-4 | 9.59e-4 | 0.02006 | dB | -0.3 to 0.3 | model less extracted core | met |
-| model_high_ss_high_supply | Model less transistors, transimpedance | high range, 100 kHz, ss_cold at vdd 1.98 V | 1.05e-4 | - | 1.05e-4 | dB | -0.3 to 0.3 | model less extracted core | met |
-| model_low_ss_high_supply | Model less transistors, transimpedance | low range, 100 kHz, ss_cold at vdd 1.98 V | 0.002452 | - | 0.002452 | dB | -0.3 to 0.3 | model less extracted core | met |
-| overload_sign_high | Differential output in overload | high range, end of a 96 uA input pulse | 1.393 | 1.697 | 1.938 | V | at least 0.4 | extracted core | met |
-| overload_veb_high | Largest reverse emitter-base voltage of the input pair | high range, overload sweep and pulse | 0.03904 | 0.08181 | 0.1015 | V | at most 0.5 | extracted core | met |
-| overload_veb_low | Largest reverse emitter-base voltage of the input pair | low range, overload sweep and pulse | 0.03243 | 0.135 | 0.1795 | V | at most 0.5 | extracted core | met |
-| offset_3sigma | Untrimmed differential output offset | high range, zero input, 30 samples at tt, mean and 3 sigma | -8.375 | - | 8.56 | mV | -10 to 10 | extracted core | met (stretch) |
-| thd_high | Total harmonic distortion | high range, 0.8 Vpp output, 20 kHz | -128.3 | -119.2 | -100.6 | dB | at most -50 | extracted core | met (stretch) |
+| noise_1k | Input-referred current noise | high range, 1 kHz, noiseless source resistance | 0.697 | 0.8307 | 1.021 | pA/rtHz | at most 2 | extracted leaves | met |
+| zt_high | Transimpedance error against 50 kOhm | high range, 100 kHz | -0.964 | -0.00469 | 0.9027 | dB | -1.5 to 1.5 | extracted leaves | met |
+| zt_low | Transimpedance error against 5 kOhm | low range, 100 kHz | -1.027 | 0.0098 | 0.9683 | dB | -1.5 to 1.5 | extracted leaves | met |
+| zt_low_ss_high_supply | Transimpedance error against 5 kOhm | low range, 100 kHz, ss_cold at vdd 1.98 V | 0.8334 | - | 0.8334 | dB | -1.5 to 1.5 | extracted leaves | met |
+| bw_high | -3 dB bandwidth | high range | 2.738 | 3.655 | 4.902 | MHz | at least 2 | extracted leaves | met |
+| bw_low | -3 dB bandwidth | low range | 12.33 | 16.46 | 22.15 | MHz | at least 2 | extracted leaves | met |
+| pm_dm_high | Differential loop phase margin | high range | 85.32 | 90.03 | 94.37 | deg | at least 55 | extracted leaves | met |
+| pm_dm_low | Differential loop phase margin | low range | 71.54 | 74.32 | 77.21 | deg | at least 55 | extracted leaves | met |
+| pm_cm_high | Common-mode loop phase margin | high range | 76.24 | 77.88 | 80.14 | deg | at least 55 | extracted leaves | met |
+| pm_cm_low | Common-mode loop phase margin | low range | 76.58 | 78.3 | 80.6 | deg | at least 55 | extracted leaves | met |
+| settle_up | Settling error 5 us after a range change | low to high, 4 uA DC input | 1.34e-8 | 1.34e-8 | 2.23e-7 | % | at most 1 | extracted leaves | met |
+| settle_down | Settling error 5 us after a range change | high to low, 4 uA DC input | 4.41e-8 | 4.41e-8 | 6.87e-7 | % | at most 1 | extracted leaves | met |
+| mc_yield | Samples meeting the transimpedance and bandwidth rows | mismatch, 30 samples at ss_cold and ss_hot | 30 | - | 30 | of 30 | at least 29 | extracted leaves | met |
+| idd | Supply current | 4 uA DC input, tt only | 0.3553 | 0.3553 | 0.3553 | mA | at most 1.2 | extracted leaves | met |
+| vce_startup | Largest npn collector-emitter voltage | every start-up sequence | 0.9689 | 1.13 | 1.376 | V | at most 1.5 | extracted leaves | met |
+| vce_toggle | Largest npn collector-emitter voltage | both range changes, 4 uA DC input | 0.4048 | 0.6692 | 0.9395 | V | at most 1.5 | extracted leaves | met |
+| tail_saturation | Input-pair tail margin to saturation | bases at 1.1 V | 230.7 | 288.4 | 361 | mV | at least 0 | extracted leaves | met |
+| startup_vod | Output error 20 us after valid references | 4 uA DC input | 1.36e-7 | 4.99e-7 | 5.11e-7 | % | at most 1 | extracted leaves | met |
+| startup_vocm | Output common-mode error against vcmref | 20 us after valid references | 0.6429 | 0.6429 | 4.91 | mV | at most 25 | extracted leaves | met |
+| function_high_tt | Gain error of a 20 kHz tone | high range, 0.8 Vpp output, tt only | -0.001993 | -0.001993 | -0.001993 | dB | -0.5 to 0.5 | extracted leaves | met |
+| function_low_tt | Gain error of a 20 kHz tone | low range, 0.8 Vpp output, tt only | 0.009793 | 0.009793 | 0.009793 | dB | -0.5 to 0.5 | extracted leaves | met |
+| function_high | Gain error of a 20 kHz tone | high range, 0.8 Vpp output | -0.9625 | -0.001993 | 0.9077 | dB | -1.5 to 1.5 | extracted leaves | met |
+| function_low | Gain error of a 20 kHz tone | low range, 0.8 Vpp output | -1.027 | 0.009793 | 0.9684 | dB | -1.5 to 1.5 | extracted leaves | met |
+| model_high | Model less transistors, transimpedance | high range, 100 kHz | 7.15e-5 | 1.21e-4 | 0.003823 | dB | -0.3 to 0.3 | model less extracted leaves | met |
+| model_low | Model less transistors, transimpedance | low range, 100 kHz | -0.004574 | -1.01e-4 | 0.02134 | dB | -0.3 to 0.3 | model less extracted leaves | met |
+| model_high_ss_high_supply | Model less transistors, transimpedance | high range, 100 kHz, ss_cold at vdd 1.98 V | 1.41e-4 | - | 1.41e-4 | dB | -0.3 to 0.3 | model less extracted leaves | met |
+| model_low_ss_high_supply | Model less transistors, transimpedance | low range, 100 kHz, ss_cold at vdd 1.98 V | -0.001225 | - | -0.001225 | dB | -0.3 to 0.3 | model less extracted leaves | met |
+| overload_sign_high | Differential output in overload | high range, end of a 96 uA input pulse | 1.436 | 1.702 | 1.941 | V | at least 0.4 | extracted leaves | met |
+| overload_veb_high | Largest reverse emitter-base voltage of the input pair | high range, overload sweep and pulse | 0.03824 | 0.08177 | 0.1018 | V | at most 0.5 | extracted leaves | met |
+| overload_veb_low | Largest reverse emitter-base voltage of the input pair | low range, overload sweep and pulse | 0.03561 | 0.1345 | 0.1808 | V | at most 0.5 | extracted leaves | met |
+| offset_3sigma | Untrimmed differential output offset | high range, zero input, 30 samples at tt, mean and 3 sigma | -8.809 | - | 9.857 | mV | -10 to 10 | extracted leaves | met (stretch) |
+| thd_high | Total harmonic distortion | high range, 0.8 Vpp output, 20 kHz | -128.7 | -119.4 | -100.7 | dB | at most -50 | extracted leaves | met (stretch) |
+| phase_high_sigma | Spread of the transimpedance phase at 1 MHz | high range, one channel, mismatch, 30 samples at ss_cold and ss_hot | 0.1047 | - | 0.1189 | deg | at most 0.236 | extracted leaves | met (stretch) |
+| phase_low_sigma | Spread of the transimpedance phase at 1 MHz | low range, one channel, mismatch, 30 samples at ss_cold and ss_hot | 0.06568 | - | 0.08008 | deg | at most 0.236 | extracted leaves | met (stretch) |
+| zt_low_sigma | Spread of the transimpedance at 100 kHz | low range, one channel, mismatch, 30 samples at ss_cold and ss_hot | 0.01187 | - | 0.01289 | dB | at most 0.0236 | extracted leaves | met (stretch) |
+| flat_pm_dm_high | Differential loop phase margin, loop broken in the flat netlist | high range | 85.5 | 90.2 | 94.53 | deg | at least 55 | extracted leaves | met |
+| flat_pm_dm_low | Differential loop phase margin, loop broken in the flat netlist | low range | 71.69 | 74.47 | 77.37 | deg | at least 55 | extracted leaves | met |
+| flat_pm_cm_high | Common-mode loop phase margin, loop broken in the flat netlist | high range | 76.9 | 78.49 | 80.7 | deg | at least 55 | extracted leaves | met |
+| flat_pm_cm_low | Common-mode loop phase margin, loop broken in the flat netlist | low range | 77.23 | 78.89 | 81.14 | deg | at least 55 | extracted leaves | met |
 
 <!-- END generated: electrical -->
 
@@ -177,17 +182,17 @@ overload ends.
 
 | Range | Transimpedance | Full-scale output | Full-scale input (uA peak) | Clipping input at tt (uA) | Least clipping input (uA) | Least clipping over full scale |
 |---|---|---|---|---|---|---|
-| high | 50 kOhm | 0.8 Vpp | 8 | 30.91 | 20.08 at ss_hot | 2.51 |
-| low | 5 kOhm | 0.8 Vpp | 80 | 160.3 | 155.8 at ss_hot | 1.95 |
+| high | 50 kOhm | 0.8 Vpp | 8 | 30.93 | 19.99 at ss_hot | 2.50 |
+| low | 5 kOhm | 0.8 Vpp | 80 | 158.7 | 150.6 at ss_hot | 1.88 |
 
 The clipping currents are the figures clip_high_ua and clip_low_ua of the clip bench at tt, ss_cold, ss_hot, ff_cold, ff_hot.
 
 | Beyond clipping, at tt (least to greatest over the corners) | High range | Low range |
 |---|---|---|
-| Output at twice the clipping current (V) | 1.618 (1.213 to 1.941) | 0.06572 (-0.06631 to 0.1879) |
-| Output at the end of the overload pulse (V) | 1.697 (1.393 to 1.938) | 0.03932 (-0.1112 to 0.1601) |
-| Pulse over clipping current | 3.106 (2.199 to 4.782) | 2.994 (2.988 to 3.081) |
-| Recovery after the pulse (us) | 0.5622 (0.5283 to 0.5907) | 0.1281 (0.05128 to 0.1897) |
+| Output at twice the clipping current (V) | 1.615 (1.203 to 1.944) | 0.05642 (-0.2199 to 0.1575) |
+| Output at the end of the overload pulse (V) | 1.702 (1.436 to 1.941) | 0.03175 (-0.2834 to 0.1287) |
+| Pulse over clipping current | 3.104 (2.192 to 4.803) | 3.024 (2.915 to 3.186) |
+| Recovery after the pulse (us) | 0.563 (0.5301 to 0.5972) | 0.1227 (0.04622 to 0.1896) |
 
 The overload pulse is 96 uA in the high range and 480 uA in the low range, for 5 us with 10 ns edges, and the recovery runs from the end of its falling edge until the output stays within 1 % of its final value.
 
@@ -206,6 +211,16 @@ from the sign-off run of the drawn leaves, which also requires zero DRC errors a
 cell.
 
 <!-- BEGIN generated: core -->
+
+| Cell | Area (um2) | DRC | LVS |
+|---|---|---|---|
+| plevo_bias | 522 | no violation | 2 devices and 4 ports match |
+| plevo_input_stage | 8988 | no violation | 27 devices and 9 ports match |
+| plevo_second_stage | 9605 | no violation | 8 devices and 7 ports match |
+| plevo_cmfb | 2657 | no violation | 11 devices and 7 ports match |
+| plevo_feedback | 21000 | no violation | 24 devices and 7 ports match |
+
+The drawn leaves take 42772 um2 in all.
 
 <!-- END generated: core -->
 
@@ -238,6 +253,38 @@ below. Each pin is labelled on metal in the top cell.
 
 <!-- BEGIN generated: macro -->
 
+The macro plevo is 272 um wide and 213.5 um high (58072 um2). DRC: no violation. LVS: 72 devices and 9 ports match. LEF: 0 pieces of metal under no PIN or OBS, 9 pins, 272 by 213.5 um.
+
+| Pin | Direction | Layer | x (um) | y (um) | Edge |
+|---|---|---|---|---|---|
+| inp | input | Metal3 | 0.50 | 144.50 | left |
+| inn | input | Metal3 | 0.50 | 182.50 | left |
+| outp | output | Metal3 | 271.50 | 171.50 | right |
+| outn | output | Metal3 | 271.50 | 155.50 | right |
+| rsel | input | Metal2 | 180.00 | 213.00 | top |
+| iref | input | Metal3 | 0.50 | 12.61 | left |
+| vcmref | input | Metal3 | 126.69 | 0.50 | bottom |
+| vdd | inout | Metal4 | 1.50 | 104.00 | left |
+| vss | inout | Metal4 | 5.50 | 104.00 | inside |
+
+The pin positions are the centres of the pins' shapes in the macro's LEF, measured from the macro's lower left corner. The rows below are simulated on the macro extracted flat, so the top-level wiring counts.
+
+| Row | Min | Typ | Max | Unit | Limit | Status |
+|---|---|---|---|---|---|---|
+| macro_noise_1k | 0.697 | 0.8307 | 1.021 | pA/rtHz | at most 2 | met |
+| macro_zt_high | -0.9639 | -0.00467 | 0.9027 | dB | -1.5 to 1.5 | met |
+| macro_zt_low | -1.027 | 0.00981 | 0.9683 | dB | -1.5 to 1.5 | met |
+| macro_bw_high | 2.744 | 3.663 | 4.915 | MHz | at least 2 | met |
+| macro_bw_low | 12.39 | 16.55 | 22.26 | MHz | at least 2 | met |
+| macro_pm_dm_high | 85.18 | 89.89 | 94.24 | deg | at least 55 | met |
+| macro_pm_dm_low | 71.32 | 74.13 | 77.02 | deg | at least 55 | met |
+| macro_pm_cm_high | 76.49 | 78.11 | 80.36 | deg | at least 55 | met |
+| macro_pm_cm_low | 76.81 | 78.52 | 80.81 | deg | at least 55 | met |
+| macro_settle_up | 2.00e-8 | 2.00e-8 | 8.79e-8 | % | at most 1 | met |
+| macro_settle_down | 3.72e-8 | 3.72e-8 | 7.99e-7 | % | at most 1 | met |
+| macro_idd | 0.3553 | 0.3553 | 0.3553 | mA | at most 1.2 | met |
+| macro_vce_toggle | 0.4048 | 0.6692 | 0.9394 | V | at most 1.5 | met |
+
 <!-- END generated: macro -->
 
 ![Layout of the macro plevo](layout_plevo.png)
@@ -250,19 +297,19 @@ below. Each pin is labelled on metal in the top cell.
 
 ![Differential transimpedance of each range at tt, ss_hot, ff_cold (ac bench)](plots/transimpedance.png)
 
-*Differential transimpedance of each range at tt, ss_hot, ff_cold (ac bench), from the plevo run on commit 90b3f3c.*
+*Differential transimpedance of each range at tt, ss_hot, ff_cold (ac bench), from the plevo run on commit 72a9b37.*
 
 ![Input-referred current noise of each range at tt, ss_hot, ff_cold, source resistance noiseless (noise bench)](plots/noise.png)
 
-*Input-referred current noise of each range at tt, ss_hot, ff_cold, source resistance noiseless (noise bench), from the plevo run on commit 90b3f3c.*
+*Input-referred current noise of each range at tt, ss_hot, ff_cold, source resistance noiseless (noise bench), from the plevo run on commit 72a9b37.*
 
 ![Range change with a 4 uA DC input, low to high at 10 us and back at 20 us, at tt (toggle bench)](plots/toggle.png)
 
-*Range change with a 4 uA DC input, low to high at 10 us and back at 20 us, at tt (toggle bench), from the plevo run on commit 90b3f3c.*
+*Range change with a 4 uA DC input, low to high at 10 us and back at 20 us, at tt (toggle bench), from the plevo run on commit 72a9b37.*
 
 ![Every start-up sequence with a 4 uA DC input at tt, the supply ramped over the first 10 us (startup bench)](plots/startup.png)
 
-*Every start-up sequence with a 4 uA DC input at tt, the supply ramped over the first 10 us (startup bench), from the plevo run on commit 90b3f3c.*
+*Every start-up sequence with a 4 uA DC input at tt, the supply ramped over the first 10 us (startup bench), from the plevo run on commit 72a9b37.*
 
 <!-- END generated: plots -->
 
@@ -295,33 +342,33 @@ run are given below.
 
 | Parameter | Unit | tt | ss_cold | ss_hot | ff_cold | ff_hot | ss_cold_vdd_1.98 |
 |---|---|---|---|---|---|---|---|
-| Op-amp open-loop gain (a0) | V/V | 164587 | 192101 | 109952 | 202666 | 7446 | 232799 |
-| Op-amp first pole (fp1) | kHz | 0.08524 | 0.07689 | 0.0975 | 0.09062 | 1.777 | 0.06364 |
-| Op-amp second pole (fp2) | MHz | 347.4 | 364.8 | 291.3 | 400.1 | 293.7 | 378.5 |
-| Op-amp input capacitance (cin) | pF | 0.1314 | 0.1417 | 0.1373 | 0.1243 | 0.1251 | 0.1325 |
-| Op-amp output resistance (rout) | Ohm | 657.2 | 617.2 | 742.1 | 593.6 | 716.2 | 614 |
-| Feedback resistor of each side (rf) | kOhm | 24.99 | 27.29 | 27.79 | 22.34 | 22.75 | 27.29 |
-| Feedback capacitor of each side (cf) | pF | 1.213 | 1.332 | 1.334 | 1.091 | 1.093 | 1.332 |
-| Low-range branch with its switch on (rlo) | kOhm | 2.782 | 3.062 | 3.111 | 2.466 | 2.517 | 3.061 |
-| Low-range branch capacitance (clo) | fF | -22.15 | -23.09 | -24.34 | -20.25 | -21.7 | -23.14 |
-| Input voltage noise, white (en) | nV/rtHz | 7.799 | 6.551 | 9.389 | 6.528 | 9.534 | 6.556 |
-| Input voltage noise, 1/f corner (en_corner) | Hz | 1710 | 1511 | 1713 | 1708 | 1830 | 1520 |
+| Op-amp open-loop gain (a0) | V/V | 157864 | 182783 | 107296 | 192099 | 6852 | 220561 |
+| Op-amp first pole (fp1) | kHz | 0.09069 | 0.08348 | 0.1013 | 0.09801 | 1.94 | 0.06937 |
+| Op-amp second pole (fp2) | MHz | 332 | 355.2 | 272.8 | 390.4 | 270.3 | 368.2 |
+| Op-amp input capacitance (cin) | pF | 0.1317 | 0.1419 | 0.1378 | 0.1245 | 0.1254 | 0.1328 |
+| Op-amp output resistance (rout) | Ohm | 659.2 | 609.3 | 760.1 | 581.4 | 728.4 | 606.1 |
+| Feedback resistor of each side (rf) | kOhm | 25 | 27.29 | 27.76 | 22.38 | 22.76 | 27.29 |
+| Feedback capacitor of each side (cf) | pF | 1.225 | 1.345 | 1.347 | 1.104 | 1.106 | 1.345 |
+| Low-range branch with its switch on (rlo) | kOhm | 2.781 | 3.061 | 3.11 | 2.465 | 2.516 | 3.06 |
+| Low-range branch capacitance (clo) | fF | -33.8 | -34.75 | -36.01 | -31.93 | -33.34 | -34.8 |
+| Input voltage noise, white (en) | nV/rtHz | 7.71 | 6.433 | 9.308 | 6.441 | 9.499 | 6.438 |
+| Input voltage noise, 1/f corner (en_corner) | Hz | 1672 | 1475 | 1669 | 1680 | 1797 | 1484 |
 | Input voltage noise, slope of the 1/f part in power (en_exponent) |  | 1.12 | 1.12 | 1.12 | 1.12 | 1.13 | 1.12 |
-| Input current noise, white (in) | pA/rtHz | 0.06447 | 0.07105 | 0.09988 | 0.04416 | 0.06631 | 0.07098 |
-| Input current noise, 1/f corner (in_corner) | Hz | 8238 | 8983 | 16805 | 2845 | 4576 | 8984 |
+| Input current noise, white (in) | pA/rtHz | 0.0652 | 0.07232 | 0.1007 | 0.04484 | 0.06661 | 0.07224 |
+| Input current noise, 1/f corner (in_corner) | Hz | 8328 | 9174 | 16925 | 2875 | 4582 | 9173 |
 | Input current noise, slope of the 1/f part in power (in_exponent) |  | 1 | 1 | 1 | 1.01 | 1.01 | 1 |
-| Supply current (idd) | uA | 356.4 | 352.9 | 354.3 | 359.5 | 359.9 | 353.3 |
-| iref pin resistance at 10 uA (riref) | kOhm | 71.01 | 78.99 | 71.44 | 69 | 61.56 | 78.99 |
-| Model less transistors, 100 kHz, high range (zt_high_delta) | dB | 8.91e-5 | 1.31e-4 | 2.30e-4 | 5.02e-5 | 0.003547 | 1.05e-4 |
-| Model less transistors, 100 kHz, low range (zt_low_delta) | dB | 9.59e-4 | -4.03e-4 | 0.002088 | 4.04e-4 | 0.02006 | 0.002452 |
+| Supply current (idd) | uA | 355.3 | 360.7 | 342.6 | 371.8 | 351.5 | 361.1 |
+| iref pin resistance at 10 uA (riref) | kOhm | 68.63 | 76.95 | 68.45 | 67.1 | 58.75 | 76.95 |
+| Model less transistors, 100 kHz, high range (zt_high_delta) | dB | 1.21e-4 | 1.62e-4 | 2.71e-4 | 7.15e-5 | 0.003823 | 1.41e-4 |
+| Model less transistors, 100 kHz, low range (zt_low_delta) | dB | -1.01e-4 | -0.004574 | 0.006322 | -0.003451 | 0.02134 | -0.001225 |
 
 <!-- END generated: model -->
 
 ## Regenerating the tables and plots
 
 `make datasheet` regenerates every table and plot of this datasheet from the last sign-off run. It runs no
-simulation, so you must first run the sign-off of both configurations (`make signoff`). It reads
-build/signoff/plevo and build/signoff/plevo_core, rewrites only the generated sections between their
+simulation, so you must first run the sign-off of all three configurations (`make signoff`). It reads
+build/signoff/plevo, build/signoff/plevo_core, build/signoff/plevo_macro and the macro's LEF, rewrites only the generated sections between their
 marker comments, and writes the plots into doc/plots. It fails, naming what is missing, when a run, file,
 report section or printed figure is absent, and when the runs' inputs differ from the working tree. For a
 development draft from older runs, call `python3 doc/datasheet.py --draft`, which marks every table and
