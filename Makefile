@@ -33,7 +33,7 @@ build/netlist/plevo.spice: $(NETLISTS) spice/plevo.spice
 	@cat $^ > $@
 
 # draw each leaf from its Magic script, then add the resistor layers that Magic leaves out
-build/layout/%.gds: layout/%.tcl layout/gds_fix.py
+build/layout/%.gds: layout/%.tcl layout/procs.tcl layout/gds_fix.py
 	@mkdir -p build/layout
 	@echo "layout $*"
 	@rm -f $@
@@ -49,7 +49,7 @@ build/model/plevo.osdi: model/plevo.va
 	@openvaf $< -o $@ > build/model/openvaf.log 2>&1 || { echo "openvaf failed on $<"; cat build/model/openvaf.log; rm -f $@; exit 1; }
 
 # place the drawn leaves into the macro, which Magic writes with its LEF
-build/layout/plevo.gds: layout/plevo.tcl $(LAYOUTS)
+build/layout/plevo.gds: layout/plevo.tcl layout/procs.tcl $(LAYOUTS)
 	@mkdir -p build/layout
 	@echo "layout plevo"
 	@rm -f $@ build/layout/plevo.lef

@@ -9,21 +9,7 @@ foreach leaf {plevo_bias plevo_input_stage plevo_second_stage plevo_cmfb plevo_f
 cellname create plevo
 load plevo
 units microns
-
-proc fmt {value} {
-    return [format %.3f $value]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [fmt [expr {min($x1, $x2)}]]um [fmt [expr {min($y1, $y2)}]]um \
-        [fmt [expr {max($x1, $x2)}]]um [fmt [expr {max($y1, $y2)}]]um
-    paint $layer
-}
-
-proc place {cell x y {orient 0}} {
-    box values [fmt $x]um [fmt $y]um [fmt $x]um [fmt $y]um
-    getcell $cell $orient child 0 0 parent [fmt $x]um [fmt $y]um
-}
+source [file join [file dirname [info script]] procs.tcl]
 
 # paint a via centred on x, y with both metals 0.1 um beyond the cut area
 proc via {cut x y {hx 0.15} {hy 0.15}} {
@@ -39,12 +25,6 @@ proc vias {cut x1 x2 y {pitch 1.0}} {
     for {set x $x1} {$x <= $x2 + 1e-6} {set x [expr {$x + $pitch}]} {
         via $cut $x $y
     }
-}
-
-proc pin {name index layer x y dx dy} {
-    box values [fmt [expr {$x - $dx}]]um [fmt [expr {$y - $dy}]]um [fmt [expr {$x + $dx}]]um [fmt [expr {$y + $dy}]]um
-    label $name FreeSans 0.5 0 0 0 c $layer
-    port make $index
 }
 
 # Set the floorplan in um. The input stage is turned by 180 degrees, so that its bases face the

@@ -4,26 +4,7 @@ drc off
 cellname create plevo_bias
 load plevo_bias
 units microns
-
-proc fmt {value} {
-    return [format %.3f $value]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [fmt $x1]um [fmt $y1]um [fmt $x2]um [fmt $y2]um
-    paint $layer
-}
-
-proc place {cell x y {orient 0}} {
-    box values [fmt $x]um [fmt $y]um [fmt $x]um [fmt $y]um
-    getcell $cell $orient child 0 0 parent [fmt $x]um [fmt $y]um
-}
-
-proc pin {name index layer x y} {
-    box values [fmt $x]um [fmt $y]um [fmt $x]um [fmt $y]um
-    label $name FreeSans 0.5 0 0 0 c $layer
-    port make $index
-}
+source [file join [file dirname [info script]] procs.tcl]
 
 # Build the devices. The master is one diffusion of four 20 um fingers, the finger of the tail,
 # the outer two being dummies, so that every active finger sees the same poly on both sides. Its gates are left

@@ -4,15 +4,7 @@ drc off
 cellname create plevo_cmfb
 load plevo_cmfb
 units microns
-
-proc fmt {value} {
-    return [format %.3f $value]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [fmt $x1]um [fmt $y1]um [fmt $x2]um [fmt $y2]um
-    paint $layer
-}
+source [file join [file dirname [info script]] procs.tcl]
 
 # paint a via of half-size h centred on x, y
 proc via {layer x y {h 0.1}} {
@@ -28,33 +20,6 @@ proc stack {x y cuts} {
         }
         via $cut $x $y
     }
-}
-
-proc place {cell x y {orient 0}} {
-    box values [fmt $x]um [fmt $y]um [fmt $x]um [fmt $y]um
-    getcell $cell $orient child 0 0 parent [fmt $x]um [fmt $y]um
-}
-
-# draw a tap ring by its outer edges
-proc ring {diff cont x1 y1 x2 y2 {width 0.3}} {
-    set sides [list \
-        $x1 $y1 $x2 [expr {$y1 + $width}] \
-        $x1 [expr {$y2 - $width}] $x2 $y2 \
-        $x1 $y1 [expr {$x1 + $width}] $y2 \
-        [expr {$x2 - $width}] $y1 $x2 $y2]
-    foreach {a b c d} $sides {
-        rect $diff $a $b $c $d
-        rect m1 $a $b $c $d
-    }
-    foreach {a b c d} $sides {
-        rect $cont [expr {$a + 0.07}] [expr {$b + 0.07}] [expr {$c - 0.07}] [expr {$d - 0.07}]
-    }
-}
-
-proc pin {name index layer x y} {
-    box values [fmt $x]um [fmt $y]um [fmt $x]um [fmt $y]um
-    label $name FreeSans 0.5 0 0 0 c $layer
-    port make $index
 }
 
 # Build the devices. The generator's w is one finger's width. The error pair is one

@@ -6,16 +6,7 @@ gds read $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
 cellname create plevo_feedback
 load plevo_feedback
 units microns
-
-proc fmt {value} {
-    return [format %.3f $value]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [fmt [expr {min($x1, $x2)}]]um [fmt [expr {min($y1, $y2)}]]um \
-        [fmt [expr {max($x1, $x2)}]]um [fmt [expr {max($y1, $y2)}]]um
-    paint $layer
-}
+source [file join [file dirname [info script]] procs.tcl]
 
 # paint one small via (or a stack of them) centred on x, y
 proc via {layers x y {hx 0.2} {hy 0.2}} {
@@ -24,35 +15,7 @@ proc via {layers x y {hx 0.2} {hy 0.2}} {
     }
 }
 
-proc place {cell x y {orient 0}} {
-    box values [fmt $x]um [fmt $y]um [fmt $x]um [fmt $y]um
-    getcell $cell $orient child 0 0 parent [fmt $x]um [fmt $y]um
-}
-
 # a tap ring, 0.3 um wide, on the 10 nm grid so that its contacts fit
-proc ring {diff cont x1 y1 x2 y2 {width 0.3}} {
-    foreach v {x1 y1 x2 y2} {
-        set $v [expr {round([set $v] * 100.0) / 100.0}]
-    }
-    set sides [list \
-        $x1 $y1 $x2 [expr {$y1 + $width}] \
-        $x1 [expr {$y2 - $width}] $x2 $y2 \
-        $x1 $y1 [expr {$x1 + $width}] $y2 \
-        [expr {$x2 - $width}] $y1 $x2 $y2]
-    foreach {a b c d} $sides {
-        rect $diff $a $b $c $d
-        rect m1 $a $b $c $d
-    }
-    foreach {a b c d} $sides {
-        rect $cont [expr {$a + 0.07}] [expr {$b + 0.07}] [expr {$c - 0.07}] [expr {$d - 0.07}]
-    }
-}
-
-proc pin {name index layer x y} {
-    box values [fmt $x]um [fmt $y]um [fmt $x]um [fmt $y]um
-    label $name FreeSans 0.5 0 0 0 c $layer
-    port make $index
-}
 
 # Via pad on the outer edge of a guard ring's vertical side at xring: Metal1 out from the ring, vias
 # up to Metal3, between y1 and y2

@@ -6,22 +6,7 @@ gds read $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
 cellname create plevo_input_stage
 load plevo_input_stage
 units microns
-
-proc fmt {value} {
-    return [format %.3f $value]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [fmt $x1]um [fmt $y1]um [fmt $x2]um [fmt $y2]um
-    paint $layer
-}
-
-# paint on side 1 (s = -1) or mirrored on side 2 (s = 1)
-proc mrect {layer s x1 y1 x2 y2} {
-    set a [expr {$s * $x1}]
-    set b [expr {$s * $x2}]
-    rect $layer [expr {min($a, $b)}] $y1 [expr {max($a, $b)}] $y2
-}
+source [file join [file dirname [info script]] procs.tcl]
 
 # paint one minimum via
 proc via {layer x y} {
@@ -34,33 +19,6 @@ proc stack {x y} {
     rect m2 [expr {$x - 0.25}] [expr {$y - 0.15}] [expr {$x + 0.25}] [expr {$y + 0.15}]
     via via1 $x $y
     via via2 $x $y
-}
-
-proc place {cell x y {orient 0}} {
-    box values [fmt $x]um [fmt $y]um [fmt $x]um [fmt $y]um
-    getcell $cell $orient child 0 0 parent [fmt $x]um [fmt $y]um
-}
-
-# draw a tap ring
-proc ring {diff cont x1 y1 x2 y2 {width 0.3}} {
-    set sides [list \
-        $x1 $y1 $x2 [expr {$y1 + $width}] \
-        $x1 [expr {$y2 - $width}] $x2 $y2 \
-        $x1 $y1 [expr {$x1 + $width}] $y2 \
-        [expr {$x2 - $width}] $y1 $x2 $y2]
-    foreach {a b c d} $sides {
-        rect $diff $a $b $c $d
-        rect m1 $a $b $c $d
-    }
-    foreach {a b c d} $sides {
-        rect $cont [expr {$a + 0.07}] [expr {$b + 0.07}] [expr {$c - 0.07}] [expr {$d - 0.07}]
-    }
-}
-
-proc pin {name index layer x y} {
-    box values [fmt $x]um [fmt $y]um [fmt $x]um [fmt $y]um
-    label $name FreeSans 0.5 0 0 0 c $layer
-    port make $index
 }
 
 # Build the devices. The generator's w is one finger's width. S/D vias at 80 % keep the

@@ -4,29 +4,7 @@ drc off
 cellname create plevo_second_stage
 load plevo_second_stage
 units microns
-
-proc rect {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-# a rectangle on one side and its mirror image on the other (s = -1 for side 1, +1 for side 2)
-proc mrect {layer s x1 y1 x2 y2} {
-    set a [expr {$s * $x1}]
-    set b [expr {$s * $x2}]
-    rect $layer [expr {min($a, $b)}] $y1 [expr {max($a, $b)}] $y2
-}
-
-proc place {cell x y {orient 0}} {
-    box values ${x}um ${y}um ${x}um ${y}um
-    getcell $cell $orient child 0 0 parent ${x}um ${y}um
-}
-
-proc pin {name index layer x y} {
-    box values ${x}um ${y}um ${x}um ${y}um
-    label $name FreeSans 0.5 0 0 0 c $layer
-    port make $index
-}
+source [file join [file dirname [info script]] procs.tcl]
 
 # Mirror-symmetric about x = 0, side 1 left and side 2 right, lengths in um. Row A holds MP1, MN1, MN2
 # and MP2, each in its own guard ring. Row B holds RZ1, CC1, CC2 and RZ2, each Miller capacitor above its

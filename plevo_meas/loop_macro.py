@@ -1,12 +1,11 @@
 """Loop gain of a flat channel netlist."""
 
-import os
 from dataclasses import dataclass
 from pathlib import Path
 
 from plevo_meas import loop
 from plevo_meas.model import simulate
-from plevo_meas.wrdata import MeasurementError, run_folder, run_script
+from plevo_meas.wrdata import MeasurementError, corner_files, run_folder, run_script
 
 CHANNEL = "plevo"
 BROKEN = "plevo_broken"
@@ -219,10 +218,7 @@ def loop_deck(bench_text, leaves, header, subcircuit, ports):
 def main():
     folder = run_folder()
     root = Path.cwd()
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if not header or not netlist:
-        raise MeasurementError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner's header and cells")
+    header, netlist = corner_files()
 
     # flatten the channel and break both loops
     channel_text = (root / "spice" / "plevo.spice").read_text()

@@ -1,7 +1,6 @@
 """Verilog-A model fit and comparison."""
 
 import math
-import os
 import re
 import subprocess
 from pathlib import Path
@@ -9,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from plevo_meas.loop import crossings
-from plevo_meas.wrdata import MeasurementError, read_columns, read_complex, report, run_folder, run_script
+from plevo_meas.wrdata import MeasurementError, corner_files, read_columns, read_complex, report, run_folder, run_script
 
 COMPARE_HZ = 100e3
 NOISE_SOURCE_OHM = 100e3
@@ -343,10 +342,7 @@ def channel_transimpedance(folder, name, header, cells, fixture):
 def main():
     folder = run_folder()
     root = Path.cwd()
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if not header or not netlist:
-        raise MeasurementError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner's header and cells")
+    header, netlist = corner_files()
 
     # fit the blocks
     parameters = fit_blocks(folder, header, netlist)

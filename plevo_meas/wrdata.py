@@ -44,6 +44,15 @@ def run_folder():
     return Path(folder)
 
 
+def corner_files():
+    """Return the corner's header and cell netlist that signoff gives a command bench."""
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise MeasurementError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner's header and cells")
+    return header, netlist
+
+
 def report(name, value):
     """Print one figure in the form that signoff reads."""
     print(f"{name} = {value:.6g}", flush=True)
