@@ -461,3 +461,13 @@ process and temperature. A width sweep moved the common mode by about 2.5 mV per
 outside the benches). At 60 um the output common mode is -4.9 to +3.9 mV over the five corners (ff_cold
 and ss_hot) on the extracted leaves. A tail at the master's 2 um length (80/2) tracks better (-3.7 to -0.1
 mV on the schematic) but does not fit the drawn CMFB's tap ring, and both are far inside the 25 mV row.
+
+The macro is twice the planned area
+-----------------------------------
+
+The plan budgeted the channel macro at 0.03 mm2 with its rails. The drawn macro is 272 by 213.5 um
+(58,072 um2, sign-off run of plevo_macro), and its leaves alone take 42,772 um2. The feedback cell takes
+21,000 um2 (250 by 84 um), because it was drawn to span the op-amp core from the input end to the output
+end, and its right quarter holds only the output lines. The input stage grew to 8,988 um2 with the larger
+tail. No row of the specification bounds the area. A shorter feedback cell, with the macro's floorplan
+drawn around it, is the first step to recover it.

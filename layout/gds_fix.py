@@ -6,6 +6,7 @@ import klayout.db as db
 
 POLYRES, GATPOLY, SALBLOCK, EXTBLOCK, NSD = (128, 0), (5, 0), (28, 0), (111, 0), (7, 0)
 GROW_UM = 0.18
+EXTBLOCK_SPACE_UM = 0.31
 
 
 def fix(path):
@@ -29,6 +30,16 @@ def fix(path):
             if not missing.is_empty():
                 cell.shapes(layer[key]).insert(region.merged())
                 added.append(f"{cell.name}: {key[0]}/{key[1]}")
+
+    # fill EXTBlock gaps narrower than EXTB.b between resistors of different cells, which each cell's
+    # own shapes can't see
+    top = layout.top_cell()
+    blocked = db.Region(top.begin_shapes_rec(layer[EXTBLOCK])).merged()
+    half = round(EXTBLOCK_SPACE_UM / 2 / layout.dbu) + 1
+    gaps = blocked.sized(half).sized(-half) - blocked
+    if not gaps.is_empty():
+        top.shapes(layer[EXTBLOCK]).insert(gaps)
+        added.append(f"{top.name}: {EXTBLOCK[0]}/{EXTBLOCK[1]} between resistors")
     layout.write(path)
     return added
 

@@ -48,13 +48,12 @@ valid.
 
 The table comes from one `signoff run` of each configuration, signoff/plevo.toml (the channel, with the five
 leaves extracted), signoff/plevo_core.toml (one row on each drawn leaf) and signoff/plevo_macro.toml (the
-macro extracted flat), all on commit 9390e11 on 2026-12-20, run by `make signoff`. The macro's run
-was repeated on commit 72a9b37 after its LEF pins were given their directions and sizes, with the same
-figures. Each run ends in SIGNOFF PASS. The schematic column is from `signoff sim signoff/plevo.toml noise ac
-loop toggle mc --schematic` on commit 9390e11. Each figure is the worst over the corners that the row runs.
-The corners are tt (1.8 V, 27 C), ss_cold and ss_hot (ss, 1.62 V, -20 C and 85 C), and ff_cold and ff_hot
-(ff, 1.98 V, -20 C and 85 C). The datasheet, doc/datasheet.md, gives the least, typical and greatest
-figure of every row from the same runs.
+macro extracted flat), all on commit 98efc92 on 2026-12-20, run by `make signoff`. Each run ends in
+SIGNOFF PASS. The schematic column is from `signoff sim signoff/plevo.toml noise ac loop toggle mc
+--schematic` on commit 9390e11, whose schematics are those of commit 98efc92. Each figure is the worst over
+the corners that the row runs. The corners are tt (1.8 V, 27 C), ss_cold and ss_hot (ss, 1.62 V, -20 C and
+85 C), and ff_cold and ff_hot (ff, 1.98 V, -20 C and 85 C). The datasheet, doc/datasheet.md, gives the
+least, typical and greatest figure of every row from the same runs.
 
 | Row | Limit | Schematic | Extracted leaves | Extracted macro | Where |
 |---|---|---|---|---|---|
