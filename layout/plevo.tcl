@@ -36,7 +36,7 @@ set x_cmfb 61.69;   set y_cmfb 0.0
 set x_fb -60.0;     set y_fb 117.5
 set fb_len 250.0;   set fb_h 84.0
 
-# read off the CMFB's pins, which can still move
+# the CMFB's pins and size, in its own coordinates
 set cmfb_vcmref 3.5
 set cmfb_cmc 10.2
 set cmfb_nb 1.48
