@@ -471,3 +471,13 @@ The plan budgeted the channel macro at 0.03 mm2 with its rails. The drawn macro 
 end, and its right quarter holds only the output lines. The input stage grew to 8,988 um2 with the larger
 tail. No row of the specification bounds the area. A shorter feedback cell, with the macro's floorplan
 drawn around it, is the first step to recover it.
+
+One Monte Carlo sample's operating point came through the transient fallback
+----------------------------------------------------------------------------
+
+In the channel's sign-off runs on commits 9390e11 and 98efc92 signoff noted that one run of the mc bench
+reached its operating point only through ngspice's transient fallback. The run is sample 15 at ss_cold,
+whose log shows a singular matrix at node iref before gmin stepping. Its figures lie among its neighbours'
+(zt_high_err 0.761 dB, bw_high 3.19 MHz and phase_high -21.90 degrees, against 0.764 and 0.771 dB, 3.18
+and 3.17 MHz, and -21.93 and -22.03 degrees for samples 14 and 16), so the fallback reached the channel's
+normal operating point. The row mc_yield counts that sample as meeting rows 2 and 3.
