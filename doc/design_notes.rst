@@ -444,9 +444,14 @@ small" at 20.2 us, in the channel whose iref and vcmref arrive 20 us after the s
 up from zero. The failing node moved between runs (an input-pair npn, then nb of that channel's bias).
 With the same deck run by hand and selft=0 restored on every npn13G2 unit, it stopped at the same point,
 so the npn's self-heating network is not the cause. A maximum step of 200 ns and a 1e12 Ohm shunt on every
-node did not help either. The startup deck now sets gmin to 1e-11 S, ten times ngspice's default, which
-adds 10 pS across each junction, far below any conductance in the channel. With it the same channel at tt
-gives vce_max 1.130 V and vocm_err 4.36 mV. The figures at every corner are in the README's results table.
+node did not help either. A gmin of 1e-11 S let the run at tt through, but the crossed record then found
+the same stall at slow silicon, -20 C and 1.98 V (x_ss_cold_hv, `make crossed` on commit 52c2303). The
+likely cause is that nb and iref float on the leakage of the bias master until iref arrives, and the 2 um
+master leaks least when cold. The startup deck now sets gmin to 1e-10 S, a hundred times ngspice's
+default, which adds 0.1 nS across each junction, far below any conductance in the channel. At
+x_ss_cold_hv it gives vce_max 1.2365 V and vocm_err 0.992 mV, and a gmin of 1e-9 S gives 1.2361 V and
+1.019 mV, so the setting does not move the figures (`signoff sim` of the startup bench at that corner).
+The figures at the locked corners are in the README's results table.
 
 The output common mode moved with the re-centred CMFB tail
 ----------------------------------------------------------

@@ -85,9 +85,8 @@ def crossed_record(root):
     unmet = [line for line in rows if not ROW.match(line).group(2).startswith("met")]
     missed = [line for line in unmet if ROW.match(line).group(1) not in narrower]
     lines = ["The channel's short benches at the crossings that the specification's ranges allow beyond the",
-             "five locked corners, from the crossed configuration, on the extracted op-amp core with the other",
-             "blocks as schematics. signoff labels these rows 'on the schematic' because three blocks have no",
-             "layout.", "",
+             "five locked corners, from the crossed configuration, on the five leaves extracted from their",
+             "layouts.", "",
              "    corner  process   vdd  temp  res  cap  hbt"]
     for corner in corners:
         lines.append(f"{corner['name']:>14}  {corner['process']:>5}  {corner['vdd']:>4}  {corner['temp']:>4}"
