@@ -447,10 +447,12 @@ so the npn's self-heating network is not the cause. A maximum step of 200 ns and
 node did not help either. A gmin of 1e-11 S let the run at tt through, but the crossed record then found
 the same stall at slow silicon, -20 C and 1.98 V (x_ss_cold_hv, `make crossed` on commit 52c2303). The
 likely cause is that nb and iref float on the leakage of the bias master until iref arrives, and the 2 um
-master leaks least when cold. The startup deck now sets gmin to 1e-10 S, a hundred times ngspice's
-default, which adds 0.1 nS across each junction, far below any conductance in the channel. At
-x_ss_cold_hv it gives vce_max 1.2365 V and vocm_err 0.992 mV, and a gmin of 1e-9 S gives 1.2361 V and
-1.019 mV, so the setting does not move the figures (`signoff sim` of the startup bench at that corner).
+master leaks least when cold. Each numerical aid alone passed one of the two cases and stalled the other:
+a gmin of 1e-10 S passed x_ss_cold_hv and stalled tt, and a 1e9 Ohm shunt on every node stalled tt. The
+startup deck now sets a gmin of 1e-11 S together with a 1e10 Ohm shunt from every node to ground, which
+passed both (`signoff sim` of the startup bench at each corner). Both add conductances far below any in
+the channel. At x_ss_cold_hv vce_max is 1.2364 V with them and 1.2365 V with a gmin of 1e-10 S alone, and
+at tt 1.1299 V against 1.1302 V with a gmin of 1e-11 S alone, so they do not move the figures.
 The figures at the locked corners are in the README's results table.
 
 The output common mode moved with the re-centred CMFB tail
