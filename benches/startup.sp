@@ -53,11 +53,10 @@ isignal9 inn9 inp9 dc {idc}
 isignal10 inn10 inp10 dc {idc}
 isignal11 inn11 inp11 dc {idc}
 
-* A gmin of 1e-11 S, not ngspice's 1e-12 S, and 1e10 Ohm from every node to ground: with every leaf
-* extracted the channel whose references arrive 20 us late stopped with "timestep too small" as its iref
-* ramped up from zero, at tt and at slow silicon, -20 C and 1.98 V (design notes, Start-up stalled with
-* every leaf extracted)
-.option gmin=1e-11 rshunt=1e10
+* A gmin of 1e-11 S, not ngspice's 1e-12 S: with every leaf extracted the channel whose references arrive
+* 20 us late stopped at tt with "timestep too small" as its iref ramped up from zero (design notes, Start-up
+* stalled with every leaf extracted)
+.option gmin=1e-11
 
 .control
 set wr_singlescale

@@ -447,12 +447,20 @@ so the npn's self-heating network is not the cause. A maximum step of 200 ns and
 node did not help either. A gmin of 1e-11 S let the run at tt through, but the crossed record then found
 the same stall at slow silicon, -20 C and 1.98 V (x_ss_cold_hv, `make crossed` on commit 52c2303). The
 likely cause is that nb and iref float on the leakage of the bias master until iref arrives, and the 2 um
-master leaks least when cold. Each numerical aid alone passed one of the two cases and stalled the other:
-a gmin of 1e-10 S passed x_ss_cold_hv and stalled tt, and a 1e9 Ohm shunt on every node stalled tt. The
-startup deck now sets a gmin of 1e-11 S together with a 1e10 Ohm shunt from every node to ground, which
-passed both (`signoff sim` of the startup bench at each corner). Both add conductances far below any in
-the channel. At x_ss_cold_hv vce_max is 1.2364 V with them and 1.2365 V with a gmin of 1e-10 S alone, and
-at tt 1.1299 V against 1.1302 V with a gmin of 1e-11 S alone, so they do not move the figures.
+master leaks least when cold. No simulator setting tried passed every case, and each that passed one
+stalled another, always in a channel whose iref ramps up from zero:
+
+- gmin 1e-11 S: passes the five locked corners (sign-off runs on commits 9390e11 and 98efc92), stalls at
+  x_ss_cold_hv;
+- gmin 1e-10 S: passes x_ss_cold_hv (vce_max 1.2365 V, against 1.2361 V with 1e-9 S), stalls at tt;
+- gmin 1e-11 S with a 1e10 Ohm shunt on every node: passes tt and x_ss_cold_hv, stalls at ss_hot;
+- a 1e9 Ohm shunt alone, or 100 Newton iterations a time point (itl4) with or without the gmin: stalls at
+  tt or x_ss_cold_hv.
+
+The startup deck keeps the gmin of 1e-11 S, which adds 10 pS across each junction, far below any
+conductance in the channel. The stall at x_ss_cold_hv stays in the crossed record and on the pending list.
+The next step is in the circuit rather than the simulator: a weak pull-down that holds nb at vss while
+iref is absent, so that the bias does not start from a node that floats on leakage.
 The figures at the locked corners are in the README's results table.
 
 The output common mode moved with the re-centred CMFB tail
