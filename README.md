@@ -48,9 +48,9 @@ valid.
 
 The table comes from one `signoff run` of each configuration, signoff/plevo.toml (the channel, with the five
 leaves extracted), signoff/plevo_core.toml (one row on each drawn leaf) and signoff/plevo_macro.toml (the
-macro extracted flat), all on commit 98efc92 on 2026-12-20, run by `make signoff`. Each run ends in
+macro extracted flat), all on commit 9d9828b on 2026-12-20, run by `make signoff`. Each run ends in
 SIGNOFF PASS. The schematic column is from `signoff sim signoff/plevo.toml noise ac loop toggle mc
---schematic` on commit 9390e11, whose schematics are those of commit 98efc92. Each figure is the worst over
+--schematic` on commit 9390e11, whose schematics and benches are those of commit 9d9828b. Each figure is the worst over
 the corners that the row runs. The corners are tt (1.8 V, 27 C), ss_cold and ss_hot (ss, 1.62 V, -20 C and
 85 C), and ff_cold and ff_hot (ff, 1.98 V, -20 C and 85 C). The datasheet, doc/datasheet.md, gives the
 least, typical and greatest figure of every row from the same runs.
@@ -104,7 +104,8 @@ Every run passed DRC, LVS and extraction of each drawn cell and caught each plan
 
 Note that signoff's extraction drops the instance parameter selft=0 from the npn13G2 units, so every run
 on extracted cells simulates the PDK's self-heating network. This stays on the pending list, which CI
-prints, with the low range's output beyond about twice full scale.
+prints, with the low range's output beyond about twice full scale and a start-up stall of the simulator
+at one crossed corner outside the locked ones (design notes, Start-up stalled with every leaf extracted).
 
 ## Quick start
 

@@ -106,7 +106,7 @@ toggle's VCE and the supply current are also simulated on the macro extracted fl
 
 <!-- BEGIN generated: run -->
 
-The tables and plots of this datasheet come from the sign-off runs of the configurations plevo (written on 2026-12-20, verdict SIGNOFF PASS), plevo_core (written on 2026-12-20, verdict SIGNOFF PASS) and plevo_macro (written on 2026-12-20, verdict SIGNOFF PASS), on commit 98efc92.
+The tables and plots of this datasheet come from the sign-off runs of the configurations plevo (written on 2026-12-20, verdict SIGNOFF PASS), plevo_core (written on 2026-12-20, verdict SIGNOFF PASS) and plevo_macro (written on 2026-12-20, verdict SIGNOFF PASS), on commit 9d9828b.
 
 | Corner | Process | vdd | Temperature | Resistors, capacitors, HBT |
 |---|---|---|---|---|
@@ -297,19 +297,19 @@ The pin positions are the centres of the pins' shapes in the macro's LEF, measur
 
 ![Differential transimpedance of each range at tt, ss_hot, ff_cold (ac bench)](plots/transimpedance.png)
 
-*Differential transimpedance of each range at tt, ss_hot, ff_cold (ac bench), from the plevo run on commit 98efc92.*
+*Differential transimpedance of each range at tt, ss_hot, ff_cold (ac bench), from the plevo run on commit 9d9828b.*
 
 ![Input-referred current noise of each range at tt, ss_hot, ff_cold, source resistance noiseless (noise bench)](plots/noise.png)
 
-*Input-referred current noise of each range at tt, ss_hot, ff_cold, source resistance noiseless (noise bench), from the plevo run on commit 98efc92.*
+*Input-referred current noise of each range at tt, ss_hot, ff_cold, source resistance noiseless (noise bench), from the plevo run on commit 9d9828b.*
 
 ![Range change with a 4 uA DC input, low to high at 10 us and back at 20 us, at tt (toggle bench)](plots/toggle.png)
 
-*Range change with a 4 uA DC input, low to high at 10 us and back at 20 us, at tt (toggle bench), from the plevo run on commit 98efc92.*
+*Range change with a 4 uA DC input, low to high at 10 us and back at 20 us, at tt (toggle bench), from the plevo run on commit 9d9828b.*
 
 ![Every start-up sequence with a 4 uA DC input at tt, the supply ramped over the first 10 us (startup bench)](plots/startup.png)
 
-*Every start-up sequence with a 4 uA DC input at tt, the supply ramped over the first 10 us (startup bench), from the plevo run on commit 98efc92.*
+*Every start-up sequence with a 4 uA DC input at tt, the supply ramped over the first 10 us (startup bench), from the plevo run on commit 9d9828b.*
 
 <!-- END generated: plots -->
 
