@@ -44,6 +44,25 @@ proc gaterise {x y1 y2 nf} {
     rect m2 [expr {$x - $h}] $y1 [expr {$x + $h}] $y2
 }
 
+# place a row of resistor strips in one tap ring, the end strips tied to the ring as dummies, and
+# return the strips' x
+proc strip_row {cell x0 pitch count y0 ends margin ring_y half} {
+    set xs {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend xs [expr {$x0 + $pitch * $k}]
+        place $cell [lindex $xs end] $y0
+    }
+    set x_last [lindex $xs end]
+    set yt [expr {$y0 + $ends}]
+    set yb [expr {$y0 - $ends}]
+    ring psd psc [expr {$x0 - $margin}] [expr {$yb - $ring_y}] [expr {$x_last + $margin}] [expr {$yt + $ring_y}]
+    foreach y [list $yt $yb] {
+        rect m1 [expr {$x0 - $margin}] [expr {$y - 0.145}] [expr {$x0 + $half}] [expr {$y + 0.145}]
+        rect m1 [expr {$x_last - $half}] [expr {$y - 0.145}] [expr {$x_last + $margin}] [expr {$y + 0.145}]
+    }
+    return $xs
+}
+
 # MOS generator geometry (device centre at 0), for finger width w and pitch l + 0.38: S/D stripes
 # (Metal2) within +-(0.45 w - 0.02), gate bands (Metal2, 0.29 um) at +-(w/2 + 0.22), guard ring contact
 # 0.51 um out from the outer stripes and its Metal1 to w/2 + 0.67. rppd: end contacts (Metal1 and
@@ -223,15 +242,10 @@ puts "plevo_feedback: Rf array"
 set e_rf [expr {$l_rf / 2.0 + 0.24}]
 set yt [expr {$y0 + $e_rf}]
 set yb [expr {$y0 - $e_rf}]
-for {set k 0} {$k < 10} {incr k} {
-    set xk($k) [expr {$x_rf + 2.0 * $k}]
-    place $rf_cell $xk($k) $y0
-}
-ring psd psc [expr {$x_rf - 2.0}] [expr {$yb - 1.735}] [expr {$xk(9) + 2.0}] [expr {$yt + 1.735}]
-# dummies to the ring at both ends
-foreach y [list $yt $yb] {
-    rect m1 [expr {$x_rf - 2.0}] [expr {$y - 0.145}] [expr {$xk(0) + 0.48}] [expr {$y + 0.145}]
-    rect m1 [expr {$xk(9) - 0.48}] [expr {$y - 0.145}] [expr {$xk(9) + 2.0}] [expr {$y + 0.145}]
+set k 0
+foreach x [strip_row $rf_cell $x_rf 2.0 10 $y0 $e_rf 2.0 1.735 0.48] {
+    set xk($k) $x
+    incr k
 }
 # top joins: B1-B2, A2-A3, B3-B4
 foreach {a b} {2 3 4 5 6 7} {
@@ -289,14 +303,10 @@ puts "plevo_feedback: Rlo array"
 set e_lo [expr {$l_rlo / 2.0 + 0.24}]
 set ytl [expr {$y0 + $e_lo}]
 set ybl [expr {$y0 - $e_lo}]
-for {set k 0} {$k < 6} {incr k} {
-    set xl($k) [expr {$x_rlo + 3.0 * $k}]
-    place $rlo_cell $xl($k) $y0
-}
-ring psd psc [expr {$x_rlo - 2.5}] [expr {$ybl - 1.625}] [expr {$xl(5) + 2.5}] [expr {$ytl + 1.625}]
-foreach y [list $ytl $ybl] {
-    rect m1 [expr {$x_rlo - 2.5}] [expr {$y - 0.145}] [expr {$xl(0) + 0.98}] [expr {$y + 0.145}]
-    rect m1 [expr {$xl(5) - 0.98}] [expr {$y - 0.145}] [expr {$xl(5) + 2.5}] [expr {$y + 0.145}]
+set k 0
+foreach x [strip_row $rlo_cell $x_rlo 3.0 6 $y0 $e_lo 2.5 1.625 0.98] {
+    set xl($k) $x
+    incr k
 }
 rect m1 [expr {$xl(2) - 0.98}] [expr {$ytl - 0.145}] [expr {$xl(3) + 0.98}] [expr {$ytl + 0.145}]
 set level [expr {$ybl - 2.0}]
