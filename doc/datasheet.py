@@ -209,7 +209,7 @@ def load_configuration(path):
     for key in ("corner", "spec", "bench", "cell"):
         merged[key] += config.get(key, [])
     merged["name"] = config.get("name", path.stem)
-    merged["library"] = {**merged.get("library", {}), **config.get("library", {})}
+    merged["library"].update(config.get("library", {}))
     return merged
 
 
