@@ -5,16 +5,16 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS := plevo_bias plevo_input_stage plevo_second_stage plevo_cmfb plevo_feedback
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/layout/%.gds)
-PICTURES := $(CELLS:%=doc/layout_%.png) doc/layout_plevo.png
+PICTURES := $(CELLS:%=doc/layout_%.png) doc/layout_plevo.png doc/layout_plevo_iq.png
 PYTHON_EXE ?= python3
 
 .PHONY: all netlist layout model pictures sim pytest signoff datasheet test clean records record-noise record-thd record-zt crossed
 
 all: netlist layout model
 
-netlist: $(NETLISTS) build/netlist/plevo.spice
+netlist: $(NETLISTS) build/netlist/plevo.spice build/netlist/plevo_iq.spice
 
-layout: $(LAYOUTS) build/layout/plevo.gds
+layout: $(LAYOUTS) build/layout/plevo.gds build/layout/plevo_iq.gds
 
 model: build/model/plevo.osdi
 
@@ -30,6 +30,11 @@ build/netlist/%.spice: xschem/%.sch
 # gather the leaves and the top cell into the macro's schematic
 build/netlist/plevo.spice: $(NETLISTS) spice/plevo.spice
 	@echo "netlist plevo"
+	@cat $^ > $@
+
+# the pair's schematic holds the macro's and its own top cell
+build/netlist/plevo_iq.spice: build/netlist/plevo.spice spice/plevo_iq.spice
+	@echo "netlist plevo_iq"
 	@cat $^ > $@
 
 # draw each leaf from its Magic script, then add the resistor layers that Magic leaves out
@@ -57,11 +62,24 @@ build/layout/plevo.gds: layout/plevo.tcl layout/procs.tcl $(LAYOUTS)
 		|| { echo "magic failed on plevo"; cat plevo.log; exit 1; }
 	@test -s $@ -a -s build/layout/plevo.lef || { echo "magic wrote no GDS or LEF for plevo"; cat build/layout/plevo.log; exit 1; }
 
+# place the macro twice, Q mirrored onto I's top ring, into the pair with its LEF
+build/layout/plevo_iq.gds: layout/plevo_iq.tcl layout/procs.tcl build/layout/plevo.gds
+	@mkdir -p build/layout
+	@echo "layout plevo_iq"
+	@rm -f $@ build/layout/plevo_iq.lef
+	@cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > plevo_iq.log 2>&1 \
+		|| { echo "magic failed on plevo_iq"; cat plevo_iq.log; exit 1; }
+	@test -s $@ -a -s build/layout/plevo_iq.lef || { echo "magic wrote no GDS or LEF for plevo_iq"; cat build/layout/plevo_iq.log; exit 1; }
+
 # a picture of each drawn cell for the documents
 pictures: $(PICTURES)
 
 doc/layout_%.png: build/layout/%.gds layout/render.py
 	$(PYTHON_EXE) layout/render.py $< $@ 1000
+
+# draw the tall pair narrower, so that its picture stays about 1000 px high
+doc/layout_plevo_iq.png: build/layout/plevo_iq.gds layout/render.py
+	$(PYTHON_EXE) layout/render.py $< $@ 640
 
 # run the 20 kHz tone bench at typical
 sim: netlist layout model
@@ -80,10 +98,11 @@ crossed: netlist layout model
 pytest:
 	python3 -m pytest -v tests
 
-# sign off the drawn leaves, the drawn macro, then the channel
+# sign off the drawn leaves, the drawn macro, the drawn pair, then the channel
 signoff: netlist layout model
 	signoff run signoff/plevo_core.toml
 	signoff run signoff/plevo_macro.toml
+	signoff run signoff/plevo_iq.toml
 	signoff run signoff/plevo.toml
 
 # datasheet tables and plots from the last sign-off runs, which this target does not start

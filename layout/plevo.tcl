@@ -267,6 +267,11 @@ rect m3 [expr {$fb_right - 1.0}] [expr {$y_fboutn - 0.5}] $x_right [expr {$y_fbo
 set x_rsel [expr {$x_fb + 172.0}]
 rect m2 [expr {$x_rsel - 0.4}] [expr {$fb_top - 0.5}] [expr {$x_rsel + 0.4}] $y_top
 
+# Carry vss over the vdd ring to the left edge on Metal5, so that a router on Metal4 need not
+# cross the vdd ring to reach it
+rect m5 $x_left 98.5 [expr {$xl + $ring_w}] 101.5
+rect via4 [expr {$xl + 0.4}] 98.9 [expr {$xl + $ring_w - 0.4}] 101.1
+
 # Label the ports, in the schematic's order
 puts "plevo: labelling ports and writing GDS and LEF"
 pin inp 1 m3 [expr {$x_left + 0.5}] $y_fbinp 0.5 0.5
@@ -277,7 +282,7 @@ pin rsel 5 m2 $x_rsel [expr {$y_top - 0.5}] 0.35 0.5
 pin iref 6 m3 [expr {$x_left + 0.5}] $y_iref 0.5 0.35
 pin vcmref 7 m3 $x_vcm [expr {$y_bottom + 0.5}] 0.45 0.5
 pin vdd 8 m4 [expr {$x_left + 1.5}] 100.0 1.5 1.5
-pin vss 9 m4 [expr {$xl + 1.5}] 100.0 1.5 1.5
+pin vss 9 m5 [expr {$x_left + 0.5}] 100.0 0.5 1.5
 
 # give each port its direction and use for the LEF
 foreach {name class use} {inp input signal inn input signal outp output signal outn output signal

@@ -17,6 +17,9 @@ TOGGLE_UP = 10e-6
 TOGGLE_DOWN = 20e-6
 SETTLE_TIME = 5e-6
 
+# isolation bench timing, I's pulse from 5 to 10 us
+PULSE_START = 5e-6
+
 # Start-up channels in the bench's column order, each with its range and the time its references are
 # valid (None where they never are). The settled high and low references follow them in the files.
 RAMP_END = 10e-6
@@ -80,6 +83,38 @@ def toggle(folder):
     report("vce_max", vce_max(collector1, collector2, tail))
 
 
+def iq_toggle(folder):
+    current = corner_parameter("idc")
+    columns = read_columns(folder / "iq_toggle.txt", 10)
+    time, channels, (high, low) = columns[0], {"i": columns[1], "q": columns[2]}, columns[3:5]
+    collectors = {"i": columns[5:8], "q": columns[8:11]}
+    final_high = check_transimpedance(high[-1], current, HIGH_OHMS, "high-range reference")
+    final_low = check_transimpedance(low[-1], current, LOW_OHMS, "low-range reference")
+
+    print("iq_toggle: errors 5 us after each toggle, both channels on the one rsel pin", flush=True)
+    for name, output in channels.items():
+        report(f"err_up_{name}", settling_error(value_at(time, output, TOGGLE_UP + SETTLE_TIME), final_high))
+        report(f"err_down_{name}", settling_error(value_at(time, output, TOGGLE_DOWN + SETTLE_TIME), final_low))
+    report("vce_max", max(vce_max(*collectors[name]) for name in channels))
+
+
+def iq_isolation(folder):
+    current = corner_parameter("idc")
+    columns = read_columns(folder / "iq_isolation.txt", 9)
+    time, overloaded, quiet, reference = columns[0:4]
+    collectors = {"i": columns[4:7], "q": columns[7:10]}
+
+    # judge Q from its settled value just before I's pulse to the end of the run
+    before = check_transimpedance(value_at(time, quiet, PULSE_START), current, HIGH_OHMS, "Q channel before the pulse")
+    after = time >= PULSE_START
+    disturbance = np.max(np.abs(quiet[after] - before)) / abs(before) * 100
+    reference_at_rest = value_at(time, reference, PULSE_START)
+    print(f"iq_isolation: I peaks at {np.max(overloaded):.4g} V, Q rests at {before:.4g} V", flush=True)
+    report("q_disturbance", disturbance)
+    report("vcmref_step", np.max(np.abs(reference[after] - reference_at_rest)) * 1000)
+    report("vce_max", max(vce_max(*collectors[name]) for name in collectors))
+
+
 def startup(folder):
     current = corner_parameter("idc")
     reference = corner_parameter("vcmref")
@@ -118,7 +153,7 @@ def startup(folder):
 
 
 def main(arguments):
-    benches = {"toggle": toggle, "startup": startup}
+    benches = {"toggle": toggle, "startup": startup, "iq_toggle": iq_toggle, "iq_isolation": iq_isolation}
     if len(arguments) != 1 or arguments[0] not in benches:
         raise MeasurementError(f"usage: python3 -m plevo_meas.settle {'|'.join(benches)}")
     benches[arguments[0]](run_folder())
