@@ -53,23 +53,24 @@ build/model/plevo.osdi: model/plevo.va
 	@echo "model plevo"
 	@openvaf $< -o $@ > build/model/openvaf.log 2>&1 || { echo "openvaf failed on $<"; cat build/model/openvaf.log; rm -f $@; exit 1; }
 
-# place the drawn leaves into the macro, which Magic writes with its LEF
-build/layout/plevo.gds: layout/plevo.tcl layout/procs.tcl $(LAYOUTS)
+# draw a macro from its Magic script, which writes the GDS and the LEF
+define draw_macro
 	@mkdir -p build/layout
-	@echo "layout plevo"
-	@rm -f $@ build/layout/plevo.lef
-	@cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > plevo.log 2>&1 \
-		|| { echo "magic failed on plevo"; cat plevo.log; exit 1; }
-	@test -s $@ -a -s build/layout/plevo.lef || { echo "magic wrote no GDS or LEF for plevo"; cat build/layout/plevo.log; exit 1; }
+	@echo "layout $(1)"
+	@rm -f build/layout/$(1).gds build/layout/$(1).lef
+	@cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$(1).tcl < /dev/null > $(1).log 2>&1 \
+		|| { echo "magic failed on $(1)"; cat $(1).log; exit 1; }
+	@test -s build/layout/$(1).gds -a -s build/layout/$(1).lef \
+		|| { echo "magic wrote no GDS or LEF for $(1)"; cat build/layout/$(1).log; exit 1; }
+endef
 
-# place the macro twice, Q mirrored onto I's top ring, into the pair with its LEF
-build/layout/plevo_iq.gds: layout/plevo_iq.tcl layout/procs.tcl build/layout/plevo.gds
-	@mkdir -p build/layout
-	@echo "layout plevo_iq"
-	@rm -f $@ build/layout/plevo_iq.lef
-	@cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > plevo_iq.log 2>&1 \
-		|| { echo "magic failed on plevo_iq"; cat plevo_iq.log; exit 1; }
-	@test -s $@ -a -s build/layout/plevo_iq.lef || { echo "magic wrote no GDS or LEF for plevo_iq"; cat build/layout/plevo_iq.log; exit 1; }
+# place the drawn leaves into the channel's macro
+build/layout/plevo.gds: layout/plevo.tcl layout/procs.tcl layout/macro_procs.tcl $(LAYOUTS)
+	$(call draw_macro,plevo)
+
+# place the macro twice, Q mirrored onto I's top ring, into the pair
+build/layout/plevo_iq.gds: layout/plevo_iq.tcl layout/procs.tcl layout/macro_procs.tcl build/layout/plevo.gds
+	$(call draw_macro,plevo_iq)
 
 # a picture of each drawn cell for the documents
 pictures: $(PICTURES)

@@ -104,7 +104,32 @@ ROWS = {
     "flat_pm_dm_low": ("Differential loop phase margin, loop broken in the flat netlist", "low range"),
     "flat_pm_cm_high": ("Common-mode loop phase margin, loop broken in the flat netlist", "high range"),
     "flat_pm_cm_low": ("Common-mode loop phase margin, loop broken in the flat netlist", "low range"),
+    "iq_gain_high": ("I less Q transimpedance", "high range, 100 kHz, mismatch"),
+    "iq_gain_low": ("I less Q transimpedance", "low range, 100 kHz, mismatch"),
+    "iq_phase_high": ("I less Q transimpedance phase", "high range, 1 MHz, mismatch"),
+    "iq_phase_low": ("I less Q transimpedance phase", "low range, 1 MHz, mismatch"),
+    "iq_settle_up_i": ("Settling error of I 5 us after a range change", "low to high, 4 uA DC input"),
+    "iq_settle_down_i": ("Settling error of I 5 us after a range change", "high to low, 4 uA DC input"),
+    "iq_settle_up_q": ("Settling error of Q 5 us after a range change", "low to high, 4 uA DC input"),
+    "iq_settle_down_q": ("Settling error of Q 5 us after a range change", "high to low, 4 uA DC input"),
+    "iq_vce_toggle": ("Largest npn collector-emitter voltage of either channel", "both range changes, 4 uA DC input"),
+    "iq_isolation_high": ("Change of the Q output while I is overloaded",
+                          "high range, 4 uA DC into Q, 96 uA pulse into I"),
+    "iq_isolation_low": ("Change of the Q output while I is overloaded",
+                         "low range, 4 uA DC into Q, 960 uA pulse into I"),
 }
+
+# every row of the pair's own specification, with its parameter and condition
+PAIR_ROWS = {
+    "iq_phase_drawn": ("I less Q transimpedance phase, extracted pair",
+                       "1 MHz, the larger of the two ranges with its sign"),
+}
+
+# rows of the I/Q pair section in order, from the channel's run or the pair's, which the electrical table
+# leaves out
+PAIR_SECTION = ("iq_gain_high", "iq_gain_low", "iq_phase_high", "iq_phase_low", "iq_phase_drawn",
+                "iq_settle_up_i", "iq_settle_down_i", "iq_settle_up_q", "iq_settle_down_q", "iq_vce_toggle",
+                "iq_isolation_high", "iq_isolation_low")
 
 # rows shown on another scale than printed
 ROW_SCALES = {"mc_yield": (30, "of 30")}
@@ -279,6 +304,12 @@ def table(header, rows):
     return "\n".join(lines)
 
 
+def spoken_list(names):
+    """Join names as in a sentence: a, b and c."""
+    names = list(names)
+    return ", ".join(names[:-1]) + " and " + names[-1] if len(names) > 1 else "".join(names)
+
+
 def corner_names(config):
     return [corner["name"] for corner in config["corner"]]
 
@@ -315,9 +346,9 @@ def row_corners(spec, corners):
 def corner_condition(spec):
     """Describe where a row runs when it runs at fewer than every corner."""
     corners = spec.get("corners")
-    listed = " and ".join(corners) if corners else "every corner"
+    listed = spoken_list(corners) if corners else "every corner"
     if "samples" in spec:
-        listed = " and ".join(corners or ["tt"])
+        listed = spoken_list(corners or ["tt"])
         statistic = ", mean and 3 sigma" if spec.get("statistic") == "3sigma" else ""
         return f"{spec['samples']} samples at {listed}{statistic}"
     if "at" in spec:
@@ -361,11 +392,11 @@ def summarise_row(spec, values, corners, origin="values.csv"):
     return min(numbers), (typical[0] if plain and typical else None), max(numbers)
 
 
-def row_status(report, spec):
+def row_status(report, spec, origin="report.json"):
     """Return a row's status as the run's report gives it."""
     check = report["checks"].get("spec")
     if check is None:
-        raise DatasheetError("report.json: no spec check")
+        raise DatasheetError(f"{origin}: no spec check")
     name = spec["name"]
     if spec.get("stretch"):
         pattern = re.compile(rf"^stretch row {re.escape(name)}, ([^:]+):")
@@ -373,13 +404,13 @@ def row_status(report, spec):
             match = pattern.match(note)
             if match:
                 return match[1].replace(" on the schematic", "") + " (stretch)"
-        raise DatasheetError(f"report.json: no note on stretch row {name}")
+        raise DatasheetError(f"{origin}: no note on stretch row {name}")
     for item in check.get("items", []):
         if item.get("name") == name:
             if item.get("status") == "pass":
                 return "met"
             return "pending" if item.get("pending") else "not met"
-    raise DatasheetError(f"report.json: no item for row {name}")
+    raise DatasheetError(f"{origin}: no item for row {name}")
 
 
 def electrical_section(run):
@@ -396,6 +427,8 @@ def electrical_section(run):
 
     rows, skipped = [], {}
     for name, (parameter, condition) in ROWS.items():
+        if name in PAIR_SECTION:
+            continue
         spec = specs[name]
         bench = spec["figure"].split(".")[0]
         scale, unit = ROW_SCALES.get(name, (1, spec.get("unit", "")))
@@ -409,7 +442,7 @@ def electrical_section(run):
             skipped.setdefault(bench, []).append(name)
             figures = ["not run"] * 3
         rows.append([name, parameter, ", ".join(part for part in (condition, where) if part), *figures,
-                     unit, limit_text(spec, scale), source, row_status(run.report, spec)])
+                     unit, limit_text(spec, scale), source, row_status(run.report, spec, run.folder / "report.json")])
 
     text = table(["Row", "Parameter", "Condition", "Min", "Typ", "Max", "Unit", "Limit", "Source", "Status"], rows)
     for bench, names in skipped.items():
@@ -419,19 +452,18 @@ def electrical_section(run):
     return text
 
 
-def run_section(channel, core, macro, commit, draft_files):
-    """Name the runs that the tables and plots come from, with their corners."""
-    text = (f"The tables and plots of this datasheet come from the sign-off runs of the configurations "
-            f"{channel.config['name']} (written on {channel.date}, verdict SIGNOFF {channel.report['verdict']}), "
-            f"{core.config['name']} (written on {core.date}, verdict SIGNOFF {core.report['verdict']}) and "
-            f"{macro.config['name']} (written on {macro.date}, verdict SIGNOFF {macro.report['verdict']}), "
+def run_section(runs, commit, draft_files):
+    """Name the runs that the tables and plots come from, with the corners of the first, the channel's."""
+    listed = spoken_list(f"{run.config['name']} (written on {run.date}, verdict SIGNOFF {run.report['verdict']})"
+                         for run in runs)
+    text = (f"The tables and plots of this datasheet come from the sign-off runs of the configurations {listed}, "
             f"on commit {commit}.")
     if draft_files:
         text += (f" This is a development draft. The runs' inputs differ from commit {commit} in "
                  f"{', '.join(draft_files)}, so the figures do not describe that commit.")
 
     rows = []
-    for corner in channel.config["corner"]:
+    for corner in runs[0].config["corner"]:
         models = [corner.get(kind, "typical") for kind in ("res", "cap", "hbt")]
         rows.append([corner["name"], corner["process"], f"{corner['vdd']} V", f"{corner['temp']} C",
                      models[0] if len(set(models)) == 1 else ", ".join(models)])
@@ -522,18 +554,23 @@ def core_section(core):
 LefPin = namedtuple("LefPin", "name direction layers box")
 
 
-def read_lef(path):
-    """Return a macro's size (width, height in um) and its pins, placed from its lower left corner, from a LEF file."""
+def read_lef(path, cell=None):
+    """Return a macro's size (width, height in um) and its pins, placed from its lower left corner, from a LEF file.
+
+    With a cell given, the LEF's macro must be that cell.
+    """
     path = Path(path)
     if not path.is_file():
         raise DatasheetError(f"{path}: no such file")
-    size, origin, pins, pin, layer = None, (0.0, 0.0), [], None, None
+    size, origin, pins, pin, layer, macros = None, (0.0, 0.0), [], None, None, []
     for line_number, line in enumerate(path.read_text().splitlines(), 1):
         words = line.replace(";", " ").split()
         if not words:
             continue
         try:
-            if words[0] == "SIZE":
+            if words[0] == "MACRO":
+                macros.append(words[1])
+            elif words[0] == "SIZE":
                 size = (float(words[1]), float(words[3]))
             elif words[0] == "ORIGIN":
                 origin = (float(words[1]), float(words[2]))
@@ -557,6 +594,8 @@ def read_lef(path):
                 pin = None
         except (IndexError, ValueError):
             raise DatasheetError(f"{path}:{line_number}: unreadable line {line.strip()!r}") from None
+    if cell is not None and macros != [cell]:
+        raise DatasheetError(f"{path}: holds the macros {macros}, not {cell} alone")
     if size is None:
         raise DatasheetError(f"{path}: no SIZE")
     if pin is not None:
@@ -575,47 +614,129 @@ def pin_edge(box, size):
     return " and ".join(touching) if touching else "inside"
 
 
-def macro_section(macro, lef_path):
-    """Return the macro's size, checks, pins and rows from its run and its LEF."""
-    checks = macro.report["checks"]
-    cells = drawn_cells(macro.config)
+def macro_description(run, lef_path):
+    """Return a drawn macro's size, checks and pins, from its run and its LEF."""
+    report_path = run.folder / "report.json"
+    checks = run.report["checks"]
+    cells = drawn_cells(run.config)
     if len(cells) != 1:
-        raise DatasheetError(f"the configuration {macro.config['name']} draws {len(cells)} cells, not one macro")
+        raise DatasheetError(f"the configuration {run.config['name']} draws {len(cells)} cells, not one macro")
     cell = cells[0]
     results = []
     for name in ("drc", "lvs", "lef"):
         items = [item for item in checks.get(name, {}).get("items", [])
                  if item.get("name") == cell or item.get("name", "").startswith(cell + "/")]
         if not items:
-            raise DatasheetError(f"{macro.folder / 'report.json'}: no {name} item for {cell}")
+            raise DatasheetError(f"{report_path}: no {name} item for {cell}")
         texts = [item["text"] if item.get("status") == "pass" else f"{item.get('status')}: {item['text']}"
                  for item in items]
         results.append(f"{name.upper()}: {', '.join(texts)}")
-    area = macro.report["figures"].get(f"{cell}.area_um2")
+    area = run.report["figures"].get(f"{cell}.area_um2")
     if area is None:
-        raise DatasheetError(f"{macro.folder / 'report.json'}: no area of {cell}")
+        raise DatasheetError(f"{report_path}: no area of {cell}")
 
-    size, pins = read_lef(lef_path)
+    size, pins = read_lef(lef_path, cell)
     pin_rows = []
     for pin in pins:
         x1, y1, x2, y2 = pin.box
         pin_rows.append([pin.name, pin.direction, ", ".join(pin.layers), f"{(x1 + x2) / 2:.2f}", f"{(y1 + y2) / 2:.2f}",
                          pin_edge(pin.box, size)])
 
-    corners = corner_names(macro.config)
-    row_lines = []
-    for spec in macro.config["spec"]:
-        least, typical, greatest = summarise_row(spec, macro.values, corners, macro.folder / "spec" / "values.csv")
-        row_lines.append([spec["name"], number(least), "-" if typical is None else number(typical), number(greatest),
-                          spec.get("unit", ""), limit_text(spec), row_status(macro.report, spec)])
-
     return (f"The macro {cell} is {size[0]:g} um wide and {size[1]:g} um high ({area:.0f} um2). "
             f"{'. '.join(results)}.\n\n"
             + table(["Pin", "Direction", "Layer", "x (um)", "y (um)", "Edge"], pin_rows)
             + "\n\nThe pin positions are the centres of the pins' shapes in the macro's LEF, measured from the "
-            "macro's lower left corner. The rows below are "
-            "simulated on the macro extracted flat, so the top-level wiring counts.\n\n"
+            "macro's lower left corner.")
+
+
+def macro_section(macro, lef_path):
+    """Return the channel macro's size, checks, pins and rows from its run and its LEF."""
+    corners = corner_names(macro.config)
+    row_lines = []
+    for spec in macro.config["spec"]:
+        least, typical, greatest = summarise_row(spec, macro.values, corners, macro.folder / "spec" / "values.csv")
+        status = row_status(macro.report, spec, macro.folder / "report.json")
+        row_lines.append([spec["name"], number(least), "-" if typical is None else number(typical), number(greatest),
+                          spec.get("unit", ""), limit_text(spec), status])
+
+    return (macro_description(macro, lef_path)
+            + " The rows below are simulated on the macro extracted flat, so the top-level wiring counts.\n\n"
             + table(["Row", "Min", "Typ", "Max", "Unit", "Limit", "Status"], row_lines))
+
+
+def sample_intervals(spec, values, origin="values.csv"):
+    """Return each corner's interval of a 3 sigma row, as (corner, mean - 3 sigma, mean + 3 sigma).
+
+    The run writes the two edges of the interval as two values under one place, and no mean.
+    """
+    name = spec["name"]
+    intervals = []
+    for corner in row_corners(spec, []):
+        where = f"{corner}, 3sigma of {spec['samples']} samples"
+        edges = [value.value for value in values.get(name, []) if value.where == where]
+        if len(edges) != 2:
+            raise DatasheetError(f"{origin}: row {name} has {len(edges)} values at {where!r}, not the two edges "
+                                 "of its interval")
+        intervals.append((corner, min(edges), max(edges)))
+    unknown = sorted({value.where for value in values.get(name, [])} -
+                     {f"{corner}, 3sigma of {spec['samples']} samples" for corner, *_ in intervals})
+    if unknown:
+        raise DatasheetError(f"{origin}: row {name} has values at {', '.join(map(repr, unknown))}, "
+                             "which its specification does not run")
+    return intervals
+
+
+def pair_section(channel, pair, lef_path, commit, draft):
+    """Return the I/Q pair's size, checks and pins, and its rows from the channel's run and its own."""
+    channel_specs = {spec["name"]: spec for spec in channel.config["spec"]}
+    pair_specs = {spec["name"]: spec for spec in pair.config["spec"]}
+    if set(pair_specs) != set(PAIR_ROWS):
+        raise DatasheetError(f"rows of the configuration {pair.config['name']} and of the datasheet's pair section "
+                             f"differ: not in the datasheet {sorted(set(pair_specs) - set(PAIR_ROWS))}, "
+                             f"not in the configuration {sorted(set(PAIR_ROWS) - set(pair_specs))}")
+
+    rows, monte_carlo, samples = [], [], set()
+    for name in PAIR_SECTION:
+        run, specs = (pair, pair_specs) if name in PAIR_ROWS else (channel, channel_specs)
+        if name not in specs:
+            raise DatasheetError(f"the configuration {run.config['name']} has no row {name}")
+        spec = specs[name]
+        parameter, condition = PAIR_ROWS.get(name) or ROWS[name]
+        bench = spec["figure"].split(".")[0]
+        if bench not in bench_names(run.config):
+            raise DatasheetError(f"the configuration {run.config['name']} has no bench named {bench}, "
+                                 f"so row {name} can't be shown")
+        values_path = run.folder / "spec" / "values.csv"
+        least, typical, greatest = summarise_row(spec, run.values, corner_names(run.config), values_path)
+        label = f"{run.config['name']} on commit {commit}" + (", draft" if draft else "")
+        where = corner_condition(spec)
+        rows.append([name, parameter, ", ".join(part for part in (condition, where) if part), number(least),
+                     "-" if typical is None else number(typical), number(greatest), spec.get("unit", ""),
+                     limit_text(spec), source_label(run.config), label,
+                     row_status(run.report, spec, run.folder / "report.json")])
+
+        # list each corner's mean and 3 sigma
+        if "samples" in spec:
+            if spec.get("statistic") != "3sigma":
+                raise DatasheetError(f"row {name} has the statistic {spec.get('statistic')!r}, and the pair "
+                                     "section shows only 3sigma rows")
+            samples.add(spec["samples"])
+            for corner, low, high in sample_intervals(spec, run.values, values_path):
+                monte_carlo.append([name, corner, number((low + high) / 2), number((high - low) / 2),
+                                    f"{number(low)} to {number(high)}", spec.get("unit", ""), limit_text(spec)])
+
+    text = (macro_description(pair, lef_path) + "\n\n"
+            + table(["Row", "Parameter", "Condition", "Min", "Typ", "Max", "Unit", "Limit", "Source", "Run", "Status"],
+                    rows))
+    if monte_carlo:
+        counts = " or ".join(str(count) for count in sorted(samples))
+        text += (f"\n\nThe mismatch rows run {counts} fixed-seed samples of the pair at each of their corners, "
+                 "and each is judged on the interval from its mean less 3 sigma to its mean plus 3 sigma, which "
+                 "must lie within the limit. Min and max above are the outer edges of those intervals over the "
+                 "corners. The run records only the two edges of each interval, so the mean and 3 sigma below are "
+                 "its centre and half its width.\n\n"
+                 + table(["Row", "Corner", "Mean", "3 sigma", "Interval", "Unit", "Limit"], monte_carlo))
+    return text
 
 
 def model_section(run):
@@ -809,28 +930,31 @@ def replace_sections(text, contents, origin="datasheet"):
     return "".join(pieces) + text[position:]
 
 
-def generate(channel_folder, core_folder, macro_folder, lef, datasheet, plots_folder, draft):
-    """Write the datasheet's generated sections and plots from three sign-off runs and the macro's LEF."""
+def generate(channel_folder, core_folder, macro_folder, lef, pair_folder, pair_lef, datasheet, plots_folder, draft):
+    """Write the datasheet's generated sections and plots from four sign-off runs and the macros' LEFs."""
     datasheet = Path(datasheet)
     if not datasheet.is_file():
         raise DatasheetError(f"{datasheet}: no such file")
 
-    print(f"datasheet: reading {channel_folder}, {core_folder} and {macro_folder}", flush=True)
+    print(f"datasheet: reading {channel_folder}, {core_folder}, {macro_folder} and {pair_folder}", flush=True)
     channel = load_run(channel_folder)
     core = load_run(core_folder)
     macro = load_run(macro_folder)
+    pair = load_run(pair_folder)
+    runs = (channel, core, macro, pair)
     commit = git("rev-parse", "--short", "HEAD").strip()
-    changed = sorted(set().union(*(changed_inputs(run.report) for run in (channel, core, macro))))
+    changed = sorted(set().union(*(changed_inputs(run.report) for run in runs)))
     if changed and not draft:
         raise DatasheetError(f"the runs' inputs differ from the working tree in {', '.join(changed)}, so the "
                              f"runs don't describe commit {commit}. Rerun the sign-off, or pass --draft.")
 
     contents = {
-        "run": run_section(channel, core, macro, commit, changed if draft else []),
+        "run": run_section(runs, commit, changed if draft else []),
         "electrical": electrical_section(channel),
         "clipping": clipping_section(channel),
         "core": core_section(core),
         "macro": macro_section(macro, lef),
+        "pair": pair_section(channel, pair, pair_lef, commit, draft),
         "model": model_section(channel),
     }
     link = Path(os.path.relpath(Path(plots_folder).resolve(), datasheet.resolve().parent)).as_posix()
@@ -857,14 +981,17 @@ def main(arguments=None):
     parser.add_argument("--macro", default=ROOT / "build/signoff/plevo_macro", type=Path,
                         help="the drawn macro's run folder")
     parser.add_argument("--lef", default=ROOT / "build/layout/plevo.lef", type=Path, help="the macro's LEF")
+    parser.add_argument("--pair", default=ROOT / "build/signoff/plevo_iq", type=Path,
+                        help="the drawn I/Q pair's run folder")
+    parser.add_argument("--pair-lef", default=ROOT / "build/layout/plevo_iq.lef", type=Path, help="the pair's LEF")
     parser.add_argument("--datasheet", default=ROOT / "doc/datasheet.md", type=Path)
     parser.add_argument("--plots", default=ROOT / "doc/plots", type=Path)
     parser.add_argument("--draft", action="store_true",
                         help="accept runs whose inputs differ from the working tree, and mark the output as a draft")
     options = parser.parse_args(arguments)
     try:
-        generate(options.channel, options.core, options.macro, options.lef, options.datasheet, options.plots,
-                 options.draft)
+        generate(options.channel, options.core, options.macro, options.lef, options.pair, options.pair_lef,
+                 options.datasheet, options.plots, options.draft)
     except (DatasheetError, MeasurementError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         sys.exit(1)

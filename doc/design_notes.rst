@@ -492,6 +492,18 @@ end, and its right quarter holds only the output lines. The input stage grew to 
 tail. No row of the specification bounds the area. A shorter feedback cell, with the macro's floorplan
 drawn around it, is the first step to recover it.
 
+The I/Q pair is two macros abutted on a shared vdd ring, 272 by 424 um (115,328 um2, sign-off run of
+plevo_iq), against the plan's 0.06 mm2, for the same reason.
+
+The channel's vss pin sat inside its vdd ring
+---------------------------------------------
+
+The macro's vss pin was labelled on the inner vss ring, 4 um inside the outer vdd ring, both on Metal4.
+The LEF check passed, but a router on Metal4 could not reach the pin without crossing the vdd ring, and
+the pair, whose pins sit on its edges, showed the difference. A Metal5 strap now carries vss over the vdd
+ring to the left edge, where the pin is labelled. LVS, DRC and the LEF check of the macro and the pair pass
+with it.
+
 One Monte Carlo sample's operating point came through the transient fallback
 ----------------------------------------------------------------------------
 

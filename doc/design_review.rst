@@ -239,8 +239,8 @@ severity, the fix carried into the design and the bench or sign-off row that cov
      - A drawn-pair row on I less Q gain at 100 kHz can't fail, because capacitance-only extraction moves it
        by under 0.001 dB for 100 fF of input asymmetry.
      - minor
-     - The drawn pair is to be judged on I less Q phase at 1 MHz.
-     - the pair's configuration, not built yet
+     - The drawn pair is judged on I less Q phase at 1 MHz.
+     - iq_phase_drawn in the pair's configuration, plevo_iq
    * - R33
      - Supply rejection at ff_hot. A 100 mV step on vdd moved the high range's differential output by 0.83
        mV, against 0.01 to 0.06 mV at the other corners, because the collector clamps conduct below
@@ -249,3 +249,12 @@ severity, the fix carried into the design and the bench or sign-off row that cov
      - Not built yet. The clamps are to be re-sized to stay off at rest at every corner when the output
        stage and bias change, with a supply-rejection bench.
      - none yet
+   * - R34
+     - The drawn pair's phase row sees only wiring that differs between the two channels. The Q channel is
+       the I macro mirrored, so every parasitic capacitance of one has its twin in the other, and the
+       extracted pair reads I less Q of order 1e-6 degrees. Process gradients across the pair's 424 um
+       height are not simulated.
+     - minor
+     - None needed for the pair as drawn. The row stays, because it fails on any later edit that routes
+       one channel differently from the other.
+     - iq_phase_drawn in plevo_iq

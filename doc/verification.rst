@@ -61,6 +61,24 @@ with 1 ns edges), or a command in plevo_meas/ that writes and runs its own decks
      - a command (plevo_meas.model): the op-amp core open loop and the feedback network of each range, then
        the model and the transistor channel at 100 kHz
      - the fitted parameters, and zt_high_delta and zt_low_delta, the model less the transistors in dB
+   * - iq
+     - ``.ac`` of the I/Q pair in both ranges, both channels driven in phase
+     - gain_high, gain_low (I less Q transimpedance at 100 kHz in dB), phase_high, phase_low (I less Q
+       phase at 1 MHz in degrees), and phase_worst, the larger phase difference of the two ranges with
+       its sign
+   * - iq_toggle
+     - ``.tran`` of the pair with a 4 uA input into each channel, both toggled by the one rsel pin, up at
+       10 us and down at 20 us
+     - err_up_i, err_down_i, err_up_q, err_down_q, and vce_max over every npn of both channels
+   * - iq_isolation
+     - ``.tran`` of the pair in the high range, with a pulse from 4 uA to 96 uA (12 times full scale) into
+       I from 5 to 10 us while Q carries 4 uA
+     - q_disturbance, the largest change of Q's output from its value at 5 us, in percent of that value,
+       and for information vcmref_step (mV) and vce_max
+
+The pair's benches use their own fixture, which feeds vcmref to both channels through 1 kOhm, the output
+resistance of a reference buffer, so that an overload of one channel reaches the other through the shared
+reference as it would on a chip. The source resistors of both channels return to that shared node.
 
 The settling and start-up errors are magnitudes. Each final value comes from a separate channel in the
 same deck that is held settled in the same range, and the measurement fails when that channel's
@@ -82,6 +100,8 @@ Configurations
      - headroom, loop, ac and supply, one locked row on each drawn leaf
    * - plevo_macro
      - noise, ac, toggle, supply and loop_macro (as its loop bench), on the macro extracted flat
+   * - plevo_iq
+     - iq, on the pair extracted flat, for the own row iq_phase_drawn at every corner
 
 The start-up bench runs in the channel's configuration only, because it takes 4 to 5 minutes a corner.
 
@@ -114,6 +134,12 @@ runs against the check that must catch it. Each patch begins by saying that it i
        wiring, so outp reaches inp through Rf and Cf
      - plevo_macro
      - LVS of plevo
+   * - iq_inputs_crossed.patch: the Q channel's inp and inn exchanged in the pair's top cell
+     - plevo
+     - iq_phase_high on the iq bench, where I less Q reads 180 degrees
+   * - iq_vcmref_open.patch: the via from the vcmref route down to the Q channel's stub left out
+     - plevo_iq
+     - LVS of plevo_iq
 
 Crossed corners
 ---------------
@@ -135,16 +161,18 @@ Repository
    * - Path
      - Contents
    * - xschem/
-     - The five leaf cells as xschem schematics, and plevo.sym, the top cell's symbol. ``make netlist``
-       writes their subcircuits and the macro's schematic into build/netlist.
-   * - spice/plevo.spice
-     - The top cell, which instantiates the leaves and nothing else.
+     - The five leaf cells as xschem schematics, and plevo.sym and plevo_iq.sym, the channel's and the
+       pair's symbols. ``make netlist`` writes the subcircuits and the two macros' schematics into
+       build/netlist.
+   * - spice/
+     - The channel's top cell plevo.spice, which instantiates the leaves and nothing else, and the pair's
+       top cell plevo_iq.spice, which instantiates two channels.
    * - layout/
-     - One Magic script for each leaf and one for the macro, a GDS post-step that adds the resistor layers
-       that Magic leaves out, and the picture renderer. ``make layout`` builds the GDS and the macro's LEF,
+     - One Magic script for each leaf, one for the channel's macro and one for the pair's, a GDS post-step that adds the resistor layers
+       that Magic leaves out, and the picture renderer. ``make layout`` builds the GDS and the two macros' LEFs,
        ``make pictures`` the PNGs in doc/.
    * - benches/
-     - One ngspice deck for each bench, with a shared fixture, and crossed.toml, the crossed corners for
+     - One ngspice deck for each bench, with the channel's and the pair's fixtures, and crossed.toml, the crossed corners for
        ``make crossed``.
    * - model/plevo.va
      - The Verilog-A model of the channel. ``make model`` compiles it with OpenVAF into build/model.
@@ -155,7 +183,7 @@ Repository
      - pytest tests of plevo_meas, the datasheet generator and the symbol. Test inputs written by the
        project are in tests/cases, planted faults in tests/faults.
    * - signoff/
-     - The three sign-off configurations, the locked limits and the pending list.
+     - The four sign-off configurations, the locked limits and the pending list.
    * - doc/
      - The datasheet with its generator and plots, this page, the design review, the design notes, the
        record of attempts, the layout pictures, and the long records in doc/records.

@@ -10,22 +10,7 @@ cellname create plevo
 load plevo
 units microns
 source [file join [file dirname [info script]] procs.tcl]
-
-# paint a via centred on x, y with both metals 0.1 um beyond the cut area
-proc via {cut x y {hx 0.15} {hy 0.15}} {
-    set metals {via2 {m2 m3} via3 {m3 m4} via4 {m4 m5}}
-    foreach layer [dict get $metals $cut] {
-        rect $layer [expr {$x - $hx - 0.1}] [expr {$y - $hy - 0.1}] [expr {$x + $hx + 0.1}] [expr {$y + $hy + 0.1}]
-    }
-    rect $cut [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]
-}
-
-# paint a row of vias along a strap
-proc vias {cut x1 x2 y {pitch 1.0}} {
-    for {set x $x1} {$x <= $x2 + 1e-6} {set x [expr {$x + $pitch}]} {
-        via $cut $x $y
-    }
-}
+source [file join [file dirname [info script]] macro_procs.tcl]
 
 # Set the floorplan in um. The input stage is turned by 180 degrees, so that its bases face the
 # feedback cell's input end and its load gates face the CMFB, which keeps inp, inn and cmc short.
@@ -269,8 +254,8 @@ rect m2 [expr {$x_rsel - 0.4}] [expr {$fb_top - 0.5}] [expr {$x_rsel + 0.4}] $y_
 
 # Carry vss over the vdd ring to the left edge on Metal5, so that a router on Metal4 need not
 # cross the vdd ring to reach it
-rect m5 $x_left 98.5 [expr {$xl + $ring_w}] 101.5
-rect via4 [expr {$xl + 0.4}] 98.9 [expr {$xl + $ring_w - 0.4}] 101.1
+rect m5 $x_left 78.5 [expr {$xl + $ring_w}] 81.5
+rect via4 [expr {$xl + 0.4}] 78.9 [expr {$xl + $ring_w - 0.4}] 81.1
 
 # Label the ports, in the schematic's order
 puts "plevo: labelling ports and writing GDS and LEF"
@@ -282,7 +267,7 @@ pin rsel 5 m2 $x_rsel [expr {$y_top - 0.5}] 0.35 0.5
 pin iref 6 m3 [expr {$x_left + 0.5}] $y_iref 0.5 0.35
 pin vcmref 7 m3 $x_vcm [expr {$y_bottom + 0.5}] 0.45 0.5
 pin vdd 8 m4 [expr {$x_left + 1.5}] 100.0 1.5 1.5
-pin vss 9 m5 [expr {$x_left + 0.5}] 100.0 0.5 1.5
+pin vss 9 m5 [expr {$x_left + 0.5}] 80.0 0.5 1.5
 
 # give each port its direction and use for the LEF
 foreach {name class use} {inp input signal inn input signal outp output signal outn output signal

@@ -8,15 +8,7 @@ cellname create plevo_iq
 load plevo_iq
 units microns
 source [file join [file dirname [info script]] procs.tcl]
-
-# paint a via centred on x, y with both metals 0.1 um beyond the cut area
-proc via {cut x y {hx 0.15} {hy 0.15}} {
-    set metals {via2 {m2 m3} via3 {m3 m4} via4 {m4 m5}}
-    foreach layer [dict get $metals $cut] {
-        rect $layer [expr {$x - $hx - 0.1}] [expr {$y - $hy - 0.1}] [expr {$x + $hx + 0.1}] [expr {$y + $hy + 0.1}]
-    }
-    rect $cut [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]
-}
+source [file join [file dirname [info script]] macro_procs.tcl]
 
 # Take the channel's floorplan in um from plevo.tcl. The centre line runs through the middle of
 # the outer ring along the channel's top edge, which the two channels share.

@@ -15,10 +15,13 @@ CORES = 6
 
 # each block's shortest benches: the bias by its supply current and start-up, the input stage by its
 # tail headroom and noise, the second stage and the CMFB by their loops, the feedback network and its
-# switch by the transimpedance and the range toggle, the input clamp by the clip bench, and the model
-BENCHES = ["supply", "headroom", "noise", "ac", "loop", "toggle", "startup", "clip", "model"]
-NOT_RUN = ("Not run: func (the 20 kHz tone, which no block needs beyond the ac bench), and mc and offset "
-           "(Monte Carlo, whose corners the specification fixes).")
+# switch by the transimpedance and the range toggle, the input clamp by the clip bench, the model, and
+# the I/Q pair by its shared range pin and reference
+BENCHES = ["supply", "headroom", "noise", "ac", "loop", "toggle", "startup", "clip", "model", "iq_toggle",
+           "iq_isolation"]
+NOT_RUN = ("Not run: func (the 20 kHz tone, which no block needs beyond the ac bench), and mc, offset and iq "
+           "(Monte Carlo, whose corners the specification and the pair's rows fix; without mismatch the pair's "
+           "two channels are equal).")
 
 FIGURES = re.compile(r"^(\w+) (\S+)( vdd=[\d.]+)?: (.*)$")
 ROW = re.compile(r"^row (\w+), (.*)$")

@@ -100,19 +100,21 @@ def iq_toggle(folder):
 
 def iq_isolation(folder):
     current = corner_parameter("idc")
-    columns = read_columns(folder / "iq_isolation.txt", 9)
-    time, overloaded, quiet, reference = columns[0:4]
-    collectors = {"i": columns[4:7], "q": columns[7:10]}
+    vce = []
+    for name, ohms in RANGE_OHMS.items():
+        columns = read_columns(folder / f"iq_isolation_{name}.txt", 9)
+        time, overloaded, quiet, reference = columns[0:4]
+        vce += [vce_max(*columns[4:7]), vce_max(*columns[7:10])]
 
-    # judge Q from its settled value just before I's pulse to the end of the run
-    before = check_transimpedance(value_at(time, quiet, PULSE_START), current, HIGH_OHMS, "Q channel before the pulse")
-    after = time >= PULSE_START
-    disturbance = np.max(np.abs(quiet[after] - before)) / abs(before) * 100
-    reference_at_rest = value_at(time, reference, PULSE_START)
-    print(f"iq_isolation: I peaks at {np.max(overloaded):.4g} V, Q rests at {before:.4g} V", flush=True)
-    report("q_disturbance", disturbance)
-    report("vcmref_step", np.max(np.abs(reference[after] - reference_at_rest)) * 1000)
-    report("vce_max", max(vce_max(*collectors[name]) for name in collectors))
+        # judge Q from its settled value just before I's pulse to the end of the run
+        before = check_transimpedance(value_at(time, quiet, PULSE_START), current, ohms,
+                                      f"Q channel before the {name}-range pulse")
+        after = time >= PULSE_START
+        print(f"iq_isolation: {name} range, I peaks at {np.max(np.abs(overloaded)):.4g} V, Q rests at {before:.4g} V",
+              flush=True)
+        report(f"q_disturbance_{name}", np.max(np.abs(quiet[after] - before)) / abs(before) * 100)
+        report(f"vcmref_step_{name}", np.max(np.abs(reference[after] - value_at(time, reference, PULSE_START))) * 1000)
+    report("vce_max", max(vce))
 
 
 def startup(folder):

@@ -197,3 +197,175 @@ def test_garbled_lef_fails(tmp_path, edit, message):
 def test_missing_lef_fails(tmp_path):
     with pytest.raises(datasheet.DatasheetError, match="no such file"):
         datasheet.read_lef(tmp_path / "plevo.lef")
+
+
+PAIR_CORNERS = ["tt", "ss_cold", "ss_hot"]
+
+
+def pair_runs(tmp_path, values=None, channel_items=None):
+    """Return the channel's and the pair's runs from the pair cases, the pair's read from a run folder."""
+    folder = tmp_path / "plevo_iq"
+    (folder / "spec").mkdir(parents=True)
+    shutil.copy(CASES / "datasheet_pair_report.json", folder / "report.json")
+    (folder / "spec" / "values.csv").write_text(values or (CASES / "datasheet_pair_values.csv").read_text())
+    pair = datasheet.load_run(folder)
+
+    names = [name for name in datasheet.PAIR_SECTION if name not in datasheet.PAIR_ROWS]
+    items = [{"name": name, "status": "pass", "text": "within the limit"} for name in names]
+    report = {"name": "plevo", "verdict": "PASS", "inputs": {}, "figures": {},
+              "checks": {"spec": {"items": items if channel_items is None else channel_items, "notes": []}}}
+    config = datasheet.load_configuration(ROOT / "signoff" / "plevo.toml")
+    channel = datasheet.Run(tmp_path / "plevo", config, report, pair.values, "2026-12-20")
+    return channel, pair
+
+
+def test_every_row_of_the_pair_configuration_has_a_line():
+    config = datasheet.load_configuration(ROOT / "signoff" / "plevo_iq.toml")
+    assert {spec["name"] for spec in config["spec"]} == set(datasheet.PAIR_ROWS)
+    assert set(datasheet.PAIR_SECTION) <= set(datasheet.ROWS) | set(datasheet.PAIR_ROWS)
+    assert not set(datasheet.PAIR_ROWS) & set(datasheet.ROWS)
+
+
+def test_pair_lef_size_and_pins():
+    size, pins = datasheet.read_lef(CASES / "datasheet_pair.lef", "plevo_iq")
+    assert size == (272.0, 424.0)
+    by_name = {pin.name: pin for pin in pins}
+    assert len(by_name) == 14
+    for name in ("inp_i", "inn_i", "inp_q", "inn_q", "iref_i", "iref_q", "vdd", "vss"):
+        assert datasheet.pin_edge(by_name[name].box, size) == "left", name
+    for name in ("outp_i", "outn_i", "outp_q", "outn_q", "rsel", "vcmref"):
+        assert datasheet.pin_edge(by_name[name].box, size) == "right", name
+    assert by_name["rsel"].layers == ["Metal2"] and by_name["vcmref"].layers == ["Metal5"]
+    centre = [(pin.box[1] + pin.box[3]) / 2 for pin in (by_name["rsel"], by_name["vcmref"])]
+    assert centre == pytest.approx([212.0, 212.0])
+
+
+def test_lef_of_another_macro_fails():
+    with pytest.raises(DatasheetError, match=r"\['plevo'\], not plevo_iq"):
+        datasheet.read_lef(CASES / "datasheet_macro.lef", "plevo_iq")
+
+
+def test_sample_intervals():
+    values = datasheet.read_values(CASES / "datasheet_pair_values.csv")
+    spec = {"name": "iq_phase_high", "figure": "iq.phase_high", "corners": PAIR_CORNERS, "samples": 30,
+            "statistic": "3sigma", "min": -1, "max": 1, "unit": "deg"}
+    intervals = datasheet.sample_intervals(spec, values)
+    assert intervals == [("tt", -0.612, 0.588), ("ss_cold", -0.655, 0.629), ("ss_hot", -0.701, 0.673)]
+    assert datasheet.summarise_row(spec, values, CORNERS) == (-0.701, None, 0.673)
+
+
+def test_interval_with_one_edge_fails():
+    values = datasheet.read_values(CASES / "datasheet_pair_values.csv")
+    values["iq_gain_low"] = values["iq_gain_low"][1:]
+    spec = {"name": "iq_gain_low", "corners": PAIR_CORNERS, "samples": 30, "statistic": "3sigma"}
+    with pytest.raises(DatasheetError, match="iq_gain_low has 1 values at 'tt, 3sigma of 30 samples'"):
+        datasheet.sample_intervals(spec, values)
+
+
+def test_interval_at_an_unlisted_corner_fails():
+    values = datasheet.read_values(CASES / "datasheet_pair_values.csv")
+    spec = {"name": "iq_gain_low", "corners": ["tt", "ss_cold"], "samples": 30, "statistic": "3sigma"}
+    with pytest.raises(DatasheetError, match="'ss_hot, 3sigma of 30 samples'"):
+        datasheet.sample_intervals(spec, values)
+
+
+def test_pair_section(tmp_path):
+    channel, pair = pair_runs(tmp_path)
+    text = datasheet.pair_section(channel, pair, CASES / "datasheet_pair.lef", "abc1234", False)
+    assert text.startswith("The macro plevo_iq is 272 um wide and 424 um high (115328 um2). DRC: no violation. "
+                           "LVS: 144 devices and 14 ports match. LEF: ")
+    assert "| rsel | input | Metal2 | 271.50 | 212.00 | right |" in text
+    assert "| vss | inout | Metal5 | 0.50 | 212.00 | left |" in text
+
+    lines = {}
+    for line in text.splitlines():
+        if line.startswith("| iq_"):
+            lines.setdefault(line.split(" | ")[0][2:], line)
+    assert list(lines) == list(datasheet.PAIR_SECTION)
+    assert lines["iq_phase_high"].startswith(
+        "| iq_phase_high | I less Q transimpedance phase | high range, 1 MHz, mismatch, 30 samples at tt, ss_cold "
+        "and ss_hot, mean and 3 sigma | -0.701 | - | 0.673 | deg | -1 to 1 |")
+    assert lines["iq_phase_high"].endswith("| plevo on commit abc1234 | met |")
+    assert "| 8.43e-7 |" in lines["iq_phase_drawn"]
+    assert lines["iq_phase_drawn"].endswith("| extracted plevo_iq | plevo_iq on commit abc1234 | met |")
+    assert lines["iq_isolation_high"].startswith(
+        "| iq_isolation_high | Change of the Q output while I is overloaded | "
+        "high range, 4 uA DC into Q, 96 uA pulse into I | 0.087 | 0.121 | 0.157 |")
+
+    # one line per corner of each mismatch row, with its mean and 3 sigma
+    assert "| iq_phase_high | ss_hot | -0.014 | 0.687 | -0.701 to 0.673 | deg | -1 to 1 |" in text
+    assert "| iq_gain_high | tt | -0.0012 | 0.04 | -0.0412 to 0.0388 | dB | -0.1 to 0.1 |" in text
+    assert text.count("| iq_gain_low | ") == 1 + len(PAIR_CORNERS)
+
+
+def test_pair_section_marks_a_draft_and_a_missed_row(tmp_path):
+    names = [name for name in datasheet.PAIR_SECTION if name not in datasheet.PAIR_ROWS]
+    items = [{"name": name, "status": "fail" if name == "iq_gain_low" else "pass", "text": ""} for name in names]
+    channel, pair = pair_runs(tmp_path, channel_items=items)
+    text = datasheet.pair_section(channel, pair, CASES / "datasheet_pair.lef", "abc1234", True)
+    line = next(line for line in text.splitlines() if line.startswith("| iq_gain_low |"))
+    assert line.endswith("| plevo on commit abc1234, draft | not met |")
+
+
+def test_pair_section_without_a_row_fails(tmp_path):
+    values = "".join(line for line in (CASES / "datasheet_pair_values.csv").read_text().splitlines(True)
+                     if not line.startswith("iq_isolation_high,"))
+    channel, pair = pair_runs(tmp_path, values=values)
+    with pytest.raises(DatasheetError, match="row iq_isolation_high has no value at tt"):
+        datasheet.pair_section(channel, pair, CASES / "datasheet_pair.lef", "abc1234", False)
+
+
+def test_pair_section_without_a_status_fails(tmp_path):
+    items = [{"name": "iq_gain_high", "status": "pass", "text": ""}]
+    channel, pair = pair_runs(tmp_path, channel_items=items)
+    with pytest.raises(DatasheetError, match="no item for row iq_gain_low"):
+        datasheet.pair_section(channel, pair, CASES / "datasheet_pair.lef", "abc1234", False)
+
+
+def test_pair_run_without_a_spec_check_fails(tmp_path):
+    channel, pair = pair_runs(tmp_path)
+    del pair.report["checks"]["spec"]
+    with pytest.raises(DatasheetError, match=r"plevo_iq/report.json: no spec check"):
+        datasheet.pair_section(channel, pair, CASES / "datasheet_pair.lef", "abc1234", False)
+
+
+def test_pair_section_without_its_lef_fails(tmp_path):
+    channel, pair = pair_runs(tmp_path)
+    with pytest.raises(DatasheetError, match="plevo_iq.lef: no such file"):
+        datasheet.pair_section(channel, pair, tmp_path / "plevo_iq.lef", "abc1234", False)
+
+
+def test_missing_pair_run_fails(tmp_path):
+    with pytest.raises(DatasheetError, match="holds no finished sign-off run"):
+        datasheet.load_run(tmp_path / "plevo_iq")
+
+
+def test_pair_row_is_left_out_of_the_electrical_table(tmp_path, monkeypatch):
+    channel, _ = pair_runs(tmp_path)
+    values = datasheet.read_values(CASES / "datasheet_values.csv")
+    values.update(channel.values)
+    specs = [{"name": "bw_high", "figure": "ac.bw_high", "min": 2.0, "unit": "MHz"},
+             {"name": "iq_isolation_high", "figure": "iq_isolation.q_disturbance_high", "max": 1.0, "unit": "%"}]
+    config = dict(channel.config, spec=specs)
+    report = {"checks": {"spec": {"items": [{"name": "bw_high", "status": "pass"}]}}}
+    monkeypatch.setattr(datasheet, "ROWS", {name: datasheet.ROWS[name] for name in ("bw_high", "iq_isolation_high")})
+    text = datasheet.electrical_section(datasheet.Run(tmp_path, config, report, values, "2026-12-20"))
+    assert "| bw_high |" in text
+    assert "iq_isolation_high" not in text
+
+
+def test_run_section_names_every_run(tmp_path):
+    channel, pair = pair_runs(tmp_path)
+    text = datasheet.run_section([channel, channel, channel, pair], "abc1234", [])
+    assert text.startswith("The tables and plots of this datasheet come from the sign-off runs of the configurations "
+                           "plevo (written on 2026-12-20, verdict SIGNOFF PASS), plevo (written")
+    assert f"and plevo_iq (written on {pair.date}, verdict SIGNOFF PASS), on commit abc1234." in text
+
+
+def test_pair_options_reach_the_generator(monkeypatch):
+    calls = []
+    monkeypatch.setattr(datasheet, "generate", lambda *arguments: calls.append(arguments))
+    datasheet.main([])
+    datasheet.main(["--pair", "runs/pair", "--pair-lef", "pair.lef"])
+    assert calls[0][4:6] == (ROOT / "build/signoff/plevo_iq", ROOT / "build/layout/plevo_iq.lef")
+    assert calls[1][4:6] == (Path("runs/pair"), Path("pair.lef"))

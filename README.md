@@ -44,6 +44,38 @@ ramped over 1 us or over 1 ms, and a vcmref that stalls at 0.5 V. In every case 
 collector-emitter voltage under 1.5 V, and the channel settles within 20 us of the references becoming
 valid.
 
+## The I/Q pair
+
+The radar's mixer is a quadrature pair, so Plevo is also delivered as two matched channels, I and Q, in one
+macro, plevo_iq. Its top cell, spice/plevo_iq.spice, holds two plevo instances and no device of its own.
+The two channels share rsel, vcmref, vdd and vss, so they change range on the same edge, and each has its
+own iref, inputs and outputs. The Q channel is the I channel's macro mirrored about the centre line, and
+the two share the vdd ring along that line, so every wire of one channel has its twin in the other. rsel
+and vcmref reach both channels by mirror-image routes of the same length. To place the pair in an xschem
+schematic, use the symbol xschem/plevo_iq.sym.
+
+```
+                 +--------------------------------------------+
+ iref_q  ------> |        Q channel (plevo, mirrored)         |
+ inp_q   ------> |                                            | ---> outn_q
+ inn_q   ------> |                                            | ---> outp_q
+ vss     ------- |- - - - - - - - shared vdd ring - - - - - - | <--- rsel, vcmref
+ inn_i   ------> |                                            | ---> outp_i
+ inp_i   ------> |                                            | ---> outn_i
+ vdd     ------- |                                            |
+ iref_i  ------> |             I channel (plevo)              |
+                 +--------------------------------------------+
+```
+
+| Port | Direction | Level and function |
+|---|---|---|
+| inp_i, inn_i, outp_i, outn_i | input, output | The I channel, as inp, inn, outp and outn of plevo |
+| inp_q, inn_q, outp_q, outn_q | input, output | The Q channel, the same |
+| rsel | input | Range of both channels, as in plevo |
+| iref_i, iref_q | input | Bias reference current of each channel, 10 uA flowing into the pin |
+| vcmref | input | Output common-mode reference of both channels, 1.1 V. It draws no DC current. |
+| vdd, vss | supply | Shared by both channels |
+
 ## Results
 
 The table comes from one `signoff run` of each configuration, signoff/plevo.toml (the channel, with the five
@@ -124,7 +156,7 @@ Run the channel's main bench, a 20 kHz tone in both ranges at typical:
     make sim
 
 Run every test, which is what CI does (netlists, layouts, pytest, then the whole sign-off of the drawn
-leaves, of the macro and of the channel, about 15 minutes on 8 cores):
+leaves, of the channel's macro, of the pair's macro and of the channel, about 20 minutes on 8 cores):
 
     make test
 
@@ -141,9 +173,9 @@ crossed corners and the layout of the repository are described in doc/verificati
 
 | Path | Contents |
 |---|---|
-| build/netlist/ | The leaf subcircuits written by xschem, with xschem's log, and plevo.spice, the macro's schematic |
-| build/layout/ | The drawn leaves' and the macro's GDS, the macro's LEF, and Magic's logs |
-| build/signoff/plevo/, plevo_core/, plevo_macro/ | One sign-off run each: report.json with the verdict and every figure, spec/table.md and spec/values.csv, and each bench's deck, log and post-script output by corner |
+| build/netlist/ | The leaf subcircuits written by xschem, with xschem's log, and plevo.spice and plevo_iq.spice, the two macros' schematics |
+| build/layout/ | The drawn leaves' and the two macros' GDS, the macros' LEFs, and Magic's logs |
+| build/signoff/plevo/, plevo_core/, plevo_macro/, plevo_iq/ | One sign-off run each: report.json with the verdict and every figure, spec/table.md and spec/values.csv, and each bench's deck, log and post-script output by corner |
 | build/signoff/plevo.sim.BENCH/ | A single bench run by `signoff sim`, and the model runs of the long records |
 | build/signoff/plevo.crossed/ | The runs of `make crossed` at the crossed corners |
 | build/model/ | The compiled model, plevo.osdi |

@@ -102,7 +102,8 @@ Every figure of the channel is simulated in ngspice with the five leaves extract
 Typ is the value at tt. Min and max are the least and greatest values over the corners that the row runs,
 and for a mismatch row they are the edges of its samples' statistic. A dash in the Typ column marks a row
 with no single value at tt. The limit is the specification's. Rows 1 to 5 of the specification, the
-toggle's VCE and the supply current are also simulated on the macro extracted flat (Drawn macro).
+toggle's VCE and the supply current are also simulated on the macro extracted flat (Drawn macro). The rows
+of the I/Q pair, whose names begin with iq_, are given in the I/Q pair section.
 
 <!-- BEGIN generated: run -->
 
@@ -291,6 +292,63 @@ The pin positions are the centres of the pins' shapes in the macro's LEF, measur
 
 *Layout of the macro plevo*
 
+## I/Q pair
+
+The radar's mixer has quadrature outputs, so Plevo is also supplied as a matched pair of channels, I and
+Q, in one macro, plevo_iq. The pair contains two plevo channels and no device of its own. Both channels
+share rsel, vcmref, vdd and vss, so they change range on the same rsel edge, and each has its own iref,
+inputs and outputs. Each channel works as described above for plevo. The pair adds the match of I and Q
+over mismatch, the range change of both channels from one pin, and the isolation of one channel from an
+overload of the other.
+
+| Pin | Direction | Function |
+|---|---|---|
+| inp_i, inn_i | input | Mixer current inputs of the I channel, as inp and inn of plevo |
+| outp_i, outn_i | output | Differential output of the I channel, as outp and outn of plevo |
+| inp_q, inn_q | input | Mixer current inputs of the Q channel |
+| outp_q, outn_q | output | Differential output of the Q channel |
+| rsel | input | Range of both channels, as rsel of plevo |
+| iref_i, iref_q | input | Bias reference of each channel, 10 uA flowing into each pin |
+| vcmref | input | Output common-mode reference of both channels. It draws no DC current. |
+| vdd | supply | Supply of both channels |
+| vss | supply | Ground of both channels |
+
+The match rows give I less Q, the transimpedance at 100 kHz and its phase at 1 MHz, over fixed-seed
+mismatch samples of the pair in each range. Row iq_phase_drawn gives the phase difference of the pair
+extracted from its layout, where the channels are identical and only the wiring differs. Rows
+iq_isolation_high and iq_isolation_low hold the change of the Q output while the I channel is overloaded
+to 12 times its full scale, which reaches Q through the shared vcmref.
+
+The Q channel is the I macro mirrored about the pair's centre line, and the two are abutted top to top on
+a shared vdd ring. To keep the match that the rows give, place the pair as follows:
+
+- Place the pair as drawn, as one block from its GDS and its LEF. Do not rotate or mirror one channel
+  relative to the other, and do not replace the pair with two separately placed plevo macros.
+- Bring the mixer's I and Q outputs in on the left edge, with routes of equal length to the two channels'
+  inputs. Because Q is mirrored, its inputs and outputs lie in the opposite order to those of I, as the
+  pin table below shows. A longer route loads one channel with more capacitance and moves its phase near
+  the band edge.
+- Feed vcmref from one reference buffer. The testbenches feed it through 1 kOhm, the output resistance of
+  such a buffer, and the isolation rows are judged there. A buffer of higher output resistance couples an
+  overload of one channel more strongly into the other.
+- Drive rsel from one pin. It drives the range buffers of both channels, so its edge is slower than that
+  of a single channel, and the pair's toggle rows are judged on that edge.
+- rsel (Metal2) and vcmref (Metal5) leave the right edge at the centre line, so both channels see the
+  same length to each. Connect them there, each on its own metal.
+- Connect vdd and vss where the pair's LEF places their pins. The vdd ring is shared by both channels, and
+  the pair has one vdd pin and one vss pin for both.
+
+The size, checks and pins of the pair below come from its own sign-off run, and the rows from the runs
+named in each row.
+
+<!-- BEGIN generated: pair -->
+
+<!-- END generated: pair -->
+
+![Layout of the I/Q pair plevo_iq](layout_plevo_iq.png)
+
+*Layout of the I/Q pair plevo_iq*
+
 ## Plots
 
 <!-- BEGIN generated: plots -->
@@ -367,8 +425,9 @@ run are given below.
 ## Regenerating the tables and plots
 
 `make datasheet` regenerates every table and plot of this datasheet from the last sign-off run. It runs no
-simulation, so you must first run the sign-off of all three configurations (`make signoff`). It reads
-build/signoff/plevo, build/signoff/plevo_core, build/signoff/plevo_macro and the macro's LEF, rewrites only the generated sections between their
+simulation, so you must first run the sign-off of all four configurations (`make signoff`). It reads
+build/signoff/plevo, build/signoff/plevo_core, build/signoff/plevo_macro and build/signoff/plevo_iq, and
+the LEFs of the channel's macro and the pair, rewrites only the generated sections between their
 marker comments, and writes the plots into doc/plots. It fails, naming what is missing, when a run, file,
 report section or printed figure is absent, and when the runs' inputs differ from the working tree. For a
 development draft from older runs, call `python3 doc/datasheet.py --draft`, which marks every table and
