@@ -78,11 +78,12 @@ schematic, use the symbol xschem/plevo_iq.sym.
 
 ## Results
 
-The table comes from one `signoff run` of each configuration, signoff/plevo.toml (the channel, with the five
-leaves extracted), signoff/plevo_core.toml (one row on each drawn leaf) and signoff/plevo_macro.toml (the
-macro extracted flat), all on commit 9d9828b on 2026-12-20, run by `make signoff`. Each run ends in
-SIGNOFF PASS. The schematic column is from `signoff sim signoff/plevo.toml noise ac loop toggle mc
---schematic` on commit 9390e11, whose schematics and benches are those of commit 9d9828b. Each figure is the worst over
+The tables come from one `signoff run` of each configuration, signoff/plevo.toml (the channel, with the
+five leaves extracted), signoff/plevo_core.toml (one row on each drawn leaf), signoff/plevo_macro.toml (the
+macro extracted flat) and signoff/plevo_iq.toml (the pair extracted flat), all on commit fbc83df on
+2026-12-20, run by `make signoff`. Each run ends in SIGNOFF PASS. The schematic column is from `signoff sim
+signoff/plevo.toml noise ac loop toggle mc --schematic` on commit 9390e11, whose leaf schematics and channel
+benches are those of commit fbc83df. Each figure is the worst over
 the corners that the row runs. The corners are tt (1.8 V, 27 C), ss_cold and ss_hot (ss, 1.62 V, -20 C and
 85 C), and ff_cold and ff_hot (ff, 1.98 V, -20 C and 85 C). The datasheet, doc/datasheet.md, gives the
 least, typical and greatest figure of every row from the same runs.
@@ -128,6 +129,28 @@ least, typical and greatest figure of every row from the same runs.
 (1) Schematic ff_hot, extracted leaves ss_cold, macro ss_cold. (2) Schematic ff_cold, extracted leaves
 ss_hot, macro ff_cold. The settling errors are of order 1e-7 % against a 1 % limit, so which corner is
 worst carries little meaning.
+
+The pair's own rows come from the same runs: the mismatch, toggle and isolation rows from the channel's
+configuration on the five leaves extracted, and iq_phase_drawn from the pair's configuration on the pair
+extracted flat. Each mismatch row gives the outer edges of the interval from the mean less 3 sigma to the
+mean plus 3 sigma, over 30 fixed-seed samples at tt, ss_cold and ss_hot.
+
+| Row | Limit | Figure | Where |
+|---|---|---|---|
+| iq_gain_high, I less Q transimpedance at 100 kHz, high range | within 0.1 dB | -0.051 to +0.044 dB | ss_hot |
+| iq_gain_low, I less Q transimpedance at 100 kHz, low range | within 0.1 dB | -0.064 to +0.059 dB | ss_cold |
+| iq_phase_high, I less Q phase at 1 MHz, high range | within 1 deg | -0.373 to +0.429 deg | ss_hot |
+| iq_phase_low, I less Q phase at 1 MHz, low range | within 1 deg | -0.279 to +0.304 deg | ss_hot |
+| iq_phase_drawn, I less Q phase at 1 MHz on the extracted pair, larger range | within 0.2 deg | 1.2e-6 deg | ff_hot |
+| iq_settle_up_i, iq_settle_up_q, error 5 us after the low-to-high toggle | at most 1 % | 3.4e-4 %, 3.4e-4 % | ff_hot |
+| iq_settle_down_i, iq_settle_down_q, error 5 us after the high-to-low toggle | at most 1 % | 0.0115 %, 0.0115 % | ss_cold |
+| iq_vce_toggle, largest npn VCE of either channel through both toggles | at most 1.5 V | 0.976 V | ff_cold |
+| iq_isolation_high, change of Q (4 uA) during a 96 uA pulse into I | at most 1 % | 0.028 % | ff_hot |
+| iq_isolation_low, change of Q (4 uA) during a 960 uA pulse into I | at most 1 % | 0.393 % | tt |
+
+The Q channel is the I macro mirrored, so the extracted pair's wiring is the same in both channels and
+iq_phase_drawn reads only numerical noise. The pair is 272 by 424 um (115,328 um2), and its LEF passes
+signoff's checks with every pin on its edges (datasheet, I/Q pair).
 
 Every run passed DRC, LVS and extraction of each drawn cell and caught each planted fault. The macro is
 272 by 213.5 um (58,072 um2), against the plan's estimate of 0.03 mm2, because the drawn leaves alone take

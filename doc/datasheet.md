@@ -107,7 +107,7 @@ of the I/Q pair, whose names begin with iq_, are given in the I/Q pair section.
 
 <!-- BEGIN generated: run -->
 
-The tables and plots of this datasheet come from the sign-off runs of the configurations plevo (written on 2026-12-20, verdict SIGNOFF PASS), plevo_core (written on 2026-12-20, verdict SIGNOFF PASS) and plevo_macro (written on 2026-12-20, verdict SIGNOFF PASS), on commit 9d9828b.
+The tables and plots of this datasheet come from the sign-off runs of the configurations plevo (written on 2026-12-20, verdict SIGNOFF PASS), plevo_core (written on 2026-12-20, verdict SIGNOFF PASS), plevo_macro (written on 2026-12-20, verdict SIGNOFF PASS) and plevo_iq (written on 2026-12-20, verdict SIGNOFF PASS), on commit fbc83df.
 
 | Corner | Process | vdd | Temperature | Resistors, capacitors, HBT |
 |---|---|---|---|---|
@@ -266,7 +266,7 @@ The macro plevo is 272 um wide and 213.5 um high (58072 um2). DRC: no violation.
 | iref | input | Metal3 | 0.50 | 12.61 | left |
 | vcmref | input | Metal3 | 126.69 | 0.50 | bottom |
 | vdd | inout | Metal4 | 1.50 | 104.00 | left |
-| vss | inout | Metal4 | 5.50 | 104.00 | inside |
+| vss | inout | Metal5 | 0.50 | 84.00 | left |
 
 The pin positions are the centres of the pins' shapes in the macro's LEF, measured from the macro's lower left corner. The rows below are simulated on the macro extracted flat, so the top-level wiring counts.
 
@@ -343,6 +343,59 @@ named in each row.
 
 <!-- BEGIN generated: pair -->
 
+The macro plevo_iq is 272 um wide and 424 um high (115328 um2). DRC: no violation. LVS: 144 devices and 14 ports match. LEF: 0 pieces of metal under no PIN or OBS, 14 pins, 272 by 424 um.
+
+| Pin | Direction | Layer | x (um) | y (um) | Edge |
+|---|---|---|---|---|---|
+| inp_i | input | Metal3 | 0.50 | 144.50 | left |
+| inn_i | input | Metal3 | 0.50 | 182.50 | left |
+| outp_i | output | Metal3 | 271.50 | 171.50 | right |
+| outn_i | output | Metal3 | 271.50 | 155.50 | right |
+| inp_q | input | Metal3 | 0.50 | 279.50 | left |
+| inn_q | input | Metal3 | 0.50 | 241.50 | left |
+| outp_q | output | Metal3 | 271.50 | 252.50 | right |
+| outn_q | output | Metal3 | 271.50 | 268.50 | right |
+| rsel | input | Metal2 | 271.50 | 212.00 | right |
+| iref_i | input | Metal3 | 0.50 | 12.61 | left |
+| iref_q | input | Metal3 | 0.50 | 411.39 | left |
+| vcmref | input | Metal5 | 271.50 | 212.00 | right |
+| vdd | inout | Metal4 | 1.50 | 104.00 | left |
+| vss | inout | Metal5 | 0.50 | 212.00 | left |
+
+The pin positions are the centres of the pins' shapes in the macro's LEF, measured from the macro's lower left corner.
+
+| Row | Parameter | Condition | Min | Typ | Max | Unit | Limit | Source | Run | Status |
+|---|---|---|---|---|---|---|---|---|---|---|
+| iq_gain_high | I less Q transimpedance | high range, 100 kHz, mismatch, 30 samples at tt, ss_cold and ss_hot, mean and 3 sigma | -0.05082 | - | 0.04406 | dB | -0.1 to 0.1 | extracted leaves | plevo on commit fbc83df | met |
+| iq_gain_low | I less Q transimpedance | low range, 100 kHz, mismatch, 30 samples at tt, ss_cold and ss_hot, mean and 3 sigma | -0.06356 | - | 0.05909 | dB | -0.1 to 0.1 | extracted leaves | plevo on commit fbc83df | met |
+| iq_phase_high | I less Q transimpedance phase | high range, 1 MHz, mismatch, 30 samples at tt, ss_cold and ss_hot, mean and 3 sigma | -0.3732 | - | 0.4288 | deg | -1 to 1 | extracted leaves | plevo on commit fbc83df | met |
+| iq_phase_low | I less Q transimpedance phase | low range, 1 MHz, mismatch, 30 samples at tt, ss_cold and ss_hot, mean and 3 sigma | -0.2792 | - | 0.304 | deg | -1 to 1 | extracted leaves | plevo on commit fbc83df | met |
+| iq_phase_drawn | I less Q transimpedance phase, extracted pair | 1 MHz, the larger of the two ranges with its sign | 6.28e-7 | 8.43e-7 | 1.19e-6 | deg | -0.2 to 0.2 | extracted plevo_iq | plevo_iq on commit fbc83df | met |
+| iq_settle_up_i | Settling error of I 5 us after a range change | low to high, 4 uA DC input | 1.65e-7 | 1.65e-7 | 3.39e-4 | % | at most 1 | extracted leaves | plevo on commit fbc83df | met |
+| iq_settle_down_i | Settling error of I 5 us after a range change | high to low, 4 uA DC input | 0.001773 | 0.001954 | 0.01151 | % | at most 1 | extracted leaves | plevo on commit fbc83df | met |
+| iq_settle_up_q | Settling error of Q 5 us after a range change | low to high, 4 uA DC input | 8.93e-8 | 2.49e-7 | 3.39e-4 | % | at most 1 | extracted leaves | plevo on commit fbc83df | met |
+| iq_settle_down_q | Settling error of Q 5 us after a range change | high to low, 4 uA DC input | 0.001772 | 0.001954 | 0.01151 | % | at most 1 | extracted leaves | plevo on commit fbc83df | met |
+| iq_vce_toggle | Largest npn collector-emitter voltage of either channel | both range changes, 4 uA DC input | 0.4277 | 0.6989 | 0.9761 | V | at most 1.5 | extracted leaves | plevo on commit fbc83df | met |
+| iq_isolation_high | Change of the Q output while I is overloaded | high range, 4 uA DC into Q, 96 uA pulse into I | 0.003899 | 0.01174 | 0.02797 | % | at most 1 | extracted leaves | plevo on commit fbc83df | met |
+| iq_isolation_low | Change of the Q output while I is overloaded | low range, 4 uA DC into Q, 960 uA pulse into I | 0.09675 | 0.3926 | 0.3926 | % | at most 1 | extracted leaves | plevo on commit fbc83df | met |
+
+The mismatch rows run 30 fixed-seed samples of the pair at each of their corners, and each is judged on the interval from its mean less 3 sigma to its mean plus 3 sigma, which must lie within the limit. Min and max above are the outer edges of those intervals over the corners. The run records only the two edges of each interval, so the mean and 3 sigma below are its centre and half its width.
+
+| Row | Corner | Mean | 3 sigma | Interval | Unit | Limit |
+|---|---|---|---|---|---|---|
+| iq_gain_high | tt | -0.003382 | 0.04735 | -0.05073 to 0.04396 | dB | -0.1 to 0.1 |
+| iq_gain_high | ss_cold | -0.003382 | 0.04737 | -0.05075 to 0.04399 | dB | -0.1 to 0.1 |
+| iq_gain_high | ss_hot | -0.003383 | 0.04744 | -0.05082 to 0.04406 | dB | -0.1 to 0.1 |
+| iq_gain_low | tt | -0.00239 | 0.05801 | -0.0604 to 0.05562 | dB | -0.1 to 0.1 |
+| iq_gain_low | ss_cold | -0.002232 | 0.06133 | -0.06356 to 0.05909 | dB | -0.1 to 0.1 |
+| iq_gain_low | ss_hot | -0.002405 | 0.05816 | -0.06057 to 0.05576 | dB | -0.1 to 0.1 |
+| iq_phase_high | tt | 0.02379 | 0.3424 | -0.3186 to 0.3662 | deg | -1 to 1 |
+| iq_phase_high | ss_cold | 0.02542 | 0.354 | -0.3286 to 0.3795 | deg | -1 to 1 |
+| iq_phase_high | ss_hot | 0.02782 | 0.401 | -0.3732 to 0.4288 | deg | -1 to 1 |
+| iq_phase_low | tt | 0.01096 | 0.2489 | -0.2379 to 0.2598 | deg | -1 to 1 |
+| iq_phase_low | ss_cold | 0.01093 | 0.243 | -0.232 to 0.2539 | deg | -1 to 1 |
+| iq_phase_low | ss_hot | 0.01241 | 0.2916 | -0.2792 to 0.304 | deg | -1 to 1 |
+
 <!-- END generated: pair -->
 
 ![Layout of the I/Q pair plevo_iq](layout_plevo_iq.png)
@@ -355,19 +408,19 @@ named in each row.
 
 ![Differential transimpedance of each range at tt, ss_hot, ff_cold (ac bench)](plots/transimpedance.png)
 
-*Differential transimpedance of each range at tt, ss_hot, ff_cold (ac bench), from the plevo run on commit 9d9828b.*
+*Differential transimpedance of each range at tt, ss_hot, ff_cold (ac bench), from the plevo run on commit fbc83df.*
 
 ![Input-referred current noise of each range at tt, ss_hot, ff_cold, source resistance noiseless (noise bench)](plots/noise.png)
 
-*Input-referred current noise of each range at tt, ss_hot, ff_cold, source resistance noiseless (noise bench), from the plevo run on commit 9d9828b.*
+*Input-referred current noise of each range at tt, ss_hot, ff_cold, source resistance noiseless (noise bench), from the plevo run on commit fbc83df.*
 
 ![Range change with a 4 uA DC input, low to high at 10 us and back at 20 us, at tt (toggle bench)](plots/toggle.png)
 
-*Range change with a 4 uA DC input, low to high at 10 us and back at 20 us, at tt (toggle bench), from the plevo run on commit 9d9828b.*
+*Range change with a 4 uA DC input, low to high at 10 us and back at 20 us, at tt (toggle bench), from the plevo run on commit fbc83df.*
 
 ![Every start-up sequence with a 4 uA DC input at tt, the supply ramped over the first 10 us (startup bench)](plots/startup.png)
 
-*Every start-up sequence with a 4 uA DC input at tt, the supply ramped over the first 10 us (startup bench), from the plevo run on commit 9d9828b.*
+*Every start-up sequence with a 4 uA DC input at tt, the supply ramped over the first 10 us (startup bench), from the plevo run on commit fbc83df.*
 
 <!-- END generated: plots -->
 
