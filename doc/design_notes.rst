@@ -462,10 +462,11 @@ conductance in the channel. The stall at x_ss_cold_hv stays in the crossed recor
 The next step is in the circuit rather than the simulator: a weak pull-down that holds nb at vss while
 iref is absent, so that the bias does not start from a node that floats on leakage.
 
-The crossed record on commit 9d9828b, with every leaf drawn, has every other bench complete and every
-row met at every crossing. Its least margins are pm_dm_low 69.9 degrees at x_ss_cold_fp, bw_high 2.75 MHz
-at x_ff_hot_sp and noise_1k 1.08 pA/rtHz at x_ss_hot_fp, and no run fell back to a transient operating
-point.
+The crossed record on commit 0eff9df, with every leaf drawn and the pair's toggle and isolation benches
+added, has every other bench complete and every row met at every crossing. Its least margins are pm_dm_low
+69.9 degrees at x_ss_cold_fp, bw_high 2.75 MHz at x_ff_hot_sp and noise_1k 1.08 pA/rtHz at x_ss_hot_fp.
+The pair's worst are iq_vce_toggle 0.969 V at x_ff_cold_sp and iq_isolation_low 0.348 % at x_ss_cold_hv.
+No run fell back to a transient operating point.
 The figures at the locked corners are in the README's results table.
 
 The output common mode moved with the re-centred CMFB tail
