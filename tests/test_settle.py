@@ -6,6 +6,8 @@ import pytest
 from plevo_meas.settle import (
     STARTUP_CHANNELS,
     check_transimpedance,
+    iq_isolation,
+    iq_toggle,
     settling_error,
     startup,
     toggle,
@@ -190,3 +192,71 @@ def test_startup_missing_column_fails(tmp_path, monkeypatch, capsys):
     np.savetxt(tmp_path / "startup_collectors.txt", table[:, :-1])
     with pytest.raises(MeasurementError, match="columns"):
         run_startup(tmp_path, monkeypatch, capsys)
+
+
+def iq_toggle_file(folder, q_lag=1.0):
+    """Pair toggled with I settling at tau 1 us and Q at tau q_lag us, and Q's collector peaking at 22 us."""
+    time = np.linspace(0, 26e-6, 2601)
+    outputs = []
+    for tau in (1e-6, q_lag * 1e-6):
+        toggled = np.where(time < 10e-6, 0.02, 0.2 - 0.18 * np.exp(-(time - 10e-6) / tau))
+        outputs.append(np.where(time < 20e-6, toggled, 0.02 + 0.18 * np.exp(-(time - 20e-6) / tau)))
+    high = np.full_like(time, 0.2)
+    low = np.full_like(time, 0.02)
+    tail = np.full_like(time, 0.45)
+    flat = np.full_like(time, 1.0)
+    peak = np.where(np.abs(time - 22e-6) < 0.1e-6, 1.4, 1.0)
+    np.savetxt(folder / "iq_toggle.txt",
+               np.column_stack([time, *outputs, high, low, flat, flat, tail, flat, peak, tail]))
+
+
+def test_iq_toggle_gives_each_channel(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_IDC", "4e-6")
+    iq_toggle_file(tmp_path, q_lag=2.0)
+    iq_toggle(tmp_path)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(printed["err_up_i"]) == pytest.approx(0.18 * np.exp(-5) / 0.2 * 100, rel=1e-3)
+    assert float(printed["err_up_q"]) == pytest.approx(0.18 * np.exp(-2.5) / 0.2 * 100, rel=1e-3)
+    assert float(printed["err_down_q"]) == pytest.approx(0.18 * np.exp(-2.5) / 0.02 * 100, rel=1e-3)
+    assert float(printed["vce_max"]) == pytest.approx(0.95)
+
+
+def test_iq_toggle_missing_column_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_IDC", "4e-6")
+    np.savetxt(tmp_path / "iq_toggle.txt", np.zeros((3, 8)))
+    with pytest.raises(MeasurementError, match="columns"):
+        iq_toggle(tmp_path)
+
+
+def iq_isolation_files(folder, disturbance=0.001, skip=None):
+    """Both ranges, with Q stepped by a known fraction of its value from 6 to 8 us and the reference by 10 mV."""
+    time = np.linspace(0, 25e-6, 2501)
+    for name, ohms in (("high", 50e3), ("low", 5e3)):
+        if name == skip:
+            continue
+        rest = 4e-6 * ohms
+        quiet = np.where((time > 6e-6) & (time < 8e-6), rest * (1 + disturbance), rest)
+        overloaded = np.where((time > 5e-6) & (time < 10e-6), 1.9, rest)
+        reference = np.where((time > 5e-6) & (time < 10e-6), 1.11, 1.1)
+        flat = np.full_like(time, 1.0)
+        tail = np.full_like(time, 0.4)
+        np.savetxt(folder / f"iq_isolation_{name}.txt",
+                   np.column_stack([time, overloaded, quiet, reference, flat, flat, tail, flat, flat, tail]))
+
+
+def test_iq_isolation_figures(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_IDC", "4e-6")
+    iq_isolation_files(tmp_path, disturbance=0.002)
+    iq_isolation(tmp_path)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(printed["q_disturbance_high"]) == pytest.approx(0.2, rel=1e-3)
+    assert float(printed["q_disturbance_low"]) == pytest.approx(0.2, rel=1e-3)
+    assert float(printed["vcmref_step_high"]) == pytest.approx(10.0, rel=1e-3)
+    assert float(printed["vce_max"]) == pytest.approx(0.6)
+
+
+def test_iq_isolation_without_the_low_range_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_IDC", "4e-6")
+    iq_isolation_files(tmp_path, skip="low")
+    with pytest.raises(MeasurementError, match="iq_isolation_low.txt: no such file"):
+        iq_isolation(tmp_path)
