@@ -8,7 +8,7 @@ first-cut channel, its netlists, benches, measurement code, waveforms and operat
 the clip bench's runs on the channel with the drawn core. R25 to R33 come from a reading of the
 signed-off channel and of the plan for the drawn channel, the I/Q pair and power-down, by one reviewer
 who had no part in it and recomputed the figures from the PDK's models and the channel's Monte Carlo
-runs. The table gives each failing case, its
+runs. R34 comes from the drawn pair's sign-off run. The table gives each failing case, its
 severity, the fix carried into the design and the bench or sign-off row that covers it.
 
 .. list-table::
@@ -192,7 +192,8 @@ severity, the fix carried into the design and the bench or sign-off row that cov
        and Rlo is drawn 2 um wide and 19.34 um long. The spread fell to 0.126 and 0.144 degrees and 0.013
        dB (record of attempts).
      - stretch rows phase_high_sigma, phase_low_sigma and zt_low_sigma (ac deck, 30 samples at ss_cold and
-       ss_hot)
+       ss_hot), and the pair's own rows iq_gain_high, iq_gain_low, iq_phase_high and iq_phase_low (iq deck,
+       30 samples at tt, ss_cold and ss_hot)
    * - R26
      - Power-down with en low at ff_hot. With every current source off the weak pull-downs hold the
        collectors near 0.95 V, so the output PMOS drives each output to vdd through Rf into the source.

@@ -4,7 +4,9 @@ Plevo is the baseband receive channel of a wearable vital-sign radar on IHP SG13
 differential transimpedance amplifier that turns the current output of a Gilbert-cell mixer into a
 differential voltage for the ADC. The rsel pin selects 50 kOhm (high range) or 5 kOhm (low range). The
 op-amp has an npn13G2 input pair for its low 1/f noise, eight units a side in a common-centroid array,
-followed by sg13_hv CMOS. Every MOS device is sg13_hv because the supply runs from 1.62 to 1.98 V.
+followed by sg13_hv CMOS. Every MOS device is sg13_hv because the supply runs from 1.62 to 1.98 V. Plevo
+comes as one channel, plevo, and as a matched pair of channels for the mixer's I and Q outputs, plevo_iq,
+which is described after the channel.
 
 ```
             +----------------- plevo_feedback -----------------+
