@@ -53,10 +53,12 @@ isignal9 inn9 inp9 dc {idc}
 isignal10 inn10 inp10 dc {idc}
 isignal11 inn11 inp11 dc {idc}
 
-* A gmin of 1e-11 S, not ngspice's 1e-12 S: with every leaf extracted the channel whose references arrive
-* 20 us late stopped at tt with "timestep too small" as its iref ramped up from zero (design notes, Start-up
-* stalled with every leaf extracted)
-.option gmin=1e-11
+* A charge tolerance of 1e-16 C, not ngspice's 1e-14 C. The step control lets each charge err by the relative
+* tolerance times the larger of the charge and the charge tolerance. An npn unit's junctions, a few fF at
+* under a volt, hold less than 1e-14 C, so while a channel's iref ramps up from zero their allowed error was
+* large beside them; the likely result was the "timestep too small" stop at -20 C and 1.98 V. With 1e-16 C
+* every locked and crossed corner completes (design notes, Start-up stalled with every leaf extracted).
+.option chgtol=1e-16
 
 .control
 set wr_singlescale

@@ -457,13 +457,38 @@ stalled another, always in a channel whose iref ramps up from zero:
 - a 1e9 Ohm shunt alone, or 100 Newton iterations a time point (itl4) with or without the gmin: stalls at
   tt or x_ss_cold_hv.
 
-The startup deck keeps the gmin of 1e-11 S, which adds 10 pS across each junction, far below any
-conductance in the channel. The stall at x_ss_cold_hv stays in the crossed record and on the pending list.
-The next step is in the circuit rather than the simulator: a weak pull-down that holds nb at vss while
-iref is absent, so that the bias does not start from a node that floats on leakage.
+The startup deck kept the gmin of 1e-11 S, and the stall at x_ss_cold_hv stayed in the crossed record
+and on the pending list, with a weak pull-down on nb as the planned mend. Three more attempts followed, each
+on the decks of that run folder (crossed run on commit 0eff9df, whose circuit is unchanged since), run by
+hand with one ngspice thread:
+
+- **A pull-down on nb.** A resistor of 5 MOhm or 20 MOhm from nb to vss in the extracted bias cell, so that
+  nb starts at vss. The run still stopped, at 20.38 us and 20.30 us against 20.27 us without it, at the
+  same npn unit. A floating nb is therefore not the cause, and the circuit keeps no pull-down.
+- **The late channel alone.** A deck with only that channel, its sources and the same options stopped at
+  the same point in 3 s rather than 5 minutes, which made a screen possible. Before its iref arrives the
+  channel has no bias and no reference: its outputs drift towards vdd, the inputs follow through Rf to
+  about 1 V, and the emitter node floats at 0.64 V, above the collector of Q2 (0.59 V). The stop came
+  while the tail turned on and pulled the emitters down through that state. In the one-channel deck at
+  x_ss_cold_hv, x_ff_cold_sp, tt and ss_cold, with gmin 1e-12 and 1e-11 S, selft=0 restored or not,
+  gmin 1e-10 S, a gear order of 2, itl4 of 50, vntol 1e-7 and the trapezoidal method each passed some
+  cases and stopped in others. Two settings passed every case: a charge tolerance (chgtol) of 1e-16 C in
+  place of 1e-14 C, and a truncation-error factor (trtol) of 1 in place of 7. Both tighten the step
+  control; neither loosens a tolerance.
+- **Charge tolerance in the whole deck.** The full startup deck with chgtol 1e-16 C, first beside the gmin
+  of 1e-11 S and then alone with ngspice's gmin, completed at all eleven corners, the five locked and the
+  six crossed. The step control lets each charge err by the relative tolerance times the larger of the
+  charge and chgtol, and an npn unit's junctions hold less than 1e-14 C, so the default let their error
+  grow large beside them. The run at tt took 209 s against 245 s with the gmin alone.
+
+The startup deck now sets chgtol to 1e-16 C and ngspice's own gmin. From the hand runs, read by the
+bench's own post-processing, x_ss_cold_hv gives vce_max 1.2366 V, a differential error of 3.5e-7 % and a
+common-mode error of 0.99 mV, and the locked corners' figures match the sign-off run on commit fbc83df
+(vce_max 1.1298 V at tt in both, 1.3755 V at ss_cold against 1.376 V). The stall is off the pending list.
+The crossed record after the change is described under Crossed corners.
 
 The crossed record on commit 0eff9df, with every leaf drawn and the pair's toggle and isolation benches
-added, has every other bench complete and every row met at every crossing. Its least margins are pm_dm_low
+added, had every other bench complete and every row met at every crossing. Its least margins are pm_dm_low
 69.9 degrees at x_ss_cold_fp, bw_high 2.75 MHz at x_ff_hot_sp and noise_1k 1.08 pA/rtHz at x_ss_hot_fp.
 The pair's worst are iq_vce_toggle 0.969 V at x_ff_cold_sp and iq_isolation_low 0.348 % at x_ss_cold_hv.
 No run fell back to a transient operating point.

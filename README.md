@@ -161,8 +161,7 @@ Every run passed DRC, LVS and extraction of each drawn cell and caught each plan
 
 Note that signoff's extraction drops the instance parameter selft=0 from the npn13G2 units, so every run
 on extracted cells simulates the PDK's self-heating network. This stays on the pending list, which CI
-prints, with the low range's output beyond about twice full scale and a start-up stall of the simulator
-at one crossed corner outside the locked ones (design notes, Start-up stalled with every leaf extracted).
+prints, with the low range's output beyond about twice full scale.
 
 ## Quick start
 
