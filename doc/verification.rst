@@ -147,9 +147,11 @@ Crossed corners
 ``make crossed`` runs the short benches of every block once, outside CI, at six crossings beyond the locked
 corners: slow silicon at -20 C and 1.98 V, fast silicon at 85 C and 1.62 V, and the resistors and
 capacitors at the corner opposite to the transistors, cold and hot. The crossings are in
-benches/crossed.toml, a configuration for ``signoff sim`` that adds them to the channel's, and the record is
-doc/records/crossed.txt (about 10 minutes). The design notes (Crossed corners) say what failed there and
-how it was mended.
+benches/crossed_corners.toml. Three configurations for ``signoff sim`` add them to the channel's
+(crossed.toml: the leaves' short benches on the extracted leaves), the macro's (crossed_macro.toml: its
+noise, ac, loop, toggle and supply benches on the macro extracted whole) and the pair's (crossed_iq.toml:
+its iq bench on the pair extracted whole). The record is doc/records/crossed.txt. The design notes
+(Crossed corners) say what failed there and how it was mended.
 
 Repository
 ----------
@@ -172,8 +174,8 @@ Repository
        that Magic leaves out, and the picture renderer. ``make layout`` builds the GDS and the two macros' LEFs,
        ``make pictures`` the PNGs in doc/.
    * - benches/
-     - One ngspice deck for each bench, with the channel's and the pair's fixtures, and crossed.toml, the crossed corners for
-       ``make crossed``.
+     - One ngspice deck for each bench, with the channel's and the pair's fixtures, and the crossed corners
+       with their three configurations for ``make crossed``.
    * - model/plevo.va
      - The Verilog-A model of the channel. ``make model`` compiles it with OpenVAF into build/model.
    * - plevo_meas/

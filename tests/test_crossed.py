@@ -1,6 +1,11 @@
 """Tests of the crossed-corner record's reading of signoff's output."""
 
-from plevo_meas.crossed import parse
+import tomllib
+from pathlib import Path
+
+from plevo_meas.crossed import CORNERS, PARTS, parse
+
+ROOT = Path(__file__).resolve().parent.parent
 
 OUTPUT = """\
 supply x_ss_cold_hv: supply_amps=-0.00035325, idd=0.35325
@@ -30,3 +35,15 @@ def test_parse_ignores_other_corners_and_benches():
     figures, rows, failed = parse(OUTPUT, ["supply"], ["x_ff_hot_sp"])
     assert figures == [] and failed == []
     assert len(rows) == 2
+
+
+def test_each_part_includes_the_crossed_corners_and_names_benches_of_its_configuration():
+    for part in PARTS:
+        with open(ROOT / part.configuration, "rb") as handle:
+            included = tomllib.load(handle)["include"]
+        assert CORNERS in included
+        benches = set()
+        for name in included:
+            with open(ROOT / name, "rb") as handle:
+                benches |= {bench["name"] for bench in tomllib.load(handle).get("bench", [])}
+        assert set(part.benches) <= benches, part.name

@@ -201,6 +201,6 @@ crossed corners and the layout of the repository are described in doc/verificati
 | build/layout/ | The drawn leaves' and the two macros' GDS, the macros' LEFs, and Magic's logs |
 | build/signoff/plevo/, plevo_core/, plevo_macro/, plevo_iq/ | One sign-off run each: report.json with the verdict and every figure, spec/table.md and spec/values.csv, and each bench's deck, log and post-script output by corner |
 | build/signoff/plevo.sim.BENCH/ | A single bench run by `signoff sim`, and the model runs of the long records |
-| build/signoff/plevo.crossed/ | The runs of `make crossed` at the crossed corners |
+| build/signoff/*.crossed/ | The runs of `make crossed` at the crossed corners, one folder a configuration |
 | build/model/ | The compiled model, plevo.osdi |
 | doc/records/ | The long records and the crossed-corner record, each with its command, date and commit |
