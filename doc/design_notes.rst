@@ -481,10 +481,11 @@ hand with one ngspice thread:
   charge and chgtol, and an npn unit's junctions hold less than 1e-14 C, so the default let their error
   grow large beside them. The run at tt took 209 s against 245 s with the gmin alone.
 
-The startup deck now sets chgtol to 1e-16 C and ngspice's own gmin. From the hand runs, read by the
-bench's own post-processing, x_ss_cold_hv gives vce_max 1.2366 V, a differential error of 3.5e-7 % and a
-common-mode error of 0.99 mV, and the locked corners' figures match the sign-off run on commit fbc83df
-(vce_max 1.1298 V at tt in both, 1.3755 V at ss_cold against 1.376 V). The stall is off the pending list.
+The startup deck now sets chgtol to 1e-16 C and ngspice's own gmin. At x_ss_cold_hv, ``signoff sim`` of
+the crossed configuration on commit 7666aa7 meets the three start-up rows: vce_max 1.2366 V, a differential
+error of 4.5e-7 % and a common-mode error of 0.99 mV. At the locked corners the hand runs, read by the
+bench's own post-processing, match the sign-off run on commit fbc83df (vce_max 1.1298 V at tt in both,
+1.3755 V at ss_cold against 1.376 V). The stall is off the pending list.
 The crossed record after the change is described under Crossed corners.
 
 The crossed record on commit 0eff9df, with every leaf drawn and the pair's toggle and isolation benches
