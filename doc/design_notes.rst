@@ -370,6 +370,17 @@ The two own rows model_high_ss_high_supply and model_low_ss_high_supply now hold
 -20 C and 1.98 V. The crossings of resistors and capacitors against transistors need a corner that the
 locked table does not have, so they stay in the crossed record.
 
+The record on commit 15a4c0d, after the start-up deck's charge tolerance was set (Start-up stalled with
+every leaf extracted), also runs the drawn macro's five benches on the macro extracted whole and the drawn
+pair's iq bench on the pair extracted whole. Every run at every crossing completed, with no transient
+operating point, and every row was met:
+
+- the channel's start-up at x_ss_cold_hv, which had stopped before: vce_max 1.2366 V, common-mode error
+  0.99 mV; the largest vce_startup is 1.2736 V at x_ff_cold_sp;
+- the macro's least margins: macro_pm_dm_low 69.7 degrees at x_ss_cold_fp and macro_bw_high 2.75 MHz at
+  x_ff_hot_sp, within 0.3 degrees and 0.01 MHz of the channel on the extracted leaves;
+- the drawn pair: iq_phase_drawn at most 1.2e-6 degrees, numerical noise, as at the locked corners.
+
 The bias master's drain missed its diode connection
 ---------------------------------------------------
 
