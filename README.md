@@ -82,10 +82,10 @@ schematic, use the symbol xschem/plevo_iq.sym.
 
 The tables come from one `signoff run` of each configuration, signoff/plevo.toml (the channel, with the
 five leaves extracted), signoff/plevo_core.toml (one row on each drawn leaf), signoff/plevo_macro.toml (the
-macro extracted flat) and signoff/plevo_iq.toml (the pair extracted flat), all on commit fbc83df on
+macro extracted flat) and signoff/plevo_iq.toml (the pair extracted flat), all on commit 1ddffa6 on
 2026-12-20, run by `make signoff`. Each run ends in SIGNOFF PASS. The schematic column is from `signoff sim
-signoff/plevo.toml noise ac loop toggle mc --schematic` on commit 9390e11, whose leaf schematics and channel
-benches are those of commit fbc83df. Each figure is the worst over
+signoff/plevo.toml noise ac loop toggle mc --schematic` on commit 9390e11, whose leaf schematics and
+those five benches are those of commit 1ddffa6. Each figure is the worst over
 the corners that the row runs. The corners are tt (1.8 V, 27 C), ss_cold and ss_hot (ss, 1.62 V, -20 C and
 85 C), and ff_cold and ff_hot (ff, 1.98 V, -20 C and 85 C). The datasheet, doc/datasheet.md, gives the
 least, typical and greatest figure of every row from the same runs.
@@ -106,9 +106,9 @@ least, typical and greatest figure of every row from the same runs.
 | mc_yield, share of 30 samples meeting rows 2 and 3 | at least 29 of 30 | 30 of 30 | 30 of 30 | | ss_cold, ss_hot |
 | idd, supply current | at most 1.2 mA | | 0.355 mA | 0.355 mA | tt |
 | vce_toggle, largest npn VCE through both toggles | at most 1.5 V | 0.953 V | 0.940 V | 0.939 V | ff_cold |
-| vce_startup, largest npn VCE through every start-up case | at most 1.5 V | | 1.376 V | | ss_cold |
+| vce_startup, largest npn VCE through every start-up case | at most 1.5 V | | 1.375 V | | ss_cold |
 | tail_saturation, tail VDS less its saturation voltage | at least 0 mV | | 231 mV | | ss_cold |
-| startup_vod, output error 20 us after valid references | at most 1 % | | 5.1e-7 % | | ff_cold |
+| startup_vod, output error 20 us after valid references | at most 1 % | | 6.9e-7 % | | tt |
 | startup_vocm, common mode against 1.1 V | at most 25 mV | | 4.9 mV | | ff_cold |
 | function_high_tt, 20 kHz tone gain, high range | within 0.5 dB | | -0.002 dB | | tt |
 | function_low_tt, 20 kHz tone gain, low range | within 0.5 dB | | +0.010 dB | | tt |

@@ -107,7 +107,7 @@ of the I/Q pair, whose names begin with iq_, are given in the I/Q pair section.
 
 <!-- BEGIN generated: run -->
 
-The tables and plots of this datasheet come from the sign-off runs of the configurations plevo (written on 2026-12-20, verdict SIGNOFF PASS), plevo_core (written on 2026-12-20, verdict SIGNOFF PASS), plevo_macro (written on 2026-12-20, verdict SIGNOFF PASS) and plevo_iq (written on 2026-12-20, verdict SIGNOFF PASS), on commit fbc83df.
+The tables and plots of this datasheet come from the sign-off runs of the configurations plevo (written on 2026-12-20, verdict SIGNOFF PASS), plevo_core (written on 2026-12-20, verdict SIGNOFF PASS), plevo_macro (written on 2026-12-20, verdict SIGNOFF PASS) and plevo_iq (written on 2026-12-20, verdict SIGNOFF PASS), on commit 1ddffa6.
 
 | Corner | Process | vdd | Temperature | Resistors, capacitors, HBT |
 |---|---|---|---|---|
@@ -137,11 +137,11 @@ The tables and plots of this datasheet come from the sign-off runs of the config
 | settle_down | Settling error 5 us after a range change | high to low, 4 uA DC input | 4.41e-8 | 4.41e-8 | 6.87e-7 | % | at most 1 | extracted leaves | met |
 | mc_yield | Samples meeting the transimpedance and bandwidth rows | mismatch, 30 samples at ss_cold and ss_hot | 30 | - | 30 | of 30 | at least 29 | extracted leaves | met |
 | idd | Supply current | 4 uA DC input, tt only | 0.3553 | 0.3553 | 0.3553 | mA | at most 1.2 | extracted leaves | met |
-| vce_startup | Largest npn collector-emitter voltage | every start-up sequence | 0.9689 | 1.13 | 1.376 | V | at most 1.5 | extracted leaves | met |
+| vce_startup | Largest npn collector-emitter voltage | every start-up sequence | 0.9689 | 1.13 | 1.375 | V | at most 1.5 | extracted leaves | met |
 | vce_toggle | Largest npn collector-emitter voltage | both range changes, 4 uA DC input | 0.4048 | 0.6692 | 0.9395 | V | at most 1.5 | extracted leaves | met |
 | tail_saturation | Input-pair tail margin to saturation | bases at 1.1 V | 230.7 | 288.4 | 361 | mV | at least 0 | extracted leaves | met |
-| startup_vod | Output error 20 us after valid references | 4 uA DC input | 1.36e-7 | 4.99e-7 | 5.11e-7 | % | at most 1 | extracted leaves | met |
-| startup_vocm | Output common-mode error against vcmref | 20 us after valid references | 0.6429 | 0.6429 | 4.91 | mV | at most 25 | extracted leaves | met |
+| startup_vod | Output error 20 us after valid references | 4 uA DC input | 2.23e-7 | 6.86e-7 | 6.86e-7 | % | at most 1 | extracted leaves | met |
+| startup_vocm | Output common-mode error against vcmref | 20 us after valid references | 0.6425 | 0.6425 | 4.91 | mV | at most 25 | extracted leaves | met |
 | function_high_tt | Gain error of a 20 kHz tone | high range, 0.8 Vpp output, tt only | -0.001993 | -0.001993 | -0.001993 | dB | -0.5 to 0.5 | extracted leaves | met |
 | function_low_tt | Gain error of a 20 kHz tone | low range, 0.8 Vpp output, tt only | 0.009793 | 0.009793 | 0.009793 | dB | -0.5 to 0.5 | extracted leaves | met |
 | function_high | Gain error of a 20 kHz tone | high range, 0.8 Vpp output | -0.9625 | -0.001993 | 0.9077 | dB | -1.5 to 1.5 | extracted leaves | met |
@@ -366,18 +366,18 @@ The pin positions are the centres of the pins' shapes in the macro's LEF, measur
 
 | Row | Parameter | Condition | Min | Typ | Max | Unit | Limit | Source | Run | Status |
 |---|---|---|---|---|---|---|---|---|---|---|
-| iq_gain_high | I less Q transimpedance | high range, 100 kHz, mismatch, 30 samples at tt, ss_cold and ss_hot, mean and 3 sigma | -0.05082 | - | 0.04406 | dB | -0.1 to 0.1 | extracted leaves | plevo on commit fbc83df | met |
-| iq_gain_low | I less Q transimpedance | low range, 100 kHz, mismatch, 30 samples at tt, ss_cold and ss_hot, mean and 3 sigma | -0.06356 | - | 0.05909 | dB | -0.1 to 0.1 | extracted leaves | plevo on commit fbc83df | met |
-| iq_phase_high | I less Q transimpedance phase | high range, 1 MHz, mismatch, 30 samples at tt, ss_cold and ss_hot, mean and 3 sigma | -0.3732 | - | 0.4288 | deg | -1 to 1 | extracted leaves | plevo on commit fbc83df | met |
-| iq_phase_low | I less Q transimpedance phase | low range, 1 MHz, mismatch, 30 samples at tt, ss_cold and ss_hot, mean and 3 sigma | -0.2792 | - | 0.304 | deg | -1 to 1 | extracted leaves | plevo on commit fbc83df | met |
-| iq_phase_drawn | I less Q transimpedance phase, extracted pair | 1 MHz, the larger of the two ranges with its sign | 6.28e-7 | 8.43e-7 | 1.19e-6 | deg | -0.2 to 0.2 | extracted plevo_iq | plevo_iq on commit fbc83df | met |
-| iq_settle_up_i | Settling error of I 5 us after a range change | low to high, 4 uA DC input | 1.65e-7 | 1.65e-7 | 3.39e-4 | % | at most 1 | extracted leaves | plevo on commit fbc83df | met |
-| iq_settle_down_i | Settling error of I 5 us after a range change | high to low, 4 uA DC input | 0.001773 | 0.001954 | 0.01151 | % | at most 1 | extracted leaves | plevo on commit fbc83df | met |
-| iq_settle_up_q | Settling error of Q 5 us after a range change | low to high, 4 uA DC input | 8.93e-8 | 2.49e-7 | 3.39e-4 | % | at most 1 | extracted leaves | plevo on commit fbc83df | met |
-| iq_settle_down_q | Settling error of Q 5 us after a range change | high to low, 4 uA DC input | 0.001772 | 0.001954 | 0.01151 | % | at most 1 | extracted leaves | plevo on commit fbc83df | met |
-| iq_vce_toggle | Largest npn collector-emitter voltage of either channel | both range changes, 4 uA DC input | 0.4277 | 0.6989 | 0.9761 | V | at most 1.5 | extracted leaves | plevo on commit fbc83df | met |
-| iq_isolation_high | Change of the Q output while I is overloaded | high range, 4 uA DC into Q, 96 uA pulse into I | 0.003899 | 0.01174 | 0.02797 | % | at most 1 | extracted leaves | plevo on commit fbc83df | met |
-| iq_isolation_low | Change of the Q output while I is overloaded | low range, 4 uA DC into Q, 960 uA pulse into I | 0.09675 | 0.3926 | 0.3926 | % | at most 1 | extracted leaves | plevo on commit fbc83df | met |
+| iq_gain_high | I less Q transimpedance | high range, 100 kHz, mismatch, 30 samples at tt, ss_cold and ss_hot, mean and 3 sigma | -0.05082 | - | 0.04406 | dB | -0.1 to 0.1 | extracted leaves | plevo on commit 1ddffa6 | met |
+| iq_gain_low | I less Q transimpedance | low range, 100 kHz, mismatch, 30 samples at tt, ss_cold and ss_hot, mean and 3 sigma | -0.06356 | - | 0.05909 | dB | -0.1 to 0.1 | extracted leaves | plevo on commit 1ddffa6 | met |
+| iq_phase_high | I less Q transimpedance phase | high range, 1 MHz, mismatch, 30 samples at tt, ss_cold and ss_hot, mean and 3 sigma | -0.3732 | - | 0.4288 | deg | -1 to 1 | extracted leaves | plevo on commit 1ddffa6 | met |
+| iq_phase_low | I less Q transimpedance phase | low range, 1 MHz, mismatch, 30 samples at tt, ss_cold and ss_hot, mean and 3 sigma | -0.2792 | - | 0.304 | deg | -1 to 1 | extracted leaves | plevo on commit 1ddffa6 | met |
+| iq_phase_drawn | I less Q transimpedance phase, extracted pair | 1 MHz, the larger of the two ranges with its sign | 6.28e-7 | 8.43e-7 | 1.19e-6 | deg | -0.2 to 0.2 | extracted plevo_iq | plevo_iq on commit 1ddffa6 | met |
+| iq_settle_up_i | Settling error of I 5 us after a range change | low to high, 4 uA DC input | 1.65e-7 | 1.65e-7 | 3.39e-4 | % | at most 1 | extracted leaves | plevo on commit 1ddffa6 | met |
+| iq_settle_down_i | Settling error of I 5 us after a range change | high to low, 4 uA DC input | 0.001773 | 0.001954 | 0.01151 | % | at most 1 | extracted leaves | plevo on commit 1ddffa6 | met |
+| iq_settle_up_q | Settling error of Q 5 us after a range change | low to high, 4 uA DC input | 8.93e-8 | 2.49e-7 | 3.39e-4 | % | at most 1 | extracted leaves | plevo on commit 1ddffa6 | met |
+| iq_settle_down_q | Settling error of Q 5 us after a range change | high to low, 4 uA DC input | 0.001772 | 0.001954 | 0.01151 | % | at most 1 | extracted leaves | plevo on commit 1ddffa6 | met |
+| iq_vce_toggle | Largest npn collector-emitter voltage of either channel | both range changes, 4 uA DC input | 0.4277 | 0.6989 | 0.9761 | V | at most 1.5 | extracted leaves | plevo on commit 1ddffa6 | met |
+| iq_isolation_high | Change of the Q output while I is overloaded | high range, 4 uA DC into Q, 96 uA pulse into I | 0.003899 | 0.01174 | 0.02797 | % | at most 1 | extracted leaves | plevo on commit 1ddffa6 | met |
+| iq_isolation_low | Change of the Q output while I is overloaded | low range, 4 uA DC into Q, 960 uA pulse into I | 0.09675 | 0.3926 | 0.3926 | % | at most 1 | extracted leaves | plevo on commit 1ddffa6 | met |
 
 The mismatch rows run 30 fixed-seed samples of the pair at each of their corners, and each is judged on the interval from its mean less 3 sigma to its mean plus 3 sigma, which must lie within the limit. Min and max above are the outer edges of those intervals over the corners. The run records only the two edges of each interval, so the mean and 3 sigma below are its centre and half its width.
 
@@ -408,19 +408,19 @@ The mismatch rows run 30 fixed-seed samples of the pair at each of their corners
 
 ![Differential transimpedance of each range at tt, ss_hot, ff_cold (ac bench)](plots/transimpedance.png)
 
-*Differential transimpedance of each range at tt, ss_hot, ff_cold (ac bench), from the plevo run on commit fbc83df.*
+*Differential transimpedance of each range at tt, ss_hot, ff_cold (ac bench), from the plevo run on commit 1ddffa6.*
 
 ![Input-referred current noise of each range at tt, ss_hot, ff_cold, source resistance noiseless (noise bench)](plots/noise.png)
 
-*Input-referred current noise of each range at tt, ss_hot, ff_cold, source resistance noiseless (noise bench), from the plevo run on commit fbc83df.*
+*Input-referred current noise of each range at tt, ss_hot, ff_cold, source resistance noiseless (noise bench), from the plevo run on commit 1ddffa6.*
 
 ![Range change with a 4 uA DC input, low to high at 10 us and back at 20 us, at tt (toggle bench)](plots/toggle.png)
 
-*Range change with a 4 uA DC input, low to high at 10 us and back at 20 us, at tt (toggle bench), from the plevo run on commit fbc83df.*
+*Range change with a 4 uA DC input, low to high at 10 us and back at 20 us, at tt (toggle bench), from the plevo run on commit 1ddffa6.*
 
 ![Every start-up sequence with a 4 uA DC input at tt, the supply ramped over the first 10 us (startup bench)](plots/startup.png)
 
-*Every start-up sequence with a 4 uA DC input at tt, the supply ramped over the first 10 us (startup bench), from the plevo run on commit fbc83df.*
+*Every start-up sequence with a 4 uA DC input at tt, the supply ramped over the first 10 us (startup bench), from the plevo run on commit 1ddffa6.*
 
 <!-- END generated: plots -->
 
