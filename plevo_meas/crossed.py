@@ -47,7 +47,7 @@ PARTS = [
 ]
 NOT_RUN = ("Not run: the channel's func (the 20 kHz tone, which no block needs beyond the ac bench), and its "
            "mc, offset and iq (Monte Carlo, whose corners the specification and the pair's rows fix; without "
-           "mismatch the pair's two channels are equal, and the drawn pair's iq bench above reads its wiring).")
+           "mismatch the pair's two channels are equal, and the drawn pair's iq bench below reads its wiring).")
 
 FIGURES = re.compile(r"^(\w+) (\S+)( vdd=[\d.]+)?: (.*)$")
 ROW = re.compile(r"^row (\w+), (.*)$")
@@ -106,14 +106,16 @@ def run_part(root, part, names):
     result = subprocess.run(["signoff", "sim", part.configuration, *part.benches, "--corner", ",".join(names),
                              "--out", part.out, "-j", str(CORES)], cwd=root, capture_output=True, text=True)
     figures, rows, failed = parse(result.stdout, part.benches, names)
+    lines = [f"{part.name.capitalize()} ({part.configuration})", "", part.about, "",
+             f"Benches: {' '.join(part.benches)}.", ""]
     if not figures:
-        raise MeasurementError(f"signoff sim printed no figure for the {part.name} (exit {result.returncode}): "
-                               f"{result.stdout.strip()} {result.stderr.strip()}")
+        problem = (f"{part.name}: signoff sim printed no figure (exit {result.returncode}): "
+                   f"{result.stdout.strip()} {result.stderr.strip()}")
+        return lines + [problem], [problem]
     narrower = narrower_rows(root, part.sources)
     unmet = [line for line in rows if not ROW.match(line).group(2).startswith("met")]
     missed = [line for line in unmet if ROW.match(line).group(1) not in narrower]
-    lines = [f"{part.name.capitalize()} ({part.configuration})", "", part.about, "",
-             f"Benches: {' '.join(part.benches)}.", "", "Figures as each bench printed them:"]
+    lines += ["Figures as each bench printed them:"]
     lines += [f"  {line}" for line in figures]
     lines += ["", "Rows as signoff judged them at these corners:"]
     lines += [f"  {line}" for line in rows]
