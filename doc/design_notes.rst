@@ -370,7 +370,7 @@ The two own rows model_high_ss_high_supply and model_low_ss_high_supply now hold
 -20 C and 1.98 V. The crossings of resistors and capacitors against transistors need a corner that the
 locked table does not have, so they stay in the crossed record.
 
-The record on commit 15a4c0d, after the start-up deck's charge tolerance was set (Start-up stalled with
+The record on commit ca81bc5, after the start-up deck's charge tolerance was set (Start-up stalled with
 every leaf extracted), also runs the drawn macro's five benches on the macro extracted whole and the drawn
 pair's iq bench on the pair extracted whole. Every run at every crossing completed, with no transient
 operating point, and every row was met:
