@@ -4,7 +4,7 @@ Plevo differential and common-mode loop gain
 
 xbias iref nb vdd 0 plevo_bias
 xinput inp inn c1 c2 tail cmc nb vdd 0 plevo_input_stage
-xsecond c1 c2 drivep driven nb vdd 0 plevo_second_stage
+xsecond c1 c2 drivep driven nb rsel vdd 0 plevo_second_stage
 xcmfb outp outn vcmref cmc nb vdd 0 plevo_cmfb
 xfeedback inp inn outp outn rsel vdd 0 plevo_feedback
 

@@ -192,16 +192,16 @@ N -1650 130 -1660 130 {}
 C {lab_pin.sym} -1700 100 0 0 {name=l41 lab=nb}
 T {bleed 1 uA, 40 um2 gate
 for low 1/f noise} -1640 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -1900 100 0 0 {name=MC1 l=0.5u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -1900 100 0 0 {name=MC1 l=1u w=160u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
 N -1880 70 -1880 -100 {}
 N -1880 130 -1880 300 {}
-N -1880 100 -1870 100 {}
-N -1870 100 -1870 70 {}
-N -1870 70 -1880 70 {}
-T {clamp, conducts once c1 is
-a threshold above inp; wide, so
-it sinks the collector current
-with little overdrive at ss_cold} -1860 170 0 0 0.2 0.2 {}
+N -1880 100 -1840 100 {}
+C {lab_pin.sym} -1840 100 0 1 {name=l45 lab=vdd}
+T {clamp, conducts once c1 is a
+threshold above inp. n-well on vdd
+for body bias at rest, under 10 nA
+at ff_hot; wide, to hold VCE in
+start-up, and 1 um long for the leak} -1860 170 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_nmos.sym} 1460 100 0 1 {name=MW2 l=100u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 1440 70 1440 -100 {}
@@ -221,14 +221,14 @@ N 1650 130 1660 130 {}
 C {lab_pin.sym} 1700 100 0 1 {name=l43 lab=nb}
 T {bleed 1 uA, 40 um2 gate
 for low 1/f noise} 1640 170 0 1 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1900 100 0 1 {name=MC2 l=0.5u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1900 100 0 1 {name=MC2 l=1u w=160u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 1880 70 1880 -100 {}
 N 1880 130 1880 300 {}
-N 1880 100 1870 100 {}
-N 1870 100 1870 70 {}
-N 1870 70 1880 70 {}
+N 1880 100 1840 100 {}
+C {lab_pin.sym} 1840 100 0 0 {name=l46 lab=vdd}
 C {lab_pin.sym} 1920 100 0 1 {name=l44 lab=inn}
-T {clamp, conducts once c2 is
-a threshold above inn; wide, so
-it sinks the collector current
-with little overdrive at ss_cold} 1860 170 0 1 0.2 0.2 {}
+T {clamp, conducts once c2 is a
+threshold above inn. n-well on vdd
+for body bias at rest, under 10 nA
+at ff_hot; wide, to hold VCE in
+start-up, and 1 um long for the leak} 1860 170 0 1 0.2 0.2 {}
