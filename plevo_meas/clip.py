@@ -16,6 +16,10 @@ MONOTONIC_TOLERANCE = 1e-3
 RECOVERY_BAND = 0.01
 SETTLED_SPAN = 5e-6
 
+# overload rows: hold up to 8 times full scale, recover to within 1 % of the full-scale output
+OVERLOAD_SPAN = 8
+RECOVER_SHARE = 0.01
+
 
 def polarity(current):
     """Return +1 or -1 for a sweep that starts at zero and runs one way."""
@@ -95,13 +99,8 @@ def pulse_output(current, output):
     return float(output[top[-1]])
 
 
-def recovery_time(time, current, output, band=RECOVERY_BAND):
-    """Return the time from the pulse's release until the output stays within band of its final value."""
-    release = release_index(current)
-    final = output[-1]
-    if final == 0:
-        raise MeasurementError("final output is zero, so no relative band exists")
-    error = np.abs(output - final) / abs(final)
+def time_in_band(time, error, release, band):
+    """Return the time from the sample at release until the error stays within band."""
     outside = np.nonzero(error[release:] > band)[0]
     if len(outside) == 0:
         return 0.0
@@ -117,8 +116,43 @@ def recovery_time(time, current, output, band=RECOVERY_BAND):
     return float(settled - time[release])
 
 
+def recovery_time(time, current, output, band=RECOVERY_BAND):
+    """Return the time from the pulse's release until the output stays within band of its final value."""
+    release = release_index(current)
+    final = output[-1]
+    if final == 0:
+        raise MeasurementError("final output is zero, so no relative band exists")
+    return time_in_band(time, np.abs(output - final) / abs(final), release, band)
+
+
+def recovery_within(time, current, output, volts):
+    """Return the time from the pulse's release until the output stays within volts of its final value."""
+    if not volts > 0:
+        raise MeasurementError(f"a band of {volts:.3g} V can't be held")
+    return time_in_band(time, np.abs(output - output[-1]), release_index(current), volts)
+
+
+def hold_ratio(current, output, full_scale, span=OVERLOAD_SPAN):
+    """Return the least output from full scale to span times full scale over the output at full scale.
+
+    Both outputs are changes from zero input, signed with the input, so a reversed output gives a negative share.
+    """
+    magnitude, change = response(current, output)
+    top = span * full_scale
+
+    # The sweep may end exactly at the top, which rounding can put a hair short.
+    if top > magnitude[-1] * (1 + 1e-9):
+        raise MeasurementError(f"the sweep stops at {magnitude[-1] * 1e6:.4g} uA, short of {top * 1e6:.4g} uA")
+    at_full_scale, at_top = np.interp([full_scale, top], magnitude, change)
+    if at_full_scale <= 0:
+        raise MeasurementError(f"the output at full scale is {at_full_scale:.4g} V, so no share of it exists")
+    inside = change[(magnitude > full_scale) & (magnitude < top)]
+    least = min(at_full_scale, at_top, *inside)
+    return float(least / at_full_scale)
+
+
 def sweep_range(folder, name):
-    """Print the clipping figures of one range from its sweep and its recovery run."""
+    """Print the clipping figures of one range from its sweep and its two overload runs."""
     nominal = RANGE_OHMS[name]
     full_scale = FULL_SCALE_VPP / 2 / nominal
 
@@ -137,6 +171,7 @@ def sweep_range(folder, name):
     report(f"clip_{name}_fs", clip / full_scale)
     report(f"vod_twice_{name}", output_at(current, output, 2 * clip))
     report(f"monotonic_{name}", int(is_monotonic(current, output)))
+    report(f"hold_{name}", hold_ratio(current, output, full_scale))
 
     # time the recovery from the overload pulse
     time, current, output, collector1, collector2, tail, base1, base2 = read_columns(
@@ -150,6 +185,16 @@ def sweep_range(folder, name):
     report(f"overdrive_{name}", np.max(current) / clip)
     report(f"vod_pulse_{name}", pulse_output(current, output))
     report(f"recovery_{name}_us", recovery_time(time, current, output) * 1e6)
+
+    # hold and recover at 8 times full scale
+    time, current, output, collector1, collector2, tail = read_columns(folder / f"clip_overload_{name}.txt", 5)
+    peak = OVERLOAD_SPAN * full_scale
+    if not np.isclose(np.max(current), peak, rtol=1e-3):
+        raise MeasurementError(f"{name} range long pulse peaks at {np.max(current) * 1e6:.4g} uA, not {peak * 1e6:.4g} uA")
+    check_ratio(output[-1], nominal * current[-1], f"{name} range final output after the long pulse")
+    vce.append(vce_max(collector1, collector2, tail))
+    report(f"recover_{name}_us", recovery_within(time, current, output, RECOVER_SHARE * FULL_SCALE_VPP / 2) * 1e6)
+    report(f"vce_over_{name}", max(vce))
 
 
 def main():

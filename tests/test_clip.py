@@ -5,11 +5,13 @@ import pytest
 
 from plevo_meas.clip import (
     clipping_current,
+    hold_ratio,
     is_monotonic,
     main,
     output_at,
     pulse_output,
     recovery_time,
+    recovery_within,
     small_signal_transimpedance,
     veb_max,
 )
@@ -109,12 +111,14 @@ def test_veb_max_takes_the_lower_base():
     assert veb_max(high, high, tail) == pytest.approx(-0.7)
 
 
-def recovery(tau=0.3e-6, start=-1.9, final=0.2, base=40e-6, peak=480e-6):
-    """Half full scale, a pulse from 5 to 10 us, then an exponential return from start to final."""
-    time = np.concatenate([np.linspace(0, 10e-6, 1001), np.linspace(10.01e-6, 25e-6, 1500)])
-    current = np.interp(time, [0, 1e-6, 5e-6, 5.01e-6, 10e-6, 10.01e-6], [0, base, base, peak, peak, base])
-    after = np.clip(time - 10.01e-6, 0, None)
-    output = np.where(time < 10.01e-6, start, final + (start - final) * np.exp(-after / tau))
+def recovery(tau=0.3e-6, start=-1.9, final=0.2, base=40e-6, peak=480e-6, end=10e-6, stop=25e-6):
+    """Half full scale, a pulse from 5 us to end, then an exponential return from start to final."""
+    release = end + 10e-9
+    time = np.concatenate([np.linspace(0, end, int(round(end / 10e-9)) + 1),
+                           np.linspace(release, stop, int(round((stop - release) / 10e-9)) + 1)])
+    current = np.interp(time, [0, 1e-6, 5e-6, 5.01e-6, end, release], [0, base, base, peak, peak, base])
+    after = np.clip(time - release, 0, None)
+    output = np.where(time < release, start, final + (start - final) * np.exp(-after / tau))
     return time, current, output
 
 
@@ -150,6 +154,90 @@ def test_recovery_too_late_fails():
         recovery_time(time, current, output)
 
 
+def folding(current, dips, offset=0.003):
+    """Low range, flat at 0.45 V beyond full scale, with each (where, least) dip a triangle 40 uA wide."""
+    magnitude = np.abs(current)
+    change = np.minimum(5e3 * magnitude, 0.45)
+    for where, least in dips:
+        change = change - (0.45 - least) * np.clip(1 - np.abs(magnitude - where) / 20e-6, 0, None)
+    return offset + np.sign(current) * change
+
+
+@pytest.mark.parametrize("stop", [640e-6, -640e-6])
+def test_hold_of_known_dip(stop):
+    current = sweep(stop, 5e-6)
+    assert hold_ratio(current, folding(current, [(300e-6, 0.18)]), 80e-6) == pytest.approx(0.18 / 0.4)
+
+
+@pytest.mark.parametrize("dips", [[(200e-6, 0.3), (500e-6, 0.2)], [(200e-6, 0.2), (500e-6, 0.3)]])
+def test_hold_takes_the_deeper_dip(dips):
+    current = sweep(640e-6, 5e-6)
+    assert hold_ratio(current, folding(current, dips), 80e-6) == pytest.approx(0.2 / 0.4)
+
+
+def test_hold_reads_a_reversed_output_as_negative():
+    current = sweep(640e-6, 5e-6)
+    output = limiter(current, limit=0.45, reversal=550e-6)
+    assert hold_ratio(current, output, 80e-6) == pytest.approx(-1.8 / 0.4)
+
+
+def test_hold_window_ends_at_eight_times_full_scale():
+    """High range on a 3 uA grid: the top, 64 uA, counts between sweep points, and a dip from 69 uA does not."""
+    current = sweep(120e-6, 3e-6)
+    falling = np.where(current <= 9e-6, 50e3 * current, 0.45 - 2e3 * (current - 9e-6))
+    assert hold_ratio(current, 0.003 + falling, 8e-6) == pytest.approx((0.45 - 2e3 * 55e-6) / 0.4)
+    beyond = np.minimum(50e3 * current, 0.45) - np.where(current >= 69e-6, 0.4, 0)
+    assert hold_ratio(current, 0.003 + beyond, 8e-6) == pytest.approx(1.0)
+
+
+def test_hold_fails_without_a_usable_sweep():
+    current = sweep(600e-6, 5e-6)
+    with pytest.raises(MeasurementError, match="short of"):
+        hold_ratio(current, limiter(current), 80e-6)
+    current = sweep(640e-6, 5e-6)
+    with pytest.raises(MeasurementError, match="at full scale"):
+        hold_ratio(current, 0.003 - limiter(current, offset=0), 80e-6)
+    with pytest.raises(MeasurementError, match="not at zero"):
+        hold_ratio(current + 5e-6, limiter(current), 80e-6)
+
+
+def long_pulse(**arguments):
+    """Half full scale, 8 times full scale from 5 to 35 us, then the run to 55 us."""
+    return recovery(base=40e-6, peak=640e-6, end=35e-6, stop=55e-6, **arguments)
+
+
+def test_recovery_within_a_fixed_band():
+    """The band is 4 mV on a 0.2 V final output, twice the 1 % band of recovery_time."""
+    time, current, output = long_pulse()
+    assert recovery_within(time, current, output, 0.004) == pytest.approx(0.3e-6 * np.log(2.1 / 0.004), rel=1e-3)
+    assert recovery_within(time, current, output, 0.008) == pytest.approx(0.3e-6 * np.log(2.1 / 0.008), rel=1e-3)
+
+
+@pytest.mark.parametrize("start, final", [(1.7, -0.2), (-1.7, 0.6)])
+def test_recovery_within_either_sign(start, final):
+    time, current, output = long_pulse(tau=0.6e-6, start=start, final=final)
+    expected = 0.6e-6 * np.log(abs(start - final) / 0.004)
+    assert recovery_within(time, current, output, 0.004) == pytest.approx(expected, rel=1e-3)
+
+
+def test_recovery_within_waits_for_a_late_excursion():
+    time, current, output = long_pulse()
+    late = output + np.where((time > 40e-6) & (time < 41e-6), 0.01, 0)
+    assert recovery_within(time, current, late, 0.004) == pytest.approx(41e-6 - 35.01e-6, abs=20e-9)
+    small = output + np.where((time > 40e-6) & (time < 41e-6), 0.003, 0)
+    assert recovery_within(time, current, small, 0.004) == pytest.approx(0.3e-6 * np.log(2.1 / 0.004), rel=1e-3)
+
+
+def test_recovery_within_fails_without_a_result():
+    time, current, output = long_pulse()
+    with pytest.raises(MeasurementError, match="no overload pulse"):
+        recovery_within(time, np.full_like(time, 40e-6), output, 0.004)
+    with pytest.raises(MeasurementError, match="holds the band"):
+        recovery_within(*long_pulse(tau=3e-6), 0.004)
+    with pytest.raises(MeasurementError, match="can't be held"):
+        recovery_within(time, current, output, 0)
+
+
 def sweep_file(path, stop, step, limit, collector_peak=1.0, veb_peak=1.0):
     current = sweep(stop, step)
     transimpedance = 50e3 if abs(stop) < 200e-6 else 5e3
@@ -171,11 +259,21 @@ def recovery_file(path, base, peak, final, collector_peak=1.0, veb_peak=1.0):
     np.savetxt(path, np.column_stack([time, current, output, first, np.full_like(time, 1.0), tail, low_base, inputs]))
 
 
-def bench_files(folder, high_limit=1.2, high_final=0.2, vces=(1.0, 1.0), vebs=(1.0, 1.0)):
+def overload_file(path, base, peak, final, collector_peak=1.0):
+    time, current, output = recovery(final=final, base=base, peak=peak, end=35e-6, stop=55e-6)
+    tail = np.full_like(time, 0.4)
+    second = np.where(np.arange(len(time)) == 3600, 0.4 + collector_peak, 1.0)
+    np.savetxt(path, np.column_stack([time, current, output, np.full_like(time, 1.0), second, tail]))
+
+
+def bench_files(folder, high_limit=1.2, high_final=0.2, vces=(1.0, 1.0), vebs=(1.0, 1.0), overload_vce=1.0,
+                overload_peak=64e-6, overload_final=0.2):
     sweep_file(folder / "clip_high.txt", 120e-6, 2e-6, high_limit, vces[0], vebs[0])
     recovery_file(folder / "clip_recovery_high.txt", 4e-6, 96e-6, high_final, vces[1], vebs[1])
+    overload_file(folder / "clip_overload_high.txt", 4e-6, overload_peak, overload_final, overload_vce)
     sweep_file(folder / "clip_low.txt", 640e-6, 5e-6, 0.7)
     recovery_file(folder / "clip_recovery_low.txt", 40e-6, 480e-6, 0.2)
+    overload_file(folder / "clip_overload_low.txt", 40e-6, 640e-6, 0.2)
 
 
 def run_main(folder, monkeypatch, capsys):
@@ -201,6 +299,10 @@ def test_bench_figures(tmp_path, monkeypatch, capsys):
     assert printed["overdrive_low"] == pytest.approx(480e-6 / clip_low, rel=1e-2)
     assert printed["recovery_low_us"] == pytest.approx(0.3 * np.log(2.1 / 0.002), rel=1e-2)
     assert printed["vod_pulse_low"] == pytest.approx(-1.9)
+    assert printed["hold_high"] == pytest.approx(1.0)
+    assert printed["hold_low"] == pytest.approx(-1.8 / 0.4)
+    assert printed["recover_high_us"] == pytest.approx(0.3 * np.log(2.1 / 0.004), rel=1e-3)
+    assert printed["recover_low_us"] == pytest.approx(0.3 * np.log(2.1 / 0.004), rel=1e-3)
 
 
 @pytest.mark.parametrize("kind, values, largest", [("vce", (1.3, 0.9), 1.3), ("vce", (0.9, 1.3), 1.3),
@@ -210,6 +312,24 @@ def test_bench_takes_the_largest_voltage(tmp_path, monkeypatch, capsys, kind, va
     printed = run_main(tmp_path, monkeypatch, capsys)
     assert printed[f"{kind}_max_high"] == pytest.approx(largest)
     assert printed[f"{kind}_max_low"] == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("vces, overload_vce", [((1.4, 1.1), 0.9), ((1.1, 1.4), 0.9), ((0.9, 1.1), 1.4),
+                                                 ((1.1, 0.9), 1.4), ((1.4, 0.9), 1.1), ((0.9, 1.4), 1.1)])
+def test_overload_vce_takes_the_largest_of_three_runs(tmp_path, monkeypatch, capsys, vces, overload_vce):
+    bench_files(tmp_path, vces=vces, overload_vce=overload_vce)
+    printed = run_main(tmp_path, monkeypatch, capsys)
+    assert printed["vce_over_high"] == pytest.approx(1.4)
+    assert printed["vce_max_high"] == pytest.approx(max(vces))
+    assert printed["vce_over_low"] == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("change, message", [({"overload_peak": 96e-6}, "peaks at"),
+                                             ({"overload_final": -0.2}, "after the long pulse")])
+def test_bench_with_wrong_long_pulse_fails(tmp_path, monkeypatch, capsys, change, message):
+    bench_files(tmp_path, **change)
+    with pytest.raises(MeasurementError, match=message):
+        run_main(tmp_path, monkeypatch, capsys)
 
 
 def test_bench_with_wrong_final_value_fails(tmp_path, monkeypatch, capsys):
@@ -229,16 +349,26 @@ def test_bench_with_false_state_fails(tmp_path, monkeypatch, capsys):
         run_main(tmp_path, monkeypatch, capsys)
 
 
-def test_bench_missing_file_fails(tmp_path, monkeypatch, capsys):
+@pytest.mark.parametrize("name", ["clip_low.txt", "clip_overload_high.txt", "clip_overload_low.txt"])
+def test_bench_missing_file_fails(tmp_path, monkeypatch, capsys, name):
     bench_files(tmp_path)
-    (tmp_path / "clip_low.txt").unlink()
+    (tmp_path / name).unlink()
     with pytest.raises(MeasurementError, match="no such file"):
         run_main(tmp_path, monkeypatch, capsys)
 
 
-def test_bench_garbled_file_fails(tmp_path, monkeypatch, capsys):
+@pytest.mark.parametrize("name", ["clip_recovery_high.txt", "clip_overload_low.txt"])
+def test_bench_garbled_file_fails(tmp_path, monkeypatch, capsys, name):
     bench_files(tmp_path)
-    path = tmp_path / "clip_recovery_high.txt"
+    path = tmp_path / name
     path.write_text(path.read_text().replace("e-", "x-", 1))
     with pytest.raises(MeasurementError, match="unreadable"):
+        run_main(tmp_path, monkeypatch, capsys)
+
+
+def test_bench_with_a_column_missing_fails(tmp_path, monkeypatch, capsys):
+    bench_files(tmp_path)
+    path = tmp_path / "clip_overload_high.txt"
+    np.savetxt(path, np.loadtxt(path)[:, :-1])
+    with pytest.raises(MeasurementError, match="columns"):
         run_main(tmp_path, monkeypatch, capsys)
