@@ -38,12 +38,18 @@ with 1 ns edges), or a command in plevo_meas/ that writes and runs its own decks
        first, ramped over 1 us or 1 ms, and vcmref stalled at 0.5 V
      - vod_err, vocm_err, vce_max
    * - headroom
-     - short ``.tran`` with the bases at 1.1 V
-     - tail_margin, and for information each npn's VBC at rest and the CMFB stack's margins. The
-       saturation voltages come from replicas in the deck, held at their originals' terminal voltages.
+     - short ``.tran`` with the bases at 1.1 V, in the high range and then in the low range
+     - tail_margin (high range), and clamp_rest, the larger resting drain current in nA of two replicas of
+       the collector clamps (160u/0.5u, n-well on vdd) in either range. For information it prints the worse
+       side's VBC at rest (vbc_rest and vbc_rest_high in the high range, vbc_rest_low in the low range)
+       and the CMFB stack's margins. The saturation voltages and the clamp currents come from replicas in
+       the deck, held at their originals' terminal voltages.
    * - supply
-     - ``.tran`` at tt
-     - idd
+     - short ``.tran`` with a 4 uA input in each range
+     - idd (high range) and idd_low
+   * - psrr
+     - ``.ac`` with 1 V on vdd and a 4 uA input, in each range
+     - psrr_high and psrr_low, the differential output per volt of vdd at 10 Hz in dB
    * - func
      - ``.tran`` with a 20 kHz tone in both ranges
      - gain_high_err, gain_low_err, thd_high
@@ -54,9 +60,13 @@ with 1 ns edges), or a command in plevo_meas/ that writes and runs its own decks
      - short ``.tran`` with zero input, 30 mismatch samples at tt
      - vos
    * - clip
-     - ``.dc`` sweep of the input current and a ``.tran`` overload pulse, in each range
-     - clip_high_ua, clip_low_ua and the other clipping figures for the datasheet, and vod_pulse_high,
-       veb_max_high and veb_max_low, which the own overload rows judge
+     - ``.dc`` sweep of the input current, a 5 us ``.tran`` overload pulse, and a 30 us pulse from half
+       full scale to 8 times full scale with 1 ns edges, in each range
+     - clip_high_ua, clip_low_ua and the other clipping figures for the datasheet, and for the own overload
+       rows vod_pulse_high, veb_max_high and veb_max_low, hold_high and hold_low (the least output from
+       full scale to 8 times full scale over the output at full scale, from the sweep), recover_high_us and
+       recover_low_us (from the end of the 30 us pulse until the output stays within 4 mV, 1 % of full scale,
+       of its final value), and vce_over_high and vce_over_low (through the sweep and both pulses)
    * - model
      - a command (plevo_meas.model): the op-amp core open loop and the feedback network of each range, then
        the model and the transistor channel at 100 kHz
