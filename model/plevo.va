@@ -11,42 +11,44 @@ module plevo_va(inp, inn, outp, outn, rsel, iref, vcmref, vdd, vss);
     // defaults from the model bench at tt, output limits from the clip bench at tt
 
     // op-amp, differential
-    parameter real a0 = 1.646e5 from (0:inf);
-    parameter real fp1 = 85.2 from (0:inf);
-    parameter real fp2 = 347e6 from (0:inf);
-    parameter real cin = 0.131e-12 from [0:inf);
-    parameter real rout = 657 from (0:inf);
+    parameter real a0 = 1.721e5 from (0:inf);
+    parameter real fp1 = 82.5 from (0:inf);
+    parameter real fp2 = 104e6 from (0:inf);
+    parameter real cin = 0.315e-12 from [0:inf);
+    parameter real rout = 1043 from (0:inf);
     parameter real vid_linear = 0.052 from (0:inf);
 
     // feedback network of each side
     parameter real rf = 24.99e3 from (0:inf);
-    parameter real cf = 1.213e-12 from [0:inf);
-    parameter real rlo = 2.782e3 from (0:inf);
-    parameter real clo = -22e-15 from (-inf:inf);
+    parameter real cf = 1.210e-12 from [0:inf);
+    parameter real rlo = 2.781e3 from (0:inf);
+    parameter real clo = -23e-15 from (-inf:inf);
     parameter real rsel_width = 0.03 from (0:inf);
 
     // input noise, white plus (corner / f)**exponent: voltage in the differential input, current into each input
-    parameter real en = 7.80e-9 from [0:inf);
-    parameter real en_corner = 1710 from [0:inf);
+    parameter real en = 7.73e-9 from [0:inf);
+    parameter real en_corner = 1675 from [0:inf);
     parameter real en_exponent = 1.12 from (0:inf);
-    parameter real in = 64.5e-15 from [0:inf);
-    parameter real in_corner = 8240 from [0:inf);
+    parameter real in = 65.1e-15 from [0:inf);
+    parameter real in_corner = 8304 from [0:inf);
     parameter real in_exponent = 1 from (0:inf);
 
     // output limits
     parameter real headroom_high = 0.12 from [0:inf);
     parameter real headroom_low = 0.28 from [0:inf);
-    parameter real isink = 152e-6 from (0:inf);
+    parameter real isink = 60e-6 from (0:inf);
+    parameter real isink_low = 320e-6 from (0:inf);
     parameter real clip_width = 0.02 from (0:inf);
 
     // input clamp, one npn unit each way between the inputs
     parameter real clamp_is = 1e-17 from (0:inf);
 
     // supply and reference pins
-    parameter real idd = 356e-6 from [0:inf);
-    parameter real riref = 71.0e3 from (0:inf);
+    parameter real idd = 171e-6 from [0:inf);
+    parameter real idd_low = 691e-6 from [0:inf);
+    parameter real riref = 68.6e3 from (0:inf);
 
-    real kt, vid, drive, low, supply, vhigh, vlow;
+    real kt, vid, drive, low, supply, vhigh, vlow, sink;
     real target_p, target_n, level_p, level_n, current_p, current_n;
 
     // softplus, exact beyond 30 widths
@@ -70,7 +72,7 @@ module plevo_va(inp, inn, outp, outn, rsel, iref, vcmref, vdd, vss);
         end
     endfunction
 
-    // sink current limited by the class-A output's sink, over a knee a fiftieth of it wide
+    // sink current limited by the output's sink, over a knee a fiftieth of it wide
     analog function real sink_limit;
         input current, limit, width;
         real current, limit, width;
@@ -102,6 +104,10 @@ module plevo_va(inp, inn, outp, outn, rsel, iref, vcmref, vdd, vss);
         I(pole1) <+ V(pole1) + ddt(V(pole1)) / (`M_TWO_PI * fp1) - drive;
         I(pole2) <+ V(pole2) + ddt(V(pole2)) / (`M_TWO_PI * fp2) - V(pole1);
 
+        // range, a logistic written with tanh, whose derivative stays finite far from the threshold
+        low = (1 - tanh((V(rsel, vss) - supply / 2) / (2 * rsel_width))) / 2;
+        sink = isink + low * (isink_low - isink);
+
         // outputs about vcmref, clipped short of the rails
         vhigh = V(vdd) - headroom_high;
         vlow = V(vss) + headroom_low;
@@ -109,14 +115,12 @@ module plevo_va(inp, inn, outp, outn, rsel, iref, vcmref, vdd, vss);
         target_n = V(vcmref) - V(pole2) / 2;
         level_p = clamp(target_p, vlow, vhigh, clip_width);
         level_n = clamp(target_n, vlow, vhigh, clip_width);
-        current_p = sink_limit((level_p - V(outp)) / rout, isink, isink / 50);
-        current_n = sink_limit((level_n - V(outn)) / rout, isink, isink / 50);
+        current_p = sink_limit((level_p - V(outp)) / rout, sink, sink / 50);
+        current_n = sink_limit((level_n - V(outn)) / rout, sink, sink / 50);
         I(outp, vss) <+ -current_p;
         I(outn, vss) <+ -current_n;
 
         // feedback networks, the low-range branch switched in smoothly as rsel falls
-        // (a logistic written with tanh, whose derivative stays finite far from the threshold)
-        low = (1 - tanh((V(rsel, vss) - supply / 2) / (2 * rsel_width))) / 2;
         I(outp, inn) <+ V(outp, inn) / rf + cf * ddt(V(outp, inn));
         I(outn, inp) <+ V(outn, inp) / rf + cf * ddt(V(outn, inp));
         I(outp, inn) <+ low * V(outp, inn) / rlo + ddt(low * clo * V(outp, inn));
@@ -125,7 +129,7 @@ module plevo_va(inp, inn, outp, outn, rsel, iref, vcmref, vdd, vss);
         I(outn, inp) <+ white_noise(4 * kt * (1 / rf + low / rlo), "feedback");
 
         // supply current and the reference pin's load
-        I(vdd, vss) <+ idd;
+        I(vdd, vss) <+ idd + low * (idd_low - idd);
         I(iref, vss) <+ V(iref, vss) / riref;
     end
 endmodule

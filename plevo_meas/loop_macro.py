@@ -9,7 +9,7 @@ from plevo_meas.wrdata import MeasurementError, corner_files, run_folder, run_sc
 
 CHANNEL = "plevo"
 BROKEN = "plevo_broken"
-BIAS = "nb"
+GROUND = "vss"
 
 # each output with the gate that drives it and the node its driver moves to
 SIDES = (("outp", "c1", "drivep"), ("outn", "c2", "driven"))
@@ -143,6 +143,12 @@ def source_drain_on(devices, model, gate, output):
             for index in (0, 2) if device.nodes[index] == output]
 
 
+def sink_drains(devices, output):
+    """Return (device, terminal) for each NMOS drain on output whose source is on vss, whatever drives its gate."""
+    return [(device, index) for device in devices if device.model == "sg13_hv_nmos"
+            for index in (0, 2) if device.nodes[index] == output and device.nodes[2 - index] == GROUND]
+
+
 def miller_plates(devices, output, gate):
     """Return (capacitor, terminal) for each MIM plate on output whose other plate reaches gate through an rppd."""
     behind_resistor = {node for device in devices if device.model == "rppd" and gate in device.nodes[:2]
@@ -155,7 +161,7 @@ def output_terminals(devices, output, gate):
     """Return the second stage's terminals on one output, by class."""
     return {
         "output PMOS drain": source_drain_on(devices, "sg13_hv_pmos", gate, output),
-        "sink drain": source_drain_on(devices, "sg13_hv_nmos", BIAS, output),
+        "sink drain": sink_drains(devices, output),
         "Miller capacitor plate": miller_plates(devices, output, gate),
     }
 

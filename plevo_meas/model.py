@@ -24,12 +24,13 @@ Plevo op-amp core, open loop
 .include {header}
 .include {netlist}
 
-* op-amp core with its bias and common-mode loop, outputs unloaded
+* op-amp core with its bias and common-mode loop, outputs unloaded, high range
 xbias iref nb vdd 0 plevo_bias
 xinput inp inn c1 c2 tail cmc nb vdd 0 plevo_input_stage
-xsecond c1 c2 outp outn nb vdd 0 plevo_second_stage
+xsecond c1 c2 outp outn nb rsel vdd 0 plevo_second_stage
 xcmfb outp outn vcmref cmc nb vdd 0 plevo_cmfb
 vsupply vdd 0 {{vdd}}
+vrange rsel 0 {{vdd}}
 vreference vcmref 0 {{vcmref}}
 ireference 0 iref 10u
 
@@ -76,6 +77,12 @@ alter rsourcen = {source_ohm}
 noise v(outp,outn) vdrive dec 10 1 1meg
 setplot previous
 wrdata core_noise_current.txt inoise_spectrum
+
+* supply current in the low range, whose sinks add 260 uA a side
+alter vrange dc=0
+op
+let idd_low_op = -i(vsupply)
+print idd_low_op
 .endc
 .end
 """
@@ -283,8 +290,8 @@ def fixture_text(root, for_model):
 def fit_blocks(folder, header, netlist):
     """Simulate the op-amp core and the feedback network and return the model's parameters."""
     log = simulate(folder, "core", CORE_DECK.format(header=header, netlist=netlist, source_ohm=NOISE_SOURCE_OHM))
-    operating = read_log_values(log, ["idd_op", "viref_op", "vocm_op"])
-    if operating["idd_op"] <= 0 or operating["viref_op"] <= 0:
+    operating = read_log_values(log, ["idd_op", "idd_low_op", "viref_op", "vocm_op"])
+    if operating["idd_op"] <= 0 or operating["idd_low_op"] <= operating["idd_op"] or operating["viref_op"] <= 0:
         raise MeasurementError(f"the core's operating point is not biased: {operating}")
 
     frequency, output, inputs, drive_current = read_complex(folder / "core_gain.txt", 3)
@@ -318,7 +325,7 @@ def fit_blocks(folder, header, netlist):
         "rf": rf, "cf": cf, "rlo": rlo, "clo": clo,
         "en": en, "en_corner": en_corner, "en_exponent": en_exponent,
         "in": in_white, "in_corner": in_corner, "in_exponent": in_exponent,
-        "idd": operating["idd_op"], "riref": operating["viref_op"] / 10e-6,
+        "idd": operating["idd_op"], "idd_low": operating["idd_low_op"], "riref": operating["viref_op"] / 10e-6,
     }
 
 

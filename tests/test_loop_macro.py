@@ -19,8 +19,8 @@ LEAVES = ["plevo_bias", "plevo_input_stage", "plevo_second_stage", "plevo_cmfb",
 
 # the second stage's terminals on each output, as (device, terminal) of the flat case
 MOVED = {
-    "drivep": {("x9", 0), ("x10", 2), ("x13", 0), ("x16", 0)},
-    "driven": {("x11", 0), ("x12", 2), ("x14", 2), ("x18", 1)},
+    "drivep": {("x9", 0), ("x10", 2), ("x13", 0), ("x16", 0), ("x35", 0)},
+    "driven": {("x11", 0), ("x12", 2), ("x14", 2), ("x18", 1), ("x36", 2)},
 }
 
 # devices that keep a terminal on an output: sense resistors and capacitors, Rf, Cf and parasitics
@@ -67,7 +67,7 @@ def test_missing_miller_capacitor_fails():
 
 def test_missing_class_on_both_sides_fails():
     text = "\n".join(line for line in (CASES / "flat.spice").read_text().splitlines()
-                     if not line.startswith(("X13 ", "X14 ")))
+                     if not line.startswith(("X13 ", "X14 ", "X35 ", "X36 ")))
     _, devices = flat_channel(channel_cells(text, CHANNEL_TEXT))
     with pytest.raises(MeasurementError, match="no sink drain on outp or outn"):
         break_loops(devices)

@@ -18,6 +18,9 @@ X11 outn c2 vdd vdd sg13_hv_pmos w=10u l=0.5u
 X12 vdd c2 outn vdd sg13_hv_pmos w=10u l=0.5u
 X13 outp nb vss vss sg13_hv_nmos w=14.5u l=1u
 X14 vss nb outn vss sg13_hv_nmos w=14.5u l=1u
+X35 outp xsecond_nlo vss vss sg13_hv_nmos w=15u l=1u
+X36 vss xsecond_nlo outn vss sg13_hv_nmos w=15u l=1u
+X37 xsecond_nlo rsel nb vss sg13_hv_nmos w=4u l=0.45u
 X15 xsecond_z1 c1 vss rppd l=7.4u w=2u
 X16 outp xsecond_z1 cap_cmim l=51.5u w=51.5u
 X17 xsecond_z2 c2 vss rppd l=7.4u w=2u

@@ -15,12 +15,15 @@ X8 c2 nb vss vss sg13_hv_nmos w=8u l=5u
 .ends plevo_input_stage
 
 * the second stage with its output pair in a subcircuit of its own
-.subckt plevo_second_stage c1 c2 outp outn nb vdd vss
+.subckt plevo_second_stage c1 c2 outp outn nb rsel vdd vss
 X9 outp c1 vdd vdd sg13_hv_pmos w=10u l=0.5u
 X10 vdd c1 outp vdd sg13_hv_pmos w=10u l=0.5u
 Xright c2 outn vdd output_pair
 X13 outp nb vss vss sg13_hv_nmos w=14.5u l=1u
 X14 vss nb outn vss sg13_hv_nmos w=14.5u l=1u
+X35 outp nlo vss vss sg13_hv_nmos w=15u l=1u
+X36 vss nlo outn vss sg13_hv_nmos w=15u l=1u
+X37 nlo rsel nb vss sg13_hv_nmos w=4u l=0.45u
 X15 z1 c1 vss rppd l=7.4u w=2u
 X16 outp z1 cap_cmim l=51.5u w=51.5u
 X17 z2 c2 vss rppd
