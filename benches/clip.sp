@@ -60,7 +60,7 @@ alterparam pulse_edge=10n
 * sweep the low range
 reset
 save $probes
-dc isignal 0 640u 5u
+dc isignal 0 800u 5u
 wrdata clip_low.txt v(outp,outn) v(xchannel.xdut.c1) v(xchannel.xdut.c2) v(xchannel.xdut.tail) v(inp) v(inn)
 
 * overload the low range

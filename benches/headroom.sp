@@ -23,17 +23,17 @@ xerror_replica error_drain error_gate error_source 0 sg13_hv_nmos w=12u l=0.8u n
 etail_gate tail_gate 0 xchannel.xdut.nb 0 1
 xtail_replica error_source tail_gate 0 0 sg13_hv_nmos w=60u l=1u ng=4 m=1
 
-* Replicas of the collector clamps as the new input stage draws them, 160u/0.5u with the n-well on vdd,
+* Replicas of the collector clamps as the input stage draws them, 160u/1u with the n-well on vdd,
 * each held at its original's source and gate voltages. The drain returns to ground through a 0 V source
 * that reads its current.
 eclamp_source_first clamp_source_first 0 xchannel.xdut.c1 0 1
 eclamp_gate_first clamp_gate_first 0 inp 0 1
 vclamp_first clamp_drain_first 0 0
-xclamp_first clamp_drain_first clamp_gate_first clamp_source_first vdd sg13_hv_pmos w=160u l=0.5u ng=16 m=1
+xclamp_first clamp_drain_first clamp_gate_first clamp_source_first vdd sg13_hv_pmos w=160u l=1u ng=16 m=1
 eclamp_source_second clamp_source_second 0 xchannel.xdut.c2 0 1
 eclamp_gate_second clamp_gate_second 0 inn 0 1
 vclamp_second clamp_drain_second 0 0
-xclamp_second clamp_drain_second clamp_gate_second clamp_source_second vdd sg13_hv_pmos w=160u l=0.5u ng=16 m=1
+xclamp_second clamp_drain_second clamp_gate_second clamp_source_second vdd sg13_hv_pmos w=160u l=1u ng=16 m=1
 
 .control
 * high range
