@@ -89,3 +89,42 @@ could move held at every corner: tail_saturation 233.0 mV at ss_cold (235.6 befo
 at ss_hot, pm_dm_low 71.6 degrees and pm_cm_low 77.6 degrees at ff_cold, and idd 0.355 mA at tt
 (`signoff sim signoff/plevo.toml BENCH` for headroom, ac, loop and supply). The sign-off figures on every
 drawn leaf are in the README's results table.
+
+Low range in overload
+---------------------
+
+The own row overload_hold_low holds the least differential output over a DC sweep from full scale to eight
+times full scale (80 to 640 uA) at 0.9 times the output at full scale, at every corner. Before, with the
+class-A stage of 150 uA sinks, it was 0.0324 at tt, 0.261 at ss_cold and -0.943 at ff_hot (`signoff sim
+signoff/plevo.toml clip --schematic` on commit 3b6a1ab, whose circuit is that of commit 14b982d).
+
+Attempt 1: a sink that follows the range
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+Each output has a base sink of 60 uA and a low-range sink of 260 uA that the range buffer switches in
+(design notes, The output stage follows the range). The same bench gave hold_low 1 at every corner on
+commit 4527c82, because the output keeps rising up to the sweep's end. The row is met, and overload_hold_high
+stays at 1.
+
+Collector clamp at rest
+-----------------------
+
+The own row clamp_rest holds each collector clamp's current at rest under 10 nA, 1% of its bleed, at every
+corner. The worst corner is ff_hot, where the collectors rest highest above the bases.
+
+Attempt 1: the n-well on vdd, 160u/0.5u
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The plan's first try moved each clamp's n-well from its collector to vdd and widened it from 80u/0.5u to
+160u/0.5u. With the new output stage the clamps passed 11.2 nA and 16.7 nA at ff_hot with a 4 uA input
+(the clamps' drain currents read by name in a DC-settled transient of the schematic, run by hand on the
+circuit of commit 7b13379 with the clamps at 0.5 um), against 10 nA. The supply rejection of the high
+range was -61.1 dB there, against -60 dB.
+
+Attempt 2: 1 um long
+^^^^^^^^^^^^^^^^^^^^
+
+The clamps are now 160u/1u. The same run gave 1.9 nA and 2.8 nA, and the headroom bench's replicas read
+2.35 nA at ff_hot on commit 4527c82, so the row is met. The supply rejection of the high range at ff_hot
+rose to -76.4 dB. The longer clamp holds the collector less firmly in a start-up, and the largest VCE of
+the start-up cases rose from 1.383 V to 1.392 V at ff_cold (startup bench, same runs), against 1.5 V.

@@ -284,8 +284,8 @@ overload_sign_high, overload_veb_high and overload_veb_low hold it. The low rang
 level. Beyond about twice its full-scale current the sink under the falling output is spent, the excess
 input current lifts the high input, and that output follows it up through its feedback resistor. The
 output then falls towards zero, and at ff_cold and ff_hot it ends slightly reversed (down to -0.111 V).
-A larger sink or a class-AB output stage would remove this. It is listed in signoff/pending, and the
-datasheet gives the low range's clipping current as its limit.
+A larger sink or a class-AB output stage would remove this. The range-following sink removed it (The
+output stage follows the range, below).
 
 The clamp costs start-up margin. In the start-up case where iref arrives 20 us before vcmref, the outputs
 are driven apart, the clamp pulls the higher base down, and the tail falls with it. The largest VCE of
@@ -311,7 +311,51 @@ bench). With the collector clamps MC1 and MC2 taken out of the schematic netlist
 the clamps' subthreshold current, which rises on fast silicon when hot, loads the collectors. The
 gain-bandwidth product is unchanged, and a DC loop gain of a few thousand leaves the transimpedance error
 at a few hundredths of a percent, so no row moves. The clamps' gates also add about 0.1 pF to each input
-(cin in the same runs).
+(cin in the same runs). The clamps were later re-sized to stay off at rest (The output stage follows the
+range, below).
+
+
+The output stage follows the range
+----------------------------------
+
+The class-A stage of the sections above spent 300 of the channel's 355 uA and folded back in the low
+range. Beyond the linear range the common-mode loop still holds outp + outn at twice vcmref, and with
+equal source resistances the falling output must sink exactly the current p that the rising output
+sources into its Rf. The rest of the input current flows through the input clamp, so
+
+    vod = 2 Rf_lo p - V_clamp,  with p no larger than the falling output's sink.
+
+At eight times full scale (640 uA) the clamp drops 0.79 to 0.90 V, so each output must sink about 300 uA
+for the low range to keep its sign and its full-scale output. A class-AB stage whose sink follows a fixed
+share of the opposite output's source holds p at I_fixed (1 + a) / (1 - a) and can't reach that inside
+the current budget (Plevo design review of the plan, R35).
+
+Each output now has a base sink MN1 (MN2) of 60 uA on nb in both ranges and a low-range sink ML1 (ML2) of
+260 uA, four times MN1 at the same finger, whose gate nlo is switched between nb (MS) and vss (MG) by a
+two-inverter rsel buffer of the second stage's own. Only the rsel net crosses the macro to reach it. The
+high range, whose full scale is 8 uA, keeps its sign with the base sink alone, because 2 Rf times 60 uA
+exceeds the swing. The output PMOS carries 60 or 320 uA and is 320u/0.5u, so that the collectors at rest
+in the low range at ss_cold sit within 0.4 V below the bases (vbc_rest_low 356 mV, headroom bench). Rz (1
+kOhm, about 1/gm2 at 60 uA) and Cc (4 pF) are unchanged, because the unity-gain frequency is gm1/Cc in
+both loops and the phase margin stays above 73 degrees at every corner in both ranges.
+
+On the schematic of commit 4527c82 (`signoff sim signoff/plevo.toml BENCH --corner CORNER --schematic`,
+one bench at a time), the channel draws 0.171 mA in the high range and 0.691 mA in the low range at tt
+(supply bench). The low range clips at 2.45 to 4.0 times full scale, against 1.9 to 2.0 before, and its
+output keeps rising up to 800 uA (hold_low 1 at every corner, clip bench). The high range's figures are
+unchanged. Recovery after the 30 us pulse to eight times full scale takes 0.20 to 0.61 us. The largest npn
+VCE through the sweeps and pulses is 1.403 V (high range at ff_cold, sweep to 120 uA).
+
+The collector clamps were re-sized with the stage (R33, R36). At 60 uA the output PMOS's source-gate
+voltage falls, so at ff_hot the collectors rest at 1.465 V, 0.36 V above the bases. A clamp of the plan's
+160u/0.5u with its n-well on vdd passed 11.2 and 16.7 nA there (4 uA input), more than 1% of the 1 uA
+bleed, so the clamp is now 160u/1u (attempts, Collector clamp at rest). The n-well on vdd gives the
+clamp body bias while the collector rests well below vdd, and none once the collector nears vdd in a
+start-up. The headroom bench reads the clamp through a replica at the collector's and base's voltages,
+because a device inside a drawn cell can't be read by name. The clamps now pass 2.3 nA at ff_hot and no
+more than 0.03 nA elsewhere, the op-amp's DC gain at ff_hot is back to a supply rejection of -76.4 dB
+(high range) and -67.9 dB (low range) at 10 Hz, against -51.1 and -57.6 dB before, and the largest VCE of
+the start-up cases is 1.392 V at ff_cold.
 
 
 Crossed corners

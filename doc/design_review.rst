@@ -8,7 +8,9 @@ first-cut channel, its netlists, benches, measurement code, waveforms and operat
 the clip bench's runs on the channel with the drawn core. R25 to R33 come from a reading of the
 signed-off channel and of the plan for the drawn channel, the I/Q pair and power-down, by one reviewer
 who had no part in it and recomputed the figures from the PDK's models and the channel's Monte Carlo
-runs. R34 comes from the drawn pair's sign-off run. The table gives each failing case, its
+runs. R34 comes from the drawn pair's sign-off run. R35 to R40 come from a reading of the plan's output
+stage and power-down by one reviewer who had no part in it, who worked the cases by hand and from
+single-device runs of the PDK's models. The table gives each failing case, its
 severity, the fix carried into the design and the bench or sign-off row that covers it.
 
 .. list-table::
@@ -247,9 +249,8 @@ severity, the fix carried into the design and the bench or sign-off row that cov
        mV, against 0.01 to 0.06 mV at the other corners, because the collector clamps conduct below
        threshold at rest there and lower the op-amp's DC gain from 164,587 to 7,427.
      - minor
-     - Not built yet. The clamps are to be re-sized to stay off at rest at every corner when the output
-       stage and bias change, with a supply-rejection bench.
-     - none yet
+     - The clamps are re-sized with the output stage (R36) and pass at most 2.4 nA at rest at ff_hot.
+     - psrr bench (psrr_high, psrr_low) and headroom bench (clamp_rest), every corner
    * - R34
      - The drawn pair's phase row sees only wiring that differs between the two channels. The Q channel is
        the I macro mirrored, so every parasitic capacitance of one has its twin in the other, and the
@@ -259,3 +260,50 @@ severity, the fix carried into the design and the bench or sign-off row that cov
      - None needed for the pair as drawn. The row stays, because it fails on any later edit that routes
        one channel differently from the other.
      - iq_phase_drawn in plevo_iq
+   * - R35
+     - Low range, DC input from 80 to 640 uA, every corner. Beyond the linear range the falling output must
+       sink the current p that the rising one sources, and the rest flows through the input clamp, so vod =
+       2 Rf_lo p - V_clamp. A sink that follows a share of the opposite source holds p near 120 uA, and vod
+       at 640 uA comes to -0.14 to -0.35 V, the wrong sign.
+     - serious
+     - Each output's sink follows the range: 60 uA a side on nb in both ranges, and 260 uA more a side in the
+       low range, switched in by a range buffer in the second stage.
+     - clip bench (overload_hold_high, overload_hold_low, overload_vce_high, overload_vce_low), every corner
+   * - R36
+     - Collector clamp at rest at ff_hot, and in the worst start-up. At a lower output-device current the
+       collectors rest higher and the 80u/0.5u clamp passes 346 nA against a 1.03 uA bleed, while a clamp
+       long enough to pass under 10 nA with its n-well on its collector lets the collector reach 1.50 to
+       1.57 V in a start-up.
+     - serious
+     - The clamp's n-well moves to vdd. The plan's 160u/0.5u still passed 11 to 17 nA at ff_hot with the new
+       stage, so the clamp is 160u/1u (attempts, Collector clamp at rest).
+     - headroom bench (clamp_rest) and psrr bench, every corner; startup bench (vce_startup)
+   * - R37
+     - A hold limit of 0.4 V equals the nominal full-scale output, while the rppd corner gives 0.355 to 0.364
+       V at full scale at ff_cold and ff_hot, so the row would fail at its first point whatever the stage does.
+     - serious
+     - The limit is relative: the least output over the sweep is at least 0.9 times the output at full scale
+       at the same corner and range.
+     - clip bench (overload_hold_high, overload_hold_low)
+   * - R38
+     - Power-down at ff_hot and ff_cold. Weak pull-downs with their gates on vdd stay on, each collector sits
+       near 0.47 V, and the base-collector junction passes 103 to 209 nA into each input. A row read at the
+       vcmref pin sees only a gate and can't fail.
+     - serious
+     - The pull-downs are to be driven from the buffered en, and the inputs' current read at the bench's
+       vcmref source, with limits of 20 nA.
+     - none yet; power-down is not built (power_down in signoff/pending)
+   * - R39
+     - Supply current at tt. A replica's drain and a mirror's diode sit at other voltages than the devices
+       they copy, so a stage sized from ratios drew 241 to 265 uA against 250.
+     - minor
+     - Every current of the budget is centred from runs of the PDK's models. The sinks are 180u and 720u at
+       1 um, and the channel draws 0.171 mA in the high range at tt.
+     - supply bench (idd_quiescent_tt, idd_quiescent, idd_low_range)
+   * - R40
+     - Power-down with the iref pin shunted to vss. The reference upstream keeps delivering its current into
+       vss, which a chip pays from its supply while a bench with an ideal reference can't see it.
+     - minor
+     - The iref path is to open in power-down, and the power-down bench to feed iref from a PMOS current
+       source on vdd whose current counts in pd_idd.
+     - none yet; power-down is not built (power_down in signoff/pending)
