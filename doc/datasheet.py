@@ -57,7 +57,8 @@ MODEL_FIGURES = [
     ("in", "pA/rtHz", 1e12, "Input current noise, white"),
     ("in_corner", "Hz", 1, "Input current noise, 1/f corner"),
     ("in_exponent", "", 1, "Input current noise, slope of the 1/f part in power"),
-    ("idd", "uA", 1e6, "Supply current"),
+    ("idd", "uA", 1e6, "Supply current, high range"),
+    ("idd_low", "uA", 1e6, "Supply current, low range"),
     ("riref", "kOhm", 1e-3, "iref pin resistance at 10 uA"),
     ("zt_high_delta", "dB", 1, "Model less transistors, 100 kHz, high range"),
     ("zt_low_delta", "dB", 1, "Model less transistors, 100 kHz, low range"),
@@ -78,10 +79,16 @@ ROWS = {
     "settle_up": ("Settling error 5 us after a range change", "low to high, 4 uA DC input"),
     "settle_down": ("Settling error 5 us after a range change", "high to low, 4 uA DC input"),
     "mc_yield": ("Samples meeting the transimpedance and bandwidth rows", "mismatch"),
-    "idd": ("Supply current", "4 uA DC input"),
+    "idd": ("Supply current", "high range, 4 uA DC input"),
+    "idd_quiescent_tt": ("Supply current", "high range, 4 uA DC input"),
+    "idd_quiescent": ("Supply current", "high range, 4 uA DC input"),
+    "idd_low_range": ("Supply current", "low range, 4 uA DC input"),
+    "psrr_high": ("Differential output per volt of vdd", "high range, 10 Hz, 4 uA DC input"),
+    "psrr_low": ("Differential output per volt of vdd", "low range, 10 Hz, 4 uA DC input"),
     "vce_startup": ("Largest npn collector-emitter voltage", "every start-up sequence"),
     "vce_toggle": ("Largest npn collector-emitter voltage", "both range changes, 4 uA DC input"),
     "tail_saturation": ("Input-pair tail margin to saturation", "bases at 1.1 V"),
+    "clamp_rest": ("Collector clamp current at rest", "either range, the larger of the two clamps"),
     "startup_vod": ("Output error 20 us after valid references", "4 uA DC input"),
     "startup_vocm": ("Output common-mode error against vcmref", "20 us after valid references"),
     "function_high_tt": ("Gain error of a 20 kHz tone", "high range, 0.8 Vpp output"),
@@ -101,12 +108,6 @@ ROWS = {
     "overload_recover_low": ("Recovery to within 1 % of full scale", "low range, after 30 us at 640 uA"),
     "overload_vce_high": ("Largest npn collector-emitter voltage", "high range, overload sweep and pulses"),
     "overload_vce_low": ("Largest npn collector-emitter voltage", "low range, overload sweep and pulses"),
-    "psrr_high": ("Differential output per volt of vdd", "high range, 10 Hz, 4 uA DC input"),
-    "psrr_low": ("Differential output per volt of vdd", "low range, 10 Hz, 4 uA DC input"),
-    "idd_quiescent_tt": ("Supply current", "high range, 4 uA DC input"),
-    "idd_quiescent": ("Supply current", "high range, 4 uA DC input"),
-    "idd_low_range": ("Supply current", "low range, 4 uA DC input"),
-    "clamp_rest": ("Collector clamp current at rest", "either range, larger side"),
     "offset_3sigma": ("Untrimmed differential output offset", "high range, zero input"),
     "thd_high": ("Total harmonic distortion", "high range, 0.8 Vpp output, 20 kHz"),
     "phase_high_sigma": ("Spread of the transimpedance phase at 1 MHz", "high range, one channel, mismatch"),
@@ -384,7 +385,10 @@ def limit_text(spec, scale=1):
 
 
 def summarise_row(spec, values, corners, origin="values.csv"):
-    """Return the least, typical (tt) and greatest value of a row, the typical None where the row has none."""
+    """Return the least, typical (tt) and greatest value of a row, the typical None where the row has none.
+
+    A row with its own settings (at) has a typical value only where it runs at tt with a single setting.
+    """
     name = spec["name"]
     found = values.get(name, [])
     plain = "samples" not in spec and "at" not in spec
@@ -399,9 +403,13 @@ def summarise_row(spec, values, corners, origin="values.csv"):
         if value.unit != spec.get("unit", ""):
             raise DatasheetError(f"{origin}: row {name} is in {value.unit!r}, the specification's in "
                                  f"{spec.get('unit', '')!r}")
-    typical = [value.value for value in found if value.where == "tt"]
     numbers = [value.value for value in found]
-    return min(numbers), (typical[0] if plain and typical else None), max(numbers)
+    typical = [value.value for value in found if value.where == "tt"]
+    if plain:
+        return min(numbers), (typical[0] if typical else None), max(numbers)
+    typical = [value.value for value in found if value.where.startswith("tt ")]
+    single = "samples" not in spec and len(typical) == 1
+    return min(numbers), (typical[0] if single else None), max(numbers)
 
 
 def row_status(report, spec, origin="report.json"):

@@ -369,3 +369,17 @@ def test_pair_options_reach_the_generator(monkeypatch):
     datasheet.main(["--pair", "runs/pair", "--pair-lef", "pair.lef"])
     assert calls[0][4:6] == (ROOT / "build/signoff/plevo_iq", ROOT / "build/layout/plevo_iq.lef")
     assert calls[1][4:6] == (Path("runs/pair"), Path("pair.lef"))
+
+
+def test_supply_row_at_its_own_setting_has_a_typical_value():
+    spec = {"name": "idd_quiescent", "figure": "supply.idd", "at": {"vdd": 1.8}, "max": 0.35, "unit": "mA"}
+    values = {"idd_quiescent": [datasheet.Value(f"{corner} vdd=1.8", value, "mA", "extracted")
+                                for corner, value in zip(CORNERS, (0.171, 0.173, 0.166, 0.178, 0.170))]}
+    assert datasheet.summarise_row(spec, values, CORNERS) == (0.166, 0.171, 0.178)
+    assert datasheet.corner_condition(spec) == "every corner at vdd 1.8 V"
+
+    # two settings at tt give no single typical value
+    spec["at"] = {"vdd": [1.62, 1.98]}
+    values = {"idd_quiescent": [datasheet.Value(f"{corner} vdd={vdd}", 0.17, "mA", "extracted")
+                                for corner in CORNERS for vdd in (1.62, 1.98)]}
+    assert datasheet.summarise_row(spec, values, CORNERS)[1] is None

@@ -93,8 +93,23 @@ characteristics.
 
 Drive rsel to vdd for the high range and to vss for the low range. You can change the range at any time,
 also while an input current flows. The switches' gate charge lands on both virtual grounds alike, so it
-is common mode. The differential output settles to its new value as rows settle_up and settle_down give,
-and the npn collector-emitter voltage through both changes is row vce_toggle.
+is common mode. Each change also switches the low range's added output sinks in or out, which is a
+common-mode step too. The differential output settles to its new value as rows settle_up and settle_down
+give, and the npn collector-emitter voltage through both changes is row vce_toggle.
+
+## Supply current and supply rejection
+
+The supply current depends on the range. In the low range the range buffer adds a sink of 260 uA under
+each output, and the output devices carry that current from vdd, so you must size the supply for the low
+range (row idd_low_range). Rows idd_quiescent_tt and idd_quiescent give the high range's current at 1.8 V,
+at tt and at every process and temperature corner, and row idd gives the same current at tt against the
+channel's overall limit. Each supply row is averaged over a settled part of a short transient with a 4 uA
+DC input.
+
+Rows psrr_high and psrr_low give the differential output per volt on vdd at 10 Hz, from a small-signal
+analysis about the operating point with a 4 uA DC input. The collector clamps of the input stage must
+stay off at rest, because a clamp that conducts lowers the op-amp's gain and lets the supply through to
+the output. Row clamp_rest gives the larger resting current of the two clamps.
 
 ## Electrical characteristics
 
@@ -437,7 +452,7 @@ your .spiceinit, and place it with the same ports as the transistor cell:
 The model contains a two-pole op-amp with input capacitance and output resistance, both feedback networks
 with a smooth switch on rsel, the output common mode held at vcmref, input voltage and current noise with
 white and 1/f parts, the feedback resistors' thermal noise, output limits short of the rails with the
-class-A stage's limited sink current, the input clamp, and the supply current. Its defaults are the typical fit. The model
+sink current of each range, the input clamp, and the supply current of each range. Its defaults are the typical fit. The model
 testbench fits the parameters from block simulations at each corner (the op-amp core open loop and the
 feedback network of each range) and compares the model's transimpedance at 100 kHz with that of the
 transistor channel, which rows model_high and model_low hold.
