@@ -33,10 +33,10 @@ CLIP_FIGURES = {"high": "clip_high_ua", "low": "clip_low_ua"}
 
 # clip bench figures beyond clipping: name pattern, heading, unit
 OVERLOAD_FIGURES = [
-    ("vod_twice_{range}", "Output at twice the clipping current", "V"),
-    ("vod_pulse_{range}", "Output at the end of the overload pulse", "V"),
-    ("overdrive_{range}", "Pulse over clipping current", ""),
-    ("recovery_{range}_us", "Recovery after the pulse", "us"),
+    ("vod_twice_{range}", "Output at twice the clipping current, DC", "V"),
+    ("vod_pulse_{range}", "Output at the end of the 5 us pulse", "V"),
+    ("overdrive_{range}", "5 us pulse over the clipping current", ""),
+    ("recovery_{range}_us", "Recovery after the 5 us pulse", "us"),
 ]
 
 # Model bench figures: printed name, unit shown, scale from the printed SI value, meaning. The names must
@@ -99,15 +99,19 @@ ROWS = {
     "model_low": ("Model less transistors, transimpedance", "low range, 100 kHz"),
     "model_high_ss_high_supply": ("Model less transistors, transimpedance", "high range, 100 kHz"),
     "model_low_ss_high_supply": ("Model less transistors, transimpedance", "low range, 100 kHz"),
-    "overload_sign_high": ("Differential output in overload", "high range, end of a 96 uA input pulse"),
-    "overload_veb_high": ("Largest reverse emitter-base voltage of the input pair", "high range, overload sweep and pulse"),
-    "overload_veb_low": ("Largest reverse emitter-base voltage of the input pair", "low range, overload sweep and pulse"),
     "overload_hold_high": ("Least output over the output at full scale", "high range, 8 to 64 uA DC input"),
     "overload_hold_low": ("Least output over the output at full scale", "low range, 80 to 640 uA DC input"),
-    "overload_recover_high": ("Recovery to within 1 % of full scale", "high range, after 30 us at 64 uA"),
-    "overload_recover_low": ("Recovery to within 1 % of full scale", "low range, after 30 us at 640 uA"),
-    "overload_vce_high": ("Largest npn collector-emitter voltage", "high range, overload sweep and pulses"),
-    "overload_vce_low": ("Largest npn collector-emitter voltage", "low range, overload sweep and pulses"),
+    "overload_recover_high": ("Recovery to within 4 mV of the final output",
+                              "high range, after the 30 us pulse from 4 to 64 uA"),
+    "overload_recover_low": ("Recovery to within 4 mV of the final output",
+                             "low range, after the 30 us pulse from 40 to 640 uA"),
+    "overload_sign_high": ("Differential output in overload", "high range, end of the 5 us pulse to 96 uA"),
+    "overload_vce_high": ("Largest npn collector-emitter voltage", "high range, DC sweep and both pulses"),
+    "overload_vce_low": ("Largest npn collector-emitter voltage", "low range, DC sweep and both pulses"),
+    "overload_veb_high": ("Largest reverse emitter-base voltage of the input pair",
+                          "high range, DC sweep and 5 us pulse"),
+    "overload_veb_low": ("Largest reverse emitter-base voltage of the input pair",
+                         "low range, DC sweep and 5 us pulse"),
     "offset_3sigma": ("Untrimmed differential output offset", "high range, zero input"),
     "thd_high": ("Total harmonic distortion", "high range, 0.8 Vpp output, 20 kHz"),
     "phase_high_sigma": ("Spread of the transimpedance phase at 1 MHz", "high range, one channel, mismatch"),
@@ -143,6 +147,11 @@ PAIR_ROWS = {
 PAIR_SECTION = ("iq_gain_high", "iq_gain_low", "iq_phase_high", "iq_phase_low", "iq_phase_drawn",
                 "iq_settle_up_i", "iq_settle_down_i", "iq_settle_up_q", "iq_settle_down_q", "iq_vce_toggle",
                 "iq_isolation_high", "iq_isolation_low")
+
+# rows of the overload section in order, which the electrical table leaves out
+OVERLOAD_SECTION = ("overload_hold_high", "overload_hold_low", "overload_recover_high", "overload_recover_low",
+                    "overload_sign_high", "overload_vce_high", "overload_vce_low", "overload_veb_high",
+                    "overload_veb_low")
 
 # rows shown on another scale than printed
 ROW_SCALES = {"mc_yield": (30, "of 30")}
@@ -447,7 +456,7 @@ def electrical_section(run):
 
     rows, skipped = [], {}
     for name, (parameter, condition) in ROWS.items():
-        if name in PAIR_SECTION:
+        if name in PAIR_SECTION or name in OVERLOAD_SECTION:
             continue
         spec = specs[name]
         bench = spec["figure"].split(".")[0]
@@ -502,17 +511,18 @@ def corner_folders(folder, config):
     return folders
 
 
-def clipping_section(run):
-    """Return the full-scale and clipping table of each range from the clip bench."""
+def overload_section(run):
+    """Return each range's clipping current, the overload rows, and the figures beyond clipping of the clip bench."""
     if "clip" not in bench_names(run.config):
         raise DatasheetError(f"the configuration {run.config['name']} has no bench named clip, "
-                             "so the clipping table can't be written")
+                             "so the overload section can't be written")
     overload_names = [pattern.format(range=range_name) for pattern, *_ in OVERLOAD_FIGURES for range_name in CLIP_FIGURES]
     figures = {path.name: read_figures(path, list(CLIP_FIGURES.values()) + overload_names)
                for path in corner_folders(run.folder / "spec" / "clip", run.config)}
     if "tt" not in figures:
         raise DatasheetError(f"{run.folder / 'spec' / 'clip'}: no tt folder")
 
+    # clipping current of each range
     rows = []
     for range_name, figure in CLIP_FIGURES.items():
         ohms = RANGE_OHMS[range_name]
@@ -521,7 +531,32 @@ def clipping_section(run):
         least = figures[least_corner][figure]
         rows.append([range_name, f"{ohms / 1e3:g} kOhm", f"{FULL_SCALE_VPP:g} Vpp", f"{full_scale:g}",
                      number(figures["tt"][figure]), f"{number(least)} at {least_corner}", f"{least / full_scale:.2f}"])
-    corners = ", ".join(figures)
+    corners = spoken_list(figures)
+    text = (table(["Range", "Transimpedance", "Full-scale output", "Full-scale input (uA peak)",
+                   "Clipping input at tt (uA)", "Least clipping input (uA)", "Least clipping over full scale"], rows)
+            + f"\n\nThe clipping currents are the figures {' and '.join(CLIP_FIGURES.values())} of the clip "
+            f"bench at {corners}.")
+
+    # overload rows of the specification
+    specs = {spec["name"]: spec for spec in run.config["spec"]}
+    missing = [name for name in OVERLOAD_SECTION if name not in specs]
+    if missing:
+        raise DatasheetError(f"the configuration {run.config['name']} has no row {', '.join(missing)}")
+    values_path = run.folder / "spec" / "values.csv"
+    label = source_label(run.config)
+    row_lines = []
+    for name in OVERLOAD_SECTION:
+        spec = specs[name]
+        parameter, condition = ROWS[name]
+        least, typical, greatest = summarise_row(spec, run.values, corner_names(run.config), values_path)
+        where = corner_condition(spec)
+        row_lines.append([name, parameter, ", ".join(part for part in (condition, where) if part), number(least),
+                          "-" if typical is None else number(typical), number(greatest), spec.get("unit", ""),
+                          limit_text(spec), label, row_status(run.report, spec, run.folder / "report.json")])
+    header = ["Row", "Parameter", "Condition", "Min", "Typ", "Max", "Unit", "Limit", "Source", "Status"]
+    text += "\n\n" + table(header, row_lines)
+
+    # figures beyond clipping
     overload_rows = []
     for pattern, heading, unit in OVERLOAD_FIGURES:
         cells = [heading + (f" ({unit})" if unit else "")]
@@ -530,13 +565,12 @@ def clipping_section(run):
             values = [figures[corner][name] for corner in figures]
             cells.append(f"{number(figures['tt'][name])} ({number(min(values))} to {number(max(values))})")
         overload_rows.append(cells)
-    return (table(["Range", "Transimpedance", "Full-scale output", "Full-scale input (uA peak)",
-                   "Clipping input at tt (uA)", "Least clipping input (uA)", "Least clipping over full scale"], rows)
-            + f"\n\nThe clipping currents are the figures {' and '.join(CLIP_FIGURES.values())} of the clip "
-            f"bench at {corners}.\n\n"
-            + table(["Beyond clipping, at tt (least to greatest over the corners)", "High range", "Low range"], overload_rows)
-            + "\n\nThe overload pulse is 96 uA in the high range and 480 uA in the low range, for 5 us with 10 ns edges, "
-            "and the recovery runs from the end of its falling edge until the output stays within 1 % of its final value.")
+    names = spoken_list(pattern.format(range="high") for pattern, *_ in OVERLOAD_FIGURES)
+    return (text + "\n\n"
+            + table(["Beyond clipping, at tt (least to greatest over the corners)", "High range", "Low range"],
+                    overload_rows)
+            + f"\n\nThe figures beyond clipping are {names} of the clip bench, and the same figures of the low "
+            "range, at the same corners.")
 
 
 def core_section(core):
@@ -971,7 +1005,7 @@ def generate(channel_folder, core_folder, macro_folder, lef, pair_folder, pair_l
     contents = {
         "run": run_section(runs, commit, changed if draft else []),
         "electrical": electrical_section(channel),
-        "clipping": clipping_section(channel),
+        "clipping": overload_section(channel),
         "core": core_section(core),
         "macro": macro_section(macro, lef),
         "pair": pair_section(channel, pair, pair_lef, commit, draft),

@@ -371,6 +371,89 @@ def test_pair_options_reach_the_generator(monkeypatch):
     assert calls[1][4:6] == (Path("runs/pair"), Path("pair.lef"))
 
 
+OVERLOAD_CORNERS = ["tt", "ff_hot"]
+
+
+def overload_run(folder=CASES / "datasheet_overload", statuses=None):
+    """Return a channel run of the overload case, at tt and ff_hot only."""
+    config = datasheet.load_configuration(ROOT / "signoff" / "plevo.toml")
+    config["corner"] = [corner for corner in config["corner"] if corner["name"] in OVERLOAD_CORNERS]
+    statuses = statuses or {}
+    items = [{"name": name, "status": statuses.get(name, "pass"), "text": ""} for name in datasheet.OVERLOAD_SECTION]
+    report = {"name": "plevo", "verdict": "PASS", "inputs": {}, "figures": {},
+              "checks": {"spec": {"items": items, "notes": []}}}
+    values = datasheet.read_values(folder / "spec" / "values.csv")
+    return datasheet.Run(folder, config, report, values, "2026-12-20")
+
+
+def overload_copy(tmp_path):
+    """Copy the overload case into a run folder that a test may spoil."""
+    folder = tmp_path / "plevo"
+    shutil.copytree(CASES / "datasheet_overload", folder)
+    return folder
+
+
+def test_every_overload_row_is_in_the_overload_section():
+    config = datasheet.load_configuration(ROOT / "signoff" / "plevo.toml")
+    overload = {spec["name"] for spec in config["spec"] if spec["name"].startswith("overload_")}
+    assert overload == set(datasheet.OVERLOAD_SECTION)
+    assert set(datasheet.OVERLOAD_SECTION) <= set(datasheet.ROWS)
+
+
+def test_overload_section():
+    text = datasheet.overload_section(overload_run())
+    assert "| high | 50 kOhm | 0.8 Vpp | 8 | 30 | 30 at tt | 3.75 |" in text
+    assert "| low | 5 kOhm | 0.8 Vpp | 80 | 300 | 240 at ff_hot | 3.00 |" in text
+    assert "clip_high_ua and clip_low_ua of the clip bench at tt and ff_hot." in text
+    assert ("| overload_hold_low | Least output over the output at full scale | low range, 80 to 640 uA DC input | "
+            "0.95 | 0.98 | 0.98 | V/V | at least 0.9 | extracted leaves | met |") in text
+    assert "| overload_recover_high | Recovery to within 4 mV of the final output | " in text
+    assert "| 0.56 | 0.57 | 0.57 | us | at most 2 |" in text
+    assert "| Output at twice the clipping current, DC (V) | 1.6 (1.6 to 1.7) | 0.8 (0.65 to 0.8) |" in text
+    assert "| Recovery after the 5 us pulse (us) | 0.6 (0.5 to 0.6) | 0.32 (0.21 to 0.32) |" in text
+
+    # the rows keep the section's order
+    names = [line.split(" | ")[0][2:] for line in text.splitlines() if line.startswith("| overload_")]
+    assert names == list(datasheet.OVERLOAD_SECTION)
+
+
+def test_overload_section_marks_a_missed_row():
+    text = datasheet.overload_section(overload_run(statuses={"overload_hold_low": "fail"}))
+    line = next(line for line in text.splitlines() if line.startswith("| overload_hold_low |"))
+    assert line.endswith("| not met |")
+
+
+def test_overload_rows_are_left_out_of_the_electrical_table(tmp_path, monkeypatch):
+    run = overload_run()
+    values = datasheet.read_values(CASES / "datasheet_values.csv")
+    values.update(run.values)
+    specs = [{"name": "bw_high", "figure": "ac.bw_high", "min": 2.0, "unit": "MHz"},
+             {"name": "overload_hold_high", "figure": "clip.hold_high", "min": 0.9, "unit": "V/V"}]
+    config = dict(run.config, spec=specs, corner=[{"name": name} for name in CORNERS])
+    report = {"checks": {"spec": {"items": [{"name": "bw_high", "status": "pass"}]}}}
+    monkeypatch.setattr(datasheet, "ROWS", {name: datasheet.ROWS[name] for name in ("bw_high", "overload_hold_high")})
+    text = datasheet.electrical_section(datasheet.Run(tmp_path, config, report, values, "2026-12-20"))
+    assert "| bw_high |" in text
+    assert "overload_hold_high" not in text
+
+
+def test_overload_section_without_a_figure_fails(tmp_path):
+    folder = overload_copy(tmp_path)
+    log = folder / "spec" / "clip" / "ff_hot" / "run.log"
+    log.write_text("".join(line for line in log.read_text().splitlines(True) if not line.startswith("recovery_low")))
+    with pytest.raises(DatasheetError, match="ff_hot: recovery_low_us not printed"):
+        datasheet.overload_section(overload_run(folder))
+
+
+def test_overload_row_missing_a_corner_fails(tmp_path):
+    folder = overload_copy(tmp_path)
+    values = folder / "spec" / "values.csv"
+    values.write_text("".join(line for line in values.read_text().splitlines(True)
+                              if not line.startswith("overload_vce_low,ff_hot")))
+    with pytest.raises(DatasheetError, match="row overload_vce_low has no value at ff_hot"):
+        datasheet.overload_section(overload_run(folder))
+
+
 def test_supply_row_at_its_own_setting_has_a_typical_value():
     spec = {"name": "idd_quiescent", "figure": "supply.idd", "at": {"vdd": 1.8}, "max": 0.35, "unit": "mA"}
     values = {"idd_quiescent": [datasheet.Value(f"{corner} vdd=1.8", value, "mA", "extracted")

@@ -118,7 +118,8 @@ Typ is the value at tt. Min and max are the least and greatest values over the c
 and for a mismatch row they are the edges of its samples' statistic. A dash in the Typ column marks a row
 with no single value at tt. The limit is the specification's. Rows 1 to 5 of the specification, the
 toggle's VCE and the supply current are also simulated on the macro extracted flat (Drawn macro). The rows
-of the I/Q pair, whose names begin with iq_, are given in the I/Q pair section.
+of the I/Q pair, whose names begin with iq_, are given in the I/Q pair section, and the overload rows, whose
+names begin with overload_, in the Overload section.
 
 <!-- BEGIN generated: run -->
 
@@ -180,19 +181,44 @@ The tables and plots of this datasheet come from the sign-off runs of the config
 
 <!-- END generated: electrical -->
 
-## Full scale and clipping
+## Overload
 
-Full scale is 0.8 Vpp at the differential output. A larger input clips the class-A output stage. The table
-gives each range's full-scale input current, its input current at clipping from the clip testbench, and
-the ratio of the two. The clipping current is the input current at which the output falls 1 dB short of
-the small-signal transimpedance times the current.
+Full scale is 0.8 Vpp at the differential output, which is 8 uA peak at the input in the high range and
+80 uA peak in the low range. Each output of the second stage is a PMOS common-source device over NMOS
+sinks. A base sink of 60 uA under each output serves both ranges, and in the low range the range buffer
+switches in a second sink of 260 uA under each output. Both sinks are mirrored from the bias master and
+hold their current over corners.
 
-Beyond clipping, an input clamp (one npn unit each way between inp and inn) holds the inputs within a VBE
-of each other. The high range then holds its output near the clipped level with the right sign. The low
-range does not. Beyond about twice its full-scale current the sink under the falling output is spent,
-and the output falls towards zero, ending slightly reversed at the fast corners. Keep the low range's
-input current under its clipping current. The channel recovers within about a microsecond once the
-overload ends.
+A larger input clips the output. The clipping current is the input current at which the differential
+output, taken from its value at zero input, falls 1 dB short of the small-signal transimpedance times the
+current. The small-signal transimpedance is the slope of the same DC sweep up to half full scale.
+
+Beyond clipping, the input clamp (one npn unit each way between inp and inn) carries the excess input
+current and holds the inputs within a VBE of each other. The common-mode loop still holds the outputs
+about vcmref, so the falling output sinks exactly the current that the rising output sources into its
+feedback resistor. The differential output then settles near twice the feedback resistance times the
+sink current, less the clamp's VBE, or at the output swing where that is lower. In the high range the
+base sink alone reaches the output swing, and in the low range the added sink keeps the output above
+its full-scale value. Both ranges therefore keep the sign of the input, and hold their output near or
+above its full-scale value, for any DC input up to eight times full scale (64 uA in the high range and
+640 uA in the low range). Rows overload_hold_high and overload_hold_low give the least output over that
+span as a share of the output at full scale. No row covers a larger input.
+
+The channel recovers once the input returns inside full scale. The clip testbench drives two overload
+pulses in each range, each rising from half full scale and falling back to it:
+
+| Pulse | High range | Low range | Length | Edges | Recovery ends when the output stays within |
+|---|---|---|---|---|---|
+| 5 us pulse | 4 to 96 uA (12 times full scale) | 40 to 480 uA (6 times full scale) | 5 us | 10 ns | 1 % of its final value |
+| 30 us pulse | 4 to 64 uA (8 times full scale) | 40 to 640 uA (8 times full scale) | 30 us | 1 ns | 4 mV (1 % of the full-scale output) of its final value |
+
+Each recovery time runs from the end of the pulse's falling edge. Rows overload_recover_high and
+overload_recover_low give the recovery from the 30 us pulse, and row overload_sign_high gives the high
+range's output at the end of the 5 us pulse. The largest collector-emitter voltage and reverse
+emitter-base voltage of the input pair through the sweeps and pulses are rows overload_vce_high,
+overload_vce_low, overload_veb_high and overload_veb_low. The tables below come from the clip testbench
+of the channel's sign-off run. The last of them gives the figures of the DC sweep and the 5 us pulse
+that no row judges.
 
 <!-- BEGIN generated: clipping -->
 
