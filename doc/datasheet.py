@@ -25,6 +25,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from plevo_meas.clip import OVERLOAD_SPAN  # noqa: E402
 from plevo_meas.settle import FULL_SCALE_VPP, RANGE_OHMS, STARTUP_CHANNELS  # noqa: E402
 from plevo_meas.wrdata import MeasurementError, read_columns, read_complex  # noqa: E402
 
@@ -573,6 +574,17 @@ def overload_section(run):
             "range, at the same corners.")
 
 
+def read_sweep(path):
+    """Return the input current and the differential output of a clip bench DC sweep."""
+    try:
+        current, output, *_ = read_columns(path, 6)
+    except MeasurementError as error:
+        raise DatasheetError(str(error)) from None
+    if current[0] != 0 or np.any(np.diff(current) <= 0):
+        raise DatasheetError(f"{path}: the input current does not rise from zero")
+    return current, output
+
+
 def core_section(core):
     """Return the drawn core's area, DRC and LVS from the core's run."""
     checks = core.report["checks"]
@@ -937,6 +949,31 @@ def startup_plot(run, origin):
     return png(figure)
 
 
+def overload_plot(run, origin):
+    """Plot each range's DC sweep at every corner of the clip bench, with the span that the hold rows judge."""
+    folders = corner_folders(run.folder / "spec" / "clip", run.config)
+    colours = plt.get_cmap("tab10").colors
+    figure, axes = plt.subplots(2, 1, figsize=(PLOT_WIDTH_INCHES, 5.6), squeeze=False)
+    for panel, range_name in zip(axes[:, 0], CLIP_FIGURES):
+        full_scale = FULL_SCALE_VPP / 2 / RANGE_OHMS[range_name] * 1e6
+        for index, folder in enumerate(folders):
+            current, output = read_sweep(folder / f"clip_{range_name}.txt")
+            panel.plot(current * 1e6, output, color=colours[index % len(colours)], label=folder.name)
+        panel.axvspan(full_scale, OVERLOAD_SPAN * full_scale, color="0.9", zorder=0,
+                      label=f"full scale to {OVERLOAD_SPAN} times")
+        panel.axhline(FULL_SCALE_VPP / 2, color="0.4", linestyle=":",
+                      label=f"full-scale output {FULL_SCALE_VPP / 2:g} V")
+        panel.set_title(f"{range_name} range, {RANGE_OHMS[range_name] / 1e3:g} kOhm", fontsize=9)
+        panel.set_ylabel("outp - outn (V)")
+        panel.set_xlim(left=0)
+        panel.grid(True, alpha=0.3)
+        panel.legend(fontsize=6, ncol=4, loc="lower right")
+    axes[-1, 0].set_xlabel("Input current (uA)")
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    plot_footer(figure, f"clip bench at {', '.join(folder.name for folder in folders)}, {origin}")
+    return png(figure)
+
+
 # plot file, caption, maker
 PLOTS = [
     ("transimpedance.png", "Differential transimpedance of each range at {corners} (ac bench)", transimpedance_plot),
@@ -946,17 +983,21 @@ PLOTS = [
                    "(toggle bench)", toggle_plot),
     ("startup.png", "Every start-up sequence with a 4 uA DC input at {transient}, the supply ramped over the "
                     "first 10 us (startup bench)", startup_plot),
+    ("overload.png", "Differential output over a DC sweep of the input current in each range at {swept}, the span "
+                     "from full scale to {span} times full scale shaded (clip bench)", overload_plot),
 ]
 
 
 def make_plots(run, commit, draft, link):
     """Return each plot's PNG bytes and the Markdown that shows them, each linked as link/NAME."""
     origin = f"{run.config['name']} run on commit {commit}" + (", development draft" if draft else "")
+    swept = [folder.name for folder in corner_folders(run.folder / "spec" / "clip", run.config)]
     images, text = {}, []
     for name, caption, maker in PLOTS:
         print(f"datasheet: plot {name}", flush=True)
         images[name] = maker(run, origin)
-        caption = caption.format(corners=", ".join(PLOT_CORNERS), transient=TRANSIENT_CORNER)
+        caption = caption.format(corners=", ".join(PLOT_CORNERS), transient=TRANSIENT_CORNER, swept=", ".join(swept),
+                                 span=OVERLOAD_SPAN)
         text.append(f"![{caption}]({link}/{name})\n\n*{caption}, from the {origin}.*")
     return images, "\n\n".join(text)
 

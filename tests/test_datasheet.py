@@ -454,6 +454,37 @@ def test_overload_row_missing_a_corner_fails(tmp_path):
         datasheet.overload_section(overload_run(folder))
 
 
+def test_sweep_is_read():
+    current, output = datasheet.read_sweep(CASES / "datasheet_overload" / "spec" / "clip" / "tt" / "clip_low.txt")
+    assert len(current) == 21
+    assert current[-1] == pytest.approx(800e-6)
+    assert output[2] == pytest.approx(0.4)
+    assert output[-1] == pytest.approx(0.8)
+
+
+def test_overload_plot(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet, "PLOTS", [plot for plot in datasheet.PLOTS if plot[0] == "overload.png"])
+    images, text = datasheet.make_plots(overload_run(), "abc1234", False, "plots")
+    assert list(images) == ["overload.png"]
+    assert images["overload.png"].startswith(b"\x89PNG")
+    assert text.startswith("![Differential output over a DC sweep of the input current in each range at tt, ff_hot, "
+                           "the span from full scale to 8 times full scale shaded (clip bench)](plots/overload.png)")
+    assert text.endswith("from the plevo run on commit abc1234.*")
+
+
+@pytest.mark.parametrize("spoil, message", [
+    (lambda path: path.unlink(), "clip_low.txt: no such file"),
+    (lambda path: path.write_text(path.read_text().replace("4.000000e-05", "4.0e-05 x", 1)), "unreadable line"),
+    (lambda path: path.write_text("\n".join(path.read_text().splitlines()[:1])), "fewer than two rows"),
+    (lambda path: path.write_text("\n".join(path.read_text().splitlines()[1:])), "does not rise from zero"),
+])
+def test_spoilt_sweep_fails(tmp_path, spoil, message):
+    folder = overload_copy(tmp_path)
+    spoil(folder / "spec" / "clip" / "ff_hot" / "clip_low.txt")
+    with pytest.raises(DatasheetError, match=message):
+        datasheet.overload_plot(overload_run(folder), "test")
+
+
 def test_supply_row_at_its_own_setting_has_a_typical_value():
     spec = {"name": "idd_quiescent", "figure": "supply.idd", "at": {"vdd": 1.8}, "max": 0.35, "unit": "mA"}
     values = {"idd_quiescent": [datasheet.Value(f"{corner} vdd=1.8", value, "mA", "extracted")

@@ -202,7 +202,8 @@ base sink alone reaches the output swing, and in the low range the added sink ke
 its full-scale value. Both ranges therefore keep the sign of the input, and hold their output near or
 above its full-scale value, for any DC input up to eight times full scale (64 uA in the high range and
 640 uA in the low range). Rows overload_hold_high and overload_hold_low give the least output over that
-span as a share of the output at full scale. No row covers a larger input.
+span as a share of the output at full scale. No row covers a larger input. The plot of the DC sweeps in
+the Plots section shows each range at every corner.
 
 The channel recovers once the input returns inside full scale. The clip testbench drives two overload
 pulses in each range, each rising from half full scale and falling back to it:
