@@ -25,6 +25,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from plevo_meas.clip import OVERLOAD_SPAN  # noqa: E402
 from plevo_meas.settle import FULL_SCALE_VPP, RANGE_OHMS, STARTUP_CHANNELS  # noqa: E402
 from plevo_meas.wrdata import MeasurementError, read_columns, read_complex  # noqa: E402
 
@@ -33,10 +34,10 @@ CLIP_FIGURES = {"high": "clip_high_ua", "low": "clip_low_ua"}
 
 # clip bench figures beyond clipping: name pattern, heading, unit
 OVERLOAD_FIGURES = [
-    ("vod_twice_{range}", "Output at twice the clipping current", "V"),
-    ("vod_pulse_{range}", "Output at the end of the overload pulse", "V"),
-    ("overdrive_{range}", "Pulse over clipping current", ""),
-    ("recovery_{range}_us", "Recovery after the pulse", "us"),
+    ("vod_twice_{range}", "Output at twice the clipping current, DC", "V"),
+    ("vod_pulse_{range}", "Output at the end of the 5 us pulse", "V"),
+    ("overdrive_{range}", "5 us pulse over the clipping current", ""),
+    ("recovery_{range}_us", "Recovery after the 5 us pulse", "us"),
 ]
 
 # Model bench figures: printed name, unit shown, scale from the printed SI value, meaning. The names must
@@ -57,7 +58,8 @@ MODEL_FIGURES = [
     ("in", "pA/rtHz", 1e12, "Input current noise, white"),
     ("in_corner", "Hz", 1, "Input current noise, 1/f corner"),
     ("in_exponent", "", 1, "Input current noise, slope of the 1/f part in power"),
-    ("idd", "uA", 1e6, "Supply current"),
+    ("idd", "uA", 1e6, "Supply current, high range"),
+    ("idd_low", "uA", 1e6, "Supply current, low range"),
     ("riref", "kOhm", 1e-3, "iref pin resistance at 10 uA"),
     ("zt_high_delta", "dB", 1, "Model less transistors, 100 kHz, high range"),
     ("zt_low_delta", "dB", 1, "Model less transistors, 100 kHz, low range"),
@@ -78,10 +80,16 @@ ROWS = {
     "settle_up": ("Settling error 5 us after a range change", "low to high, 4 uA DC input"),
     "settle_down": ("Settling error 5 us after a range change", "high to low, 4 uA DC input"),
     "mc_yield": ("Samples meeting the transimpedance and bandwidth rows", "mismatch"),
-    "idd": ("Supply current", "4 uA DC input"),
+    "idd": ("Supply current", "high range, 4 uA DC input"),
+    "idd_quiescent_tt": ("Supply current", "high range, 4 uA DC input"),
+    "idd_quiescent": ("Supply current", "high range, 4 uA DC input"),
+    "idd_low_range": ("Supply current", "low range, 4 uA DC input"),
+    "psrr_high": ("Differential output per volt of vdd", "high range, 10 Hz, 4 uA DC input"),
+    "psrr_low": ("Differential output per volt of vdd", "low range, 10 Hz, 4 uA DC input"),
     "vce_startup": ("Largest npn collector-emitter voltage", "every start-up sequence"),
     "vce_toggle": ("Largest npn collector-emitter voltage", "both range changes, 4 uA DC input"),
     "tail_saturation": ("Input-pair tail margin to saturation", "bases at 1.1 V"),
+    "clamp_rest": ("Collector clamp current at rest", "either range, the larger of the two clamps"),
     "startup_vod": ("Output error 20 us after valid references", "4 uA DC input"),
     "startup_vocm": ("Output common-mode error against vcmref", "20 us after valid references"),
     "function_high_tt": ("Gain error of a 20 kHz tone", "high range, 0.8 Vpp output"),
@@ -92,21 +100,19 @@ ROWS = {
     "model_low": ("Model less transistors, transimpedance", "low range, 100 kHz"),
     "model_high_ss_high_supply": ("Model less transistors, transimpedance", "high range, 100 kHz"),
     "model_low_ss_high_supply": ("Model less transistors, transimpedance", "low range, 100 kHz"),
-    "overload_sign_high": ("Differential output in overload", "high range, end of a 96 uA input pulse"),
-    "overload_veb_high": ("Largest reverse emitter-base voltage of the input pair", "high range, overload sweep and pulse"),
-    "overload_veb_low": ("Largest reverse emitter-base voltage of the input pair", "low range, overload sweep and pulse"),
     "overload_hold_high": ("Least output over the output at full scale", "high range, 8 to 64 uA DC input"),
     "overload_hold_low": ("Least output over the output at full scale", "low range, 80 to 640 uA DC input"),
-    "overload_recover_high": ("Recovery to within 1 % of full scale", "high range, after 30 us at 64 uA"),
-    "overload_recover_low": ("Recovery to within 1 % of full scale", "low range, after 30 us at 640 uA"),
-    "overload_vce_high": ("Largest npn collector-emitter voltage", "high range, overload sweep and pulses"),
-    "overload_vce_low": ("Largest npn collector-emitter voltage", "low range, overload sweep and pulses"),
-    "psrr_high": ("Differential output per volt of vdd", "high range, 10 Hz, 4 uA DC input"),
-    "psrr_low": ("Differential output per volt of vdd", "low range, 10 Hz, 4 uA DC input"),
-    "idd_quiescent_tt": ("Supply current", "high range, 4 uA DC input"),
-    "idd_quiescent": ("Supply current", "high range, 4 uA DC input"),
-    "idd_low_range": ("Supply current", "low range, 4 uA DC input"),
-    "clamp_rest": ("Collector clamp current at rest", "either range, larger side"),
+    "overload_recover_high": ("Recovery to within 4 mV of the final output",
+                              "high range, after the 30 us pulse from 4 to 64 uA"),
+    "overload_recover_low": ("Recovery to within 4 mV of the final output",
+                             "low range, after the 30 us pulse from 40 to 640 uA"),
+    "overload_sign_high": ("Differential output in overload", "high range, end of the 5 us pulse to 96 uA"),
+    "overload_vce_high": ("Largest npn collector-emitter voltage", "high range, DC sweep and both pulses"),
+    "overload_vce_low": ("Largest npn collector-emitter voltage", "low range, DC sweep and both pulses"),
+    "overload_veb_high": ("Largest reverse emitter-base voltage of the input pair",
+                          "high range, DC sweep and 5 us pulse"),
+    "overload_veb_low": ("Largest reverse emitter-base voltage of the input pair",
+                         "low range, DC sweep and 5 us pulse"),
     "offset_3sigma": ("Untrimmed differential output offset", "high range, zero input"),
     "thd_high": ("Total harmonic distortion", "high range, 0.8 Vpp output, 20 kHz"),
     "phase_high_sigma": ("Spread of the transimpedance phase at 1 MHz", "high range, one channel, mismatch"),
@@ -142,6 +148,11 @@ PAIR_ROWS = {
 PAIR_SECTION = ("iq_gain_high", "iq_gain_low", "iq_phase_high", "iq_phase_low", "iq_phase_drawn",
                 "iq_settle_up_i", "iq_settle_down_i", "iq_settle_up_q", "iq_settle_down_q", "iq_vce_toggle",
                 "iq_isolation_high", "iq_isolation_low")
+
+# rows of the overload section in order, which the electrical table leaves out
+OVERLOAD_SECTION = ("overload_hold_high", "overload_hold_low", "overload_recover_high", "overload_recover_low",
+                    "overload_sign_high", "overload_vce_high", "overload_vce_low", "overload_veb_high",
+                    "overload_veb_low")
 
 # rows shown on another scale than printed
 ROW_SCALES = {"mc_yield": (30, "of 30")}
@@ -384,7 +395,10 @@ def limit_text(spec, scale=1):
 
 
 def summarise_row(spec, values, corners, origin="values.csv"):
-    """Return the least, typical (tt) and greatest value of a row, the typical None where the row has none."""
+    """Return the least, typical (tt) and greatest value of a row, the typical None where the row has none.
+
+    A row with its own settings (at) has a typical value only where it runs at tt with a single setting.
+    """
     name = spec["name"]
     found = values.get(name, [])
     plain = "samples" not in spec and "at" not in spec
@@ -399,9 +413,13 @@ def summarise_row(spec, values, corners, origin="values.csv"):
         if value.unit != spec.get("unit", ""):
             raise DatasheetError(f"{origin}: row {name} is in {value.unit!r}, the specification's in "
                                  f"{spec.get('unit', '')!r}")
-    typical = [value.value for value in found if value.where == "tt"]
     numbers = [value.value for value in found]
-    return min(numbers), (typical[0] if plain and typical else None), max(numbers)
+    typical = [value.value for value in found if value.where == "tt"]
+    if plain:
+        return min(numbers), (typical[0] if typical else None), max(numbers)
+    typical = [value.value for value in found if value.where.startswith("tt ")]
+    single = "samples" not in spec and len(typical) == 1
+    return min(numbers), (typical[0] if single else None), max(numbers)
 
 
 def row_status(report, spec, origin="report.json"):
@@ -439,7 +457,7 @@ def electrical_section(run):
 
     rows, skipped = [], {}
     for name, (parameter, condition) in ROWS.items():
-        if name in PAIR_SECTION:
+        if name in PAIR_SECTION or name in OVERLOAD_SECTION:
             continue
         spec = specs[name]
         bench = spec["figure"].split(".")[0]
@@ -494,17 +512,18 @@ def corner_folders(folder, config):
     return folders
 
 
-def clipping_section(run):
-    """Return the full-scale and clipping table of each range from the clip bench."""
+def overload_section(run):
+    """Return each range's clipping current, the overload rows, and the figures beyond clipping of the clip bench."""
     if "clip" not in bench_names(run.config):
         raise DatasheetError(f"the configuration {run.config['name']} has no bench named clip, "
-                             "so the clipping table can't be written")
+                             "so the overload section can't be written")
     overload_names = [pattern.format(range=range_name) for pattern, *_ in OVERLOAD_FIGURES for range_name in CLIP_FIGURES]
     figures = {path.name: read_figures(path, list(CLIP_FIGURES.values()) + overload_names)
                for path in corner_folders(run.folder / "spec" / "clip", run.config)}
     if "tt" not in figures:
         raise DatasheetError(f"{run.folder / 'spec' / 'clip'}: no tt folder")
 
+    # clipping current of each range
     rows = []
     for range_name, figure in CLIP_FIGURES.items():
         ohms = RANGE_OHMS[range_name]
@@ -513,7 +532,32 @@ def clipping_section(run):
         least = figures[least_corner][figure]
         rows.append([range_name, f"{ohms / 1e3:g} kOhm", f"{FULL_SCALE_VPP:g} Vpp", f"{full_scale:g}",
                      number(figures["tt"][figure]), f"{number(least)} at {least_corner}", f"{least / full_scale:.2f}"])
-    corners = ", ".join(figures)
+    corners = spoken_list(figures)
+    text = (table(["Range", "Transimpedance", "Full-scale output", "Full-scale input (uA peak)",
+                   "Clipping input at tt (uA)", "Least clipping input (uA)", "Least clipping over full scale"], rows)
+            + f"\n\nThe clipping currents are the figures {' and '.join(CLIP_FIGURES.values())} of the clip "
+            f"bench at {corners}.")
+
+    # overload rows of the specification
+    specs = {spec["name"]: spec for spec in run.config["spec"]}
+    missing = [name for name in OVERLOAD_SECTION if name not in specs]
+    if missing:
+        raise DatasheetError(f"the configuration {run.config['name']} has no row {', '.join(missing)}")
+    values_path = run.folder / "spec" / "values.csv"
+    label = source_label(run.config)
+    row_lines = []
+    for name in OVERLOAD_SECTION:
+        spec = specs[name]
+        parameter, condition = ROWS[name]
+        least, typical, greatest = summarise_row(spec, run.values, corner_names(run.config), values_path)
+        where = corner_condition(spec)
+        row_lines.append([name, parameter, ", ".join(part for part in (condition, where) if part), number(least),
+                          "-" if typical is None else number(typical), number(greatest), spec.get("unit", ""),
+                          limit_text(spec), label, row_status(run.report, spec, run.folder / "report.json")])
+    header = ["Row", "Parameter", "Condition", "Min", "Typ", "Max", "Unit", "Limit", "Source", "Status"]
+    text += "\n\n" + table(header, row_lines)
+
+    # figures beyond clipping
     overload_rows = []
     for pattern, heading, unit in OVERLOAD_FIGURES:
         cells = [heading + (f" ({unit})" if unit else "")]
@@ -522,13 +566,23 @@ def clipping_section(run):
             values = [figures[corner][name] for corner in figures]
             cells.append(f"{number(figures['tt'][name])} ({number(min(values))} to {number(max(values))})")
         overload_rows.append(cells)
-    return (table(["Range", "Transimpedance", "Full-scale output", "Full-scale input (uA peak)",
-                   "Clipping input at tt (uA)", "Least clipping input (uA)", "Least clipping over full scale"], rows)
-            + f"\n\nThe clipping currents are the figures {' and '.join(CLIP_FIGURES.values())} of the clip "
-            f"bench at {corners}.\n\n"
-            + table(["Beyond clipping, at tt (least to greatest over the corners)", "High range", "Low range"], overload_rows)
-            + "\n\nThe overload pulse is 96 uA in the high range and 480 uA in the low range, for 5 us with 10 ns edges, "
-            "and the recovery runs from the end of its falling edge until the output stays within 1 % of its final value.")
+    names = spoken_list(pattern.format(range="high") for pattern, *_ in OVERLOAD_FIGURES)
+    return (text + "\n\n"
+            + table(["Beyond clipping, at tt (least to greatest over the corners)", "High range", "Low range"],
+                    overload_rows)
+            + f"\n\nThe figures beyond clipping are {names} of the clip bench, and the same figures of the low "
+            "range, at the same corners.")
+
+
+def read_sweep(path):
+    """Return the input current and the differential output of a clip bench DC sweep."""
+    try:
+        current, output, *_ = read_columns(path, 6)
+    except MeasurementError as error:
+        raise DatasheetError(str(error)) from None
+    if current[0] != 0 or np.any(np.diff(current) <= 0):
+        raise DatasheetError(f"{path}: the input current does not rise from zero")
+    return current, output
 
 
 def core_section(core):
@@ -895,6 +949,31 @@ def startup_plot(run, origin):
     return png(figure)
 
 
+def overload_plot(run, origin):
+    """Plot each range's DC sweep at every corner of the clip bench, with the span that the hold rows judge."""
+    folders = corner_folders(run.folder / "spec" / "clip", run.config)
+    colours = plt.get_cmap("tab10").colors
+    figure, axes = plt.subplots(2, 1, figsize=(PLOT_WIDTH_INCHES, 5.6), squeeze=False)
+    for panel, range_name in zip(axes[:, 0], CLIP_FIGURES):
+        full_scale = FULL_SCALE_VPP / 2 / RANGE_OHMS[range_name] * 1e6
+        for index, folder in enumerate(folders):
+            current, output = read_sweep(folder / f"clip_{range_name}.txt")
+            panel.plot(current * 1e6, output, color=colours[index % len(colours)], label=folder.name)
+        panel.axvspan(full_scale, OVERLOAD_SPAN * full_scale, color="0.9", zorder=0,
+                      label=f"full scale to {OVERLOAD_SPAN} times")
+        panel.axhline(FULL_SCALE_VPP / 2, color="0.4", linestyle=":",
+                      label=f"full-scale output {FULL_SCALE_VPP / 2:g} V")
+        panel.set_title(f"{range_name} range, {RANGE_OHMS[range_name] / 1e3:g} kOhm", fontsize=9)
+        panel.set_ylabel("outp - outn (V)")
+        panel.set_xlim(left=0)
+        panel.grid(True, alpha=0.3)
+        panel.legend(fontsize=6, ncol=4, loc="lower right")
+    axes[-1, 0].set_xlabel("Input current (uA)")
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    plot_footer(figure, f"clip bench at {', '.join(folder.name for folder in folders)}, {origin}")
+    return png(figure)
+
+
 # plot file, caption, maker
 PLOTS = [
     ("transimpedance.png", "Differential transimpedance of each range at {corners} (ac bench)", transimpedance_plot),
@@ -904,17 +983,21 @@ PLOTS = [
                    "(toggle bench)", toggle_plot),
     ("startup.png", "Every start-up sequence with a 4 uA DC input at {transient}, the supply ramped over the "
                     "first 10 us (startup bench)", startup_plot),
+    ("overload.png", "Differential output over a DC sweep of the input current in each range at {swept}, the span "
+                     "from full scale to {span} times full scale shaded (clip bench)", overload_plot),
 ]
 
 
 def make_plots(run, commit, draft, link):
     """Return each plot's PNG bytes and the Markdown that shows them, each linked as link/NAME."""
     origin = f"{run.config['name']} run on commit {commit}" + (", development draft" if draft else "")
+    swept = [folder.name for folder in corner_folders(run.folder / "spec" / "clip", run.config)]
     images, text = {}, []
     for name, caption, maker in PLOTS:
         print(f"datasheet: plot {name}", flush=True)
         images[name] = maker(run, origin)
-        caption = caption.format(corners=", ".join(PLOT_CORNERS), transient=TRANSIENT_CORNER)
+        caption = caption.format(corners=", ".join(PLOT_CORNERS), transient=TRANSIENT_CORNER, swept=", ".join(swept),
+                                 span=OVERLOAD_SPAN)
         text.append(f"![{caption}]({link}/{name})\n\n*{caption}, from the {origin}.*")
     return images, "\n\n".join(text)
 
@@ -963,7 +1046,7 @@ def generate(channel_folder, core_folder, macro_folder, lef, pair_folder, pair_l
     contents = {
         "run": run_section(runs, commit, changed if draft else []),
         "electrical": electrical_section(channel),
-        "clipping": clipping_section(channel),
+        "clipping": overload_section(channel),
         "core": core_section(core),
         "macro": macro_section(macro, lef),
         "pair": pair_section(channel, pair, pair_lef, commit, draft),

@@ -93,8 +93,23 @@ characteristics.
 
 Drive rsel to vdd for the high range and to vss for the low range. You can change the range at any time,
 also while an input current flows. The switches' gate charge lands on both virtual grounds alike, so it
-is common mode. The differential output settles to its new value as rows settle_up and settle_down give,
-and the npn collector-emitter voltage through both changes is row vce_toggle.
+is common mode. Each change also switches the low range's added output sinks in or out, which is a
+common-mode step too. The differential output settles to its new value as rows settle_up and settle_down
+give, and the npn collector-emitter voltage through both changes is row vce_toggle.
+
+## Supply current and supply rejection
+
+The supply current depends on the range. In the low range the range buffer adds a sink of 260 uA under
+each output, and the output devices carry that current from vdd, so you must size the supply for the low
+range (row idd_low_range). Rows idd_quiescent_tt and idd_quiescent give the high range's current at 1.8 V,
+at tt and at every process and temperature corner, and row idd gives the same current at tt against the
+channel's overall limit. Each supply row is averaged over a settled part of a short transient with a 4 uA
+DC input.
+
+Rows psrr_high and psrr_low give the differential output per volt on vdd at 10 Hz, from a small-signal
+analysis about the operating point with a 4 uA DC input. The collector clamps of the input stage must
+stay off at rest, because a clamp that conducts lowers the op-amp's gain and lets the supply through to
+the output. Row clamp_rest gives the larger resting current of the two clamps.
 
 ## Electrical characteristics
 
@@ -103,7 +118,8 @@ Typ is the value at tt. Min and max are the least and greatest values over the c
 and for a mismatch row they are the edges of its samples' statistic. A dash in the Typ column marks a row
 with no single value at tt. The limit is the specification's. Rows 1 to 5 of the specification, the
 toggle's VCE and the supply current are also simulated on the macro extracted flat (Drawn macro). The rows
-of the I/Q pair, whose names begin with iq_, are given in the I/Q pair section.
+of the I/Q pair, whose names begin with iq_, are given in the I/Q pair section, and the overload rows, whose
+names begin with overload_, in the Overload section.
 
 <!-- BEGIN generated: run -->
 
@@ -165,19 +181,45 @@ The tables and plots of this datasheet come from the sign-off runs of the config
 
 <!-- END generated: electrical -->
 
-## Full scale and clipping
+## Overload
 
-Full scale is 0.8 Vpp at the differential output. A larger input clips the class-A output stage. The table
-gives each range's full-scale input current, its input current at clipping from the clip testbench, and
-the ratio of the two. The clipping current is the input current at which the output falls 1 dB short of
-the small-signal transimpedance times the current.
+Full scale is 0.8 Vpp at the differential output, which is 8 uA peak at the input in the high range and
+80 uA peak in the low range. Each output of the second stage is a PMOS common-source device over NMOS
+sinks. A base sink of 60 uA under each output serves both ranges, and in the low range the range buffer
+switches in a second sink of 260 uA under each output. Both sinks are mirrored from the bias master and
+hold their current over corners.
 
-Beyond clipping, an input clamp (one npn unit each way between inp and inn) holds the inputs within a VBE
-of each other. The high range then holds its output near the clipped level with the right sign. The low
-range does not. Beyond about twice its full-scale current the sink under the falling output is spent,
-and the output falls towards zero, ending slightly reversed at the fast corners. Keep the low range's
-input current under its clipping current. The channel recovers within about a microsecond once the
-overload ends.
+A larger input clips the output. The clipping current is the input current at which the differential
+output, taken from its value at zero input, falls 1 dB short of the small-signal transimpedance times the
+current. The small-signal transimpedance is the slope of the same DC sweep up to half full scale.
+
+Beyond clipping, the input clamp (one npn unit each way between inp and inn) carries the excess input
+current and holds the inputs within a VBE of each other. The common-mode loop still holds the outputs
+about vcmref, so the falling output sinks exactly the current that the rising output sources into its
+feedback resistor. The differential output then settles near twice the feedback resistance times the
+sink current, less the clamp's VBE, or at the output swing where that is lower. In the high range the
+base sink alone reaches the output swing, and in the low range the added sink keeps the output above
+its full-scale value. Both ranges therefore keep the sign of the input, and hold their output near or
+above its full-scale value, for any DC input up to eight times full scale (64 uA in the high range and
+640 uA in the low range). Rows overload_hold_high and overload_hold_low give the least output over that
+span as a share of the output at full scale. No row covers a larger input. The plot of the DC sweeps in
+the Plots section shows each range at every corner.
+
+The channel recovers once the input returns inside full scale. The clip testbench drives two overload
+pulses in each range, each rising from half full scale and falling back to it:
+
+| Pulse | High range | Low range | Length | Edges | Recovery ends when the output stays within |
+|---|---|---|---|---|---|
+| 5 us pulse | 4 to 96 uA (12 times full scale) | 40 to 480 uA (6 times full scale) | 5 us | 10 ns | 1 % of its final value |
+| 30 us pulse | 4 to 64 uA (8 times full scale) | 40 to 640 uA (8 times full scale) | 30 us | 1 ns | 4 mV (1 % of the full-scale output) of its final value |
+
+Each recovery time runs from the end of the pulse's falling edge. Rows overload_recover_high and
+overload_recover_low give the recovery from the 30 us pulse, and row overload_sign_high gives the high
+range's output at the end of the 5 us pulse. The largest collector-emitter voltage and reverse
+emitter-base voltage of the input pair through the sweeps and pulses are rows overload_vce_high,
+overload_vce_low, overload_veb_high and overload_veb_low. The tables below come from the clip testbench
+of the channel's sign-off run. The last of them gives the figures of the DC sweep and the 5 us pulse
+that no row judges.
 
 <!-- BEGIN generated: clipping -->
 
@@ -437,7 +479,7 @@ your .spiceinit, and place it with the same ports as the transistor cell:
 The model contains a two-pole op-amp with input capacitance and output resistance, both feedback networks
 with a smooth switch on rsel, the output common mode held at vcmref, input voltage and current noise with
 white and 1/f parts, the feedback resistors' thermal noise, output limits short of the rails with the
-class-A stage's limited sink current, the input clamp, and the supply current. Its defaults are the typical fit. The model
+sink current of each range, the input clamp, and the supply current of each range. Its defaults are the typical fit. The model
 testbench fits the parameters from block simulations at each corner (the op-amp core open loop and the
 feedback network of each range) and compares the model's transimpedance at 100 kHz with that of the
 transistor channel, which rows model_high and model_low hold.
