@@ -228,6 +228,9 @@ The bench writes its sweeps and pulses into its run folder for plotting. Each fi
      - input current, v(outp,outn), v(c1), v(c2), v(tail), v(inp), v(inn)
    * - clip_recovery_high.txt, clip_recovery_low.txt
      - time, input current, v(outp,outn), v(c1), v(c2), v(tail), v(inp), v(inn)
+   * - clip_overload_high.txt, clip_overload_low.txt
+     - time, input current, v(outp,outn), v(c1), v(c2), v(tail), for the 30 us pulse to eight times full
+       scale
 
 The output reversed beyond clipping
 -----------------------------------
