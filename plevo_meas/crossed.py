@@ -32,7 +32,7 @@ class Part:
 # extracted whole, by the benches of their own configurations
 PARTS = [
     Part("channel", "benches/crossed.toml", "build/signoff/plevo.crossed",
-         ["supply", "headroom", "noise", "ac", "loop", "toggle", "startup", "clip", "model", "iq_toggle",
+         ["supply", "headroom", "noise", "ac", "loop", "toggle", "startup", "clip", "psrr", "model", "iq_toggle",
           "iq_isolation"],
          ("signoff/plevo.limits.toml", "signoff/plevo.toml"),
          "The channel's short benches, from the channel's configuration, on the five leaves extracted from "

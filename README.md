@@ -15,7 +15,7 @@ which is described after the channel.
                 |                                       |
  inp/inn ---> plevo_input_stage ---c1/c2---> plevo_second_stage ---> outp/outn
               npn pair, degenerated          PMOS common source,     |
-              PMOS loads, tail, bleeds,      NMOS sinks, Rz + Cc     |
+              PMOS loads, tail, bleeds,      range sinks, Rz + Cc    |
               collector clamps                                       |
                  ^ cmc                          ^ nb                 |
                  +------------- plevo_cmfb <-----+-------------------+
@@ -27,7 +27,13 @@ Every leaf is drawn in Magic, and the channel is one macro, plevo, that a chip p
 from its GDS and LEF. Every figure of the channel is simulated on the five leaves extracted from their
 layouts, and rows 1 to 5 of the specification are also simulated on the macro extracted flat, so that the
 top-level wiring counts. Plevo has no clocked or synthesised logic. The range pin drives two
-transistor-level inverters inside plevo_feedback. To place the channel in an xschem schematic, use the
+transistor-level inverters inside plevo_feedback, for the feedback switches, and two inside
+plevo_second_stage, which switch a 260 uA sink under each output in the low range.
+
+Each output has a 60 uA sink in both ranges and the added sink in the low range, so the falling output can
+sink the current that the rising one sources into its feedback resistor. Both ranges therefore keep their
+sign and at least 0.9 of their full-scale output up to eight times full scale, and the channel draws about
+0.17 mA in the high range and 0.69 mA in the low range at 1.8 V. To place the channel in an xschem schematic, use the
 symbol xschem/plevo.sym, whose pins follow the subcircuit in spice/plevo.spice.
 
 ## Ports

@@ -16,7 +16,7 @@ a 1.62 to 1.98 V supply.
                 |                                       |
  inp/inn ---> plevo_input_stage ---c1/c2---> plevo_second_stage ---> outp/outn
               npn pair, degenerated          PMOS common source,     |
-              PMOS loads, tail, bleeds,      NMOS sinks, Rz + Cc     |
+              PMOS loads, tail, bleeds,      range sinks, Rz + Cc    |
               collector clamps                                       |
                  ^ cmc                          ^ nb                 |
                  +------------- plevo_cmfb <-----+-------------------+
@@ -27,7 +27,8 @@ a 1.62 to 1.98 V supply.
 Each side's feedback network is an rppd resistor of 25 kOhm with a cap_cmim capacitor across it, from
 the output to the opposite input. In the low range a second rppd branch with an sg13_hv switch is placed
 in parallel, which brings each side to 2.5 kOhm. Plevo has no clocked or synthesised logic. The range pin
-drives two transistor-level inverters inside plevo_feedback, which make the switches' gate drives.
+drives two transistor-level inverters inside plevo_feedback, which make the switches' gate drives, and two
+more inside plevo_second_stage, which switch the low range's added output sinks.
 
 ## Pins
 
