@@ -46,6 +46,10 @@ rsourcen sourcen inn 1m noisy=0
 ioutp 0 outp dc 0 ac 0
 ioutn outn 0 dc 0 ac 0
 
+* Start nb at the bias cell's own operating point, and the inputs and outputs at the reference. At ss,
+* -20 C and 1.98 V the core's operating point otherwise fell back to a transient one.
+.nodeset v(nb)={nb_start} v(inp)={{vcmref}} v(inn)={{vcmref}} v(outp)={{vcmref}} v(outn)={{vcmref}}
+
 .control
 set wr_singlescale
 op
@@ -83,6 +87,23 @@ alter vrange dc=0
 op
 let idd_low_op = -i(vsupply)
 print idd_low_op
+.endc
+.end
+"""
+
+BIAS_DECK = """\
+Plevo bias cell alone
+.include {header}
+.include {netlist}
+
+xbias iref nb vdd 0 plevo_bias
+vsupply vdd 0 {{vdd}}
+ireference 0 iref 10u
+
+.control
+op
+let nb_op = v(nb)
+print nb_op
 .endc
 .end
 """
@@ -289,7 +310,11 @@ def fixture_text(root, for_model):
 
 def fit_blocks(folder, header, netlist):
     """Simulate the op-amp core and the feedback network and return the model's parameters."""
-    log = simulate(folder, "core", CORE_DECK.format(header=header, netlist=netlist, source_ohm=NOISE_SOURCE_OHM))
+    bias = read_log_values(simulate(folder, "bias", BIAS_DECK.format(header=header, netlist=netlist)), ["nb_op"])
+    if not 0 < bias["nb_op"] < 1.5:
+        raise MeasurementError(f"the bias cell's nb sits at {bias['nb_op']:.4g} V, not at a diode's gate voltage")
+    log = simulate(folder, "core", CORE_DECK.format(header=header, netlist=netlist, source_ohm=NOISE_SOURCE_OHM,
+                                                    nb_start=f"{bias['nb_op']:.4f}"))
     operating = read_log_values(log, ["idd_op", "idd_low_op", "viref_op", "vocm_op"])
     if operating["idd_op"] <= 0 or operating["idd_low_op"] <= operating["idd_op"] or operating["viref_op"] <= 0:
         raise MeasurementError(f"the core's operating point is not biased: {operating}")
