@@ -6,37 +6,56 @@ load plevo_second_stage
 units microns
 source [file join [file dirname [info script]] procs.tcl]
 
-# Mirror-symmetric about x = 0, side 1 left and side 2 right, lengths in um. Row A holds MP1, MN1, MN2
-# and MP2, each in its own guard ring. Row B holds RZ1, CC1, CC2 and RZ2, each Miller capacitor above its
-# own side.
+# Mirror-symmetric about x = 0, side 1 left and side 2 right, lengths in um. Row A holds ML1 and ML2,
+# row B above it MP1, MN1, MN2 and MP2, each device in its own guard ring. The rsel buffer, MS and MG
+# stand in one column on the centre line, between the vss rail under row A and the vdd rail over row B.
+# RZ1, CC1, CC2 and RZ2 lie above the vdd rail, each Miller capacitor above its own side.
 
-# Devices, sized as in the schematic. The generator's w is one finger's: MP 20 x 10 um, MN 30 x 14.5 um.
-# S/D vias at 90 % leave room for the gate via bands. Resistor: 'bar 0' (CntB.h1). Capacitor: no guard
-# ring, so it stays a cap_cmim; the generator caps its side at 30 um, which the kit allows up to 75 um
-# (MIM.g), so it is drawn here without the generator's check.
+# Devices, sized as in the schematic. The generator's w is one finger's: MP 32 x 10 um, MN 12 x 15 um,
+# ML 48 x 15 um. S/D vias at 90 % leave room for the gate via bands. The small devices take S/D vias at
+# 70 %, because at 90 % the S/D Metal2 of a 1 um or 2 um finger comes within 0.21 um of its gate band
+# (M2.b). Resistor: 'bar 0' (CntB.h1). Capacitor: no guard ring, so it stays a cap_cmim; the generator
+# caps its side at 30 um, which the kit allows up to 75 um (MIM.g), so it is drawn here without the
+# generator's check.
 set mos {m 1 guard 1 topc 1 botc 1 conn_gates 1 viagate 100 viasrc 90 viadrn 90 full_metal 1 doports 0}
-set mp [magic::gencell_makecell sg13g2::sg13_hv_pmos w 10 l 0.5 nf 20 {*}$mos]
-set mn [magic::gencell_makecell sg13g2::sg13_hv_nmos w 14.5 l 1 nf 30 {*}$mos]
+set small [dict replace $mos viasrc 70 viadrn 70]
+set mp [magic::gencell_makecell sg13g2::sg13_hv_pmos w 10 l 0.5 nf 32 {*}$mos]
+set mn [magic::gencell_makecell sg13g2::sg13_hv_nmos w 15 l 1 nf 12 {*}$mos]
+set ml [magic::gencell_makecell sg13g2::sg13_hv_nmos w 15 l 1 nf 48 {*}$mos]
+set mip [magic::gencell_makecell sg13g2::sg13_hv_pmos w 2 l 0.45 nf 1 {*}$small]
+set min [magic::gencell_makecell sg13g2::sg13_hv_nmos w 1 l 0.45 nf 1 {*}$small]
+set ms [magic::gencell_makecell sg13g2::sg13_hv_nmos w 4 l 0.45 nf 1 {*}$small]
+set mg [magic::gencell_makecell sg13g2::sg13_hv_nmos w 2 l 0.45 nf 1 {*}$small]
 set rz [magic::gencell_makecell sg13g2::rppd w 2 l 7.4 bar 0 doports 0]
 set cc [magic::gencell_makecell sg13g2::cap_cmim w 51.5 l 51.5 doports 0]
 load plevo_second_stage
 
-# Generator geometry (device centre at 0): finger pitch l + 0.38, S/D stripes at +-nf/2 pitches, Metal2
-# stripes within +-4.48, gate via bands at y = +-5.22 (NMOS +-7.47, Metal2 +-0.145), guard ring contacts at
-# nf/2 pitches + 0.51 (Metal1 0.16 wide); rppd ends (Metal2) at y = +-3.94, its ring contact at y = +-4.69.
-set pp 0.88; set hp 8.8        ;# PMOS finger pitch, half the span of its stripes
-set pn 1.38; set hn 20.7       ;# NMOS
-set xn 22.5                    ;# NMOS centres at -+xn
-set xp 55.44                   ;# PMOS centres at -+xp
-set xr 58.6; set yr 18.0       ;# RZ centres
-set xc 29.0; set yc 38.35      ;# CC centres (Metal5 plate +-26.35, MIM +-25.75, TopMetal1 +-25.55)
+# Generator geometry (device centre at 0): finger pitch l + 0.38, S/D stripes at +-nf/2 pitches and within
+# +-(0.45 w - 0.02) (Metal2), gate via bands at +-(w/2 + 0.22) (Metal2, 0.29 um), guard ring contacts at
+# nf/2 pitches + 0.51 (Metal1 0.16 wide); a single finger's stripes at +-0.415 and its ring's Metal1
+# inside +-1.005. rppd ends (Metal2) at y = +-3.94, its ring contact at y = +-4.69.
+set pp 0.88; set hp 14.08      ;# MP finger pitch, half the span of its stripes
+set pn 1.38; set hn 8.28       ;# MN
+set hl 33.12                   ;# ML
+set xl 39.39                   ;# ML centres at -+xl, row A at y = 0
+set xn 14.51                   ;# MN centres at -+xn, row B at y = yb
+set xp 40.48                   ;# MP centres at -+xp
+set yb 19.0
+set xr 59.5; set yr 39.0       ;# RZ centres
+set xc 29.0; set yc 61.0       ;# CC centres (Metal5 plate +-26.35, MIM +-25.75, TopMetal1 +-25.55)
+set xe 74.6                    ;# cell edge
 set rnp [expr {$hp + 0.51}]    ;# guard ring contact from the device centre
 set rnn [expr {$hn + 0.51}]
+set rnl [expr {$hl + 0.51}]
+set band_b [expr {$yb + 7.72}] ;# MN gate bands, NMOS finger 15 um
+set band_a -7.72               ;# ML lower gate band
 
-place $mp [expr {-$xp}] 0
-place $mp $xp 0 h
-place $mn [expr {-$xn}] 0
-place $mn $xn 0 h
+place $ml [expr {-$xl}] 0
+place $ml $xl 0 h
+place $mn [expr {-$xn}] $yb
+place $mn $xn $yb h
+place $mp [expr {-$xp}] $yb
+place $mp $xp $yb h
 place $rz [expr {-$xr}] $yr
 place $rz $xr $yr h
 place $cc [expr {-$xc}] $yc
@@ -52,43 +71,59 @@ proc ringpad {xring dir y1 y2} {
     rect via2 [expr {min($a, $b)}] $y1 [expr {max($a, $b)}] $y2
 }
 
-# Via2 on every S/D stripe from the first at x0: even stripes (sources) to the lower strap, odd stripes
-# (drains, the output) to the upper one
-proc strapvias {x0 pitch fingers} {
+# Via2 on every S/D stripe from the first at x0: even stripes (sources) between ys1 and ys2, odd stripes
+# (drains, the output) between yd1 and yd2
+proc strapvias {x0 pitch fingers ys1 ys2 yd1 yd2} {
     for {set k 0} {$k <= $fingers} {incr k} {
         set x [expr {$x0 + $k * $pitch}]
         if {$k % 2 == 0} {
-            rect via2 [expr {$x - 0.1}] -4.2 [expr {$x + 0.1}] -0.4
+            rect via2 [expr {$x - 0.1}] $ys1 [expr {$x + 0.1}] $ys2
         } else {
-            rect via2 [expr {$x - 0.1}] 0.4 [expr {$x + 0.1}] 4.2
+            rect via2 [expr {$x - 0.1}] $yd1 [expr {$x + 0.1}] $yd2
         }
     }
 }
 
 foreach s {-1 1} {
-    set cp [expr {$s * $xp}]
+    set cl [expr {$s * $xl}]
     set cn [expr {$s * $xn}]
+    set cp [expr {$s * $xp}]
 
-    # drop each device's sources to the lower strap and its drains to the upper one
-    strapvias [expr {$cp - $hp}] $pp 20
-    strapvias [expr {$cn - $hn}] $pn 30
+    # strap row A's sources down and row B's up, and every drain into the space between the rows
+    strapvias [expr {$cl - $hl}] $pn 48 -6.3 -0.4 0.4 6.3
+    strapvias [expr {$cn - $hn}] $pn 12 [expr {$yb + 0.4}] [expr {$yb + 6.3}] [expr {$yb - 6.3}] [expr {$yb - 0.4}]
+    strapvias [expr {$cp - $hp}] $pp 32 [expr {$yb + 0.4}] [expr {$yb + 4.2}] [expr {$yb - 4.2}] [expr {$yb - 0.4}]
 
-    # out: one drain strap over the PMOS and the NMOS of this side
-    mrect m3 $s [expr {$xp + $hp + 0.1}] 0.3 [expr {$xn - $hn - 0.1}] 4.3
-    # vdd: the PMOS source strap, down to the vdd rail, tied to the n-tap ring on both sides
-    mrect m3 $s [expr {$xp + $rnp + 0.58}] -7.0 [expr {$xp - $rnp - 0.58}] -0.3
-    ringpad [expr {$cp - $rnp}] -1 -4.3 -0.3
-    ringpad [expr {$cp + $rnp}] 1 -4.3 -0.3
-    # vss: the NMOS p-tap ring on both sides, under the source strap drawn below
-    ringpad [expr {$cn - $rnn}] -1 -4.3 -0.3
-    ringpad [expr {$cn + $rnn}] 1 -4.3 -0.3
+    # out: one plate over the drains of both rows, out to the cell's edge
+    mrect m3 $s 5.9 0.3 $xe [expr {$yb - 0.3}]
+
+    # vss: ML sources and p-tap ring, down to the vss rail
+    mrect m3 $s [expr {$xl - $rnl - 0.58}] -6.4 [expr {$xl + $rnl + 0.58}] -0.3
+    mrect m3 $s 6.0 -8.6 [expr {$xl + $rnl + 0.58}] -6.4
+    ringpad [expr {$cl - $rnl}] -1 -6.4 -0.3
+    ringpad [expr {$cl + $rnl}] 1 -6.4 -0.3
+
+    # vss: MN sources and p-tap ring, Metal4 down to the ML source strap
+    mrect m3 $s [expr {$xn - $rnn - 0.58}] [expr {$yb + 0.3}] [expr {$xn + $rnn + 0.58}] [expr {$yb + 6.4}]
+    ringpad [expr {$cn - $rnn}] -1 [expr {$yb + 0.3}] [expr {$yb + 6.4}]
+    ringpad [expr {$cn + $rnn}] 1 [expr {$yb + 0.3}] [expr {$yb + 6.4}]
+    foreach x {7.5 14.5 21.5} {
+        mrect m4 $s [expr {$x - 1.5}] -6.4 [expr {$x + 1.5}] [expr {$yb + 6.4}]
+        mrect via3 $s [expr {$x - 1.3}] -6.1 [expr {$x + 1.3}] -0.6
+        mrect via3 $s [expr {$x - 1.3}] [expr {$yb + 0.6}] [expr {$x + 1.3}] [expr {$yb + 6.1}]
+    }
+
+    # vdd: MP sources and n-tap ring, up to the vdd rail
+    mrect m3 $s [expr {$xp - $rnp - 0.58}] [expr {$yb + 0.3}] [expr {$xp + $rnp + 0.58}] 28.0
+    ringpad [expr {$cp - $rnp}] -1 [expr {$yb + 0.3}] [expr {$yb + 4.3}]
+    ringpad [expr {$cp + $rnp}] 1 [expr {$yb + 0.3}] [expr {$yb + 4.3}]
 
     # out up to the MIM top plate: Metal3 -> Metal4 -> Metal5 -> TopMetal1, then TopMetal1 into the plate
     set xo [expr {$s * $xc}]
-    rect via3 [expr {$xo - 2.5}] 0.6 [expr {$xo + 2.5}] 4.0
-    rect via4 [expr {$xo - 2.5}] 0.6 [expr {$xo + 2.5}] 4.0
-    rect via5 [expr {$xo - 2.5}] 0.6 [expr {$xo + 2.5}] 4.0
-    rect m6 [expr {$xo - 3.0}] 0.3 [expr {$xo + 3.0}] [expr {$yc - 25.0}]
+    rect via3 [expr {$xo - 2.5}] 7.0 [expr {$xo + 2.5}] 10.4
+    rect via4 [expr {$xo - 2.5}] 7.0 [expr {$xo + 2.5}] 10.4
+    rect via5 [expr {$xo - 2.5}] 7.0 [expr {$xo + 2.5}] 10.4
+    rect m6 [expr {$xo - 3.0}] 6.7 [expr {$xo + 3.0}] [expr {$yc - 25.0}]
 
     # z: the resistor's upper end stacked to Metal5, then Metal5 into the capacitor's bottom plate
     set xz [expr {$s * $xr}]
@@ -97,10 +132,11 @@ foreach s {-1 1} {
     }
     mrect m5 $s [expr {$xr + 0.9}] [expr {$yr + 3.5}] [expr {$xc + 26.35 - 1.0}] [expr {$yr + 4.4}]
 
-    # c: Metal2 from the resistor's lower end down to the PMOS gate band
-    rect m2 [expr {$xz - 0.4}] 5.1 [expr {$xz + 0.4}] [expr {$yr - 3.8}]
+    # c: Metal2 from the resistor's lower end down and across to the MP upper gate band
+    rect m2 [expr {$xz - 0.4}] [expr {$yb + 5.075}] [expr {$xz + 0.4}] [expr {$yr - 3.8}]
+    mrect m2 $s [expr {$xp + $hp - 0.3}] [expr {$yb + 5.075}] [expr {$xr + 0.4}] [expr {$yb + 5.365}]
 
-    # vss to the resistor's p-tap ring: pads under its lower side, Metal4 down to the vss rail
+    # vss to the resistor's p-tap ring: pads under its lower side, Metal4 down to the ML source strap
     foreach d {-1 1} {
         set a [expr {$xz + $d * 1.0}]
         set b [expr {$xz + $d * 1.6}]
@@ -108,30 +144,87 @@ foreach s {-1 1} {
         foreach v {via1 via2 via3} {
             rect $v [expr {min($a, $b)}] [expr {$yr - 5.3}] [expr {max($a, $b)}] [expr {$yr - 4.8}]
         }
-        rect m4 [expr {min($a, $b)}] 8.0 [expr {max($a, $b)}] [expr {$yr - 4.8}]
+        rect m4 [expr {min($a, $b)}] -6.4 [expr {max($a, $b)}] [expr {$yr - 4.8}]
+        rect via3 [expr {min($a, $b)}] -6.1 [expr {max($a, $b)}] -0.6
     }
+
+    # Run each nlo and nb gate band out past the inner ring side to a via. The band is a row of pads
+    # on the gates, so the extension reaches into the first pad to leave no notch (M2.b).
+    mrect m2 $s 4.95 [expr {$band_a - 0.145}] [expr {$xl - $hl + 0.7}] [expr {$band_a + 0.145}]
+    mrect via2 $s 5.1 [expr {$band_a - 0.1}] 5.3 [expr {$band_a + 0.1}]
+    mrect m2 $s 4.95 [expr {$band_b - 0.145}] [expr {$xn - $hn + 0.7}] [expr {$band_b + 0.145}]
+    mrect via2 $s 5.1 [expr {$band_b - 0.1}] 5.3 [expr {$band_b + 0.1}]
 }
 
-# vss: one source strap over both NMOS, and Metal4 drops from the vss rail to it
-rect m3 [expr {-$xn - $rnn - 0.58}] -4.3 [expr {$xn + $rnn + 0.58}] -0.3
-rect m4 [expr {-$xr - 1.6}] 8.0 [expr {$xr + 1.6}] 9.5
-foreach x {-16 0 16} {
-    rect m4 [expr {$x - 1.5}] -4.3 [expr {$x + 1.5}] 9.5
-    rect via3 [expr {$x - 1.3}] -4.1 [expr {$x + 1.3}] -0.5
+# draw the vss and vdd rails
+rect m3 [expr {-$xe}] -10.6 $xe -8.6
+rect m3 [expr {-$xe}] 28.0 $xe 30.0
+
+# Centre column: the rsel buffer, MS and MG, one above the other. Each device's left stripe is its
+# source and its right stripe its drain. Metal3 stubs take the stripes and gate bands to Metal2 lines
+# beside the column, the supplies and nb on the left, the range nets on the right.
+set x_nb -4.2
+set x_sup -3.6
+set x_high 2.4
+set x_low 3.0
+set x_nlo 3.6
+set x_rsel 4.2
+
+# bridge the ML gates (nlo) under the column and the MN gates (nb) over it
+rect m3 -5.4 [expr {$band_a - 0.145}] 5.4 [expr {$band_a + 0.145}]
+rect m3 -5.4 [expr {$band_b - 0.145}] 5.4 [expr {$band_b + 0.145}]
+
+# paint a Metal3 stub from x1 to x2 with a minimum Via2 at each end
+proc stub {y x1 x2} {
+    rect via2 [expr {$x1 - 0.1}] [expr {$y - 0.1}] [expr {$x1 + 0.1}] [expr {$y + 0.1}]
+    rect via2 [expr {$x2 - 0.1}] [expr {$y - 0.1}] [expr {$x2 + 0.1}] [expr {$y + 0.1}]
+    rect m3 [expr {min($x1, $x2) - 0.1}] [expr {$y - 0.15}] [expr {max($x1, $x2) + 0.1}] [expr {$y + 0.15}]
 }
-# vdd rail
-rect m3 [expr {-$xp - $rnp - 0.58}] -8.6 [expr {$xp + $rnp + 0.58}] -7.0
-# nb: Metal2 bridge between the two NMOS gate bands
-rect m2 [expr {-$xn + $hn - 0.8}] 7.325 [expr {$xn - $hn + 0.8}] 7.615
+
+# Place each device, tie its ring to its source and run its stripes and gate to the lines. The S/D
+# Metal2 is widened at the via, because a 1 um finger's stripe alone is under the Metal2 area (M2.d).
+foreach {cell y w source drain gate band tie} [list \
+        $mg -4.9 2 $x_sup $x_nlo $x_high 1 1 \
+        $ms 1.12 4 $x_nb $x_nlo $x_low 1 0 \
+        $min 6.64 1 $x_sup $x_high $x_low 1 1 \
+        $min 10.66 1 $x_sup $x_low $x_rsel 1 1 \
+        $mip 15.83 2 $x_sup $x_low $x_rsel -1 1 \
+        $mip 21.55 2 $x_sup $x_high $x_low -1 1] {
+    place $cell 0 $y
+    if {$tie} {
+        rect m1 -0.9 [expr {$y - 0.15}] -0.5 [expr {$y + 0.15}]
+    }
+    foreach x {-0.415 0.415} {
+        rect m2 [expr {$x - 0.2}] [expr {$y - 0.3}] [expr {$x + 0.2}] [expr {$y + 0.3}]
+    }
+    stub $y -0.415 $source
+    stub $y 0.415 $drain
+    stub [expr {$y + $band * ($w / 2.0 + 0.22)}] 0 $gate
+}
+# tie MS's ring to vss through MG's
+rect m1 -0.15 -3.3 0.15 -1.5
+
+# draw the lines, and tie the supply line to both rails
+rect m2 [expr {$x_nb - 0.1}] -10.6 [expr {$x_nb + 0.1}] [expr {$band_b + 0.145}]
+rect m2 [expr {$x_sup - 0.1}] -10.6 [expr {$x_sup + 0.1}] 10.81
+rect m2 [expr {$x_sup - 0.1}] 15.68 [expr {$x_sup + 0.1}] 30.0
+rect m2 [expr {$x_high - 0.1}] -3.83 [expr {$x_high + 0.1}] 21.7
+rect m2 [expr {$x_low - 0.1}] 3.19 [expr {$x_low + 0.1}] 20.48
+rect m2 [expr {$x_nlo - 0.1}] [expr {$band_a - 0.145}] [expr {$x_nlo + 0.1}] 1.27
+rect m2 [expr {$x_rsel - 0.1}] -10.6 [expr {$x_rsel + 0.1}] 14.76
+foreach {x y} [list $x_sup -9.6 $x_sup 29.0 $x_nlo $band_a $x_nb $band_b] {
+    rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
 
 # ports, in the schematic's order
-pin c1 1 m2 [expr {-$xr}] 10.0
-pin c2 2 m2 $xr 10.0
-pin outp 3 m3 [expr {-$xn - $hn - 2.0}] 2.3
-pin outn 4 m3 [expr {$xn + $hn + 2.0}] 2.3
-pin nb 5 m2 0 7.47
-pin vdd 6 m3 0 -7.8
-pin vss 7 m3 -8.0 -2.3
+pin c1 1 m2 [expr {-$xr}] 31.0
+pin c2 2 m2 $xr 31.0
+pin outp 3 m3 [expr {-$xe + 0.5}] 9.5
+pin outn 4 m3 [expr {$xe - 0.5}] 9.5
+pin nb 5 m2 $x_nb -10.4
+pin rsel 6 m2 $x_rsel -10.4
+pin vdd 7 m3 0 29.0
+pin vss 8 m3 0 -9.6
 
 select top cell
 puts "plevo_second_stage bbox: [box values]"
