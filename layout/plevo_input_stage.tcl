@@ -31,21 +31,21 @@ set bleed_cell [magic::gencell_makecell sg13g2::sg13_hv_nmos w 8 l 5 nf 1 {*}$mo
 set weak_cell  [magic::gencell_makecell sg13g2::sg13_hv_nmos w 0.3 l 100 nf 1 {*}[dict replace $mos conn_gates 0]]
 set load_cell  [magic::gencell_makecell sg13g2::sg13_hv_pmos w 11.5 l 1 nf 2 {*}$mos]
 set dummy_cell [magic::gencell_makecell sg13g2::sg13_hv_pmos w 11.5 l 1 nf 1 {*}$mos]
-set clamp_cell [magic::gencell_makecell sg13g2::sg13_hv_pmos w 10 l 0.5 nf 8 {*}[dict replace $mos guard 1]]
+set clamp_cell [magic::gencell_makecell sg13g2::sg13_hv_pmos w 10 l 1 nf 16 {*}[dict replace $mos guard 1]]
 set res_cell   [magic::gencell_makecell sg13g2::rppd w 1 l 66.9 bar 0 guard 0 doports 0]
 load plevo_input_stage
 
 # Generator geometry from each device's centre: MT stripes every 2.38 um, bleed stripes at
-# +-2.69 um, load stripes at 0 and +-1.38 um, clamp stripes every 0.88 um out to +-3.52 um, gate bars
-# (Metal2) from w/2 + 0.075 to w/2 + 0.365 um, pull-down contacts at +-50.19 um and
-# resistor ends at +-33.69 um.
+# +-2.69 um, load stripes at 0 and +-1.38 um, clamp stripes every 1.38 um out to +-11.04 um and
+# its n-tap ring contact at +-11.55 um, gate bars (Metal2) from w/2 + 0.075 to w/2 + 0.365 um,
+# pull-down contacts at +-50.19 um and resistor ends at +-33.69 um.
 
 # Set the floorplan, mirrored about x = 0 where the circuit allows
 set pitch_x 6.7        ;# npn units abut on their pSD rings
 set pitch_y 7.11
 set x_c 15.2           ;# c1 and c2 straps (Metal2)
 set x_in 16.4          ;# inp and inn straps
-set x_clamp 23.14
+set x_clamp 31.0
 set y_clamp 10.665
 set y_tail -16.5
 set x_bleed 9.5
@@ -118,34 +118,39 @@ foreach s {-1 1} {
     mrect m2 $s [expr {$x_c - 0.3}] [expr {$y_tail + 0.9}] [expr {$x_c + 0.3}] [expr {$y_climb + 0.2}]
 }
 
-# Place the clamps, each in its own n-well on its own collector. The four inner stripes
-# (+-0.88 and +-2.64 um) are the collector side and the five others go to vss, which keeps
+# Place the clamps, each in its own n-well tied to vdd. The eight odd stripes are the
+# collector side and the nine even ones, the outer two among them, go to vss, which keeps
 # the junction on the collector small.
 puts "plevo_input_stage: placing the clamps, tail and bleeds"
 foreach s {-1 1} side {A B} {
     set xm [expr {$s * $x_clamp}]
     place $clamp_cell $xm $y_clamp
 
-    # extend row 1's collector track to the sources and well
+    # extend row 1's collector track to the sources
     set t $c_row(1,$side)
-    mrect m3 $s [expr {$x_c + 0.3}] $t [expr {$x_clamp + 4.54}] [expr {$t + 0.4}]
-    foreach dx {-2.64 -0.88 0.88 2.64} {
+    mrect m3 $s [expr {$x_c + 0.3}] $t [expr {$x_clamp + 9.86}] [expr {$t + 0.4}]
+    foreach dx {-9.66 -6.9 -4.14 -1.38 1.38 4.14 6.9 9.66} {
         via via2 [expr {$xm + $dx}] [expr {$t + 0.2}]
     }
-    mrect m1 $s [expr {$x_clamp + 3.95}] $t [expr {$x_clamp + 4.54}] [expr {$t + 0.4}]
-    mrect m2 $s [expr {$x_clamp + 4.14}] $t [expr {$x_clamp + 4.54}] [expr {$t + 0.4}]
-    via via1 [expr {$s * ($x_clamp + 4.34)}] [expr {$t + 0.2}]
-    via via2 [expr {$s * ($x_clamp + 4.34)}] [expr {$t + 0.2}]
 
     # tie the drains to the array's ring
-    mrect m3 $s [expr {$x_clamp + 3.74}] 10.45 14.03 10.85
-    foreach dx {-3.52 -1.76 0 1.76 3.52} {
+    mrect m3 $s [expr {$x_clamp + 11.24}] 10.45 14.03 10.85
+    foreach dx {-11.04 -8.28 -5.52 -2.76 0 2.76 5.52 8.28 11.04} {
         via via2 [expr {$xm + $dx}] 10.65
     }
     stack [expr {$s * 14.18}] 10.65
 
-    # join the gate to the base strap
-    mrect m2 $s [expr {$x_clamp - 3.44}] [expr {$y_clamp + 5.075}] [expr {$x_in - 0.3}] [expr {$y_clamp + 5.365}]
+    # Join the gate to the base strap. The gate bar is a row of pads, so the join reaches into
+    # the first pad to leave no notch (M2.b).
+    mrect m2 $s [expr {$x_clamp - 10.34}] [expr {$y_clamp + 5.075}] [expr {$x_in - 0.3}] [expr {$y_clamp + 5.365}]
+
+    # tie the n-well from its ring's outer side to the loads' ring, on Metal3 under the array's top
+    mrect m1 $s [expr {$x_clamp + 11.47}] [expr {$y_clamp - 1.0}] [expr {$x_clamp + 12.65}] [expr {$y_clamp + 1.0}]
+    mrect via1 $s [expr {$x_clamp + 12.15}] [expr {$y_clamp - 1.0}] [expr {$x_clamp + 12.55}] [expr {$y_clamp + 1.0}]
+    mrect via2 $s [expr {$x_clamp + 12.15}] [expr {$y_clamp - 1.0}] [expr {$x_clamp + 12.55}] [expr {$y_clamp + 1.0}]
+    mrect m3 $s [expr {$x_clamp + 12.05}] [expr {$y_clamp - 1.0}] [expr {$x_clamp + 12.65}] [expr {$y_load - 6.6}]
+    mrect m3 $s 9.7 [expr {$y_load - 7.0}] [expr {$x_clamp + 12.65}] [expr {$y_load - 6.6}]
+    stack [expr {$s * 9.9}] [expr {$y_load - 6.8}]
 }
 
 # Place the tail and the bleeds in one tap ring
