@@ -16,9 +16,9 @@ source [file join [file dirname [info script]] macro_procs.tcl]
 # feedback cell's input end and its load gates face the CMFB, which keeps inp, inn and cmc short.
 set x_bias -40.57;  set y_bias 12.6
 set x_in 0.0;       set y_in 87.0
-set x_ss 123.69;    set y_ss 45.1
+set x_ss 134.0;     set y_ss 52.0
 set x_cmfb 61.69;   set y_cmfb 0.0
-set x_fb -60.0;     set y_fb 117.5
+set x_fb -60.0;     set y_fb 141.0
 set fb_len 250.0;   set fb_h 84.0
 
 # the CMFB's pins and size, in its own coordinates
@@ -33,7 +33,7 @@ set cmfb_h 33.6
 # size the rings, vss inside and vdd outside
 set ring_w 3.0
 set ring_gap 1.0
-set xl -64.0; set xr 197.0; set yb 0.0; set yt 202.5
+set xl -64.0; set xr 218.0; set yb 0.0; set yt 227.0
 set xl2 [expr {$xl - $ring_gap - $ring_w}]
 set xr2 [expr {$xr + $ring_w + $ring_gap}]
 set yb2 [expr {$yb - $ring_gap - $ring_w}]
@@ -102,14 +102,16 @@ rect via3 [expr {$x_cmfb + 0.4}] [expr {$yb + 0.2}] [expr {$x_cmfb + $cmfb_w - 0
 rect m3 $xl2 [expr {$y_bias + 11.8}] [expr {$x_bias - 11.6}] [expr {$y_bias + 13.0}]
 vdd_strap left [expr {$y_bias + 11.8}] [expr {$y_bias + 13.0}]
 
-# join the CMFB's and the second stage's vdd rails and take them to the right
-set y_ssb [expr {$y_ss - 8.6}]
-rect m3 $x_cmfb [expr {$cmfb_h - 1.4}] [expr {$xr2 + $ring_w}] $y_ssb
-rect m3 [expr {$x_ss - 65.33}] $y_ssb [expr {$x_ss + 65.33}] [expr {$y_ss - 7.0}]
-vdd_strap right [expr {$cmfb_h - 1.4}] $y_ssb
+# take the CMFB's vdd rail to the right
+rect m3 $x_cmfb [expr {$cmfb_h - 1.4}] [expr {$xr2 + $ring_w}] [expr {$cmfb_h + 1.0}]
+vdd_strap right [expr {$cmfb_h - 1.4}] [expr {$cmfb_h + 1.0}]
 
-# extend the second stage's vss rail to the ring
-rect m4 [expr {$x_ss + 60.2}] [expr {$y_ss + 8.0}] $xr [expr {$y_ss + 9.5}]
+# extend the second stage's vdd rail to the vdd ring and its vss rail to the vss ring
+set x_ssr [expr {$x_ss + 74.6}]
+rect m3 $x_ssr [expr {$y_ss + 28.0}] $xr [expr {$y_ss + 30.0}]
+vdd_strap right [expr {$y_ss + 28.0}] [expr {$y_ss + 30.0}]
+rect m3 $x_ssr [expr {$y_ss - 10.6}] [expr {$xr + $ring_w}] [expr {$y_ss - 8.6}]
+rect via3 [expr {$xr + 0.4}] [expr {$y_ss - 10.4}] [expr {$xr + $ring_w - 0.4}] [expr {$y_ss - 8.8}]
 
 # take the input stage's vdd line out to the left
 set y_ivdd [expr {$y_in - 41.8}]
@@ -154,26 +156,31 @@ rect via3 [expr {$x_in + 16.3}] [expr {$y_binp - 0.1}] [expr {$x_in + 16.5}] [ex
 rect via3 [expr {$x_in - 16.5}] [expr {$y_binn - 0.1}] [expr {$x_in - 16.3}] [expr {$y_binn + 0.1}]
 
 # Route c1 and c2 side by side from the load straps to the second stage's gate lines, on Metal4
-# over the input stage and on Metal3 through the second stage's free band
+# over the input stage and up beside the second stage, then on Metal3 through its band between the
+# vdd rail and the resistors. c1 turns up outside c2 and takes the lower track, so the two never cross
+# outside the cell.
 puts "plevo: routing c1, c2 and nb"
 set y_c1 [expr {$y_in - 33.2}]
 set y_c2 [expr {$y_in - 32.2}]
-set x_gap [expr {$x_in + 56.6}]
-foreach net {c1 c2} y [list $y_c1 $y_c2] x0 {12.0 0.0} x_ss_end {-58.6 58.6} {
+foreach net {c1 c2} y [list $y_c1 $y_c2] x0 {12.0 0.0} x_turn {57.6 56.6} band {31.5 32.5} x_ss_end {-59.5 59.5} {
+    set x_gap [expr {$x_in + $x_turn}]
+    set y_band [expr {$y_ss + $band}]
     rect via3 [expr {$x_in + $x0 - 0.1}] [expr {$y - 0.1}] [expr {$x_in + $x0 + 0.1}] [expr {$y + 0.1}]
     rect via3 [expr {$x_in + $x0 + 0.9}] [expr {$y - 0.1}] [expr {$x_in + $x0 + 1.1}] [expr {$y + 0.1}]
     rect m4 [expr {$x_in + $x0 - 0.2}] [expr {$y - 0.2}] [expr {$x_gap + 0.2}] [expr {$y + 0.2}]
-    rect via3 [expr {$x_gap - 0.1}] [expr {$y - 0.1}] [expr {$x_gap + 0.1}] [expr {$y + 0.1}]
+    rect m4 [expr {$x_gap - 0.2}] [expr {$y - 0.2}] [expr {$x_gap + 0.2}] [expr {$y_band + 0.2}]
+    rect via3 [expr {$x_gap - 0.1}] [expr {$y_band - 0.1}] [expr {$x_gap + 0.1}] [expr {$y_band + 0.1}]
     set x_end [expr {$x_ss + $x_ss_end}]
-    rect m3 [expr {$x_gap - 0.2}] [expr {$y - 0.2}] [expr {$x_end + 0.3}] [expr {$y + 0.2}]
-    rect m2 [expr {$x_end - 0.3}] [expr {$y - 0.2}] [expr {$x_end + 0.3}] [expr {$y + 0.2}]
-    rect via2 [expr {$x_end - 0.1}] [expr {$y - 0.1}] [expr {$x_end + 0.1}] [expr {$y + 0.1}]
+    rect m3 [expr {$x_gap - 0.2}] [expr {$y_band - 0.2}] [expr {$x_end + 0.3}] [expr {$y_band + 0.2}]
+    rect via2 [expr {$x_end - 0.1}] [expr {$y_band - 0.1}] [expr {$x_end + 0.1}] [expr {$y_band + 0.1}]
 }
 
-# Route nb from the bias to the tail gate bar, the second stage's bridge and the CMFB
+# Route nb from the bias to the tail gate bar, the CMFB and the second stage's nb line, which it
+# enters from below at the left of the centre column
 set y_nbh [expr {$y_bias + 10.9}]
 set x_nbcol 53.5
-set y_nbss [expr {$y_ss + 7.47}]
+set y_nbss 39.0
+set x_nbss [expr {$x_ss - 4.2}]
 set y_nbbar [expr {$y_in + 6.28}]
 rect m3 [expr {$x_bias + 8.4}] [expr {$y_nbh - 0.35}] [expr {$x_nbcol + 0.3}] [expr {$y_nbh + 0.35}]
 via via3 [expr {$x_in - 5.0}] $y_nbh
@@ -184,8 +191,9 @@ rect via2 [expr {$x_in - 5.1}] [expr {$y_nbbar - 0.1}] [expr {$x_in - 4.9}] [exp
 via via3 $x_nbcol $y_nbh
 rect m4 [expr {$x_nbcol - 0.3}] 4.6 [expr {$x_nbcol + 0.3}] [expr {$y_nbss + 0.35}]
 via via3 $x_nbcol $y_nbss
-rect m3 [expr {$x_nbcol - 0.3}] [expr {$y_nbss - 0.35}] [expr {$x_ss + 0.3}] [expr {$y_nbss + 0.35}]
-rect via2 [expr {$x_ss - 0.1}] [expr {$y_nbss - 0.1}] [expr {$x_ss + 0.1}] [expr {$y_nbss + 0.1}]
+rect m3 [expr {$x_nbcol - 0.3}] [expr {$y_nbss - 0.35}] [expr {$x_nbss + 0.3}] [expr {$y_nbss + 0.35}]
+via via2 $x_nbss $y_nbss
+rect m2 [expr {$x_nbss - 0.1}] $y_nbss [expr {$x_nbss + 0.1}] [expr {$y_ss - 10.6}]
 via via3 $x_nbcol 5.0
 via via2 $x_nbcol 5.0
 rect m2 [expr {$x_nbcol - 0.25}] [expr {$cmfb_nb - 0.145}] [expr {$x_nbcol + 0.25}] 5.0
@@ -214,32 +222,31 @@ set y_iref [expr {$y_bias - 3.99}]
 rect m3 $x_left [expr {$y_iref - 0.4}] [expr {$x_bias - 11.0}] [expr {$y_iref + 0.4}]
 
 # Route the outputs to columns beside the second stage, which rise on Metal5 to the feedback
-# cell's output end and the right edge. outp passes under the outn half on Metal4.
+# cell's output end and the right edge. outp drops on Metal4 from its own half's drain plate and
+# passes under the second stage.
 puts "plevo: routing the outputs"
-set x_outn 192.0
-set x_outp 194.5
-set y_optrack [expr {$y_ss - 6.25}]
+set x_outn 211.0
+set x_outp 213.5
+set y_optrack 37.0
 set y_fboutn [expr {$y_fb + 34.0}]
 set y_fboutp [expr {$y_fb + 50.0}]
 set x_cop [expr {$x_cmfb + $cmfb_outp}]
 set x_con [expr {$x_cmfb + $cmfb_outn}]
 set y_chan [expr {$cmfb_h + 1.4}]
 
-rect m4 [expr {$x_ss - 13.0}] [expr {$y_optrack - 0.75}] [expr {$x_ss - 3.0}] [expr {$y_ss + 4.3}]
-for {set x -12.5} {$x <= -3.4} {set x [expr {$x + 1.0}]} {
-    rect via3 [expr {$x_ss + $x - 0.15}] [expr {$y_ss + 0.6}] [expr {$x_ss + $x + 0.15}] [expr {$y_ss + 4.0}]
-}
+rect m4 [expr {$x_ss - 45.0}] [expr {$y_optrack - 0.75}] [expr {$x_ss - 40.0}] [expr {$y_ss + 18.4}]
+rect via3 [expr {$x_ss - 44.6}] [expr {$y_ss + 1.0}] [expr {$x_ss - 40.4}] [expr {$y_ss + 18.0}]
 rect m4 [expr {$x_cop - 0.2}] $cmfb_h [expr {$x_cop + 0.2}] $y_optrack
-rect m4 [expr {$x_cop - 0.2}] [expr {$y_optrack - 0.75}] [expr {$x_outp + 0.5}] [expr {$y_optrack + 0.75}]
+rect m4 [expr {$x_ss - 45.0}] [expr {$y_optrack - 0.75}] [expr {$x_outp + 0.5}] [expr {$y_optrack + 0.75}]
 via via4 $x_outp $y_optrack 0.3 0.5
 rect m5 [expr {$x_outp - 0.5}] [expr {$y_optrack - 0.6}] [expr {$x_outp + 0.5}] [expr {$y_fboutp + 0.5}]
 via via4 $x_outp $y_fboutp 0.3 0.3
 via via3 $x_outp $y_fboutp 0.3 0.3
 rect m3 [expr {$fb_right - 1.0}] [expr {$y_fboutp - 0.5}] $x_right [expr {$y_fboutp + 0.5}]
 
-rect m3 [expr {$x_ss + 64.0}] [expr {$y_ss + 0.3}] [expr {$x_outn + 0.5}] [expr {$y_ss + 4.3}]
-via via3 $x_outn [expr {$y_ss + 2.3}] 0.3 1.7
-via via4 $x_outn [expr {$y_ss + 2.3}] 0.3 1.7
+rect m3 [expr {$x_ssr - 1.0}] [expr {$y_ss + 7.5}] [expr {$x_outn + 0.5}] [expr {$y_ss + 11.5}]
+via via3 $x_outn [expr {$y_ss + 9.5}] 0.3 1.7
+via via4 $x_outn [expr {$y_ss + 9.5}] 0.3 1.7
 rect m4 [expr {$x_con - 0.2}] $cmfb_h [expr {$x_con + 0.2}] [expr {$y_chan + 0.3}]
 via via4 $x_con $y_chan 0.1 0.2
 rect m5 [expr {$x_con - 0.3}] [expr {$y_chan - 0.5}] [expr {$x_outn + 0.5}] [expr {$y_chan + 0.5}]
@@ -248,9 +255,19 @@ via via4 $x_outn $y_fboutn 0.3 0.3
 via via3 $x_outn $y_fboutn 0.3 0.3
 rect m3 [expr {$fb_right - 1.0}] [expr {$y_fboutn - 0.5}] $x_right [expr {$y_fboutn + 0.5}]
 
-# bring rsel straight down to the feedback cell
+# Bring rsel straight down to the feedback cell, and on Metal2 over the feedback cell's top edge,
+# down the right side and under the second stage into its rsel line, right of the centre column.
+# That keeps it clear of inp, inn, c1 and c2.
 set x_rsel [expr {$x_fb + 172.0}]
+set x_rselcol 216.0
+set y_rseltop [expr {$fb_top + 0.8}]
+set y_rselss 40.2
+set x_rselss [expr {$x_ss + 4.2}]
 rect m2 [expr {$x_rsel - 0.4}] [expr {$fb_top - 0.5}] [expr {$x_rsel + 0.4}] $y_top
+rect m2 [expr {$x_rsel - 0.4}] [expr {$y_rseltop - 0.2}] [expr {$x_rselcol + 0.2}] [expr {$y_rseltop + 0.2}]
+rect m2 [expr {$x_rselcol - 0.2}] [expr {$y_rselss - 0.2}] [expr {$x_rselcol + 0.2}] [expr {$y_rseltop + 0.2}]
+rect m2 [expr {$x_rselss - 0.1}] [expr {$y_rselss - 0.2}] [expr {$x_rselcol + 0.2}] [expr {$y_rselss + 0.2}]
+rect m2 [expr {$x_rselss - 0.1}] [expr {$y_rselss - 0.2}] [expr {$x_rselss + 0.1}] [expr {$y_ss - 10.6}]
 
 # Carry vss over the vdd ring to the left edge on Metal5, so that a router on Metal4 need not
 # cross the vdd ring to reach it
