@@ -13,14 +13,14 @@ source [file join [file dirname [info script]] macro_procs.tcl]
 # Take the channel's floorplan in um from plevo.tcl. The centre line runs through the middle of
 # the outer ring along the channel's top edge, which the two channels share.
 set ring_w 3.0
-set xl -64.0; set yt 202.5
-set x_left -68.0; set x_right 204.0; set y_bottom -4.0
+set xl -64.0; set yt 227.0
+set x_left -68.0; set x_right 225.0; set y_bottom -4.0
 set y_mid [expr {$yt + $ring_w + 1.0 + $ring_w / 2.0}]
 set y_top [expr {2.0 * $y_mid - $y_bottom}]
 set x_rsel 112.0
 set x_vcm 58.69;   set y_vcm 3.5
-set y_inp 140.5;   set y_inn 178.5
-set y_outp 167.5;  set y_outn 151.5
+set y_inp 164.0;   set y_inn 202.0
+set y_outp 191.0;  set y_outn 175.0
 set y_iref 8.61
 
 # mirror a height of the I channel into the Q channel
@@ -71,7 +71,7 @@ rect m2 [expr {$x_rsel - 0.4}] [expr {$y_mid - 0.4}] $x_right [expr {$y_mid + 0.
 # Run vcmref from the right edge down the right vdd ring and along the outer edge rings to
 # each channel's stub, on Metal5 and mirrored. The left side is kept free because the inputs
 # enter there. The stubs are lengthened above the inner ring to make room for the via stack.
-set x_vcol 202.0
+set x_vcol 223.0
 set y_vrun -2.5
 set y_vstack [expr {$y_vcm + 2.1}]
 rect m5 [expr {$x_vcol - 0.5}] [expr {$y_mid - 0.5}] $x_right [expr {$y_mid + 0.5}]
