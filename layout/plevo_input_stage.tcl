@@ -144,7 +144,7 @@ foreach s {-1 1} side {A B} {
     # the first pad to leave no notch (M2.b).
     mrect m2 $s [expr {$x_clamp - 10.34}] [expr {$y_clamp + 5.075}] [expr {$x_in - 0.3}] [expr {$y_clamp + 5.365}]
 
-    # tie the n-well from its ring's outer side to the loads' ring, on Metal3 under the array's top
+    # tie the n-well from its ring's outer side to the loads' ring, on Metal3 between the array and the loads
     mrect m1 $s [expr {$x_clamp + 11.47}] [expr {$y_clamp - 1.0}] [expr {$x_clamp + 12.65}] [expr {$y_clamp + 1.0}]
     mrect via1 $s [expr {$x_clamp + 12.15}] [expr {$y_clamp - 1.0}] [expr {$x_clamp + 12.55}] [expr {$y_clamp + 1.0}]
     mrect via2 $s [expr {$x_clamp + 12.15}] [expr {$y_clamp - 1.0}] [expr {$x_clamp + 12.55}] [expr {$y_clamp + 1.0}]

@@ -181,8 +181,9 @@ proc stub {y x1 x2} {
     rect m3 [expr {min($x1, $x2) - 0.1}] [expr {$y - 0.15}] [expr {max($x1, $x2) + 0.1}] [expr {$y + 0.15}]
 }
 
-# Place each device, tie its ring to its source and run its stripes and gate to the lines. The S/D
-# Metal2 is widened at the via, because a 1 um finger's stripe alone is under the Metal2 area (M2.d).
+# Place MG, MS, MI2N, MI1N, MI1P and MI2P from the bottom, tie each ring to its source and run the
+# stripes and the gate, from the upper (1) or lower (-1) band, to the lines. The S/D Metal2 is widened
+# at the via, because a 1 um finger's stripe alone is under the Metal2 area (M2.d).
 foreach {cell y w source drain gate band tie} [list \
         $mg -4.9 2 $x_sup $x_nlo $x_high 1 1 \
         $ms 1.12 4 $x_nb $x_nlo $x_low 1 0 \
