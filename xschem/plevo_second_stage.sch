@@ -16,7 +16,7 @@ N -800 -300 200 -300 {}
 N -800 200 200 200 {}
 
 N -800 -200 -240 -200 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -220 -200 0 0 {name=MP1 l=0.5u w=320u ng=32 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -220 -200 0 0 {name=MP1 l=0.5u w=320u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
 N -200 -300 -200 -230 {}
 N -200 -200 -190 -200 {}
 N -190 -200 -190 -230 {}
@@ -25,7 +25,7 @@ N -200 -170 -200 70 {}
 T {60 uA high range, 320 uA low range;
 wide, so that VBC at rest stays
 under 0.4 V at 320 uA at ss_cold} -190 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -220 100 0 0 {name=MN1 l=1u w=180u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -220 100 0 0 {name=MN1 l=1u w=180u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 N -200 130 -200 200 {}
 N -200 100 -190 100 {}
 N -190 100 -190 130 {}
@@ -33,7 +33,7 @@ N -190 130 -200 130 {}
 C {lab_pin.sym} -240 100 0 0 {name=l1 lab=nb}
 T {base sink 60 uA,
 both ranges} -190 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -320 100 0 0 {name=ML1 l=1u w=720u ng=48 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -320 100 0 0 {name=ML1 l=1u w=720u ng=24 m=1 model=sg13_hv_nmos spiceprefix=X}
 N -300 70 -300 30 {}
 N -300 130 -300 200 {}
 N -300 100 -290 100 {}
@@ -112,7 +112,7 @@ at vss in the high range} -40 130 0 0 0.2 0.2 {}
 
 N 240 -200 480 -200 {}
 C {lab_pin.sym} 480 -200 0 1 {name=l4 lab=c2}
-C {sg13g2_pr/sg13_hv_pmos.sym} 220 -200 0 1 {name=MP2 l=0.5u w=320u ng=32 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 220 -200 0 1 {name=MP2 l=0.5u w=320u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 200 -300 200 -230 {}
 N 200 -200 190 -200 {}
 N 190 -200 190 -230 {}
@@ -121,7 +121,7 @@ N 200 -170 200 70 {}
 T {60 uA high range, 320 uA low range;
 wide, so that VBC at rest stays
 under 0.4 V at 320 uA at ss_cold} 190 -140 0 1 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 220 100 0 1 {name=MN2 l=1u w=180u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 220 100 0 1 {name=MN2 l=1u w=180u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 200 130 200 200 {}
 N 200 100 190 100 {}
 N 190 100 190 130 {}
@@ -129,7 +129,7 @@ N 190 130 200 130 {}
 C {lab_pin.sym} 240 100 0 1 {name=l5 lab=nb}
 T {base sink 60 uA,
 both ranges} 190 150 0 1 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 320 100 0 1 {name=ML2 l=1u w=720u ng=48 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 320 100 0 1 {name=ML2 l=1u w=720u ng=24 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 300 70 300 30 {}
 N 300 130 300 200 {}
 N 200 200 300 200 {}
