@@ -99,12 +99,19 @@ crossed: netlist layout model
 pytest:
 	python3 -m pytest -v tests
 
-# sign off the drawn leaves, the drawn macro, the drawn pair, then the channel
+# Sign off the drawn leaves, the drawn macro, the drawn pair and the channel as parallel jobs, each into
+# its own log, printed whole when it ends. The channel's fault runs leave most cores idle, which the
+# other three fill.
+SIGNOFF_CONFIGS := plevo plevo_core plevo_macro plevo_iq
+
 signoff: netlist layout model
-	signoff run signoff/plevo_core.toml
-	signoff run signoff/plevo_macro.toml
-	signoff run signoff/plevo_iq.toml
-	signoff run signoff/plevo.toml
+	$(MAKE) -j4 $(SIGNOFF_CONFIGS:%=signoff-%)
+
+signoff-%:
+	@mkdir -p build/signoff
+	@echo "signoff run signoff/$*.toml (log in build/signoff/$*.log)"
+	@status=0; signoff run signoff/$*.toml > build/signoff/$*.log 2>&1 || status=$$?; \
+		cat build/signoff/$*.log; exit $$status
 
 # datasheet tables and plots from the last sign-off runs, which this target does not start
 datasheet:
