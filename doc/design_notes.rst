@@ -40,7 +40,8 @@ present and vcmref still at 0 V, the broken loop drives the outputs apart, and a
 collector rose to 1.406 V at ss_cold, where the PMOS threshold is highest (sign-off run on the circuit of
 commit 8dbd45e). At 80/0.5 the clamp needs less gate overdrive for the same current, so the collector
 stops lower. The record of attempts gives the figures. The startup bench's largest VCE over every case is
-in the README's results table.
+in the README's results table. With the range-following output stage the clamp became 160u/1u with its
+n-well on vdd (The output stage follows the range, below).
 
 Note that a clamp whose drain returns to the tail node instead of vss was tried first. With vcmref stalled
 part-way, its current lifted the tail above the bases and the channel came to rest with its outputs far
@@ -570,14 +571,16 @@ mV on the schematic) but does not fit the drawn CMFB's tap ring, and both are fa
 The macro is twice the planned area
 -----------------------------------
 
-The plan budgeted the channel macro at 0.03 mm2 with its rails. The drawn macro is 272 by 213.5 um
-(58,072 um2, sign-off run of plevo_macro), and its leaves alone take 42,772 um2. The feedback cell takes
+The plan budgeted the channel macro at 0.03 mm2 with its rails. The drawn macro is 293 by 238 um
+(69,734 um2, sign-off run of plevo_macro), and its leaves alone take 47,781 um2. It was 272 by 213.5 um
+before the range-following output stage, which grew the second stage from 9,605 to 14,614 um2. The
+feedback cell takes
 21,000 um2 (250 by 84 um), because it was drawn to span the op-amp core from the input end to the output
 end, and its right quarter holds only the output lines. The input stage grew to 8,988 um2 with the larger
 tail. No row of the specification bounds the area. A shorter feedback cell, with the macro's floorplan
 drawn around it, is the first step to recover it.
 
-The I/Q pair is two macros abutted on a shared vdd ring, 272 by 424 um (115,328 um2, sign-off run of
+The I/Q pair is two macros abutted on a shared vdd ring, 293 by 473 um (138,589 um2, sign-off run of
 plevo_iq), against the plan's 0.06 mm2, for the same reason.
 
 The channel's vss pin sat inside its vdd ring

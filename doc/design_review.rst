@@ -254,7 +254,7 @@ severity, the fix carried into the design and the bench or sign-off row that cov
    * - R34
      - The drawn pair's phase row sees only wiring that differs between the two channels. The Q channel is
        the I macro mirrored, so every parasitic capacitance of one has its twin in the other, and the
-       extracted pair reads I less Q of order 1e-6 degrees. Process gradients across the pair's 424 um
+       extracted pair reads I less Q of order 1e-6 degrees. Process gradients across the pair's 473 um
        height are not simulated.
      - minor
      - None needed for the pair as drawn. The row stays, because it fails on any later edit that routes
