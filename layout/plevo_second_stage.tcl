@@ -6,22 +6,22 @@ load plevo_second_stage
 units microns
 source [file join [file dirname [info script]] procs.tcl]
 
-# Mirror-symmetric about x = 0, side 1 left and side 2 right, lengths in um. Row A holds ML1 and ML2,
-# row B above it MP1, MN1, MN2 and MP2, each device in its own guard ring. The rsel buffer, MS and MG
-# stand in one column on the centre line, between the vss rail under row A and the vdd rail over row B.
-# RZ1, CC1, CC2 and RZ2 lie above the vdd rail, each Miller capacitor above its own side.
+# Mirror-symmetric about x = 0, side 1 left and side 2 right, lengths in um. One row holds each side's
+# ML, MN and MP, from the centre out, each device in its own guard ring. The rsel buffer, MS and MG stand
+# in one column on the centre line, between the vss rail under the row and the vdd rail over it. RZ1,
+# CC1, CC2 and RZ2 lie above the vdd rail, each Miller capacitor above its own side.
 
-# Devices, sized as in the schematic. The generator's w is one finger's: MP 32 x 10 um, MN 12 x 15 um,
-# ML 48 x 15 um. S/D vias at 90 % leave room for the gate via bands. The small devices take S/D vias at
+# Devices, sized as in the schematic. The generator's w is one finger's: MP 16 x 20 um, MN 6 x 30 um,
+# ML 24 x 30 um. S/D vias at 90 % leave room for the gate via bands. The small devices take S/D vias at
 # 70 %, because at 90 % the S/D Metal2 of a 1 um or 2 um finger comes within 0.21 um of its gate band
 # (M2.b). Resistor: 'bar 0' (CntB.h1). Capacitor: no guard ring, so it stays a cap_cmim; the generator
 # caps its side at 30 um, which the kit allows up to 75 um (MIM.g), so it is drawn here without the
 # generator's check.
 set mos {m 1 guard 1 topc 1 botc 1 conn_gates 1 viagate 100 viasrc 90 viadrn 90 full_metal 1 doports 0}
 set small [dict replace $mos viasrc 70 viadrn 70]
-set mp [magic::gencell_makecell sg13g2::sg13_hv_pmos w 10 l 0.5 nf 32 {*}$mos]
-set mn [magic::gencell_makecell sg13g2::sg13_hv_nmos w 15 l 1 nf 12 {*}$mos]
-set ml [magic::gencell_makecell sg13g2::sg13_hv_nmos w 15 l 1 nf 48 {*}$mos]
+set mp [magic::gencell_makecell sg13g2::sg13_hv_pmos w 20 l 0.5 nf 16 {*}$mos]
+set mn [magic::gencell_makecell sg13g2::sg13_hv_nmos w 30 l 1 nf 6 {*}$mos]
+set ml [magic::gencell_makecell sg13g2::sg13_hv_nmos w 30 l 1 nf 24 {*}$mos]
 set mip [magic::gencell_makecell sg13g2::sg13_hv_pmos w 2 l 0.45 nf 1 {*}$small]
 set min [magic::gencell_makecell sg13g2::sg13_hv_nmos w 1 l 0.45 nf 1 {*}$small]
 set ms [magic::gencell_makecell sg13g2::sg13_hv_nmos w 4 l 0.45 nf 1 {*}$small]
@@ -34,28 +34,30 @@ load plevo_second_stage
 # +-(0.45 w - 0.02) (Metal2), gate via bands at +-(w/2 + 0.22) (Metal2, 0.29 um), guard ring contacts at
 # nf/2 pitches + 0.51 (Metal1 0.16 wide); a single finger's stripes at +-0.415 and its ring's Metal1
 # inside +-1.005. rppd ends (Metal2) at y = +-3.94, its ring contact at y = +-4.69.
-set pp 0.88; set hp 14.08      ;# MP finger pitch, half the span of its stripes
-set pn 1.38; set hn 8.28       ;# MN
-set hl 33.12                   ;# ML
-set xl 39.39                   ;# ML centres at -+xl, row A at y = 0
-set xn 14.51                   ;# MN centres at -+xn, row B at y = yb
-set xp 40.48                   ;# MP centres at -+xp
-set yb 19.0
+set pp 0.88; set hp 7.04       ;# MP finger pitch, half the span of its stripes
+set pn 1.38; set hn 4.14       ;# MN
+set hl 16.56                   ;# ML
+set xl 22.83                   ;# ML centres at -+xl, the NMOS at y = yn
+set xn 46.87                   ;# MN centres at -+xn
+set xp 62.14                   ;# MP centres at -+xp, at y = yp, a stripe under each RZ
+set yn 7.5
+set yp 12.0
 set xr 59.5; set yr 39.0       ;# RZ centres
 set xc 29.0; set yc 61.0       ;# CC centres (Metal5 plate +-26.35, MIM +-25.75, TopMetal1 +-25.55)
-set xe 74.6                    ;# cell edge
+set xe 71.0                    ;# cell edge
 set rnp [expr {$hp + 0.51}]    ;# guard ring contact from the device centre
 set rnn [expr {$hn + 0.51}]
 set rnl [expr {$hl + 0.51}]
-set band_b [expr {$yb + 7.72}] ;# MN gate bands, NMOS finger 15 um
-set band_a -7.72               ;# ML lower gate band
+set band_a [expr {$yn - 15.22}] ;# ML lower gate band, NMOS finger 30 um
+set band_b [expr {$yn + 15.22}] ;# MN upper gate band
+set band_c [expr {$yp + 10.22}] ;# MP upper gate band, PMOS finger 20 um
 
-place $ml [expr {-$xl}] 0
-place $ml $xl 0 h
-place $mn [expr {-$xn}] $yb
-place $mn $xn $yb h
-place $mp [expr {-$xp}] $yb
-place $mp $xp $yb h
+place $ml [expr {-$xl}] $yn
+place $ml $xl $yn h
+place $mn [expr {-$xn}] $yn
+place $mn $xn $yn h
+place $mp [expr {-$xp}] $yp
+place $mp $xp $yp h
 place $rz [expr {-$xr}] $yr
 place $rz $xr $yr h
 place $cc [expr {-$xc}] $yc
@@ -84,46 +86,48 @@ proc strapvias {x0 pitch fingers ys1 ys2 yd1 yd2} {
     }
 }
 
+# Metal3 plate edges. out turns down from the NMOS drains to the MP drains in the gap between MN's outer
+# ring pads (vss) and MP's inner ones (vdd).
+set y_nsrc [expr {$yn - 13.15}]
+set y_ndrn [expr {$yn + 13.15}]
+set x_vss [expr {$xn + $rnn + 0.58}]
+set x_turn1 [expr {$x_vss + 0.25}]
+set x_turn2 [expr {$xp - $rnp - 0.58 - 0.25}]
+set x_nbvia [expr {$xn - $rnn - 0.52}]
+
 foreach s {-1 1} {
     set cl [expr {$s * $xl}]
     set cn [expr {$s * $xn}]
     set cp [expr {$s * $xp}]
 
-    # strap row A's sources down and row B's up, and every drain into the space between the rows
-    strapvias [expr {$cl - $hl}] $pn 48 -6.3 -0.4 0.4 6.3
-    strapvias [expr {$cn - $hn}] $pn 12 [expr {$yb + 0.4}] [expr {$yb + 6.3}] [expr {$yb - 6.3}] [expr {$yb - 0.4}]
-    strapvias [expr {$cp - $hp}] $pp 32 [expr {$yb + 0.4}] [expr {$yb + 4.2}] [expr {$yb - 4.2}] [expr {$yb - 0.4}]
+    # strap the NMOS sources down and drains up, the MP sources up and drains down
+    strapvias [expr {$cl - $hl}] $pn 24 [expr {$yn - 13.05}] [expr {$yn - 0.4}] [expr {$yn + 0.4}] [expr {$yn + 13.05}]
+    strapvias [expr {$cn - $hn}] $pn 6 [expr {$yn - 13.05}] [expr {$yn - 0.4}] [expr {$yn + 0.4}] [expr {$yn + 13.05}]
+    strapvias [expr {$cp - $hp}] $pp 16 [expr {$yp + 0.4}] [expr {$yp + 8.7}] [expr {$yp - 8.7}] [expr {$yp - 0.4}]
 
-    # out: one plate over the drains of both rows, out to the cell's edge
-    mrect m3 $s 5.9 0.3 $xe [expr {$yb - 0.3}]
+    # out: one plate over the NMOS drains, turning down to the MP drains and out to the cell's edge
+    mrect m3 $s 5.9 [expr {$yn + 0.3}] $x_turn2 $y_ndrn
+    mrect m3 $s $x_turn1 [expr {$yp - 8.8}] $xe [expr {$yp - 0.3}]
 
-    # vss: ML sources and p-tap ring, down to the vss rail
-    mrect m3 $s [expr {$xl - $rnl - 0.58}] -6.4 [expr {$xl + $rnl + 0.58}] -0.3
-    mrect m3 $s 6.0 -8.6 [expr {$xl + $rnl + 0.58}] -6.4
-    ringpad [expr {$cl - $rnl}] -1 -6.4 -0.3
-    ringpad [expr {$cl + $rnl}] 1 -6.4 -0.3
-
-    # vss: MN sources and p-tap ring, Metal4 down to the ML source strap
-    mrect m3 $s [expr {$xn - $rnn - 0.58}] [expr {$yb + 0.3}] [expr {$xn + $rnn + 0.58}] [expr {$yb + 6.4}]
-    ringpad [expr {$cn - $rnn}] -1 [expr {$yb + 0.3}] [expr {$yb + 6.4}]
-    ringpad [expr {$cn + $rnn}] 1 [expr {$yb + 0.3}] [expr {$yb + 6.4}]
-    foreach x {7.5 14.5 21.5} {
-        mrect m4 $s [expr {$x - 1.5}] -6.4 [expr {$x + 1.5}] [expr {$yb + 6.4}]
-        mrect via3 $s [expr {$x - 1.3}] -6.1 [expr {$x + 1.3}] -0.6
-        mrect via3 $s [expr {$x - 1.3}] [expr {$yb + 0.6}] [expr {$x + 1.3}] [expr {$yb + 6.1}]
+    # vss: ML and MN sources and p-tap rings, down to the vss rail
+    mrect m3 $s [expr {$xl - $rnl - 0.58}] $y_nsrc $x_vss [expr {$yn - 0.3}]
+    mrect m3 $s 6.0 -8.6 $x_vss $y_nsrc
+    foreach c [list $cl $cn] r [list $rnl $rnn] {
+        ringpad [expr {$c - $r}] -1 $y_nsrc [expr {$yn - 0.3}]
+        ringpad [expr {$c + $r}] 1 $y_nsrc [expr {$yn - 0.3}]
     }
 
     # vdd: MP sources and n-tap ring, up to the vdd rail
-    mrect m3 $s [expr {$xp - $rnp - 0.58}] [expr {$yb + 0.3}] [expr {$xp + $rnp + 0.58}] 28.0
-    ringpad [expr {$cp - $rnp}] -1 [expr {$yb + 0.3}] [expr {$yb + 4.3}]
-    ringpad [expr {$cp + $rnp}] 1 [expr {$yb + 0.3}] [expr {$yb + 4.3}]
+    mrect m3 $s [expr {$xp - $rnp - 0.58}] [expr {$yp + 0.3}] [expr {$xp + $rnp + 0.58}] 28.0
+    ringpad [expr {$cp - $rnp}] -1 [expr {$yp + 0.3}] [expr {$yp + 8.8}]
+    ringpad [expr {$cp + $rnp}] 1 [expr {$yp + 0.3}] [expr {$yp + 8.8}]
 
     # out up to the MIM top plate: Metal3 -> Metal4 -> Metal5 -> TopMetal1, then TopMetal1 into the plate
     set xo [expr {$s * $xc}]
-    rect via3 [expr {$xo - 2.5}] 7.0 [expr {$xo + 2.5}] 10.4
-    rect via4 [expr {$xo - 2.5}] 7.0 [expr {$xo + 2.5}] 10.4
-    rect via5 [expr {$xo - 2.5}] 7.0 [expr {$xo + 2.5}] 10.4
-    rect m6 [expr {$xo - 3.0}] 6.7 [expr {$xo + 3.0}] [expr {$yc - 25.0}]
+    rect via3 [expr {$xo - 2.5}] 10.0 [expr {$xo + 2.5}] 13.4
+    rect via4 [expr {$xo - 2.5}] 10.0 [expr {$xo + 2.5}] 13.4
+    rect via5 [expr {$xo - 2.5}] 10.0 [expr {$xo + 2.5}] 13.4
+    rect m6 [expr {$xo - 3.0}] 9.7 [expr {$xo + 3.0}] [expr {$yc - 25.0}]
 
     # z: the resistor's upper end stacked to Metal5, then Metal5 into the capacitor's bottom plate
     set xz [expr {$s * $xr}]
@@ -132,11 +136,12 @@ foreach s {-1 1} {
     }
     mrect m5 $s [expr {$xr + 0.9}] [expr {$yr + 3.5}] [expr {$xc + 26.35 - 1.0}] [expr {$yr + 4.4}]
 
-    # c: Metal2 from the resistor's lower end down and across to the MP upper gate band
-    rect m2 [expr {$xz - 0.4}] [expr {$yb + 5.075}] [expr {$xz + 0.4}] [expr {$yr - 3.8}]
-    mrect m2 $s [expr {$xp + $hp - 0.3}] [expr {$yb + 5.075}] [expr {$xr + 0.4}] [expr {$yb + 5.365}]
+    # Run c on Metal2 from the resistor's lower end straight down onto the MP upper gate band. RZ sits
+    # over an S/D stripe, so the landing spans the two gate pads beside it and leaves no notch (M2.b).
+    rect m2 [expr {$xz - 0.4}] $band_c [expr {$xz + 0.4}] [expr {$yr - 3.8}]
+    rect m2 [expr {$xz - 0.58}] [expr {$band_c - 0.145}] [expr {$xz + 0.58}] [expr {$band_c + 0.145}]
 
-    # vss to the resistor's p-tap ring: pads under its lower side, Metal4 down to the ML source strap
+    # vss to the resistor's p-tap ring: pads under its lower side, Metal4 down to the vss rail
     foreach d {-1 1} {
         set a [expr {$xz + $d * 1.0}]
         set b [expr {$xz + $d * 1.6}]
@@ -144,16 +149,16 @@ foreach s {-1 1} {
         foreach v {via1 via2 via3} {
             rect $v [expr {min($a, $b)}] [expr {$yr - 5.3}] [expr {max($a, $b)}] [expr {$yr - 4.8}]
         }
-        rect m4 [expr {min($a, $b)}] -6.4 [expr {max($a, $b)}] [expr {$yr - 4.8}]
-        rect via3 [expr {min($a, $b)}] -6.1 [expr {max($a, $b)}] -0.6
+        rect m4 [expr {min($a, $b)}] -10.6 [expr {max($a, $b)}] [expr {$yr - 4.8}]
+        rect via3 [expr {min($a, $b)}] -10.4 [expr {max($a, $b)}] -8.8
     }
 
     # Run each nlo and nb gate band out past the inner ring side to a via. The band is a row of pads
     # on the gates, so the extension reaches into the first pad to leave no notch (M2.b).
     mrect m2 $s 4.95 [expr {$band_a - 0.145}] [expr {$xl - $hl + 0.7}] [expr {$band_a + 0.145}]
     mrect via2 $s 5.1 [expr {$band_a - 0.1}] 5.3 [expr {$band_a + 0.1}]
-    mrect m2 $s 4.95 [expr {$band_b - 0.145}] [expr {$xn - $hn + 0.7}] [expr {$band_b + 0.145}]
-    mrect via2 $s 5.1 [expr {$band_b - 0.1}] 5.3 [expr {$band_b + 0.1}]
+    mrect m2 $s [expr {$x_nbvia - 0.25}] [expr {$band_b - 0.145}] [expr {$xn - $hn + 0.7}] [expr {$band_b + 0.145}]
+    mrect via2 $s [expr {$x_nbvia - 0.1}] [expr {$band_b - 0.1}] [expr {$x_nbvia + 0.1}] [expr {$band_b + 0.1}]
 }
 
 # draw the vss and vdd rails
@@ -170,9 +175,9 @@ set x_low 3.0
 set x_nlo 3.6
 set x_rsel 4.2
 
-# bridge the ML gates (nlo) under the column and the MN gates (nb) over it
+# bridge the ML gates (nlo) under the column, and the MN gates (nb) over the MLs and the column
 rect m3 -5.4 [expr {$band_a - 0.145}] 5.4 [expr {$band_a + 0.145}]
-rect m3 -5.4 [expr {$band_b - 0.145}] 5.4 [expr {$band_b + 0.145}]
+rect m3 [expr {-$x_nbvia - 0.3}] [expr {$band_b - 0.145}] [expr {$x_nbvia + 0.3}] [expr {$band_b + 0.145}]
 
 # paint a Metal3 stub from x1 to x2 with a minimum Via2 at each end
 proc stub {y x1 x2} {
