@@ -107,7 +107,7 @@ rect m3 $x_cmfb [expr {$cmfb_h - 1.4}] [expr {$xr2 + $ring_w}] [expr {$cmfb_h + 
 vdd_strap right [expr {$cmfb_h - 1.4}] [expr {$cmfb_h + 1.0}]
 
 # extend the second stage's vdd rail to the vdd ring and its vss rail to the vss ring
-set x_ssr [expr {$x_ss + 74.6}]
+set x_ssr [expr {$x_ss + 71.0}]
 rect m3 $x_ssr [expr {$y_ss + 28.0}] $xr [expr {$y_ss + 30.0}]
 vdd_strap right [expr {$y_ss + 28.0}] [expr {$y_ss + 30.0}]
 rect m3 $x_ssr [expr {$y_ss - 10.6}] [expr {$xr + $ring_w}] [expr {$y_ss - 8.6}]
@@ -234,8 +234,8 @@ set x_cop [expr {$x_cmfb + $cmfb_outp}]
 set x_con [expr {$x_cmfb + $cmfb_outn}]
 set y_chan [expr {$cmfb_h + 1.4}]
 
-rect m4 [expr {$x_ss - 45.0}] [expr {$y_optrack - 0.75}] [expr {$x_ss - 40.0}] [expr {$y_ss + 18.4}]
-rect via3 [expr {$x_ss - 44.6}] [expr {$y_ss + 1.0}] [expr {$x_ss - 40.4}] [expr {$y_ss + 18.0}]
+rect m4 [expr {$x_ss - 45.0}] [expr {$y_optrack - 0.75}] [expr {$x_ss - 40.0}] [expr {$y_ss + 20.6}]
+rect via3 [expr {$x_ss - 44.6}] [expr {$y_ss + 8.2}] [expr {$x_ss - 40.4}] [expr {$y_ss + 20.2}]
 rect m4 [expr {$x_cop - 0.2}] $cmfb_h [expr {$x_cop + 0.2}] $y_optrack
 rect m4 [expr {$x_ss - 45.0}] [expr {$y_optrack - 0.75}] [expr {$x_outp + 0.5}] [expr {$y_optrack + 0.75}]
 via via4 $x_outp $y_optrack 0.3 0.5
