@@ -572,8 +572,8 @@ The macro is twice the planned area
 -----------------------------------
 
 The plan budgeted the channel macro at 0.03 mm2 with its rails. The drawn macro is 293 by 238 um
-(69,734 um2, sign-off run of plevo_macro), and its leaves alone take 47,781 um2. It was 272 by 213.5 um
-before the range-following output stage, which grew the second stage from 9,605 to 14,614 um2. The
+(69,734 um2, sign-off run of plevo_macro), and its leaves alone take 47,076 um2. It was 272 by 213.5 um
+before the range-following output stage, which grew the second stage from 9,605 to 13,909 um2. The
 feedback cell takes
 21,000 um2 (250 by 84 um), because it was drawn to span the op-amp core from the input end to the output
 end, and its right quarter holds only the output lines. The input stage grew to 8,988 um2 with the larger
