@@ -14,6 +14,12 @@ isignal inn inp dc 0 ac 1
 * operating point otherwise fell back to a transient one
 .nodeset v(inp)={vcmref} v(inn)={vcmref} v(outp)={vcmref} v(outn)={vcmref}
 
+* Go straight to gmin stepping for the operating point. With the range-following output stage a few
+* mismatch samples on the extracted leaves found no operating point by plain Newton, nor then by the
+* transient fallback, and went through with this option (design notes, Mismatch samples found no
+* operating point).
+.option noopiter
+
 .control
 set wr_singlescale
 save outp outn

@@ -18,6 +18,12 @@ isignal_q inn_q inp_q dc 0 ac 1
 .nodeset v(inp_i)={vcmref} v(inn_i)={vcmref} v(outp_i)={vcmref} v(outn_i)={vcmref}
 .nodeset v(inp_q)={vcmref} v(inn_q)={vcmref} v(outp_q)={vcmref} v(outn_q)={vcmref}
 
+* Go straight to gmin stepping for the operating point. With the range-following output stage a few
+* mismatch samples on the extracted leaves found no operating point by plain Newton, nor then by the
+* transient fallback, and went through with this option (design notes, Mismatch samples found no
+* operating point).
+.option noopiter
+
 .control
 set wr_singlescale
 save outp_i outn_i outp_q outn_q

@@ -362,6 +362,25 @@ more than 0.03 nA elsewhere, the op-amp's DC gain at ff_hot is back to a supply 
 the start-up cases is 1.392 V at ff_cold.
 
 
+Mismatch samples found no operating point
+-----------------------------------------
+
+With the range-following output stage drawn in its wider fingers, the channel's sign-off run found no
+operating point for three mismatch samples on the extracted leaves: sample 13 of the mc bench at ss_hot
+and samples 30 (tt) and 8 (ss_hot) of the iq bench (sign-off run on commit 904fec3). The high range
+converged, and the low range's operating point failed in plain Newton, in gmin and source stepping, and
+then in the transient fallback ("timestep too small"). The failure moved the fault check too, because
+iq_phase_high then failed without its fault. The same runs, repeated by hand from their run folders,
+converged with ngspice's option noopiter, which skips the plain Newton iteration and starts with gmin
+stepping, and it does not change the equations. A nodeset on nb also mended sample 13 at some values and
+not at others (0.65, 0.7, 0.75 and 0.9 V converged, 0.6, 0.8 and 1.0 V did not), so it was not used. The
+ac and iq decks now set noopiter.
+
+The model bench's open-loop core failed the same way at ss, -20 C and 1.98 V, where noopiter did not help
+but a nodeset of nb did. The bench now simulates the bias cell alone first and starts the core with nb at
+that cell's own operating point, 0.569 V (ff_hot) to 0.748 V (ss_cold).
+
+
 Crossed corners
 ---------------
 
