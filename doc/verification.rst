@@ -113,7 +113,9 @@ Configurations
    * - plevo_iq
      - iq, on the pair extracted flat, for the own row iq_phase_drawn at every corner
 
-The start-up bench runs in the channel's configuration only, because it takes 4 to 5 minutes a corner.
+The start-up bench runs in the channel's configuration only, because it takes 8 to 11 minutes a corner.
+``make signoff`` runs the four configurations as parallel jobs, each into build/signoff/NAME.log, and prints
+each log whole when its run ends.
 
 Planted faults
 --------------
@@ -144,6 +146,10 @@ runs against the check that must catch it. Each patch begins by saying that it i
        wiring, so outp reaches inp through Rf and Cf
      - plevo_macro
      - LVS of plevo
+   * - second_stage_sink_gate.patch: the low-range sinks' gates on nb instead of nlo, in the schematic and
+       the layout script alike, so they are on in both ranges
+     - plevo
+     - idd_quiescent on the supply bench
    * - iq_inputs_crossed.patch: the Q channel's inp and inn exchanged in the pair's top cell
      - plevo
      - iq_phase_high on the iq bench, where I less Q reads 180 degrees
