@@ -103,8 +103,8 @@ Attempt 1: a sink that follows the range
 
 Each output has a base sink of 60 uA and a low-range sink of 260 uA that the range buffer switches in
 (design notes, The output stage follows the range). The same bench gave hold_low 1 at every corner on
-commit 4527c82, because the output keeps rising up to the sweep's end. The row is met, and overload_hold_high
-stays at 1.
+commit 4527c82, because the output never falls below its value at full scale before the sweep's end. The
+row is met, and overload_hold_high stays at 1.
 
 Collector clamp at rest
 -----------------------

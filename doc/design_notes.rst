@@ -345,10 +345,13 @@ both loops and the phase margin stays above 73 degrees at every corner in both r
 
 On the schematic of commit 4527c82 (`signoff sim signoff/plevo.toml BENCH --corner CORNER --schematic`,
 one bench at a time), the channel draws 0.171 mA in the high range and 0.691 mA in the low range at tt
-(supply bench). The low range clips at 2.45 to 4.0 times full scale, against 1.9 to 2.0 before, and its
-output keeps rising up to 800 uA (hold_low 1 at every corner, clip bench). The high range's figures are
-unchanged. Recovery after the 30 us pulse to eight times full scale takes 0.20 to 0.61 us. The largest npn
-VCE through the sweeps and pulses is 1.403 V (high range at ff_cold, sweep to 120 uA).
+(supply bench). The low range clips at 2.45 to 4.0 times full scale, against 1.9 to 2.0 before. Its
+output peaks near 1.3 V at about 290 uA, where the input clamp takes over, and then settles at 0.65 to
+1.0 V up to 800 uA, so it never falls below its value at full scale (hold_low 1 at every corner, clip
+bench). The high range's figures are unchanged. Recovery after the 30 us pulse to eight times full scale takes 0.20 to 0.61 us. The largest npn
+VCE through the sweeps and pulses is 1.403 V (high range at ff_cold, sweep to 120 uA). The sign-off
+run on commit b425e97, with every leaf extracted and the stage drawn in its wider fingers, gives 0.166 mA and 0.666 mA
+and the other figures in the README's results.
 
 The collector clamps were re-sized with the stage (R33, R36). At 60 uA the output PMOS's source-gate
 voltage falls, so at ff_hot the collectors rest at 1.465 V, 0.36 V above the bases. A clamp of the plan's

@@ -298,7 +298,7 @@ severity, the fix carried into the design and the bench or sign-off row that cov
        they copy, so a stage sized from ratios drew 241 to 265 uA against 250.
      - minor
      - Every current of the budget is centred from runs of the PDK's models. The sinks are 180u and 720u at
-       1 um, and the channel draws 0.171 mA in the high range at tt.
+       1 um, and the channel draws 0.166 mA in the high range at tt (sign-off run on commit b425e97).
      - supply bench (idd_quiescent_tt, idd_quiescent, idd_low_range)
    * - R40
      - Power-down with the iref pin shunted to vss. The reference upstream keeps delivering its current into

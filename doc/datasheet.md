@@ -124,7 +124,7 @@ names begin with overload_, in the Overload section.
 
 <!-- BEGIN generated: run -->
 
-The tables and plots of this datasheet come from the sign-off runs of the configurations plevo (written on 2026-12-20, verdict SIGNOFF PASS), plevo_core (written on 2026-12-20, verdict SIGNOFF PASS), plevo_macro (written on 2026-12-20, verdict SIGNOFF PASS) and plevo_iq (written on 2026-12-20, verdict SIGNOFF PASS), on commit 1ddffa6.
+The tables and plots of this datasheet come from the sign-off runs of the configurations plevo (written on 2026-12-20, verdict SIGNOFF PASS), plevo_core (written on 2026-12-20, verdict SIGNOFF PASS), plevo_macro (written on 2026-12-20, verdict SIGNOFF PASS) and plevo_iq (written on 2026-12-20, verdict SIGNOFF PASS), on commit 1779d00.
 
 | Corner | Process | vdd | Temperature | Resistors, capacitors, HBT |
 |---|---|---|---|---|
@@ -140,45 +140,48 @@ The tables and plots of this datasheet come from the sign-off runs of the config
 
 | Row | Parameter | Condition | Min | Typ | Max | Unit | Limit | Source | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| noise_1k | Input-referred current noise | high range, 1 kHz, noiseless source resistance | 0.697 | 0.8307 | 1.021 | pA/rtHz | at most 2 | extracted leaves | met |
-| zt_high | Transimpedance error against 50 kOhm | high range, 100 kHz | -0.964 | -0.00469 | 0.9027 | dB | -1.5 to 1.5 | extracted leaves | met |
-| zt_low | Transimpedance error against 5 kOhm | low range, 100 kHz | -1.027 | 0.0098 | 0.9683 | dB | -1.5 to 1.5 | extracted leaves | met |
-| zt_low_ss_high_supply | Transimpedance error against 5 kOhm | low range, 100 kHz, ss_cold at vdd 1.98 V | 0.8334 | - | 0.8334 | dB | -1.5 to 1.5 | extracted leaves | met |
-| bw_high | -3 dB bandwidth | high range | 2.738 | 3.655 | 4.902 | MHz | at least 2 | extracted leaves | met |
-| bw_low | -3 dB bandwidth | low range | 12.33 | 16.46 | 22.15 | MHz | at least 2 | extracted leaves | met |
-| pm_dm_high | Differential loop phase margin | high range | 85.32 | 90.03 | 94.37 | deg | at least 55 | extracted leaves | met |
-| pm_dm_low | Differential loop phase margin | low range | 71.54 | 74.32 | 77.21 | deg | at least 55 | extracted leaves | met |
-| pm_cm_high | Common-mode loop phase margin | high range | 76.24 | 77.88 | 80.14 | deg | at least 55 | extracted leaves | met |
-| pm_cm_low | Common-mode loop phase margin | low range | 76.58 | 78.3 | 80.6 | deg | at least 55 | extracted leaves | met |
-| settle_up | Settling error 5 us after a range change | low to high, 4 uA DC input | 1.34e-8 | 1.34e-8 | 2.23e-7 | % | at most 1 | extracted leaves | met |
-| settle_down | Settling error 5 us after a range change | high to low, 4 uA DC input | 4.41e-8 | 4.41e-8 | 6.87e-7 | % | at most 1 | extracted leaves | met |
+| noise_1k | Input-referred current noise | high range, 1 kHz, noiseless source resistance | 0.6971 | 0.8308 | 1.014 | pA/rtHz | at most 2 | extracted leaves | met |
+| zt_high | Transimpedance error against 50 kOhm | high range, 100 kHz | -0.9637 | -0.00431 | 0.9034 | dB | -1.5 to 1.5 | extracted leaves | met |
+| zt_low | Transimpedance error against 5 kOhm | low range, 100 kHz | -1.027 | 0.01008 | 0.9686 | dB | -1.5 to 1.5 | extracted leaves | met |
+| zt_low_ss_high_supply | Transimpedance error against 5 kOhm | low range, 100 kHz, ss_cold at vdd 1.98 V | 0.8336 | - | 0.8336 | dB | -1.5 to 1.5 | extracted leaves | met |
+| bw_high | -3 dB bandwidth | high range | 2.955 | 3.962 | 5.351 | MHz | at least 2 | extracted leaves | met |
+| bw_low | -3 dB bandwidth | low range | 9.863 | 13.29 | 18.01 | MHz | at least 2 | extracted leaves | met |
+| pm_dm_high | Differential loop phase margin | high range | 76.08 | 81.07 | 85.54 | deg | at least 55 | extracted leaves | met |
+| pm_dm_low | Differential loop phase margin | low range | 79.2 | 81.79 | 84.81 | deg | at least 55 | extracted leaves | met |
+| pm_cm_high | Common-mode loop phase margin | high range | 73.5 | 75.47 | 78.22 | deg | at least 55 | extracted leaves | met |
+| pm_cm_low | Common-mode loop phase margin | low range | 77.15 | 78.42 | 80.45 | deg | at least 55 | extracted leaves | met |
+| settle_up | Settling error 5 us after a range change | low to high, 4 uA DC input | 7.52e-9 | 7.52e-9 | 1.21e-7 | % | at most 1 | extracted leaves | met |
+| settle_down | Settling error 5 us after a range change | high to low, 4 uA DC input | 3.23e-9 | 6.72e-7 | 6.72e-7 | % | at most 1 | extracted leaves | met |
 | mc_yield | Samples meeting the transimpedance and bandwidth rows | mismatch, 30 samples at ss_cold and ss_hot | 30 | - | 30 | of 30 | at least 29 | extracted leaves | met |
-| idd | Supply current | 4 uA DC input, tt only | 0.3553 | 0.3553 | 0.3553 | mA | at most 1.2 | extracted leaves | met |
-| vce_startup | Largest npn collector-emitter voltage | every start-up sequence | 0.9689 | 1.13 | 1.375 | V | at most 1.5 | extracted leaves | met |
-| vce_toggle | Largest npn collector-emitter voltage | both range changes, 4 uA DC input | 0.4048 | 0.6692 | 0.9395 | V | at most 1.5 | extracted leaves | met |
-| tail_saturation | Input-pair tail margin to saturation | bases at 1.1 V | 230.7 | 288.4 | 361 | mV | at least 0 | extracted leaves | met |
-| startup_vod | Output error 20 us after valid references | 4 uA DC input | 2.23e-7 | 6.86e-7 | 6.86e-7 | % | at most 1 | extracted leaves | met |
-| startup_vocm | Output common-mode error against vcmref | 20 us after valid references | 0.6425 | 0.6425 | 4.91 | mV | at most 25 | extracted leaves | met |
-| function_high_tt | Gain error of a 20 kHz tone | high range, 0.8 Vpp output, tt only | -0.001993 | -0.001993 | -0.001993 | dB | -0.5 to 0.5 | extracted leaves | met |
-| function_low_tt | Gain error of a 20 kHz tone | low range, 0.8 Vpp output, tt only | 0.009793 | 0.009793 | 0.009793 | dB | -0.5 to 0.5 | extracted leaves | met |
-| function_high | Gain error of a 20 kHz tone | high range, 0.8 Vpp output | -0.9625 | -0.001993 | 0.9077 | dB | -1.5 to 1.5 | extracted leaves | met |
-| function_low | Gain error of a 20 kHz tone | low range, 0.8 Vpp output | -1.027 | 0.009793 | 0.9684 | dB | -1.5 to 1.5 | extracted leaves | met |
-| model_high | Model less transistors, transimpedance | high range, 100 kHz | 7.15e-5 | 1.21e-4 | 0.003823 | dB | -0.3 to 0.3 | model less extracted leaves | met |
-| model_low | Model less transistors, transimpedance | low range, 100 kHz | -0.004574 | -1.01e-4 | 0.02134 | dB | -0.3 to 0.3 | model less extracted leaves | met |
-| model_high_ss_high_supply | Model less transistors, transimpedance | high range, 100 kHz, ss_cold at vdd 1.98 V | 1.41e-4 | - | 1.41e-4 | dB | -0.3 to 0.3 | model less extracted leaves | met |
-| model_low_ss_high_supply | Model less transistors, transimpedance | low range, 100 kHz, ss_cold at vdd 1.98 V | -0.001225 | - | -0.001225 | dB | -0.3 to 0.3 | model less extracted leaves | met |
-| overload_sign_high | Differential output in overload | high range, end of a 96 uA input pulse | 1.436 | 1.702 | 1.941 | V | at least 0.4 | extracted leaves | met |
-| overload_veb_high | Largest reverse emitter-base voltage of the input pair | high range, overload sweep and pulse | 0.03824 | 0.08177 | 0.1018 | V | at most 0.5 | extracted leaves | met |
-| overload_veb_low | Largest reverse emitter-base voltage of the input pair | low range, overload sweep and pulse | 0.03561 | 0.1345 | 0.1808 | V | at most 0.5 | extracted leaves | met |
-| offset_3sigma | Untrimmed differential output offset | high range, zero input, 30 samples at tt, mean and 3 sigma | -8.809 | - | 9.857 | mV | -10 to 10 | extracted leaves | met (stretch) |
-| thd_high | Total harmonic distortion | high range, 0.8 Vpp output, 20 kHz | -128.7 | -119.4 | -100.7 | dB | at most -50 | extracted leaves | met (stretch) |
-| phase_high_sigma | Spread of the transimpedance phase at 1 MHz | high range, one channel, mismatch, 30 samples at ss_cold and ss_hot | 0.1047 | - | 0.1189 | deg | at most 0.236 | extracted leaves | met (stretch) |
-| phase_low_sigma | Spread of the transimpedance phase at 1 MHz | low range, one channel, mismatch, 30 samples at ss_cold and ss_hot | 0.06568 | - | 0.08008 | deg | at most 0.236 | extracted leaves | met (stretch) |
-| zt_low_sigma | Spread of the transimpedance at 100 kHz | low range, one channel, mismatch, 30 samples at ss_cold and ss_hot | 0.01187 | - | 0.01289 | dB | at most 0.0236 | extracted leaves | met (stretch) |
-| flat_pm_dm_high | Differential loop phase margin, loop broken in the flat netlist | high range | 85.5 | 90.2 | 94.53 | deg | at least 55 | extracted leaves | met |
-| flat_pm_dm_low | Differential loop phase margin, loop broken in the flat netlist | low range | 71.69 | 74.47 | 77.37 | deg | at least 55 | extracted leaves | met |
-| flat_pm_cm_high | Common-mode loop phase margin, loop broken in the flat netlist | high range | 76.9 | 78.49 | 80.7 | deg | at least 55 | extracted leaves | met |
-| flat_pm_cm_low | Common-mode loop phase margin, loop broken in the flat netlist | low range | 77.23 | 78.89 | 81.14 | deg | at least 55 | extracted leaves | met |
+| idd | Supply current | high range, 4 uA DC input, tt only | 0.166 | 0.166 | 0.166 | mA | at most 1.2 | extracted leaves | met |
+| idd_quiescent_tt | Supply current | high range, 4 uA DC input, tt only | 0.166 | 0.166 | 0.166 | mA | at most 0.25 | extracted leaves | met |
+| idd_quiescent | Supply current | high range, 4 uA DC input, every corner at vdd 1.8 V | 0.1617 | 0.166 | 0.1719 | mA | at most 0.35 | extracted leaves | met |
+| idd_low_range | Supply current | low range, 4 uA DC input, tt only | 0.6655 | 0.6655 | 0.6655 | mA | at most 0.8 | extracted leaves | met |
+| psrr_high | Differential output per volt of vdd | high range, 10 Hz, 4 uA DC input | -117.8 | -117.8 | -75.96 | dB | at most -60 | extracted leaves | met |
+| psrr_low | Differential output per volt of vdd | low range, 10 Hz, 4 uA DC input | -111.4 | -90.71 | -65.74 | dB | at most -60 | extracted leaves | met |
+| vce_startup | Largest npn collector-emitter voltage | every start-up sequence | 0.9452 | 1.223 | 1.392 | V | at most 1.5 | extracted leaves | met |
+| vce_toggle | Largest npn collector-emitter voltage | both range changes, 4 uA DC input | 0.5184 | 0.7742 | 1.037 | V | at most 1.5 | extracted leaves | met |
+| tail_saturation | Input-pair tail margin to saturation | bases at 1.1 V | 230.8 | 288.5 | 360.5 | mV | at least 0 | extracted leaves | met |
+| clamp_rest | Collector clamp current at rest | either range, the larger of the two clamps | 1.02e-6 | 6.20e-5 | 2.439 | nA | at most 10 | extracted leaves | met |
+| startup_vod | Output error 20 us after valid references | 4 uA DC input | 8.60e-9 | 4.55e-7 | 5.15e-7 | % | at most 1 | extracted leaves | met |
+| startup_vocm | Output common-mode error against vcmref | 20 us after valid references | 0.6666 | 0.6666 | 4.929 | mV | at most 25 | extracted leaves | met |
+| function_high_tt | Gain error of a 20 kHz tone | high range, 0.8 Vpp output, tt only | -0.002074 | -0.002074 | -0.002074 | dB | -0.5 to 0.5 | extracted leaves | met |
+| function_low_tt | Gain error of a 20 kHz tone | low range, 0.8 Vpp output, tt only | 0.0102 | 0.0102 | 0.0102 | dB | -0.5 to 0.5 | extracted leaves | met |
+| function_high | Gain error of a 20 kHz tone | high range, 0.8 Vpp output | -0.9626 | -0.002074 | 0.9076 | dB | -1.5 to 1.5 | extracted leaves | met |
+| function_low | Gain error of a 20 kHz tone | low range, 0.8 Vpp output | -1.027 | 0.0102 | 0.9689 | dB | -1.5 to 1.5 | extracted leaves | met |
+| model_high | Model less transistors, transimpedance | high range, 100 kHz | 9.67e-5 | 1.53e-4 | 6.67e-4 | dB | -0.3 to 0.3 | model less extracted leaves | met |
+| model_low | Model less transistors, transimpedance | low range, 100 kHz | -0.004628 | -1.75e-4 | 0.006353 | dB | -0.3 to 0.3 | model less extracted leaves | met |
+| model_high_ss_high_supply | Model less transistors, transimpedance | high range, 100 kHz, ss_cold at vdd 1.98 V | 7.11e-5 | - | 7.11e-5 | dB | -0.3 to 0.3 | model less extracted leaves | met |
+| model_low_ss_high_supply | Model less transistors, transimpedance | low range, 100 kHz, ss_cold at vdd 1.98 V | -0.001259 | - | -0.001259 | dB | -0.3 to 0.3 | model less extracted leaves | met |
+| offset_3sigma | Untrimmed differential output offset | high range, zero input, 30 samples at tt, mean and 3 sigma | -8.007 | - | 8.822 | mV | -10 to 10 | extracted leaves | met (stretch) |
+| thd_high | Total harmonic distortion | high range, 0.8 Vpp output, 20 kHz | -122.3 | -117 | -106.4 | dB | at most -50 | extracted leaves | met (stretch) |
+| phase_high_sigma | Spread of the transimpedance phase at 1 MHz | high range, one channel, mismatch, 30 samples at ss_cold and ss_hot | 0.1156 | - | 0.1338 | deg | at most 0.236 | extracted leaves | met (stretch) |
+| phase_low_sigma | Spread of the transimpedance phase at 1 MHz | low range, one channel, mismatch, 30 samples at ss_cold and ss_hot | 0.05938 | - | 0.07022 | deg | at most 0.236 | extracted leaves | met (stretch) |
+| zt_low_sigma | Spread of the transimpedance at 100 kHz | low range, one channel, mismatch, 30 samples at ss_cold and ss_hot | 0.01197 | - | 0.01208 | dB | at most 0.0236 | extracted leaves | met (stretch) |
+| flat_pm_dm_high | Differential loop phase margin, loop broken in the flat netlist | high range | 76.27 | 81.25 | 85.72 | deg | at least 55 | extracted leaves | met |
+| flat_pm_dm_low | Differential loop phase margin, loop broken in the flat netlist | low range | 79.42 | 82.01 | 85.03 | deg | at least 55 | extracted leaves | met |
+| flat_pm_cm_high | Common-mode loop phase margin, loop broken in the flat netlist | high range | 73.81 | 75.77 | 78.5 | deg | at least 55 | extracted leaves | met |
+| flat_pm_cm_low | Common-mode loop phase margin, loop broken in the flat netlist | low range | 78.32 | 79.61 | 82.14 | deg | at least 55 | extracted leaves | met |
 
 <!-- END generated: electrical -->
 
@@ -226,19 +229,31 @@ that no row judges.
 
 | Range | Transimpedance | Full-scale output | Full-scale input (uA peak) | Clipping input at tt (uA) | Least clipping input (uA) | Least clipping over full scale |
 |---|---|---|---|---|---|---|
-| high | 50 kOhm | 0.8 Vpp | 8 | 30.93 | 19.99 at ss_hot | 2.50 |
-| low | 5 kOhm | 0.8 Vpp | 80 | 158.7 | 150.6 at ss_hot | 1.88 |
+| high | 50 kOhm | 0.8 Vpp | 8 | 31.38 | 20.74 at ss_hot | 2.59 |
+| low | 5 kOhm | 0.8 Vpp | 80 | 289.3 | 195.8 at ss_hot | 2.45 |
 
-The clipping currents are the figures clip_high_ua and clip_low_ua of the clip bench at tt, ss_cold, ss_hot, ff_cold, ff_hot.
+The clipping currents are the figures clip_high_ua and clip_low_ua of the clip bench at tt, ss_cold, ss_hot, ff_cold and ff_hot.
+
+| Row | Parameter | Condition | Min | Typ | Max | Unit | Limit | Source | Status |
+|---|---|---|---|---|---|---|---|---|---|
+| overload_hold_high | Least output over the output at full scale | high range, 8 to 64 uA DC input | 1 | 1 | 1 | V/V | at least 0.9 | extracted leaves | met |
+| overload_hold_low | Least output over the output at full scale | low range, 80 to 640 uA DC input | 1 | 1 | 1 | V/V | at least 0.9 | extracted leaves | met |
+| overload_recover_high | Recovery to within 4 mV of the final output | high range, after the 30 us pulse from 4 to 64 uA | 0.5507 | 0.5647 | 0.6379 | us | at most 2 | extracted leaves | met |
+| overload_recover_low | Recovery to within 4 mV of the final output | low range, after the 30 us pulse from 40 to 640 uA | 0.1905 | 0.2886 | 0.3813 | us | at most 2 | extracted leaves | met |
+| overload_sign_high | Differential output in overload | high range, end of the 5 us pulse to 96 uA | 1.408 | 1.511 | 1.511 | V | at least 0.4 | extracted leaves | met |
+| overload_vce_high | Largest npn collector-emitter voltage | high range, DC sweep and both pulses | 0.7974 | 1.188 | 1.407 | V | at most 1.5 | extracted leaves | met |
+| overload_vce_low | Largest npn collector-emitter voltage | low range, DC sweep and both pulses | 1.13 | 1.277 | 1.393 | V | at most 1.5 | extracted leaves | met |
+| overload_veb_high | Largest reverse emitter-base voltage of the input pair | high range, DC sweep and 5 us pulse | 0.06738 | 0.08212 | 0.09949 | V | at most 0.5 | extracted leaves | met |
+| overload_veb_low | Largest reverse emitter-base voltage of the input pair | low range, DC sweep and 5 us pulse | 0.07787 | 0.1326 | 0.1767 | V | at most 0.5 | extracted leaves | met |
 
 | Beyond clipping, at tt (least to greatest over the corners) | High range | Low range |
 |---|---|---|
-| Output at twice the clipping current (V) | 1.615 (1.203 to 1.944) | 0.05642 (-0.2199 to 0.1575) |
-| Output at the end of the overload pulse (V) | 1.702 (1.436 to 1.941) | 0.03175 (-0.2834 to 0.1287) |
-| Pulse over clipping current | 3.104 (2.192 to 4.803) | 3.024 (2.915 to 3.186) |
-| Recovery after the pulse (us) | 0.563 (0.5301 to 0.5972) | 0.1227 (0.04622 to 0.1896) |
+| Output at twice the clipping current, DC (V) | 1.634 (1.236 to 1.699) | 0.7444 (0.5862 to 0.9498) |
+| Output at the end of the 5 us pulse (V) | 1.511 (1.408 to 1.511) | 0.7577 (0.6014 to 0.9298) |
+| 5 us pulse over the clipping current | 3.06 (2.172 to 4.629) | 1.659 (1.559 to 2.452) |
+| Recovery after the 5 us pulse (us) | 0.5759 (0.4809 to 0.65) | 0.2996 (0.1991 to 0.3928) |
 
-The overload pulse is 96 uA in the high range and 480 uA in the low range, for 5 us with 10 ns edges, and the recovery runs from the end of its falling edge until the output stays within 1 % of its final value.
+The figures beyond clipping are vod_twice_high, vod_pulse_high, overdrive_high and recovery_high_us of the clip bench, and the same figures of the low range, at the same corners.
 
 <!-- END generated: clipping -->
 
@@ -260,11 +275,11 @@ cell.
 |---|---|---|---|
 | plevo_bias | 522 | no violation | 2 devices and 4 ports match |
 | plevo_input_stage | 8988 | no violation | 27 devices and 9 ports match |
-| plevo_second_stage | 9605 | no violation | 8 devices and 7 ports match |
+| plevo_second_stage | 13909 | no violation | 16 devices and 8 ports match |
 | plevo_cmfb | 2657 | no violation | 11 devices and 7 ports match |
 | plevo_feedback | 21000 | no violation | 24 devices and 7 ports match |
 
-The drawn leaves take 42772 um2 in all.
+The drawn leaves take 47076 um2 in all.
 
 <!-- END generated: core -->
 
@@ -297,15 +312,15 @@ below. Each pin is labelled on metal in the top cell.
 
 <!-- BEGIN generated: macro -->
 
-The macro plevo is 272 um wide and 213.5 um high (58072 um2). DRC: no violation. LVS: 72 devices and 9 ports match. LEF: 0 pieces of metal under no PIN or OBS, 9 pins, 272 by 213.5 um.
+The macro plevo is 293 um wide and 238 um high (69734 um2). DRC: no violation. LVS: 80 devices and 9 ports match. LEF: 0 pieces of metal under no PIN or OBS, 9 pins, 293 by 238 um.
 
 | Pin | Direction | Layer | x (um) | y (um) | Edge |
 |---|---|---|---|---|---|
-| inp | input | Metal3 | 0.50 | 144.50 | left |
-| inn | input | Metal3 | 0.50 | 182.50 | left |
-| outp | output | Metal3 | 271.50 | 171.50 | right |
-| outn | output | Metal3 | 271.50 | 155.50 | right |
-| rsel | input | Metal2 | 180.00 | 213.00 | top |
+| inp | input | Metal3 | 0.50 | 168.00 | left |
+| inn | input | Metal3 | 0.50 | 206.00 | left |
+| outp | output | Metal3 | 292.50 | 195.00 | right |
+| outn | output | Metal3 | 292.50 | 179.00 | right |
+| rsel | input | Metal2 | 180.00 | 237.50 | top |
 | iref | input | Metal3 | 0.50 | 12.61 | left |
 | vcmref | input | Metal3 | 126.69 | 0.50 | bottom |
 | vdd | inout | Metal4 | 1.50 | 104.00 | left |
@@ -315,19 +330,19 @@ The pin positions are the centres of the pins' shapes in the macro's LEF, measur
 
 | Row | Min | Typ | Max | Unit | Limit | Status |
 |---|---|---|---|---|---|---|
-| macro_noise_1k | 0.697 | 0.8307 | 1.021 | pA/rtHz | at most 2 | met |
-| macro_zt_high | -0.9639 | -0.00467 | 0.9027 | dB | -1.5 to 1.5 | met |
-| macro_zt_low | -1.027 | 0.00981 | 0.9683 | dB | -1.5 to 1.5 | met |
-| macro_bw_high | 2.744 | 3.663 | 4.915 | MHz | at least 2 | met |
-| macro_bw_low | 12.39 | 16.55 | 22.26 | MHz | at least 2 | met |
-| macro_pm_dm_high | 85.18 | 89.89 | 94.24 | deg | at least 55 | met |
-| macro_pm_dm_low | 71.32 | 74.13 | 77.02 | deg | at least 55 | met |
-| macro_pm_cm_high | 76.49 | 78.11 | 80.36 | deg | at least 55 | met |
-| macro_pm_cm_low | 76.81 | 78.52 | 80.81 | deg | at least 55 | met |
-| macro_settle_up | 2.00e-8 | 2.00e-8 | 8.79e-8 | % | at most 1 | met |
-| macro_settle_down | 3.72e-8 | 3.72e-8 | 7.99e-7 | % | at most 1 | met |
-| macro_idd | 0.3553 | 0.3553 | 0.3553 | mA | at most 1.2 | met |
-| macro_vce_toggle | 0.4048 | 0.6692 | 0.9394 | V | at most 1.5 | met |
+| macro_noise_1k | 0.6971 | 0.8308 | 1.014 | pA/rtHz | at most 2 | met |
+| macro_zt_high | -0.9637 | -0.00428 | 0.9034 | dB | -1.5 to 1.5 | met |
+| macro_zt_low | -1.027 | 0.01008 | 0.9686 | dB | -1.5 to 1.5 | met |
+| macro_bw_high | 2.965 | 3.978 | 5.373 | MHz | at least 2 | met |
+| macro_bw_low | 9.903 | 13.35 | 18.09 | MHz | at least 2 | met |
+| macro_pm_dm_high | 75.87 | 80.88 | 85.37 | deg | at least 55 | met |
+| macro_pm_dm_low | 79.11 | 81.7 | 84.71 | deg | at least 55 | met |
+| macro_pm_cm_high | 73.38 | 75.36 | 78.15 | deg | at least 55 | met |
+| macro_pm_cm_low | 77.9 | 79.23 | 81.79 | deg | at least 55 | met |
+| macro_settle_up | 1.14e-9 | 1.14e-9 | 2.60e-7 | % | at most 1 | met |
+| macro_settle_down | 8.71e-9 | 8.71e-9 | 2.65e-7 | % | at most 1 | met |
+| macro_idd | 0.166 | 0.166 | 0.166 | mA | at most 1.2 | met |
+| macro_vce_toggle | 0.5184 | 0.7742 | 1.037 | V | at most 1.5 | met |
 
 <!-- END generated: macro -->
 
@@ -386,58 +401,58 @@ named in each row.
 
 <!-- BEGIN generated: pair -->
 
-The macro plevo_iq is 272 um wide and 424 um high (115328 um2). DRC: no violation. LVS: 144 devices and 14 ports match. LEF: 0 pieces of metal under no PIN or OBS, 14 pins, 272 by 424 um.
+The macro plevo_iq is 293 um wide and 473 um high (138589 um2). DRC: no violation. LVS: 160 devices and 14 ports match. LEF: 0 pieces of metal under no PIN or OBS, 14 pins, 293 by 473 um.
 
 | Pin | Direction | Layer | x (um) | y (um) | Edge |
 |---|---|---|---|---|---|
-| inp_i | input | Metal3 | 0.50 | 144.50 | left |
-| inn_i | input | Metal3 | 0.50 | 182.50 | left |
-| outp_i | output | Metal3 | 271.50 | 171.50 | right |
-| outn_i | output | Metal3 | 271.50 | 155.50 | right |
-| inp_q | input | Metal3 | 0.50 | 279.50 | left |
-| inn_q | input | Metal3 | 0.50 | 241.50 | left |
-| outp_q | output | Metal3 | 271.50 | 252.50 | right |
-| outn_q | output | Metal3 | 271.50 | 268.50 | right |
-| rsel | input | Metal2 | 271.50 | 212.00 | right |
+| inp_i | input | Metal3 | 0.50 | 168.00 | left |
+| inn_i | input | Metal3 | 0.50 | 206.00 | left |
+| outp_i | output | Metal3 | 292.50 | 195.00 | right |
+| outn_i | output | Metal3 | 292.50 | 179.00 | right |
+| inp_q | input | Metal3 | 0.50 | 305.00 | left |
+| inn_q | input | Metal3 | 0.50 | 267.00 | left |
+| outp_q | output | Metal3 | 292.50 | 278.00 | right |
+| outn_q | output | Metal3 | 292.50 | 294.00 | right |
+| rsel | input | Metal2 | 292.50 | 236.50 | right |
 | iref_i | input | Metal3 | 0.50 | 12.61 | left |
-| iref_q | input | Metal3 | 0.50 | 411.39 | left |
-| vcmref | input | Metal5 | 271.50 | 212.00 | right |
+| iref_q | input | Metal3 | 0.50 | 460.39 | left |
+| vcmref | input | Metal5 | 292.50 | 236.50 | right |
 | vdd | inout | Metal4 | 1.50 | 104.00 | left |
-| vss | inout | Metal5 | 0.50 | 212.00 | left |
+| vss | inout | Metal5 | 0.50 | 236.50 | left |
 
 The pin positions are the centres of the pins' shapes in the macro's LEF, measured from the macro's lower left corner.
 
 | Row | Parameter | Condition | Min | Typ | Max | Unit | Limit | Source | Run | Status |
 |---|---|---|---|---|---|---|---|---|---|---|
-| iq_gain_high | I less Q transimpedance | high range, 100 kHz, mismatch, 30 samples at tt, ss_cold and ss_hot, mean and 3 sigma | -0.05082 | - | 0.04406 | dB | -0.1 to 0.1 | extracted leaves | plevo on commit 1ddffa6 | met |
-| iq_gain_low | I less Q transimpedance | low range, 100 kHz, mismatch, 30 samples at tt, ss_cold and ss_hot, mean and 3 sigma | -0.06356 | - | 0.05909 | dB | -0.1 to 0.1 | extracted leaves | plevo on commit 1ddffa6 | met |
-| iq_phase_high | I less Q transimpedance phase | high range, 1 MHz, mismatch, 30 samples at tt, ss_cold and ss_hot, mean and 3 sigma | -0.3732 | - | 0.4288 | deg | -1 to 1 | extracted leaves | plevo on commit 1ddffa6 | met |
-| iq_phase_low | I less Q transimpedance phase | low range, 1 MHz, mismatch, 30 samples at tt, ss_cold and ss_hot, mean and 3 sigma | -0.2792 | - | 0.304 | deg | -1 to 1 | extracted leaves | plevo on commit 1ddffa6 | met |
-| iq_phase_drawn | I less Q transimpedance phase, extracted pair | 1 MHz, the larger of the two ranges with its sign | 6.28e-7 | 8.43e-7 | 1.19e-6 | deg | -0.2 to 0.2 | extracted plevo_iq | plevo_iq on commit 1ddffa6 | met |
-| iq_settle_up_i | Settling error of I 5 us after a range change | low to high, 4 uA DC input | 1.65e-7 | 1.65e-7 | 3.39e-4 | % | at most 1 | extracted leaves | plevo on commit 1ddffa6 | met |
-| iq_settle_down_i | Settling error of I 5 us after a range change | high to low, 4 uA DC input | 0.001773 | 0.001954 | 0.01151 | % | at most 1 | extracted leaves | plevo on commit 1ddffa6 | met |
-| iq_settle_up_q | Settling error of Q 5 us after a range change | low to high, 4 uA DC input | 8.93e-8 | 2.49e-7 | 3.39e-4 | % | at most 1 | extracted leaves | plevo on commit 1ddffa6 | met |
-| iq_settle_down_q | Settling error of Q 5 us after a range change | high to low, 4 uA DC input | 0.001772 | 0.001954 | 0.01151 | % | at most 1 | extracted leaves | plevo on commit 1ddffa6 | met |
-| iq_vce_toggle | Largest npn collector-emitter voltage of either channel | both range changes, 4 uA DC input | 0.4277 | 0.6989 | 0.9761 | V | at most 1.5 | extracted leaves | plevo on commit 1ddffa6 | met |
-| iq_isolation_high | Change of the Q output while I is overloaded | high range, 4 uA DC into Q, 96 uA pulse into I | 0.003899 | 0.01174 | 0.02797 | % | at most 1 | extracted leaves | plevo on commit 1ddffa6 | met |
-| iq_isolation_low | Change of the Q output while I is overloaded | low range, 4 uA DC into Q, 960 uA pulse into I | 0.09675 | 0.3926 | 0.3926 | % | at most 1 | extracted leaves | plevo on commit 1ddffa6 | met |
+| iq_gain_high | I less Q transimpedance | high range, 100 kHz, mismatch, 30 samples at tt, ss_cold and ss_hot, mean and 3 sigma | -0.05038 | - | 0.05731 | dB | -0.1 to 0.1 | extracted leaves | plevo on commit 1779d00 | met |
+| iq_gain_low | I less Q transimpedance | low range, 100 kHz, mismatch, 30 samples at tt, ss_cold and ss_hot, mean and 3 sigma | -0.05819 | - | 0.05139 | dB | -0.1 to 0.1 | extracted leaves | plevo on commit 1779d00 | met |
+| iq_phase_high | I less Q transimpedance phase | high range, 1 MHz, mismatch, 30 samples at tt, ss_cold and ss_hot, mean and 3 sigma | -0.63 | - | 0.5876 | deg | -1 to 1 | extracted leaves | plevo on commit 1779d00 | met |
+| iq_phase_low | I less Q transimpedance phase | low range, 1 MHz, mismatch, 30 samples at tt, ss_cold and ss_hot, mean and 3 sigma | -0.3549 | - | 0.3423 | deg | -1 to 1 | extracted leaves | plevo on commit 1779d00 | met |
+| iq_phase_drawn | I less Q transimpedance phase, extracted pair | 1 MHz, the larger of the two ranges with its sign | -4.83e-9 | -1.71e-9 | -5.94e-10 | deg | -0.2 to 0.2 | extracted plevo_iq | plevo_iq on commit 1779d00 | met |
+| iq_settle_up_i | Settling error of I 5 us after a range change | low to high, 4 uA DC input | 1.39e-8 | 4.00e-7 | 9.30e-6 | % | at most 1 | extracted leaves | plevo on commit 1779d00 | met |
+| iq_settle_down_i | Settling error of I 5 us after a range change | high to low, 4 uA DC input | 0.001738 | 0.002024 | 0.0116 | % | at most 1 | extracted leaves | plevo on commit 1779d00 | met |
+| iq_settle_up_q | Settling error of Q 5 us after a range change | low to high, 4 uA DC input | 2.26e-7 | 5.00e-7 | 9.37e-6 | % | at most 1 | extracted leaves | plevo on commit 1779d00 | met |
+| iq_settle_down_q | Settling error of Q 5 us after a range change | high to low, 4 uA DC input | 0.001737 | 0.002024 | 0.0116 | % | at most 1 | extracted leaves | plevo on commit 1779d00 | met |
+| iq_vce_toggle | Largest npn collector-emitter voltage of either channel | both range changes, 4 uA DC input | 0.5377 | 0.8017 | 1.075 | V | at most 1.5 | extracted leaves | plevo on commit 1779d00 | met |
+| iq_isolation_high | Change of the Q output while I is overloaded | high range, 4 uA DC into Q, 96 uA pulse into I | 0.02178 | 0.07452 | 0.1362 | % | at most 1 | extracted leaves | plevo on commit 1779d00 | met |
+| iq_isolation_low | Change of the Q output while I is overloaded | low range, 4 uA DC into Q, 960 uA pulse into I | 0.1784 | 0.2474 | 0.2896 | % | at most 1 | extracted leaves | plevo on commit 1779d00 | met |
 
 The mismatch rows run 30 fixed-seed samples of the pair at each of their corners, and each is judged on the interval from its mean less 3 sigma to its mean plus 3 sigma, which must lie within the limit. Min and max above are the outer edges of those intervals over the corners. The run records only the two edges of each interval, so the mean and 3 sigma below are its centre and half its width.
 
 | Row | Corner | Mean | 3 sigma | Interval | Unit | Limit |
 |---|---|---|---|---|---|---|
-| iq_gain_high | tt | -0.003382 | 0.04735 | -0.05073 to 0.04396 | dB | -0.1 to 0.1 |
-| iq_gain_high | ss_cold | -0.003382 | 0.04737 | -0.05075 to 0.04399 | dB | -0.1 to 0.1 |
-| iq_gain_high | ss_hot | -0.003383 | 0.04744 | -0.05082 to 0.04406 | dB | -0.1 to 0.1 |
-| iq_gain_low | tt | -0.00239 | 0.05801 | -0.0604 to 0.05562 | dB | -0.1 to 0.1 |
-| iq_gain_low | ss_cold | -0.002232 | 0.06133 | -0.06356 to 0.05909 | dB | -0.1 to 0.1 |
-| iq_gain_low | ss_hot | -0.002405 | 0.05816 | -0.06057 to 0.05576 | dB | -0.1 to 0.1 |
-| iq_phase_high | tt | 0.02379 | 0.3424 | -0.3186 to 0.3662 | deg | -1 to 1 |
-| iq_phase_high | ss_cold | 0.02542 | 0.354 | -0.3286 to 0.3795 | deg | -1 to 1 |
-| iq_phase_high | ss_hot | 0.02782 | 0.401 | -0.3732 to 0.4288 | deg | -1 to 1 |
-| iq_phase_low | tt | 0.01096 | 0.2489 | -0.2379 to 0.2598 | deg | -1 to 1 |
-| iq_phase_low | ss_cold | 0.01093 | 0.243 | -0.232 to 0.2539 | deg | -1 to 1 |
-| iq_phase_low | ss_hot | 0.01241 | 0.2916 | -0.2792 to 0.304 | deg | -1 to 1 |
+| iq_gain_high | tt | 0.003465 | 0.05377 | -0.0503 to 0.05723 | dB | -0.1 to 0.1 |
+| iq_gain_high | ss_cold | 0.003466 | 0.05378 | -0.05032 to 0.05725 | dB | -0.1 to 0.1 |
+| iq_gain_high | ss_hot | 0.003467 | 0.05384 | -0.05038 to 0.05731 | dB | -0.1 to 0.1 |
+| iq_gain_low | tt | -0.003147 | 0.05391 | -0.05706 to 0.05076 | dB | -0.1 to 0.1 |
+| iq_gain_low | ss_cold | -0.003401 | 0.05479 | -0.05819 to 0.05139 | dB | -0.1 to 0.1 |
+| iq_gain_low | ss_hot | -0.003271 | 0.05369 | -0.05696 to 0.05042 | dB | -0.1 to 0.1 |
+| iq_phase_high | tt | -0.0172 | 0.5078 | -0.525 to 0.4906 | deg | -1 to 1 |
+| iq_phase_high | ss_cold | -0.01821 | 0.5222 | -0.5404 to 0.504 | deg | -1 to 1 |
+| iq_phase_high | ss_hot | -0.02119 | 0.6088 | -0.63 to 0.5876 | deg | -1 to 1 |
+| iq_phase_low | tt | -0.005136 | 0.2979 | -0.303 to 0.2928 | deg | -1 to 1 |
+| iq_phase_low | ss_cold | -0.00488 | 0.2936 | -0.2984 to 0.2887 | deg | -1 to 1 |
+| iq_phase_low | ss_hot | -0.006323 | 0.3486 | -0.3549 to 0.3423 | deg | -1 to 1 |
 
 <!-- END generated: pair -->
 
@@ -451,19 +466,23 @@ The mismatch rows run 30 fixed-seed samples of the pair at each of their corners
 
 ![Differential transimpedance of each range at tt, ss_hot, ff_cold (ac bench)](plots/transimpedance.png)
 
-*Differential transimpedance of each range at tt, ss_hot, ff_cold (ac bench), from the plevo run on commit 1ddffa6.*
+*Differential transimpedance of each range at tt, ss_hot, ff_cold (ac bench), from the plevo run on commit 1779d00.*
 
 ![Input-referred current noise of each range at tt, ss_hot, ff_cold, source resistance noiseless (noise bench)](plots/noise.png)
 
-*Input-referred current noise of each range at tt, ss_hot, ff_cold, source resistance noiseless (noise bench), from the plevo run on commit 1ddffa6.*
+*Input-referred current noise of each range at tt, ss_hot, ff_cold, source resistance noiseless (noise bench), from the plevo run on commit 1779d00.*
 
 ![Range change with a 4 uA DC input, low to high at 10 us and back at 20 us, at tt (toggle bench)](plots/toggle.png)
 
-*Range change with a 4 uA DC input, low to high at 10 us and back at 20 us, at tt (toggle bench), from the plevo run on commit 1ddffa6.*
+*Range change with a 4 uA DC input, low to high at 10 us and back at 20 us, at tt (toggle bench), from the plevo run on commit 1779d00.*
 
 ![Every start-up sequence with a 4 uA DC input at tt, the supply ramped over the first 10 us (startup bench)](plots/startup.png)
 
-*Every start-up sequence with a 4 uA DC input at tt, the supply ramped over the first 10 us (startup bench), from the plevo run on commit 1ddffa6.*
+*Every start-up sequence with a 4 uA DC input at tt, the supply ramped over the first 10 us (startup bench), from the plevo run on commit 1779d00.*
+
+![Differential output over a DC sweep of the input current in each range at tt, ss_cold, ss_hot, ff_cold, ff_hot, the span from full scale to 8 times full scale shaded (clip bench)](plots/overload.png)
+
+*Differential output over a DC sweep of the input current in each range at tt, ss_cold, ss_hot, ff_cold, ff_hot, the span from full scale to 8 times full scale shaded (clip bench), from the plevo run on commit 1779d00.*
 
 <!-- END generated: plots -->
 
@@ -496,25 +515,26 @@ run are given below.
 
 | Parameter | Unit | tt | ss_cold | ss_hot | ff_cold | ff_hot | ss_cold_vdd_1.98 |
 |---|---|---|---|---|---|---|---|
-| Op-amp open-loop gain (a0) | V/V | 157864 | 182783 | 107296 | 192099 | 6852 | 220561 |
-| Op-amp first pole (fp1) | kHz | 0.09069 | 0.08348 | 0.1013 | 0.09801 | 1.94 | 0.06937 |
-| Op-amp second pole (fp2) | MHz | 332 | 355.2 | 272.8 | 390.4 | 270.3 | 368.2 |
-| Op-amp input capacitance (cin) | pF | 0.1317 | 0.1419 | 0.1378 | 0.1245 | 0.1254 | 0.1328 |
-| Op-amp output resistance (rout) | Ohm | 659.2 | 609.3 | 760.1 | 581.4 | 728.4 | 606.1 |
+| Op-amp open-loop gain (a0) | V/V | 181847 | 247472 | 128115 | 222022 | 62334 | 278755 |
+| Op-amp first pole (fp1) | kHz | 0.07889 | 0.06194 | 0.08498 | 0.08484 | 0.2145 | 0.05502 |
+| Op-amp second pole (fp2) | MHz | 88.88 | 165.4 | 61.32 | 118.9 | 54.27 | 168.2 |
+| Op-amp input capacitance (cin) | pF | 0.3213 | 0.3302 | 0.3341 | 0.3089 | 0.3096 | 0.3142 |
+| Op-amp output resistance (rout) | Ohm | 1074 | 968.6 | 1255 | 933.6 | 1216 | 966.5 |
 | Feedback resistor of each side (rf) | kOhm | 25 | 27.29 | 27.76 | 22.38 | 22.76 | 27.29 |
 | Feedback capacitor of each side (cf) | pF | 1.225 | 1.345 | 1.347 | 1.104 | 1.106 | 1.345 |
 | Low-range branch with its switch on (rlo) | kOhm | 2.781 | 3.061 | 3.11 | 2.465 | 2.516 | 3.06 |
 | Low-range branch capacitance (clo) | fF | -33.8 | -34.75 | -36.01 | -31.93 | -33.34 | -34.8 |
-| Input voltage noise, white (en) | nV/rtHz | 7.71 | 6.433 | 9.308 | 6.441 | 9.499 | 6.438 |
-| Input voltage noise, 1/f corner (en_corner) | Hz | 1672 | 1475 | 1669 | 1680 | 1797 | 1484 |
+| Input voltage noise, white (en) | nV/rtHz | 7.711 | 6.434 | 9.309 | 6.441 | 9.405 | 6.439 |
+| Input voltage noise, 1/f corner (en_corner) | Hz | 1673 | 1475 | 1670 | 1680 | 1791 | 1484 |
 | Input voltage noise, slope of the 1/f part in power (en_exponent) |  | 1.12 | 1.12 | 1.12 | 1.12 | 1.13 | 1.12 |
-| Input current noise, white (in) | pA/rtHz | 0.0652 | 0.07232 | 0.1007 | 0.04484 | 0.06661 | 0.07224 |
-| Input current noise, 1/f corner (in_corner) | Hz | 8328 | 9174 | 16925 | 2875 | 4582 | 9173 |
+| Input current noise, white (in) | pA/rtHz | 0.06519 | 0.0723 | 0.1005 | 0.04484 | 0.06669 | 0.07223 |
+| Input current noise, 1/f corner (in_corner) | Hz | 8326 | 9172 | 16962 | 2872 | 4560 | 9170 |
 | Input current noise, slope of the 1/f part in power (in_exponent) |  | 1 | 1 | 1 | 1.01 | 1.01 | 1 |
-| Supply current (idd) | uA | 355.3 | 360.7 | 342.6 | 371.8 | 351.5 | 361.1 |
+| Supply current, high range (idd) | uA | 166 | 166.9 | 161.4 | 172.4 | 165.8 | 167.2 |
+| Supply current, low range (idd_low) | uA | 665.6 | 673 | 644.4 | 694 | 661.1 | 673.4 |
 | iref pin resistance at 10 uA (riref) | kOhm | 68.63 | 76.95 | 68.45 | 67.1 | 58.75 | 76.95 |
-| Model less transistors, 100 kHz, high range (zt_high_delta) | dB | 1.21e-4 | 1.62e-4 | 2.71e-4 | 7.15e-5 | 0.003823 | 1.41e-4 |
-| Model less transistors, 100 kHz, low range (zt_low_delta) | dB | -1.01e-4 | -0.004574 | 0.006322 | -0.003451 | 0.02134 | -0.001225 |
+| Model less transistors, 100 kHz, high range (zt_high_delta) | dB | 1.53e-4 | 9.67e-5 | 3.18e-4 | 1.06e-4 | 6.67e-4 | 7.11e-5 |
+| Model less transistors, 100 kHz, low range (zt_low_delta) | dB | -1.75e-4 | -0.004628 | 0.006353 | -0.003566 | 0.00172 | -0.001259 |
 
 <!-- END generated: model -->
 
