@@ -109,6 +109,10 @@ ROWS = {
     "overload_sign_high": ("Differential output in overload", "high range, end of the 5 us pulse to 96 uA"),
     "overload_vce_high": ("Largest npn collector-emitter voltage", "high range, DC sweep and both pulses"),
     "overload_vce_low": ("Largest npn collector-emitter voltage", "low range, DC sweep and both pulses"),
+    "overload_vce_high_ss_high_supply": ("Largest npn collector-emitter voltage",
+                                         "high range, DC sweep and both pulses"),
+    "overload_vce_low_ss_high_supply": ("Largest npn collector-emitter voltage",
+                                        "low range, DC sweep and both pulses"),
     "overload_veb_high": ("Largest reverse emitter-base voltage of the input pair",
                           "high range, DC sweep and 5 us pulse"),
     "overload_veb_low": ("Largest reverse emitter-base voltage of the input pair",
@@ -151,7 +155,8 @@ PAIR_SECTION = ("iq_gain_high", "iq_gain_low", "iq_phase_high", "iq_phase_low", 
 
 # rows of the overload section in order, which the electrical table leaves out
 OVERLOAD_SECTION = ("overload_hold_high", "overload_hold_low", "overload_recover_high", "overload_recover_low",
-                    "overload_sign_high", "overload_vce_high", "overload_vce_low", "overload_veb_high",
+                    "overload_sign_high", "overload_vce_high", "overload_vce_low",
+                    "overload_vce_high_ss_high_supply", "overload_vce_low_ss_high_supply", "overload_veb_high",
                     "overload_veb_low")
 
 # rows shown on another scale than printed
