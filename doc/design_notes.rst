@@ -451,6 +451,21 @@ operating point, and every row was met:
   x_ff_hot_sp, within 0.3 degrees and 0.01 MHz of the channel on the extracted leaves;
 - the drawn pair: iq_phase_drawn at most 1.2e-6 degrees, numerical noise, as at the locked corners.
 
+The record was made again with the range-following output stage, on the circuit and benches of commit
+b425e97 (the record names commit 1083fb0, at which it was written; the commits between them change
+documents, the Makefile and two rows that the record did not yet hold). It adds the supply-rejection
+bench, and the clip, headroom and supply benches now print the output stage's rows. Every run at every
+crossing completed, with no transient operating point, and every row was met. The least margins:
+
+- overload_vce_high: 1.475 V at x_ss_cold_hv, against 1.407 V at the locked corners (ff_cold), and
+  overload_vce_low 1.431 V there. The clamps' threshold is highest on slow silicon in the cold, and at
+  1.98 V the collector of the side that is off in overload rises furthest. Both are kept as own rows at
+  ss, -20 C and 1.98 V (overload_vce_high_ss_high_supply, overload_vce_low_ss_high_supply).
+- psrr_low: -65.7 dB at x_ff_cold_sp, as at ff_cold; clamp_rest 2.44 nA at x_ff_hot_sp.
+- pm_dm_high: 75.5 degrees at x_ss_hot_fp; macro_pm_dm_high 75.2 degrees there.
+- vce_startup: 1.389 V at x_ff_cold_sp.
+- iq_phase_drawn: at most 1.4e-7 degrees.
+
 The bias master's drain missed its diode connection
 ---------------------------------------------------
 
