@@ -113,7 +113,7 @@ Configurations
    * - plevo_iq
      - iq, on the pair extracted flat, for the own row iq_phase_drawn at every corner
 
-The start-up bench runs in the channel's configuration only, because it takes 8 to 11 minutes a corner.
+The start-up bench runs in the channel's configuration only, because it takes 5 to 7 minutes a corner.
 ``make signoff`` runs the four configurations as parallel jobs, each into build/signoff/NAME.log, and prints
 each log whole when its run ends.
 

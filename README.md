@@ -88,8 +88,11 @@ schematic, use the symbol xschem/plevo_iq.sym.
 
 The tables come from one `signoff run` of each configuration, signoff/plevo.toml (the channel, with the
 five leaves extracted), signoff/plevo_core.toml (one row on each drawn leaf), signoff/plevo_macro.toml (the
-macro extracted flat) and signoff/plevo_iq.toml (the pair extracted flat), all on commit b425e97 on
-2026-12-20, run by `make signoff`. Each run ends in SIGNOFF PASS. The schematic column is from `signoff sim
+macro extracted flat) and signoff/plevo_iq.toml (the pair extracted flat), run by `make signoff` on
+commit b425e97 on 2026-12-20. The channel's configuration then gained two own rows at slow silicon, cold
+and 1.98 V, and was run again by `signoff run signoff/plevo.toml` on commit 1083fb0, whose circuit and
+benches are those of b425e97. Every figure of that run equals the first one's, and the channel's figures
+below are from it. Each run ends in SIGNOFF PASS. The schematic column is from `signoff sim
 signoff/plevo.toml noise ac loop toggle mc --schematic` on commit 2478b3a, whose leaf schematics and
 benches are those of commit b425e97 but for the ac deck's option noopiter, which changes no converged
 figure. Each figure is the worst over the corners that the row runs. The corners are tt (1.8 V, 27 C),
@@ -148,6 +151,7 @@ scale.
 | overload_hold_high, overload_hold_low | at least 0.9 | 1.00, 1.00 | every corner |
 | overload_recover_high, overload_recover_low, time to within 4 mV | at most 2 us | 0.638 us, 0.381 us | ff_cold, ss_cold |
 | overload_vce_high, overload_vce_low, largest npn VCE through the sweeps and pulses | at most 1.5 V | 1.407 V, 1.393 V | ff_cold |
+| overload_vce_high_ss_high_supply, overload_vce_low_ss_high_supply, the same at ss, -20 C, 1.98 V | at most 1.5 V | 1.475 V, 1.431 V | ss_cold at 1.98 V |
 | psrr_high, psrr_low, differential output per volt of vdd at 10 Hz | at most -60 dB | -76.0 dB, -65.7 dB | ff_hot, ff_cold |
 | idd_quiescent_tt, supply current, high range | at most 0.25 mA | 0.166 mA | tt |
 | idd_quiescent, supply current at 1.8 V, high range | at most 0.35 mA | 0.172 mA | ff_cold |
@@ -202,7 +206,8 @@ Run the channel's main bench, a 20 kHz tone in both ranges at typical:
     make sim
 
 Run every test, which is what CI does (netlists, layouts, pytest, then the whole sign-off of the drawn
-leaves, of the channel's macro, of the pair's macro and of the channel, about 20 minutes on 8 cores):
+leaves, of the channel's macro, of the pair's macro and of the channel as four parallel jobs, about 20
+minutes on 8 cores):
 
     make test
 

@@ -124,7 +124,7 @@ names begin with overload_, in the Overload section.
 
 <!-- BEGIN generated: run -->
 
-The tables and plots of this datasheet come from the sign-off runs of the configurations plevo (written on 2026-12-20, verdict SIGNOFF PASS), plevo_core (written on 2026-12-20, verdict SIGNOFF PASS), plevo_macro (written on 2026-12-20, verdict SIGNOFF PASS) and plevo_iq (written on 2026-12-20, verdict SIGNOFF PASS), on commit 1779d00.
+The tables and plots of this datasheet come from the sign-off runs of the configurations plevo (written on 2026-12-20, verdict SIGNOFF PASS), plevo_core (written on 2026-12-20, verdict SIGNOFF PASS), plevo_macro (written on 2026-12-20, verdict SIGNOFF PASS) and plevo_iq (written on 2026-12-20, verdict SIGNOFF PASS), on commit 189768f.
 
 | Corner | Process | vdd | Temperature | Resistors, capacitors, HBT |
 |---|---|---|---|---|
@@ -232,7 +232,7 @@ that no row judges.
 | high | 50 kOhm | 0.8 Vpp | 8 | 31.38 | 20.74 at ss_hot | 2.59 |
 | low | 5 kOhm | 0.8 Vpp | 80 | 289.3 | 195.8 at ss_hot | 2.45 |
 
-The clipping currents are the figures clip_high_ua and clip_low_ua of the clip bench at tt, ss_cold, ss_hot, ff_cold and ff_hot.
+The clipping currents are the figures clip_high_ua and clip_low_ua of the clip bench at tt, ss_cold, ss_hot, ff_cold, ff_hot and ss_cold_vdd_1.98.
 
 | Row | Parameter | Condition | Min | Typ | Max | Unit | Limit | Source | Status |
 |---|---|---|---|---|---|---|---|---|---|
@@ -243,15 +243,17 @@ The clipping currents are the figures clip_high_ua and clip_low_ua of the clip b
 | overload_sign_high | Differential output in overload | high range, end of the 5 us pulse to 96 uA | 1.408 | 1.511 | 1.511 | V | at least 0.4 | extracted leaves | met |
 | overload_vce_high | Largest npn collector-emitter voltage | high range, DC sweep and both pulses | 0.7974 | 1.188 | 1.407 | V | at most 1.5 | extracted leaves | met |
 | overload_vce_low | Largest npn collector-emitter voltage | low range, DC sweep and both pulses | 1.13 | 1.277 | 1.393 | V | at most 1.5 | extracted leaves | met |
+| overload_vce_high_ss_high_supply | Largest npn collector-emitter voltage | high range, DC sweep and both pulses, ss_cold at vdd 1.98 V | 1.475 | - | 1.475 | V | at most 1.5 | extracted leaves | met |
+| overload_vce_low_ss_high_supply | Largest npn collector-emitter voltage | low range, DC sweep and both pulses, ss_cold at vdd 1.98 V | 1.431 | - | 1.431 | V | at most 1.5 | extracted leaves | met |
 | overload_veb_high | Largest reverse emitter-base voltage of the input pair | high range, DC sweep and 5 us pulse | 0.06738 | 0.08212 | 0.09949 | V | at most 0.5 | extracted leaves | met |
 | overload_veb_low | Largest reverse emitter-base voltage of the input pair | low range, DC sweep and 5 us pulse | 0.07787 | 0.1326 | 0.1767 | V | at most 0.5 | extracted leaves | met |
 
 | Beyond clipping, at tt (least to greatest over the corners) | High range | Low range |
 |---|---|---|
-| Output at twice the clipping current, DC (V) | 1.634 (1.236 to 1.699) | 0.7444 (0.5862 to 0.9498) |
-| Output at the end of the 5 us pulse (V) | 1.511 (1.408 to 1.511) | 0.7577 (0.6014 to 0.9298) |
+| Output at twice the clipping current, DC (V) | 1.634 (1.236 to 1.89) | 0.7444 (0.5862 to 0.9498) |
+| Output at the end of the 5 us pulse (V) | 1.511 (1.408 to 1.67) | 0.7577 (0.6014 to 0.9298) |
 | 5 us pulse over the clipping current | 3.06 (2.172 to 4.629) | 1.659 (1.559 to 2.452) |
-| Recovery after the 5 us pulse (us) | 0.5759 (0.4809 to 0.65) | 0.2996 (0.1991 to 0.3928) |
+| Recovery after the 5 us pulse (us) | 0.5759 (0.4809 to 0.7201) | 0.2996 (0.1991 to 0.3928) |
 
 The figures beyond clipping are vod_twice_high, vod_pulse_high, overdrive_high and recovery_high_us of the clip bench, and the same figures of the low range, at the same corners.
 
@@ -424,18 +426,18 @@ The pin positions are the centres of the pins' shapes in the macro's LEF, measur
 
 | Row | Parameter | Condition | Min | Typ | Max | Unit | Limit | Source | Run | Status |
 |---|---|---|---|---|---|---|---|---|---|---|
-| iq_gain_high | I less Q transimpedance | high range, 100 kHz, mismatch, 30 samples at tt, ss_cold and ss_hot, mean and 3 sigma | -0.05038 | - | 0.05731 | dB | -0.1 to 0.1 | extracted leaves | plevo on commit 1779d00 | met |
-| iq_gain_low | I less Q transimpedance | low range, 100 kHz, mismatch, 30 samples at tt, ss_cold and ss_hot, mean and 3 sigma | -0.05819 | - | 0.05139 | dB | -0.1 to 0.1 | extracted leaves | plevo on commit 1779d00 | met |
-| iq_phase_high | I less Q transimpedance phase | high range, 1 MHz, mismatch, 30 samples at tt, ss_cold and ss_hot, mean and 3 sigma | -0.63 | - | 0.5876 | deg | -1 to 1 | extracted leaves | plevo on commit 1779d00 | met |
-| iq_phase_low | I less Q transimpedance phase | low range, 1 MHz, mismatch, 30 samples at tt, ss_cold and ss_hot, mean and 3 sigma | -0.3549 | - | 0.3423 | deg | -1 to 1 | extracted leaves | plevo on commit 1779d00 | met |
-| iq_phase_drawn | I less Q transimpedance phase, extracted pair | 1 MHz, the larger of the two ranges with its sign | -4.83e-9 | -1.71e-9 | -5.94e-10 | deg | -0.2 to 0.2 | extracted plevo_iq | plevo_iq on commit 1779d00 | met |
-| iq_settle_up_i | Settling error of I 5 us after a range change | low to high, 4 uA DC input | 1.39e-8 | 4.00e-7 | 9.30e-6 | % | at most 1 | extracted leaves | plevo on commit 1779d00 | met |
-| iq_settle_down_i | Settling error of I 5 us after a range change | high to low, 4 uA DC input | 0.001738 | 0.002024 | 0.0116 | % | at most 1 | extracted leaves | plevo on commit 1779d00 | met |
-| iq_settle_up_q | Settling error of Q 5 us after a range change | low to high, 4 uA DC input | 2.26e-7 | 5.00e-7 | 9.37e-6 | % | at most 1 | extracted leaves | plevo on commit 1779d00 | met |
-| iq_settle_down_q | Settling error of Q 5 us after a range change | high to low, 4 uA DC input | 0.001737 | 0.002024 | 0.0116 | % | at most 1 | extracted leaves | plevo on commit 1779d00 | met |
-| iq_vce_toggle | Largest npn collector-emitter voltage of either channel | both range changes, 4 uA DC input | 0.5377 | 0.8017 | 1.075 | V | at most 1.5 | extracted leaves | plevo on commit 1779d00 | met |
-| iq_isolation_high | Change of the Q output while I is overloaded | high range, 4 uA DC into Q, 96 uA pulse into I | 0.02178 | 0.07452 | 0.1362 | % | at most 1 | extracted leaves | plevo on commit 1779d00 | met |
-| iq_isolation_low | Change of the Q output while I is overloaded | low range, 4 uA DC into Q, 960 uA pulse into I | 0.1784 | 0.2474 | 0.2896 | % | at most 1 | extracted leaves | plevo on commit 1779d00 | met |
+| iq_gain_high | I less Q transimpedance | high range, 100 kHz, mismatch, 30 samples at tt, ss_cold and ss_hot, mean and 3 sigma | -0.05038 | - | 0.05731 | dB | -0.1 to 0.1 | extracted leaves | plevo on commit 189768f | met |
+| iq_gain_low | I less Q transimpedance | low range, 100 kHz, mismatch, 30 samples at tt, ss_cold and ss_hot, mean and 3 sigma | -0.05819 | - | 0.05139 | dB | -0.1 to 0.1 | extracted leaves | plevo on commit 189768f | met |
+| iq_phase_high | I less Q transimpedance phase | high range, 1 MHz, mismatch, 30 samples at tt, ss_cold and ss_hot, mean and 3 sigma | -0.63 | - | 0.5876 | deg | -1 to 1 | extracted leaves | plevo on commit 189768f | met |
+| iq_phase_low | I less Q transimpedance phase | low range, 1 MHz, mismatch, 30 samples at tt, ss_cold and ss_hot, mean and 3 sigma | -0.3549 | - | 0.3423 | deg | -1 to 1 | extracted leaves | plevo on commit 189768f | met |
+| iq_phase_drawn | I less Q transimpedance phase, extracted pair | 1 MHz, the larger of the two ranges with its sign | -4.83e-9 | -1.71e-9 | -5.94e-10 | deg | -0.2 to 0.2 | extracted plevo_iq | plevo_iq on commit 189768f | met |
+| iq_settle_up_i | Settling error of I 5 us after a range change | low to high, 4 uA DC input | 1.39e-8 | 4.00e-7 | 9.30e-6 | % | at most 1 | extracted leaves | plevo on commit 189768f | met |
+| iq_settle_down_i | Settling error of I 5 us after a range change | high to low, 4 uA DC input | 0.001738 | 0.002024 | 0.0116 | % | at most 1 | extracted leaves | plevo on commit 189768f | met |
+| iq_settle_up_q | Settling error of Q 5 us after a range change | low to high, 4 uA DC input | 2.26e-7 | 5.00e-7 | 9.37e-6 | % | at most 1 | extracted leaves | plevo on commit 189768f | met |
+| iq_settle_down_q | Settling error of Q 5 us after a range change | high to low, 4 uA DC input | 0.001737 | 0.002024 | 0.0116 | % | at most 1 | extracted leaves | plevo on commit 189768f | met |
+| iq_vce_toggle | Largest npn collector-emitter voltage of either channel | both range changes, 4 uA DC input | 0.5377 | 0.8017 | 1.075 | V | at most 1.5 | extracted leaves | plevo on commit 189768f | met |
+| iq_isolation_high | Change of the Q output while I is overloaded | high range, 4 uA DC into Q, 96 uA pulse into I | 0.02178 | 0.07452 | 0.1362 | % | at most 1 | extracted leaves | plevo on commit 189768f | met |
+| iq_isolation_low | Change of the Q output while I is overloaded | low range, 4 uA DC into Q, 960 uA pulse into I | 0.1784 | 0.2474 | 0.2896 | % | at most 1 | extracted leaves | plevo on commit 189768f | met |
 
 The mismatch rows run 30 fixed-seed samples of the pair at each of their corners, and each is judged on the interval from its mean less 3 sigma to its mean plus 3 sigma, which must lie within the limit. Min and max above are the outer edges of those intervals over the corners. The run records only the two edges of each interval, so the mean and 3 sigma below are its centre and half its width.
 
@@ -466,23 +468,23 @@ The mismatch rows run 30 fixed-seed samples of the pair at each of their corners
 
 ![Differential transimpedance of each range at tt, ss_hot, ff_cold (ac bench)](plots/transimpedance.png)
 
-*Differential transimpedance of each range at tt, ss_hot, ff_cold (ac bench), from the plevo run on commit 1779d00.*
+*Differential transimpedance of each range at tt, ss_hot, ff_cold (ac bench), from the plevo run on commit 189768f.*
 
 ![Input-referred current noise of each range at tt, ss_hot, ff_cold, source resistance noiseless (noise bench)](plots/noise.png)
 
-*Input-referred current noise of each range at tt, ss_hot, ff_cold, source resistance noiseless (noise bench), from the plevo run on commit 1779d00.*
+*Input-referred current noise of each range at tt, ss_hot, ff_cold, source resistance noiseless (noise bench), from the plevo run on commit 189768f.*
 
 ![Range change with a 4 uA DC input, low to high at 10 us and back at 20 us, at tt (toggle bench)](plots/toggle.png)
 
-*Range change with a 4 uA DC input, low to high at 10 us and back at 20 us, at tt (toggle bench), from the plevo run on commit 1779d00.*
+*Range change with a 4 uA DC input, low to high at 10 us and back at 20 us, at tt (toggle bench), from the plevo run on commit 189768f.*
 
 ![Every start-up sequence with a 4 uA DC input at tt, the supply ramped over the first 10 us (startup bench)](plots/startup.png)
 
-*Every start-up sequence with a 4 uA DC input at tt, the supply ramped over the first 10 us (startup bench), from the plevo run on commit 1779d00.*
+*Every start-up sequence with a 4 uA DC input at tt, the supply ramped over the first 10 us (startup bench), from the plevo run on commit 189768f.*
 
-![Differential output over a DC sweep of the input current in each range at tt, ss_cold, ss_hot, ff_cold, ff_hot, the span from full scale to 8 times full scale shaded (clip bench)](plots/overload.png)
+![Differential output over a DC sweep of the input current in each range at tt, ss_cold, ss_hot, ff_cold, ff_hot, ss_cold_vdd_1.98, the span from full scale to 8 times full scale shaded (clip bench)](plots/overload.png)
 
-*Differential output over a DC sweep of the input current in each range at tt, ss_cold, ss_hot, ff_cold, ff_hot, the span from full scale to 8 times full scale shaded (clip bench), from the plevo run on commit 1779d00.*
+*Differential output over a DC sweep of the input current in each range at tt, ss_cold, ss_hot, ff_cold, ff_hot, ss_cold_vdd_1.98, the span from full scale to 8 times full scale shaded (clip bench), from the plevo run on commit 189768f.*
 
 <!-- END generated: plots -->
 
