@@ -53,8 +53,6 @@ meas tran collector_second find v(xchannel.xdut.c2) at=10u
 meas tran base_second find v(inn) at=10u
 let vbc_rest = max(base_volts - collector_first, base_second - collector_second) * 1000
 print vbc_rest
-let vbc_rest_high = vbc_rest
-print vbc_rest_high
 
 * clamp replicas' currents at rest
 meas tran clamp_first_high find i(vclamp_first) at=10u

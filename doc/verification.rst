@@ -41,7 +41,7 @@ with 1 ns edges), or a command in plevo_meas/ that writes and runs its own decks
      - short ``.tran`` with the bases at 1.1 V, in the high range and then in the low range
      - tail_margin (high range), and clamp_rest, the larger resting drain current in nA of two replicas of
        the collector clamps (160u/1u, n-well on vdd) in either range. For information it prints the worse
-       side's VBC at rest (vbc_rest and vbc_rest_high in the high range, vbc_rest_low in the low range)
+       side's VBC at rest (vbc_rest in the high range, vbc_rest_low in the low range)
        and the CMFB stack's margins. The saturation voltages and the clamp currents come from replicas in
        the deck, held at their originals' terminal voltages.
    * - supply
