@@ -31,8 +31,9 @@ N -200 100 -190 100 {}
 N -190 100 -190 130 {}
 N -190 130 -200 130 {}
 C {lab_pin.sym} -240 100 0 0 {name=l1 lab=nb}
-T {base sink 60 uA,
-both ranges} -190 150 0 0 0.2 0.2 {}
+T {base sink 60 uA, both ranges;
+width centred from a run, because
+the nb master is 2 um long} -190 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -320 100 0 0 {name=ML1 l=1u w=720u ng=24 m=1 model=sg13_hv_nmos spiceprefix=X}
 N -300 70 -300 30 {}
 N -300 130 -300 200 {}
@@ -108,7 +109,8 @@ N 110 60 110 90 {}
 N 110 90 100 90 {}
 T {MS passes nb to the low-range
 sinks' gates, MG holds them
-at vss in the high range} -40 130 0 0 0.2 0.2 {}
+at vss in the high range; both
+small, since no DC current flows} -40 130 0 0 0.2 0.2 {}
 
 N 240 -200 480 -200 {}
 C {lab_pin.sym} 480 -200 0 1 {name=l4 lab=c2}
@@ -127,8 +129,9 @@ N 200 100 190 100 {}
 N 190 100 190 130 {}
 N 190 130 200 130 {}
 C {lab_pin.sym} 240 100 0 1 {name=l5 lab=nb}
-T {base sink 60 uA,
-both ranges} 190 150 0 1 0.2 0.2 {}
+T {base sink 60 uA, both ranges;
+width centred from a run, because
+the nb master is 2 um long} 190 150 0 1 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 320 100 0 1 {name=ML2 l=1u w=720u ng=24 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 300 70 300 30 {}
 N 300 130 300 200 {}
