@@ -6,7 +6,7 @@ Plevo clipping and overload recovery
 * high range, with a pulse from half full scale to 12 times full scale
 .param range_volts={vdd} pulse_base=4u pulse_peak=96u pulse_end=10u pulse_edge=10n
 
-xchannel inp inn outp outn rsel_drive iref vcmref vdd plevo_fixture
+xchannel inp inn outp outn rsel_drive vdd iref vcmref vdd plevo_fixture
 vsupply vdd 0 {vdd}
 vreference vcmref 0 {vcmref}
 ireference 0 iref 10u

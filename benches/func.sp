@@ -3,8 +3,8 @@ Plevo 20 kHz tone in both ranges
 .param source_noise=1
 .include $ROOT/benches/fixture.inc
 
-xhigh inph innh outph outnh vdd irefh vcmref vdd plevo_fixture
-xlow inpl innl outpl outnl 0 irefl vcmref vdd plevo_fixture
+xhigh inph innh outph outnh vdd vdd irefh vcmref vdd plevo_fixture
+xlow inpl innl outpl outnl 0 vdd irefl vcmref vdd plevo_fixture
 vsupply vdd 0 {vdd}
 vreference vcmref 0 {vcmref}
 ireference_high 0 irefh 10u

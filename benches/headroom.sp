@@ -5,7 +5,7 @@ Plevo input-pair tail headroom
 
 .param range_volts={vdd}
 
-xchannel inp inn outp outn rsel_drive iref vcmref vdd plevo_fixture
+xchannel inp inn outp outn rsel_drive vdd iref vcmref vdd plevo_fixture
 vsupply vdd 0 {vdd}
 vreference vcmref 0 {vcmref}
 ireference 0 iref 10u

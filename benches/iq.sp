@@ -3,7 +3,7 @@ Plevo I/Q match
 .param source_noise=1
 .include $ROOT/benches/fixture_iq.inc
 
-xpair inp_i inn_i outp_i outn_i inp_q inn_q outp_q outn_q rsel_drive iref_i iref_q vcmref vdd plevo_iq_fixture
+xpair inp_i inn_i outp_i outn_i inp_q inn_q outp_q outn_q rsel_drive vdd iref_i iref_q vcmref vdd plevo_iq_fixture
 vsupply vdd 0 {vdd}
 vreference vcmref 0 {vcmref}
 ireference_i 0 iref_i 10u

@@ -6,7 +6,7 @@ Plevo I/Q pair isolation
 * high range first, I pulsed from half full scale to 12 times full scale while Q carries 4 uA
 .param range_volts={vdd} pulse_base=4u pulse_peak=96u
 
-xpair inp_i inn_i outp_i outn_i inp_q inn_q outp_q outn_q rsel_drive iref_i iref_q vcmref vdd plevo_iq_fixture
+xpair inp_i inn_i outp_i outn_i inp_q inn_q outp_q outn_q rsel_drive vdd iref_i iref_q vcmref vdd plevo_iq_fixture
 vsupply vdd 0 {vdd}
 vreference vcmref 0 {vcmref}
 ireference_i 0 iref_i 10u

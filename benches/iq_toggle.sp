@@ -4,9 +4,9 @@ Plevo I/Q pair range toggle settling
 .include $ROOT/benches/fixture_iq.inc
 
 * toggled pair and two single-channel references held in one range
-xpair inp_i inn_i outp_i outn_i inp_q inn_q outp_q outn_q rsel_toggled iref_i iref_q vcmref vdd plevo_iq_fixture
-xhigh inph innh outph outnh vdd iref_high vcmref vdd plevo_fixture
-xlow inpl innl outpl outnl 0 iref_low vcmref vdd plevo_fixture
+xpair inp_i inn_i outp_i outn_i inp_q inn_q outp_q outn_q rsel_toggled vdd iref_i iref_q vcmref vdd plevo_iq_fixture
+xhigh inph innh outph outnh vdd vdd iref_high vcmref vdd plevo_fixture
+xlow inpl innl outpl outnl 0 vdd iref_low vcmref vdd plevo_fixture
 
 vsupply vdd 0 {vdd}
 vreference vcmref 0 {vcmref}

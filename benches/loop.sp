@@ -1,10 +1,10 @@
 Plevo differential and common-mode loop gain
 
-* loops broken at the second-stage outputs by Middlebrook double injection
+* loops broken at the second-stage outputs by Middlebrook double injection; en on vdd, powered up
 
-xbias iref nb vdd 0 plevo_bias
-xinput inp inn c1 c2 tail cmc nb vdd 0 plevo_input_stage
-xsecond c1 c2 drivep driven nb rsel vdd 0 plevo_second_stage
+xbias iref vdd nb pd en_buf vdd 0 plevo_bias
+xinput inp inn c1 c2 tail cmc nb en_buf vdd 0 plevo_input_stage
+xsecond c1 c2 drivep driven nb rsel pd vdd 0 plevo_second_stage
 xcmfb outp outn vcmref cmc nb vdd 0 plevo_cmfb
 xfeedback inp inn outp outn rsel vdd 0 plevo_feedback
 

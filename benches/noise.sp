@@ -4,7 +4,7 @@ Plevo input-referred current noise
 .param source_noise=0
 .include $ROOT/benches/fixture.inc
 
-xchannel inp inn outp outn rsel_drive iref vcmref vdd plevo_fixture
+xchannel inp inn outp outn rsel_drive vdd iref vcmref vdd plevo_fixture
 vsupply vdd 0 {vdd}
 vreference vcmref 0 {vcmref}
 ireference 0 iref 10u

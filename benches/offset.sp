@@ -3,7 +3,7 @@ Plevo output offset
 .param source_noise=1
 .include $ROOT/benches/fixture.inc
 
-xchannel inp inn outp outn rsel_drive iref vcmref vdd plevo_fixture
+xchannel inp inn outp outn rsel_drive vdd iref vcmref vdd plevo_fixture
 vsupply vdd 0 {vdd}
 vreference vcmref 0 {vcmref}
 ireference 0 iref 10u

@@ -5,7 +5,7 @@ Plevo supply rejection
 
 .param range_volts={vdd}
 
-xchannel inp inn outp outn rsel_drive iref vcmref vdd plevo_fixture
+xchannel inp inn outp outn rsel_drive vdd iref vcmref vdd plevo_fixture
 vsupply vdd 0 dc {vdd} ac 1
 vreference vcmref 0 {vcmref}
 ireference 0 iref 10u

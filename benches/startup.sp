@@ -4,19 +4,19 @@ Plevo start-up for every order and rate of the references
 .include $ROOT/benches/fixture.inc
 
 * ramped channels
-xearly_high inp1 inn1 outp1 outn1 vdd_ramp iref1 vcmref vdd_ramp plevo_fixture
-xearly_low inp2 inn2 outp2 outn2 0 iref2 vcmref vdd_ramp plevo_fixture
-xlate_high inp3 inn3 outp3 outn3 vdd_ramp iref3 vcmref_late vdd_ramp plevo_fixture
-xlate_low inp4 inn4 outp4 outn4 0 iref4 vcmref_late vdd_ramp plevo_fixture
-xiref_first inp5 inn5 outp5 outn5 vdd_ramp iref5 vcmref_last vdd_ramp plevo_fixture
-xvcmref_first inp6 inn6 outp6 outn6 vdd_ramp iref6 vcmref_late vdd_ramp plevo_fixture
-xslow_high inp7 inn7 outp7 outn7 vdd_ramp iref7 vcmref_slow vdd_ramp plevo_fixture
-xslow_low inp8 inn8 outp8 outn8 0 iref8 vcmref_slow vdd_ramp plevo_fixture
-xstalled inp9 inn9 outp9 outn9 vdd_ramp iref9 vcmref_stalled vdd_ramp plevo_fixture
+xearly_high inp1 inn1 outp1 outn1 vdd_ramp vdd_ramp iref1 vcmref vdd_ramp plevo_fixture
+xearly_low inp2 inn2 outp2 outn2 0 vdd_ramp iref2 vcmref vdd_ramp plevo_fixture
+xlate_high inp3 inn3 outp3 outn3 vdd_ramp vdd_ramp iref3 vcmref_late vdd_ramp plevo_fixture
+xlate_low inp4 inn4 outp4 outn4 0 vdd_ramp iref4 vcmref_late vdd_ramp plevo_fixture
+xiref_first inp5 inn5 outp5 outn5 vdd_ramp vdd_ramp iref5 vcmref_last vdd_ramp plevo_fixture
+xvcmref_first inp6 inn6 outp6 outn6 vdd_ramp vdd_ramp iref6 vcmref_late vdd_ramp plevo_fixture
+xslow_high inp7 inn7 outp7 outn7 vdd_ramp vdd_ramp iref7 vcmref_slow vdd_ramp plevo_fixture
+xslow_low inp8 inn8 outp8 outn8 0 vdd_ramp iref8 vcmref_slow vdd_ramp plevo_fixture
+xstalled inp9 inn9 outp9 outn9 vdd_ramp vdd_ramp iref9 vcmref_stalled vdd_ramp plevo_fixture
 
 * settled references, one a range
-xsettled_high inp10 inn10 outp10 outn10 vdd iref10 vcmref vdd plevo_fixture
-xsettled_low inp11 inn11 outp11 outn11 0 iref11 vcmref vdd plevo_fixture
+xsettled_high inp10 inn10 outp10 outn10 vdd vdd iref10 vcmref vdd plevo_fixture
+xsettled_low inp11 inn11 outp11 outn11 0 vdd iref11 vcmref vdd plevo_fixture
 
 * supply ramp
 vsupply_ramp vdd_ramp 0 pwl(0 0 10u {vdd})

@@ -4,9 +4,9 @@ Plevo range toggle settling
 .include $ROOT/benches/fixture.inc
 
 * toggled channel and two references held in one range
-xtoggled inp inn outp outn rsel_toggled iref_toggled vcmref vdd plevo_fixture
-xhigh inph innh outph outnh vdd iref_high vcmref vdd plevo_fixture
-xlow inpl innl outpl outnl 0 iref_low vcmref vdd plevo_fixture
+xtoggled inp inn outp outn rsel_toggled vdd iref_toggled vcmref vdd plevo_fixture
+xhigh inph innh outph outnh vdd vdd iref_high vcmref vdd plevo_fixture
+xlow inpl innl outpl outnl 0 vdd iref_low vcmref vdd plevo_fixture
 
 vsupply vdd 0 {vdd}
 vreference vcmref 0 {vcmref}

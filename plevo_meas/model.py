@@ -25,9 +25,9 @@ Plevo op-amp core, open loop
 .include {netlist}
 
 * op-amp core with its bias and common-mode loop, outputs unloaded, high range
-xbias iref nb vdd 0 plevo_bias
-xinput inp inn c1 c2 tail cmc nb vdd 0 plevo_input_stage
-xsecond c1 c2 outp outn nb rsel vdd 0 plevo_second_stage
+xbias iref vdd nb pd en_buf vdd 0 plevo_bias
+xinput inp inn c1 c2 tail cmc nb en_buf vdd 0 plevo_input_stage
+xsecond c1 c2 outp outn nb rsel pd vdd 0 plevo_second_stage
 xcmfb outp outn vcmref cmc nb vdd 0 plevo_cmfb
 vsupply vdd 0 {{vdd}}
 vrange rsel 0 {{vdd}}
@@ -96,7 +96,7 @@ Plevo bias cell alone
 .include {header}
 .include {netlist}
 
-xbias iref nb vdd 0 plevo_bias
+xbias iref vdd nb pd en_buf vdd 0 plevo_bias
 vsupply vdd 0 {{vdd}}
 ireference 0 iref 10u
 
@@ -141,7 +141,7 @@ Plevo channel, {what}
 .param source_noise={source_noise}
 {fixture}
 
-xchannel inp inn outp outn rsel_drive iref vcmref vdd plevo_fixture
+xchannel inp inn outp outn rsel_drive vdd iref vcmref vdd plevo_fixture
 vsupply vdd 0 {{vdd}}
 vreference vcmref 0 {{vcmref}}
 ireference 0 iref 10u
@@ -170,7 +170,7 @@ wrdata {name}_low.txt v(outp) - v(outn)"""
 MODEL_SUBCIRCUIT = """\
 * the Verilog-A model in the channel's place
 .model plevo_card plevo_va {parameters}
-.subckt plevo inp inn outp outn rsel iref vcmref vdd vss
+.subckt plevo inp inn outp outn rsel en iref vcmref vdd vss
 nmodel inp inn outp outn rsel iref vcmref vdd vss plevo_card
 .ends plevo
 """

@@ -36,6 +36,11 @@ STARTUP_CHANNELS = [
 ]
 STARTUP_WAIT = 20e-6
 
+# wake-up bench timing: en rises at 2 us, the toggled channel's rsel 1 us later, judged 20 us after en rises
+WAKE_EN = 2e-6
+WAKE_WAIT = 20e-6
+WAKE_BAND = 1.0
+
 
 def value_at(time, signal, when):
     """Return the signal at a time inside the run, interpolated."""
@@ -117,6 +122,37 @@ def iq_isolation(folder):
     report("vce_max", max(vce))
 
 
+def settling_time(time, signal, final, start, band):
+    """Return the time from start after which the signal stays within band percent of its final value."""
+    error = np.abs(signal - final) / abs(final) * 100
+    late = time >= start
+    outside = np.nonzero(late & (error > band))[0]
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    if last + 1 >= time.size:
+        raise MeasurementError(f"the output is still outside {band} % of its final value at the end of the run")
+    return float(time[last + 1] - start)
+
+
+def wake(folder):
+    current = corner_parameter("idc")
+    columns = read_columns(folder / "wake.txt", 14)
+    time, waking, (high, low) = columns[0], dict(zip(("high", "low", "toggled"), columns[1:4])), columns[4:6]
+    finals = {
+        "high": check_transimpedance(high[-1], current, HIGH_OHMS, "high-range reference"),
+        "low": check_transimpedance(low[-1], current, LOW_OHMS, "low-range reference"),
+    }
+    finals["toggled"] = finals["high"]
+    vce = [vce_max(*columns[6 + 3 * index : 9 + 3 * index]) for index in range(3)]
+
+    print("wake: errors 20 us after en rises, and the time to within 1 % of the final value", flush=True)
+    for name, output in waking.items():
+        report(f"err_{name}", settling_error(value_at(time, output, WAKE_EN + WAKE_WAIT), finals[name]))
+        report(f"t_settle_{name}", settling_time(time, output, finals[name], WAKE_EN, WAKE_BAND) * 1e6)
+    report("vce_max", max(vce))
+
+
 def startup(folder):
     current = corner_parameter("idc")
     reference = corner_parameter("vcmref")
@@ -155,7 +191,7 @@ def startup(folder):
 
 
 def main(arguments):
-    benches = {"toggle": toggle, "startup": startup, "iq_toggle": iq_toggle, "iq_isolation": iq_isolation}
+    benches = {"toggle": toggle, "startup": startup, "iq_toggle": iq_toggle, "iq_isolation": iq_isolation, "wake": wake}
     if len(arguments) != 1 or arguments[0] not in benches:
         raise MeasurementError(f"usage: python3 -m plevo_meas.settle {'|'.join(benches)}")
     benches[arguments[0]](run_folder())

@@ -11,6 +11,7 @@ C {opin.sym} 2100 -100 0 0 {name=p4 lab=c2}
 C {iopin.sym} 2100 200 0 0 {name=p5 lab=tail}
 C {ipin.sym} -2100 -380 0 0 {name=p6 lab=cmc}
 C {ipin.sym} -2100 -330 0 0 {name=p7 lab=nb}
+C {ipin.sym} -2100 -280 0 0 {name=p10 lab=en_buf}
 C {iopin.sym} -2100 -480 0 1 {name=p8 lab=vdd}
 C {iopin.sym} -2100 300 0 1 {name=p9 lab=vss}
 N -2100 -480 300 -480 {}
@@ -180,9 +181,10 @@ N -1440 130 -1440 300 {}
 N -1440 100 -1430 100 {}
 N -1430 100 -1430 130 {}
 N -1430 130 -1440 130 {}
-C {lab_pin.sym} -1480 100 0 0 {name=l40 lab=vdd}
+C {lab_pin.sym} -1480 100 0 0 {name=l40 lab=en_buf}
 T {0.2 uA pull-down holds c1
-low until nb and cmc are up} -1420 170 0 0 0.2 0.2 {}
+low until nb and cmc are up;
+off in power-down (en_buf)} -1420 170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -1680 100 0 0 {name=MB1 l=5u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N -1660 70 -1660 -100 {}
 N -1660 130 -1660 300 {}
@@ -209,9 +211,10 @@ N 1440 130 1440 300 {}
 N 1440 100 1430 100 {}
 N 1430 100 1430 130 {}
 N 1430 130 1440 130 {}
-C {lab_pin.sym} 1480 100 0 1 {name=l42 lab=vdd}
+C {lab_pin.sym} 1480 100 0 1 {name=l42 lab=en_buf}
 T {0.2 uA pull-down holds c2
-low until nb and cmc are up} 1420 170 0 1 0.2 0.2 {}
+low until nb and cmc are up;
+off in power-down (en_buf)} 1420 170 0 1 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1680 100 0 1 {name=MB2 l=5u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 1660 70 1660 -100 {}
 N 1660 130 1660 300 {}

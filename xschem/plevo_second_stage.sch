@@ -10,17 +10,27 @@ C {opin.sym} 800 -40 0 0 {name=p3 lab=outp}
 C {opin.sym} 800 30 0 0 {name=p4 lab=outn}
 C {ipin.sym} -800 110 0 0 {name=p5 lab=nb}
 C {ipin.sym} -800 160 0 0 {name=p6 lab=rsel}
-C {iopin.sym} -800 -300 0 1 {name=p7 lab=vdd}
+C {ipin.sym} -800 -300 0 0 {name=p9 lab=pd}
+C {iopin.sym} -800 -360 0 1 {name=p7 lab=vdd}
 C {iopin.sym} -800 200 0 1 {name=p8 lab=vss}
-N -800 -300 200 -300 {}
+N -800 -360 200 -360 {}
 N -800 200 200 200 {}
 
 N -800 -200 -240 -200 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -220 -200 0 0 {name=MP1 l=0.5u w=320u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
-N -200 -300 -200 -230 {}
-N -200 -200 -190 -200 {}
-N -190 -200 -190 -230 {}
-N -190 -230 -200 -230 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -220 -300 0 0 {name=MSW1 l=0.45u w=200u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
+N -200 -360 -200 -330 {}
+N -200 -300 -190 -300 {}
+N -190 -300 -190 -330 {}
+N -190 -330 -200 -330 {}
+C {lab_pin.sym} -240 -300 0 0 {name=l18 lab=pd}
+N -200 -270 -200 -230 {}
+C {lab_wire.sym} -200 -250 0 0 {name=l19 lab=sp1}
+T {power-down switch, opens MP1's
+source; wide, so that it drops
+under 40 mV at 320 uA} -310 -330 0 1 0.2 0.2 {}
+N -200 -200 -170 -200 {}
+C {lab_pin.sym} -170 -200 0 1 {name=l20 lab=vdd}
 N -200 -170 -200 70 {}
 T {60 uA high range, 320 uA low range;
 wide, so that VBC at rest stays
@@ -62,7 +72,7 @@ N -160 -105 -120 -105 {}
 C {lab_pin.sym} -160 -105 0 0 {name=l9 lab=rsel}
 N -120 -150 -120 -60 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -100 -150 0 0 {name=MI1P l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-N -80 -300 -80 -180 {}
+N -80 -360 -80 -180 {}
 N -80 -150 -70 -150 {}
 N -70 -150 -70 -180 {}
 N -70 -180 -80 -180 {}
@@ -79,7 +89,7 @@ N -80 -105 20 -105 {}
 C {lab_wire.sym} -20 -105 0 0 {name=l10 lab=low_range}
 N 20 -150 20 -60 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 40 -150 0 0 {name=MI2P l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 60 -300 60 -180 {}
+N 60 -360 60 -180 {}
 N 60 -150 70 -150 {}
 N 70 -150 70 -180 {}
 N 70 -180 60 -180 {}
@@ -115,10 +125,19 @@ small, since no DC current flows} -40 130 0 0 0.2 0.2 {}
 N 240 -200 480 -200 {}
 C {lab_pin.sym} 480 -200 0 1 {name=l4 lab=c2}
 C {sg13g2_pr/sg13_hv_pmos.sym} 220 -200 0 1 {name=MP2 l=0.5u w=320u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 200 -300 200 -230 {}
-N 200 -200 190 -200 {}
-N 190 -200 190 -230 {}
-N 190 -230 200 -230 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 220 -300 0 1 {name=MSW2 l=0.45u w=200u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 200 -360 200 -330 {}
+N 200 -300 190 -300 {}
+N 190 -300 190 -330 {}
+N 190 -330 200 -330 {}
+C {lab_pin.sym} 240 -300 0 1 {name=l21 lab=pd}
+N 200 -270 200 -230 {}
+C {lab_wire.sym} 200 -250 0 1 {name=l22 lab=sp2}
+T {power-down switch, opens MP2's
+source; wide, so that it drops
+under 40 mV at 320 uA} 310 -330 0 0 0.2 0.2 {}
+N 200 -200 170 -200 {}
+C {lab_pin.sym} 170 -200 0 0 {name=l23 lab=vdd}
 N 200 -170 200 70 {}
 T {60 uA high range, 320 uA low range;
 wide, so that VBC at rest stays
