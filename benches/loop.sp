@@ -1,8 +1,8 @@
 Plevo differential and common-mode loop gain
 
-* loops broken at the second-stage outputs by Middlebrook double injection; en on vdd, powered up
+* loops broken at the second-stage outputs by Middlebrook double injection
 
-xbias iref vdd nb pd en_buf vdd 0 plevo_bias
+xbias iref en nb pd en_buf vdd 0 plevo_bias
 xinput inp inn c1 c2 tail cmc nb en_buf vdd 0 plevo_input_stage
 xsecond c1 c2 drivep driven nb rsel pd vdd 0 plevo_second_stage
 xcmfb outp outn vcmref cmc nb vdd 0 plevo_cmfb
@@ -26,6 +26,7 @@ vsupply vdd 0 {vdd}
 vreference vcmref 0 {vcmref}
 ireference 0 iref 10u
 vrange rsel_drive 0 {vdd}
+venable en 0 {vdd}
 
 .control
 set wr_singlescale

@@ -14,6 +14,9 @@ xslow_high inp7 inn7 outp7 outn7 vdd_ramp vdd_ramp iref7 vcmref_slow vdd_ramp pl
 xslow_low inp8 inn8 outp8 outn8 0 vdd_ramp iref8 vcmref_slow vdd_ramp plevo_fixture
 xstalled inp9 inn9 outp9 outn9 vdd_ramp vdd_ramp iref9 vcmref_stalled vdd_ramp plevo_fixture
 
+* references valid at the ramp's end and en raised 5 us later
+xen_late inp12 inn12 outp12 outn12 vdd_ramp en_late iref12 vcmref vdd_ramp plevo_fixture
+
 * settled references, one a range
 xsettled_high inp10 inn10 outp10 outn10 vdd vdd iref10 vcmref vdd plevo_fixture
 xsettled_low inp11 inn11 outp11 outn11 0 vdd iref11 vcmref vdd plevo_fixture
@@ -40,6 +43,11 @@ ireference9 0 iref9 pwl(0 0 20u 0 21u 10u)
 ireference10 0 iref10 10u
 ireference11 0 iref11 10u
 
+* iref from a PMOS current source on the ramped supply, since the pin opens while en is low
+xmaster source_gate iref_master
+xsource12 iref12 source_gate vdd_ramp iref_source
+venable en_late 0 pwl(0 0 15u 0 {15u + tedge} {vdd})
+
 * 4 uA differential input on every channel
 isignal1 inn1 inp1 dc {idc}
 isignal2 inn2 inp2 dc {idc}
@@ -52,6 +60,7 @@ isignal8 inn8 inp8 dc {idc}
 isignal9 inn9 inp9 dc {idc}
 isignal10 inn10 inp10 dc {idc}
 isignal11 inn11 inp11 dc {idc}
+isignal12 inn12 inp12 dc {idc}
 
 * A charge tolerance of 1e-16 C, not ngspice's 1e-14 C. The step control lets each charge err by the relative
 * tolerance times the larger of the charge and the charge tolerance. An npn unit's junctions, a few fF at
@@ -73,8 +82,9 @@ save xvcmref_first.xdut.c1 xvcmref_first.xdut.c2 xvcmref_first.xdut.tail
 save xslow_high.xdut.c1 xslow_high.xdut.c2 xslow_high.xdut.tail
 save xslow_low.xdut.c1 xslow_low.xdut.c2 xslow_low.xdut.tail
 save xstalled.xdut.c1 xstalled.xdut.c2 xstalled.xdut.tail
+save outp12 outn12 xen_late.xdut.c1 xen_late.xdut.c2 xen_late.xdut.tail
 tran 5n 1.045m 0 1u
-wrdata startup_outputs.txt v(outp1) v(outn1) v(outp2) v(outn2) v(outp3) v(outn3) v(outp4) v(outn4) v(outp5) v(outn5) v(outp6) v(outn6) v(outp7) v(outn7) v(outp8) v(outn8) v(outp9) v(outn9) v(outp10) v(outn10) v(outp11) v(outn11)
-wrdata startup_collectors.txt v(xearly_high.xdut.c1) v(xearly_high.xdut.c2) v(xearly_high.xdut.tail) v(xearly_low.xdut.c1) v(xearly_low.xdut.c2) v(xearly_low.xdut.tail) v(xlate_high.xdut.c1) v(xlate_high.xdut.c2) v(xlate_high.xdut.tail) v(xlate_low.xdut.c1) v(xlate_low.xdut.c2) v(xlate_low.xdut.tail) v(xiref_first.xdut.c1) v(xiref_first.xdut.c2) v(xiref_first.xdut.tail) v(xvcmref_first.xdut.c1) v(xvcmref_first.xdut.c2) v(xvcmref_first.xdut.tail) v(xslow_high.xdut.c1) v(xslow_high.xdut.c2) v(xslow_high.xdut.tail) v(xslow_low.xdut.c1) v(xslow_low.xdut.c2) v(xslow_low.xdut.tail) v(xstalled.xdut.c1) v(xstalled.xdut.c2) v(xstalled.xdut.tail)
+wrdata startup_outputs.txt v(outp1) v(outn1) v(outp2) v(outn2) v(outp3) v(outn3) v(outp4) v(outn4) v(outp5) v(outn5) v(outp6) v(outn6) v(outp7) v(outn7) v(outp8) v(outn8) v(outp12) v(outn12) v(outp9) v(outn9) v(outp10) v(outn10) v(outp11) v(outn11)
+wrdata startup_collectors.txt v(xearly_high.xdut.c1) v(xearly_high.xdut.c2) v(xearly_high.xdut.tail) v(xearly_low.xdut.c1) v(xearly_low.xdut.c2) v(xearly_low.xdut.tail) v(xlate_high.xdut.c1) v(xlate_high.xdut.c2) v(xlate_high.xdut.tail) v(xlate_low.xdut.c1) v(xlate_low.xdut.c2) v(xlate_low.xdut.tail) v(xiref_first.xdut.c1) v(xiref_first.xdut.c2) v(xiref_first.xdut.tail) v(xvcmref_first.xdut.c1) v(xvcmref_first.xdut.c2) v(xvcmref_first.xdut.tail) v(xslow_high.xdut.c1) v(xslow_high.xdut.c2) v(xslow_high.xdut.tail) v(xslow_low.xdut.c1) v(xslow_low.xdut.c2) v(xslow_low.xdut.tail) v(xen_late.xdut.c1) v(xen_late.xdut.c2) v(xen_late.xdut.tail) v(xstalled.xdut.c1) v(xstalled.xdut.c2) v(xstalled.xdut.tail)
 .endc
 .end

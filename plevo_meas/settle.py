@@ -21,7 +21,8 @@ SETTLE_TIME = 5e-6
 PULSE_START = 5e-6
 
 # Start-up channels in the bench's column order, each with its range and the time its references are
-# valid (None where they never are). The settled high and low references follow them in the files.
+# valid (None where they never are), or for en_late the time en rises. The settled high and low
+# references follow them in the files.
 RAMP_END = 10e-6
 STARTUP_CHANNELS = [
     ("early_high", "high", RAMP_END),
@@ -32,6 +33,7 @@ STARTUP_CHANNELS = [
     ("vcmref_first", "high", 41e-6),
     ("slow_high", "high", 1.02e-3),
     ("slow_low", "low", 1.02e-3),
+    ("en_late", "high", 15e-6),
     ("stalled", "high", None),
 ]
 STARTUP_WAIT = 20e-6
@@ -153,6 +155,29 @@ def wake(folder):
     report("vce_max", max(vce))
 
 
+def iq_wake(folder):
+    current = corner_parameter("idc")
+    columns = read_columns(folder / "iq_wake.txt", 18)
+    time = columns[0]
+    waking = {("i", "high"): columns[1], ("q", "high"): columns[2], ("i", "low"): columns[3], ("q", "low"): columns[4]}
+    finals = {
+        "high": check_transimpedance(columns[5][-1], current, HIGH_OHMS, "high-range reference"),
+        "low": check_transimpedance(columns[6][-1], current, LOW_OHMS, "low-range reference"),
+    }
+    vce = [vce_max(*columns[7 + 3 * index : 10 + 3 * index]) for index in range(4)]
+
+    print("iq_wake: errors 20 us after en rises, both channels on the one en pin", flush=True)
+    errors = {"i": [], "q": []}
+    for (channel, name), output in waking.items():
+        error = settling_error(value_at(time, output, WAKE_EN + WAKE_WAIT), finals[name])
+        errors[channel].append(error)
+        report(f"err_{channel}_{name}", error)
+        report(f"t_settle_{channel}_{name}", settling_time(time, output, finals[name], WAKE_EN, WAKE_BAND) * 1e6)
+    for channel, values in errors.items():
+        report(f"err_{channel}", max(values))
+    report("vce_max", max(vce))
+
+
 def startup(folder):
     current = corner_parameter("idc")
     reference = corner_parameter("vcmref")
@@ -191,7 +216,8 @@ def startup(folder):
 
 
 def main(arguments):
-    benches = {"toggle": toggle, "startup": startup, "iq_toggle": iq_toggle, "iq_isolation": iq_isolation, "wake": wake}
+    benches = {"toggle": toggle, "startup": startup, "iq_toggle": iq_toggle, "iq_isolation": iq_isolation, "wake": wake,
+                "iq_wake": iq_wake}
     if len(arguments) != 1 or arguments[0] not in benches:
         raise MeasurementError(f"usage: python3 -m plevo_meas.settle {'|'.join(benches)}")
     benches[arguments[0]](run_folder())

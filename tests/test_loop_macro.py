@@ -91,7 +91,7 @@ def test_deck_keeps_the_loop_bench_around_one_channel():
     deck = loop_deck(bench, LEAVES, "/tmp/header.spice", broken_subcircuit(ports, devices), ports)
     lines = deck.splitlines()
     assert lines[1] == ".include /tmp/header.spice"
-    instance = f"xchannel inp inn outp outn rsel iref vcmref vdd 0 drivep driven {BROKEN}"
+    instance = f"xchannel inp inn outp outn rsel en iref vcmref vdd 0 drivep driven {BROKEN}"
     assert lines.count(instance) == 1
     assert not any(is_leaf_instance(line) for line in lines)
 

@@ -136,9 +136,9 @@ def run_startup(folder, monkeypatch, capsys):
 
 
 # unequal, non-zero values a channel, with the stalled channel last
-VOD_ERRORS = [0.3, -0.2, 0.5, 0.1, -0.7, 0.4, 0.6, -0.25, 0.0]
-VOCM_ERRORS = [2.0, -3.0, 1.0, 4.5, -1.5, 3.5, -6.0, 2.5, 0.0]
-VCES = [0.81, 0.86, 0.95, 1.02, 1.19, 0.9, 1.12, 1.1, 1.17]
+VOD_ERRORS = [0.3, -0.2, 0.5, 0.1, -0.7, 0.4, 0.6, -0.25, 0.35, 0.0]
+VOCM_ERRORS = [2.0, -3.0, 1.0, 4.5, -1.5, 3.5, -6.0, 2.5, -2.0, 0.0]
+VCES = [0.81, 0.86, 0.95, 1.02, 1.19, 0.9, 1.12, 1.1, 0.97, 1.17]
 
 
 @pytest.mark.parametrize("order", ["forward", "reversed"])

@@ -1,10 +1,10 @@
 * The same channel as five leaves, for the channel's plevo to join
-.subckt plevo_bias iref nb vdd vss
+.subckt plevo_bias iref en nb pd en_buf vdd vss
 X0 nb nb vss vss sg13_hv_nmos w=10u l=2u
 X1 nb iref vss rppd l=7.5u w=1u
 .ends plevo_bias
 
-.subckt plevo_input_stage inp inn c1 c2 tail cmc nb vdd vss
+.subckt plevo_input_stage inp inn c1 c2 tail cmc nb en_buf vdd vss
 X2 c1 inp tail vss npn13g2 nx=1
 X3 c2 inn tail vss npn13g2 nx=1
 X4 tail nb vss vss sg13_hv_nmos w=20u l=2u
@@ -15,7 +15,7 @@ X8 c2 nb vss vss sg13_hv_nmos w=8u l=5u
 .ends plevo_input_stage
 
 * the second stage with its output pair in a subcircuit of its own
-.subckt plevo_second_stage c1 c2 outp outn nb rsel vdd vss
+.subckt plevo_second_stage c1 c2 outp outn nb rsel pd vdd vss
 X9 outp c1 vdd vdd sg13_hv_pmos w=10u l=0.5u
 X10 vdd c1 outp vdd sg13_hv_pmos w=10u l=0.5u
 Xright c2 outn vdd output_pair

@@ -1,5 +1,5 @@
 * Flat channel whose outn has no Miller capacitor
-.subckt plevo inp inn outp outn rsel iref vcmref vdd vss
+.subckt plevo inp inn outp outn rsel en iref vcmref vdd vss
 * bias
 X0 nb nb vss vss sg13_hv_nmos w=10u l=2u
 X1 nb iref vss rppd l=7.5u w=1u
