@@ -8,11 +8,14 @@ from plevo_meas.settle import (
     check_transimpedance,
     iq_isolation,
     iq_toggle,
+    iq_wake,
     settling_error,
+    settling_time,
     startup,
     toggle,
     value_at,
     vce_max,
+    wake,
 )
 from plevo_meas.wrdata import MeasurementError
 
@@ -260,3 +263,89 @@ def test_iq_isolation_without_the_low_range_fails(tmp_path, monkeypatch):
     iq_isolation_files(tmp_path, skip="low")
     with pytest.raises(MeasurementError, match="iq_isolation_low.txt: no such file"):
         iq_isolation(tmp_path)
+
+
+def test_settling_time_is_the_last_exit_from_the_band():
+    time = np.linspace(0, 10e-6, 10001)
+    signal = 1 - np.exp(-(time - 2e-6) / 1e-6)
+    signal[time < 2e-6] = 0
+    # a first-order rise from zero enters 1 % at ln(100) time constants
+    assert settling_time(time, signal, 1.0, 2e-6, 1.0) == pytest.approx(np.log(100) * 1e-6, abs=2e-9)
+    late_spike = signal.copy()
+    late_spike[(time > 8e-6) & (time < 8.1e-6)] = 1.05
+    assert settling_time(time, late_spike, 1.0, 2e-6, 1.0) == pytest.approx(6.1e-6, abs=2e-9)
+
+
+def test_settling_time_of_a_settled_signal_is_zero():
+    time = np.linspace(0, 1e-6, 11)
+    assert settling_time(time, np.full_like(time, 0.2), 0.2, 0.0, 1.0) == 0.0
+
+
+def test_settling_time_unsettled_at_the_end_fails():
+    time = np.linspace(0, 1e-6, 11)
+    with pytest.raises(MeasurementError, match="end of the run"):
+        settling_time(time, np.full_like(time, 0.1), 0.2, 0.0, 1.0)
+
+
+def rise(time, final, tau, start=2e-6):
+    """Return an output that rests at zero until start and then rises to final with one time constant."""
+    return np.where(time < start, 0.0, final * (1 - np.exp(-(time - start) / tau)))
+
+
+def wake_file(folder, scale=1.0):
+    """Waking outputs with time constants of 1, 2 and 3 us, references, and one collector peak a channel."""
+    time = np.linspace(0, 22.5e-6, 4501)
+    high, low = np.full_like(time, 0.2 * scale), np.full_like(time, 0.02 * scale)
+    columns = [time, rise(time, 0.2, 1e-6), rise(time, 0.02, 2e-6), rise(time, 0.2, 3e-6), high, low]
+    for peak in (0.9, 1.2, 1.0):
+        tail = np.full_like(time, 0.4)
+        columns += [np.where(np.abs(time - 3e-6) < 0.1e-6, 0.4 + peak, 1.0), np.full_like(time, 1.0), tail]
+    np.savetxt(folder / "wake.txt", np.column_stack(columns))
+
+
+def printed_figures(capsys):
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)}
+
+
+def test_wake_figures(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_IDC", "4e-6")
+    wake_file(tmp_path)
+    wake(tmp_path)
+    printed = printed_figures(capsys)
+    for name, tau in (("high", 1e-6), ("low", 2e-6), ("toggled", 3e-6)):
+        assert printed[f"err_{name}"] == pytest.approx(np.exp(-20e-6 / tau) * 100, rel=1e-3)
+        assert printed[f"t_settle_{name}"] == pytest.approx(np.log(100) * tau * 1e6, abs=0.01)
+    assert printed["vce_max"] == pytest.approx(1.2)
+
+
+def test_wake_with_wrong_reference_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_IDC", "4e-6")
+    wake_file(tmp_path, scale=0.1)
+    with pytest.raises(MeasurementError, match="reference"):
+        wake(tmp_path)
+
+
+def test_iq_wake_takes_each_channel_worst_range(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_IDC", "4e-6")
+    time = np.linspace(0, 22.5e-6, 4501)
+    columns = [time, rise(time, 0.2, 1e-6), rise(time, 0.2, 2e-6), rise(time, 0.02, 3e-6), rise(time, 0.02, 1.5e-6),
+               np.full_like(time, 0.2), np.full_like(time, 0.02)]
+    for peak in (0.9, 1.3, 1.0, 1.1):
+        columns += [np.full_like(time, 1.0), np.where(np.abs(time - 5e-6) < 0.1e-6, 0.4 + peak, 1.0),
+                    np.full_like(time, 0.4)]
+    np.savetxt(tmp_path / "iq_wake.txt", np.column_stack(columns))
+    iq_wake(tmp_path)
+    printed = printed_figures(capsys)
+    assert printed["err_i"] == pytest.approx(np.exp(-20 / 3) * 100, rel=1e-3)
+    assert printed["err_q"] == pytest.approx(np.exp(-20 / 2) * 100, rel=1e-3)
+    assert printed["t_settle_q_low"] == pytest.approx(np.log(100) * 1.5, abs=0.01)
+    assert printed["vce_max"] == pytest.approx(1.3)
+
+
+def test_iq_wake_missing_column_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_IDC", "4e-6")
+    time = np.linspace(0, 22.5e-6, 11)
+    np.savetxt(tmp_path / "iq_wake.txt", np.column_stack([time] * 18))
+    with pytest.raises(MeasurementError, match="columns"):
+        iq_wake(tmp_path)
