@@ -201,9 +201,12 @@ severity, the fix carried into the design and the bench or sign-off row that cov
        collectors near 0.95 V, so the output PMOS drives each output to vdd through Rf into the source.
        Pulling the collectors up instead turns on the collector clamps.
      - serious
-     - Not built yet. The power-down mode needs a switch in series with each output PMOS's source, or an
-       equivalent, and is planned with the new output stage.
-     - none yet
+     - A PMOS switch (200u/0.45u) in series with each output PMOS's source opens with en low, so the
+       outputs are not driven, the collectors stay low and the clamps stay off. The outputs rest at the
+       inputs' potential through Rf (design notes, Power-down).
+     - powerdown bench (pd_idd, pd_input_current, pd_vcmref_current), wake bench (wake_settle_high,
+       wake_settle_low, wake_settle_toggled, wake_vce), iq_wake bench (iq_wake_settle_i, iq_wake_settle_q),
+       every corner
    * - R27
      - The macro has neither the leaves nor the break point that the loop deck needs, so its four
        phase-margin rows could never be judged.
@@ -290,9 +293,10 @@ severity, the fix carried into the design and the bench or sign-off row that cov
        near 0.47 V, and the base-collector junction passes 103 to 209 nA into each input. A row read at the
        vcmref pin sees only a gate and can't fail.
      - serious
-     - The pull-downs are to be driven from the buffered en, and the inputs' current read at the bench's
-       vcmref source, with limits of 20 nA.
-     - none yet; power-down is not built (power_down in signoff/pending)
+     - The pull-downs' gates are on the buffered en (en_buf from plevo_bias), and the inputs' current is read
+       at the bench's vcmref source as well as at each input pin, with limits of 20 nA. The planted fault
+       pulldown_gate_on_vdd puts one gate back on vdd.
+     - powerdown bench (pd_input_current, pd_vcmref_current), every corner; fault pulldown_gate_on_vdd
    * - R39
      - Supply current at tt. A replica's drain and a mirror's diode sit at other voltages than the devices
        they copy, so a stage sized from ratios drew 241 to 265 uA against 250.
@@ -304,6 +308,7 @@ severity, the fix carried into the design and the bench or sign-off row that cov
      - Power-down with the iref pin shunted to vss. The reference upstream keeps delivering its current into
        vss, which a chip pays from its supply while a bench with an ideal reference can't see it.
      - minor
-     - The iref path is to open in power-down, and the power-down bench to feed iref from a PMOS current
-       source on vdd whose current counts in pd_idd.
-     - none yet; power-down is not built (power_down in signoff/pending)
+     - A transmission gate in series with the iref pin opens in power-down and an NMOS holds nb at vss, so
+       the reference's current stops. The power-down bench feeds iref from a PMOS current source on vdd,
+       whose current counts in pd_idd.
+     - powerdown bench (pd_idd), every corner

@@ -2,8 +2,8 @@ Verification
 ============
 
 Every bench is a plain ngspice deck in benches/ that instantiates the channel through a shared fixture
-(the mixer's source impedance to vcmref, 2 pF on each output, and the range pin driven through 1 kOhm
-with 1 ns edges), or a command in plevo_meas/ that writes and runs its own decks. Measurements that a
+(the mixer's source impedance to vcmref, 2 pF on each output, and the range and enable pins driven
+through 1 kOhm with 1 ns edges), or a command in plevo_meas/ that writes and runs its own decks. Measurements that a
 ``.meas`` can't make are Python in plevo_meas/, with pytest tests in tests/.
 
 .. list-table::
@@ -34,8 +34,9 @@ with 1 ns edges), or a command in plevo_meas/ that writes and runs its own decks
      - ``.tran`` with a 4 uA input, up at 10 us and down at 20 us
      - err_up, err_down, vce_max
    * - startup
-     - ``.tran`` of nine channels from a 10 us supply ramp: references early, late, iref first, vcmref
-       first, ramped over 1 us or 1 ms, and vcmref stalled at 0.5 V
+     - ``.tran`` of ten channels from a 10 us supply ramp: references early, late, iref first, vcmref
+       first, ramped over 1 us or 1 ms, vcmref stalled at 0.5 V, and references valid at the ramp's end
+       with en raised 5 us later. Every other channel has en high from the start.
      - vod_err, vocm_err, vce_max
    * - headroom
      - short ``.tran`` with the bases at 1.1 V, in the high range and then in the low range
@@ -85,6 +86,23 @@ with 1 ns edges), or a command in plevo_meas/ that writes and runs its own decks
        I from 5 to 10 us while Q carries 4 uA
      - q_disturbance, the largest change of Q's output from its value at 5 us, in percent of that value,
        and for information vcmref_step (mV) and vce_max
+   * - powerdown
+     - 5 us ``.tran`` with en low from the start and no signal, iref fed from a PMOS current source on vdd.
+       Every current source is off, so the operating point is the settled state.
+     - pd_idd (uA, the source's current included), pd_input_current (nA, the larger current into inp or
+       inn, read by a zero-volt source in each input), pd_vcmref_current (nA, from the bench's vcmref
+       source), and vce_max
+   * - wake
+     - ``.tran`` of three channels with en low until 2 us, then raised through 1 kOhm with a 1 ns edge, 4 uA
+       input, iref from PMOS current sources: one in each range, and one woken in the low range whose rsel
+       rises 1 us after en. Two channels held on give the final values.
+     - err_high, err_low, err_toggled (20 us after en rises), t_settle_high, t_settle_low,
+       t_settle_toggled (from en rising until the output stays within 1 % of its final value, in us), and
+       vce_max over the three waking channels, asleep and waking
+   * - iq_wake
+     - ``.tran`` of two pairs, one in each range, woken by their shared en pin as in the wake bench
+     - err_i and err_q (each channel's larger error of the two ranges 20 us after en rises), the errors and
+       times of each channel and range, and vce_max over every npn of both pairs
 
 The pair's benches use their own fixture, which feeds vcmref to both channels through 1 kOhm, the output
 resistance of a reference buffer, so that an overload of one channel reaches the other through the shared
@@ -93,7 +111,12 @@ reference as it would on a chip. The source resistors of both channels return to
 The settling and start-up errors are magnitudes. Each final value comes from a separate channel in the
 same deck that is held settled in the same range, and the measurement fails when that channel's
 transimpedance is off by more than 3.5 dB. A start-up channel is judged 20 us after its references are
-valid, and VCE is watched over every channel, the stalled one included.
+valid (after en rises, for the channel raised late), and VCE is watched over every channel, the stalled
+one included.
+
+A bench that holds en low feeds iref from a PMOS current source on vdd (benches/fixture.inc), because the
+iref pin opens in power-down and an ideal current source can't feed an open pin. The source's gate comes
+from a master with a supply of its own, so that the bench's vdd carries only the source's own current.
 
 Configurations
 --------------
@@ -156,6 +179,10 @@ runs against the check that must catch it. Each patch begins by saying that it i
    * - iq_vcmref_open.patch: the via from the vcmref route down to the Q channel's stub left out
      - plevo_iq
      - LVS of plevo_iq
+   * - pulldown_gate_on_vdd.patch: MW2's gate left on vdd instead of the buffered en, in the schematic and
+       the layout script alike, so that pull-down stays on in power-down
+     - plevo
+     - pd_input_current on the powerdown bench
 
 Crossed corners
 ---------------
