@@ -9,17 +9,20 @@ source [file join [file dirname [info script]] procs.tcl]
 # Mirror-symmetric about x = 0, side 1 left and side 2 right, lengths in um. One row holds each side's
 # ML, MN and MP, from the centre out, each device in its own guard ring. The rsel buffer, MS and MG stand
 # in one column on the centre line, between the vss rail under the row and the vdd rail over it. RZ1,
-# CC1, CC2 and RZ2 lie above the vdd rail, each Miller capacitor above its own side.
+# CC1, CC2 and RZ2 lie above the vdd rail, each Miller capacitor above its own side. Each source switch
+# MSW stands in the free outer corner above its resistor, beside its capacitor. Two Metal4 columns join
+# it to its MP's sources (sp) and to the vdd rail.
 
-# Devices, sized as in the schematic. The generator's w is one finger's: MP 16 x 20 um, MN 6 x 30 um,
-# ML 24 x 30 um. S/D vias at 90 % leave room for the gate via bands. The small devices take S/D vias at
-# 70 %, because at 90 % the S/D Metal2 of a 1 um or 2 um finger comes within 0.21 um of its gate band
-# (M2.b). Resistor: 'bar 0' (CntB.h1). Capacitor: no guard ring, so it stays a cap_cmim; the generator
-# caps its side at 30 um, which the kit allows up to 75 um (MIM.g), so it is drawn here without the
-# generator's check.
+# Devices, sized as in the schematic. The generator's w is one finger's: MP 16 x 20 um, MSW 10 x 20 um,
+# MN 6 x 30 um, ML 24 x 30 um. S/D vias at 90 % leave room for the gate via bands. The small devices take
+# S/D vias at 70 %, because at 90 % the S/D Metal2 of a 1 um or 2 um finger comes within 0.21 um of its
+# gate band (M2.b). Resistor: 'bar 0' (CntB.h1). Capacitor: no guard ring, so it stays a cap_cmim; the
+# generator caps its side at 30 um, which the kit allows up to 75 um (MIM.g), so it is drawn here without
+# the generator's check.
 set mos {m 1 guard 1 topc 1 botc 1 conn_gates 1 viagate 100 viasrc 90 viadrn 90 full_metal 1 doports 0}
 set small [dict replace $mos viasrc 70 viadrn 70]
 set mp [magic::gencell_makecell sg13g2::sg13_hv_pmos w 20 l 0.5 nf 16 {*}$mos]
+set msw [magic::gencell_makecell sg13g2::sg13_hv_pmos w 20 l 0.45 nf 10 {*}$mos]
 set mn [magic::gencell_makecell sg13g2::sg13_hv_nmos w 30 l 1 nf 6 {*}$mos]
 set ml [magic::gencell_makecell sg13g2::sg13_hv_nmos w 30 l 1 nf 24 {*}$mos]
 set mip [magic::gencell_makecell sg13g2::sg13_hv_pmos w 2 l 0.45 nf 1 {*}$small]
@@ -35,6 +38,7 @@ load plevo_second_stage
 # nf/2 pitches + 0.51 (Metal1 0.16 wide); a single finger's stripes at +-0.415 and its ring's Metal1
 # inside +-1.005. rppd ends (Metal2) at y = +-3.94, its ring contact at y = +-4.69.
 set pp 0.88; set hp 7.04       ;# MP finger pitch, half the span of its stripes
+set psw 0.83; set hsw 4.15     ;# MSW
 set pn 1.38; set hn 4.14       ;# MN
 set hl 16.56                   ;# ML
 set xl 22.83                   ;# ML centres at -+xl, the NMOS at y = yn
@@ -43,14 +47,17 @@ set xp 62.14                   ;# MP centres at -+xp, at y = yp, a stripe under 
 set yn 7.5
 set yp 12.0
 set xr 59.5; set yr 39.0       ;# RZ centres
+set xsw 65.0; set ysw 57.0     ;# MSW centres, n-well inside +-5.43 by +-11.36
 set xc 29.0; set yc 61.0       ;# CC centres (Metal5 plate +-26.35, MIM +-25.75, TopMetal1 +-25.55)
 set xe 71.0                    ;# cell edge
 set rnp [expr {$hp + 0.51}]    ;# guard ring contact from the device centre
+set rnsw [expr {$hsw + 0.51}]
 set rnn [expr {$hn + 0.51}]
 set rnl [expr {$hl + 0.51}]
 set band_a [expr {$yn - 15.22}] ;# ML lower gate band, NMOS finger 30 um
 set band_b [expr {$yn + 15.22}] ;# MN upper gate band
 set band_c [expr {$yp + 10.22}] ;# MP upper gate band, PMOS finger 20 um
+set band_pd [expr {$ysw - 10.22}] ;# MSW lower gate band
 
 place $ml [expr {-$xl}] $yn
 place $ml $xl $yn h
@@ -58,6 +65,8 @@ place $mn [expr {-$xn}] $yn
 place $mn $xn $yn h
 place $mp [expr {-$xp}] $yp
 place $mp $xp $yp h
+place $msw [expr {-$xsw}] $ysw
+place $msw $xsw $ysw h
 place $rz [expr {-$xr}] $yr
 place $rz $xr $yr h
 place $cc [expr {-$xc}] $yc
@@ -95,15 +104,24 @@ set x_turn1 [expr {$x_vss + 0.25}]
 set x_turn2 [expr {$xp - $rnp - 0.58 - 0.25}]
 set x_nbvia [expr {$xn - $rnn - 0.52}]
 
+# Metal4 column edges by MSW. sp keeps 0.3 um from the resistor's vss line, and vdd stops 0.4 um inside
+# the cell's edge.
+set x_sp1 [expr {$xr + 1.9}]
+set x_sp2 65.0
+set x_vdd1 65.5
+set x_vdd2 [expr {$xe - 0.4}]
+
 foreach s {-1 1} {
     set cl [expr {$s * $xl}]
     set cn [expr {$s * $xn}]
     set cp [expr {$s * $xp}]
+    set csw [expr {$s * $xsw}]
 
     # strap the NMOS sources down and drains up, the MP sources up and drains down
     strapvias [expr {$cl - $hl}] $pn 24 [expr {$yn - 13.05}] [expr {$yn - 0.4}] [expr {$yn + 0.4}] [expr {$yn + 13.05}]
     strapvias [expr {$cn - $hn}] $pn 6 [expr {$yn - 13.05}] [expr {$yn - 0.4}] [expr {$yn + 0.4}] [expr {$yn + 13.05}]
     strapvias [expr {$cp - $hp}] $pp 16 [expr {$yp + 0.4}] [expr {$yp + 8.7}] [expr {$yp - 8.7}] [expr {$yp - 0.4}]
+    strapvias [expr {$csw - $hsw}] $psw 10 [expr {$ysw + 0.4}] [expr {$ysw + 8.7}] [expr {$ysw - 8.7}] [expr {$ysw - 0.4}]
 
     # out: one plate over the NMOS drains, turning down to the MP drains and out to the cell's edge
     mrect m3 $s 5.9 [expr {$yn + 0.3}] $x_turn2 $y_ndrn
@@ -117,10 +135,28 @@ foreach s {-1 1} {
         ringpad [expr {$c + $r}] 1 $y_nsrc [expr {$yn - 0.3}]
     }
 
-    # vdd: MP sources and n-tap ring, up to the vdd rail
-    mrect m3 $s [expr {$xp - $rnp - 0.58}] [expr {$yp + 0.3}] [expr {$xp + $rnp + 0.58}] 28.0
-    ringpad [expr {$cp - $rnp}] -1 [expr {$yp + 0.3}] [expr {$yp + 8.8}]
-    ringpad [expr {$cp + $rnp}] 1 [expr {$yp + 0.3}] [expr {$yp + 8.8}]
+    # sp: a plate over the MP sources and one over the MSW drains, joined by a Metal4 column
+    mrect m3 $s [expr {$xp - $hp - 0.2}] [expr {$yp + 0.3}] [expr {$xp + $hp + 0.2}] [expr {$yp + 8.8}]
+    mrect m3 $s [expr {$xsw - $hsw - 0.3}] [expr {$ysw - 8.8}] [expr {$xsw + $hsw + 0.3}] [expr {$ysw - 0.3}]
+    mrect m4 $s $x_sp1 [expr {$yp + 0.3}] $x_sp2 [expr {$ysw - 0.3}]
+    mrect via3 $s [expr {$x_sp1 + 0.2}] [expr {$yp + 0.5}] [expr {$x_sp2 - 0.2}] [expr {$yp + 8.6}]
+    mrect via3 $s [expr {$x_sp1 + 0.2}] [expr {$ysw - 8.6}] [expr {$x_sp2 - 0.2}] [expr {$ysw - 0.5}]
+
+    # vdd: MSW sources and n-tap ring, down a Metal4 column beside sp to the vdd rail
+    mrect m3 $s [expr {$xsw - $rnsw - 0.58}] [expr {$ysw + 0.3}] [expr {$xsw + $rnsw + 0.58}] [expr {$ysw + 8.8}]
+    ringpad [expr {$csw - $rnsw}] -1 [expr {$ysw + 0.3}] [expr {$ysw + 8.8}]
+    ringpad [expr {$csw + $rnsw}] 1 [expr {$ysw + 0.3}] [expr {$ysw + 8.8}]
+    mrect m4 $s $x_vdd1 28.0 $x_vdd2 [expr {$ysw + 8.8}]
+    mrect via3 $s [expr {$x_vdd1 + 0.2}] 28.2 [expr {$x_vdd2 - 0.2}] 29.8
+    mrect via3 $s [expr {$x_vdd1 + 0.2}] [expr {$ysw + 0.5}] [expr {$xsw + $rnsw + 0.48}] [expr {$ysw + 8.6}]
+
+    # Tie MP's n-tap ring to the vdd rail from the tops of its sides, above the sp plate. Its sources
+    # are on sp, so the ring needs a path of its own.
+    ringpad [expr {$cp - $rnp}] -1 [expr {$yp + 9.1}] [expr {$yp + 10.2}]
+    ringpad [expr {$cp + $rnp}] 1 [expr {$yp + 9.1}] [expr {$yp + 10.2}]
+    foreach x [list [expr {$xp - $rnp - 0.3}] [expr {$xp + $rnp + 0.3}]] {
+        mrect m3 $s [expr {$x - 0.4}] [expr {$yp + 9.0}] [expr {$x + 0.4}] 28.0
+    }
 
     # out up to the MIM top plate: Metal3 -> Metal4 -> Metal5 -> TopMetal1, then TopMetal1 into the plate
     set xo [expr {$s * $xc}]
@@ -164,6 +200,14 @@ foreach s {-1 1} {
 # draw the vss and vdd rails
 rect m3 [expr {-$xe}] -10.6 $xe -8.6
 rect m3 [expr {-$xe}] 28.0 $xe 30.0
+
+# Run pd on Metal2 along the MSW lower gate bands, under both capacitors, and down the left edge to its
+# pin under MP1, where the bias cell is nearest in the macro. The line covers each band whole, which
+# leaves no notch (M2.b).
+set x_pd [expr {-$xe + 0.25}]
+set y_pd -6.0
+rect m2 [expr {$x_pd - 0.15}] [expr {$band_pd - 0.145}] [expr {$xsw + $hsw}] [expr {$band_pd + 0.145}]
+rect m2 [expr {$x_pd - 0.15}] [expr {$y_pd - 0.3}] [expr {$x_pd + 0.15}] [expr {$band_pd + 0.145}]
 
 # Centre column: the rsel buffer, MS and MG, one above the other. Each device's left stripe is its
 # source and its right stripe its drain. Metal3 stubs take the stripes and gate bands to Metal2 lines
@@ -229,8 +273,9 @@ pin outp 3 m3 [expr {-$xe + 0.5}] 9.5
 pin outn 4 m3 [expr {$xe - 0.5}] 9.5
 pin nb 5 m2 $x_nb -10.4
 pin rsel 6 m2 $x_rsel -10.4
-pin vdd 7 m3 0 29.0
-pin vss 8 m3 0 -9.6
+pin pd 7 m2 $x_pd $y_pd
+pin vdd 8 m3 0 29.0
+pin vss 9 m3 0 -9.6
 
 select top cell
 puts "plevo_second_stage bbox: [box values]"
