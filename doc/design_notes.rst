@@ -365,6 +365,39 @@ more than 0.03 nA elsewhere, the op-amp's DC gain at ff_hot is back to a supply 
 the start-up cases is 1.392 V at ff_cold.
 
 
+Power-down
+----------
+
+A wearable radar sleeps between measurements, so the channel powers down when en is low. The en pin is
+buffered by two minimum-size inverters in plevo_bias. The first gives pd, high in power-down, and the
+second gives en_buf. With en low:
+
+- a transmission gate in series with the iref pin opens (MSN 4u/0.45u on en_buf, MSP 8u/0.45u on pd), so
+  the reference upstream stops instead of pouring its 10 uA into vss, and MD holds nb at vss, so that the
+  tail, the CMFB tail, the bleeds and the sinks are off;
+- a PMOS switch (MSW1, MSW2, 200u/0.45u) in series with each output PMOS's source opens, so the outputs are
+  not driven and rest at the inputs' potential through Rf;
+- the weak pull-downs MW1 and MW2 of the input stage, whose gates were on vdd, are off, because their gates
+  are on en_buf.
+
+Turning the current sources off alone would not do. The pull-downs would hold the collectors low, and the
+output PMOS would drive each output to vdd through Rf into the source; pulling the collectors up instead
+would turn on the collector clamps (design review, R26). With the pull-downs left on, each base-collector
+junction would pass the pull-down's current from the source network into the inputs (R38). A transmission
+gate is used at the iref pin because the pin sits near 0.9 V, where neither polarity alone has much gate
+drive at ss_cold. The source switches are as wide as they are so that they drop 18 mV at 320 uA at ss_cold,
+which moves the low range's VBC at rest by about as much. Each is drawn in the outer top corner of the
+second stage, on its own output device's side, and joined to that device's sources by a Metal4 strap,
+because the cell had no room beside the output devices without growing into the macro's routes.
+
+On the schematics of commit ff9db48 (`signoff sim signoff/plevo.toml BENCH --corner CORNER --schematic`),
+the channel draws 0.07 pA (ss_cold) to 4.1 nA (ff_hot) from vdd in power-down, the bench's iref source
+included, each input passes 0.005 to 0.58 nA, and the vcmref source 0.01 to 1.2 nA. The outputs rest at
+1.1 V, the iref pin at vdd and VCE at or under 0.44 V. On waking the iref current charges nb and the mirror
+gates, about 3.5 pF, in about 0.3 us, and each range settles within 1 % in 0.23 to 0.32 us (high) and 0.31
+to 0.50 us (low). A channel woken in the low range with rsel raised 1 us after en settles in the high range
+1.12 to 1.23 us after en rises. The largest VCE while waking is 0.98 V (ff_cold).
+
 Mismatch samples found no operating point
 -----------------------------------------
 
