@@ -26,7 +26,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from plevo_meas.clip import OVERLOAD_SPAN  # noqa: E402
-from plevo_meas.settle import FULL_SCALE_VPP, RANGE_OHMS, STARTUP_CHANNELS  # noqa: E402
+from plevo_meas.settle import FULL_SCALE_VPP, RANGE_OHMS, STARTUP_CHANNELS, WAKE_EN  # noqa: E402
 from plevo_meas.wrdata import MeasurementError, read_columns, read_complex  # noqa: E402
 
 # clip bench figures, input current at clipping in uA
@@ -52,7 +52,7 @@ MODEL_FIGURES = [
     ("cf", "pF", 1e12, "Feedback capacitor of each side"),
     ("rlo", "kOhm", 1e-3, "Low-range branch with its switch on"),
     ("clo", "fF", 1e15, "Low-range branch capacitance"),
-    ("en", "nV/rtHz", 1e9, "Input voltage noise, white"),
+    ("en_white", "nV/rtHz", 1e9, "Input voltage noise, white"),
     ("en_corner", "Hz", 1, "Input voltage noise, 1/f corner"),
     ("en_exponent", "", 1, "Input voltage noise, slope of the 1/f part in power"),
     ("in", "pA/rtHz", 1e12, "Input current noise, white"),
@@ -61,8 +61,29 @@ MODEL_FIGURES = [
     ("idd", "uA", 1e6, "Supply current, high range"),
     ("idd_low", "uA", 1e6, "Supply current, low range"),
     ("riref", "kOhm", 1e-3, "iref pin resistance at 10 uA"),
+    ("tau_wake", "ns", 1e9, "Wake-up time constant"),
+    ("idd_off", "nA", 1e9, "Supply current with en low"),
     ("zt_high_delta", "dB", 1, "Model less transistors, 100 kHz, high range"),
     ("zt_low_delta", "dB", 1, "Model less transistors, 100 kHz, low range"),
+    ("wake_t1_delta_high", "us", 1, "Model less transistors, time to 1 % after en rises, high range"),
+    ("wake_t1_delta_low", "us", 1, "Model less transistors, time to 1 % after en rises, low range"),
+]
+
+# power-down bench figures: printed name, heading, scale from the printed value
+ASLEEP_FIGURES = [
+    ("pd_idd", "Supply current (nA)", 1e3),
+    ("pd_input_current", "Larger input-pin current (nA)", 1),
+    ("pd_vcmref_current", "vcmref current (nA)", 1),
+]
+
+# wake bench figures: printed name, heading, scale
+WAKE_FIGURES = [
+    ("t_settle_high", "Time to 1 %, high range (us)", 1),
+    ("t_settle_low", "Time to 1 %, low range (us)", 1),
+    ("t_settle_toggled", "Time to 1 %, rsel raised 1 us after en (us)", 1),
+    ("err_high", "Error at 20 us, high range (%)", 1),
+    ("err_low", "Error at 20 us, low range (%)", 1),
+    ("err_toggled", "Error at 20 us, rsel raised (%)", 1),
 ]
 
 # every row of the specification in datasheet order, with its parameter and condition
@@ -139,6 +160,16 @@ ROWS = {
                           "high range, 4 uA DC into Q, 96 uA pulse into I"),
     "iq_isolation_low": ("Change of the Q output while I is overloaded",
                          "low range, 4 uA DC into Q, 960 uA pulse into I"),
+    "pd_idd": ("Supply current with en low", "settled, the reference's current source included"),
+    "pd_input_current": ("Current into either input with en low", "settled"),
+    "pd_vcmref_current": ("Current into vcmref with en low", "settled"),
+    "wake_settle_high": ("Settling error 20 us after en rises", "high range, 4 uA DC input"),
+    "wake_settle_low": ("Settling error 20 us after en rises", "low range, 4 uA DC input"),
+    "wake_settle_toggled": ("Settling error 20 us after en rises", "low to high range 1 us after en, 4 uA DC input"),
+    "wake_vce": ("Largest npn collector-emitter voltage", "every wake-up, 4 uA DC input"),
+    "iq_wake_settle": ("Settling error of each channel of the pair 20 us after en rises", "4 uA DC input"),
+    "model_wake_high": ("Model less transistors, time to 1 % after en rises", "high range, 4 uA DC input"),
+    "model_wake_low": ("Model less transistors, time to 1 % after en rises", "low range, 4 uA DC input"),
 }
 
 # every row of the pair's own specification, with its parameter and condition
@@ -159,6 +190,10 @@ OVERLOAD_SECTION = ("overload_hold_high", "overload_hold_low", "overload_recover
                     "overload_vce_high_ss_high_supply", "overload_vce_low_ss_high_supply", "overload_veb_high",
                     "overload_veb_low")
 
+# rows of the power-down section in order, which the electrical table leaves out
+POWERDOWN_SECTION = ("pd_idd", "pd_input_current", "pd_vcmref_current", "wake_settle_high", "wake_settle_low",
+                     "wake_settle_toggled", "wake_vce", "iq_wake_settle", "model_wake_high", "model_wake_low")
+
 # rows shown on another scale than printed
 ROW_SCALES = {"mc_yield": (30, "of 30")}
 
@@ -167,6 +202,8 @@ PLOT_CORNERS = ("tt", "ss_hot", "ff_cold")
 TRANSIENT_CORNER = "tt"
 CORNER_STYLES = {"tt": "-", "ss_hot": "--", "ff_cold": ":"}
 RANGE_COLOURS = {"high": "tab:blue", "low": "tab:orange"}
+# the wake-up plot's span, in us from en rising
+WAKE_SHOWN = (-0.5, 3.0)
 PLOT_WIDTH_INCHES = 7.0
 PLOT_DPI = 100
 
@@ -462,7 +499,7 @@ def electrical_section(run):
 
     rows, skipped = [], {}
     for name, (parameter, condition) in ROWS.items():
-        if name in PAIR_SECTION or name in OVERLOAD_SECTION:
+        if name in PAIR_SECTION or name in OVERLOAD_SECTION or name in POWERDOWN_SECTION:
             continue
         spec = specs[name]
         bench = spec["figure"].split(".")[0]
@@ -517,6 +554,28 @@ def corner_folders(folder, config):
     return folders
 
 
+def section_rows(run, names):
+    """Return the table of a section's rows of the specification, in the given order."""
+    specs = {spec["name"]: spec for spec in run.config["spec"]}
+    missing = [name for name in names if name not in specs]
+    if missing:
+        raise DatasheetError(f"the configuration {run.config['name']} has no row {', '.join(missing)}")
+    values_path = run.folder / "spec" / "values.csv"
+    label = source_label(run.config)
+    row_lines = []
+    for name in names:
+        spec = specs[name]
+        parameter, condition = ROWS[name]
+        least, typical, greatest = summarise_row(spec, run.values, corner_names(run.config), values_path)
+        where = corner_condition(spec)
+        source = "model less " + label if spec["figure"].startswith("model.") else label
+        row_lines.append([name, parameter, ", ".join(part for part in (condition, where) if part), number(least),
+                          "-" if typical is None else number(typical), number(greatest), spec.get("unit", ""),
+                          limit_text(spec), source, row_status(run.report, spec, run.folder / "report.json")])
+    header = ["Row", "Parameter", "Condition", "Min", "Typ", "Max", "Unit", "Limit", "Source", "Status"]
+    return table(header, row_lines)
+
+
 def overload_section(run):
     """Return each range's clipping current, the overload rows, and the figures beyond clipping of the clip bench."""
     if "clip" not in bench_names(run.config):
@@ -544,23 +603,7 @@ def overload_section(run):
             f"bench at {corners}.")
 
     # overload rows of the specification
-    specs = {spec["name"]: spec for spec in run.config["spec"]}
-    missing = [name for name in OVERLOAD_SECTION if name not in specs]
-    if missing:
-        raise DatasheetError(f"the configuration {run.config['name']} has no row {', '.join(missing)}")
-    values_path = run.folder / "spec" / "values.csv"
-    label = source_label(run.config)
-    row_lines = []
-    for name in OVERLOAD_SECTION:
-        spec = specs[name]
-        parameter, condition = ROWS[name]
-        least, typical, greatest = summarise_row(spec, run.values, corner_names(run.config), values_path)
-        where = corner_condition(spec)
-        row_lines.append([name, parameter, ", ".join(part for part in (condition, where) if part), number(least),
-                          "-" if typical is None else number(typical), number(greatest), spec.get("unit", ""),
-                          limit_text(spec), label, row_status(run.report, spec, run.folder / "report.json")])
-    header = ["Row", "Parameter", "Condition", "Min", "Typ", "Max", "Unit", "Limit", "Source", "Status"]
-    text += "\n\n" + table(header, row_lines)
+    text += "\n\n" + section_rows(run, OVERLOAD_SECTION)
 
     # figures beyond clipping
     overload_rows = []
@@ -577,6 +620,35 @@ def overload_section(run):
                     overload_rows)
             + f"\n\nThe figures beyond clipping are {names} of the clip bench, and the same figures of the low "
             "range, at the same corners.")
+
+
+def powerdown_section(run):
+    """Return the currents asleep and the wake-up figures at each corner, and the power-down rows."""
+    benches = bench_names(run.config)
+    for bench in ("powerdown", "wake"):
+        if bench not in benches:
+            raise DatasheetError(f"the configuration {run.config['name']} has no bench named {bench}, "
+                                 "so the power-down section can't be written")
+    for spec in run.config["spec"]:
+        bench = spec["figure"].split(".")[0]
+        if spec["name"] in POWERDOWN_SECTION and bench not in benches:
+            raise DatasheetError(f"the configuration {run.config['name']} has no bench named {bench}, "
+                                 f"so row {spec['name']} can't be shown")
+
+    # currents asleep and wake-up figures at each corner
+    tables = []
+    for bench, figures in (("powerdown", ASLEEP_FIGURES), ("wake", WAKE_FIGURES)):
+        folder = run.folder / "spec" / bench
+        names = [name for name, *_ in figures]
+        printed = {path.name: read_figures(path, names) for path in corner_folders(folder, run.config)}
+        if "tt" not in printed:
+            raise DatasheetError(f"{folder}: no tt folder")
+        rows = [[corner] + [number(values[name] * scale) for name, _, scale in figures]
+                for corner, values in printed.items()]
+        tables.append(table(["Corner"] + [heading for _, heading, _ in figures], rows))
+        tables.append(f"These are {spoken_list(names)} of the {bench} bench at {spoken_list(printed)}.")
+
+    return "\n\n".join(tables + [section_rows(run, POWERDOWN_SECTION)])
 
 
 def read_sweep(path):
@@ -979,6 +1051,36 @@ def overload_plot(run, origin):
     return png(figure)
 
 
+def wake_plot(run, origin):
+    """Plot the differential output of each waking channel against the time after en rises, with the settled ones."""
+    try:
+        columns = read_columns(run.folder / "spec" / "wake" / TRANSIENT_CORNER / "wake.txt", 14)
+    except MeasurementError as error:
+        raise DatasheetError(str(error)) from None
+    time, (high, low, toggled, settled_high, settled_low) = columns[0], columns[1:6]
+    microseconds = (time - WAKE_EN) * 1e6
+    shown = (microseconds >= WAKE_SHOWN[0]) & (microseconds <= WAKE_SHOWN[1])
+    if np.count_nonzero(shown) < 2:
+        raise DatasheetError(f"{run.folder / 'spec' / 'wake' / TRANSIENT_CORNER}: wake.txt holds no time from "
+                             f"{WAKE_SHOWN[0]} to {WAKE_SHOWN[1]} us after en rises")
+    figure, (axes,) = new_figure(1, 3.8)
+    axes.plot(microseconds[shown], high[shown], color=RANGE_COLOURS["high"], label="high range")
+    axes.plot(microseconds[shown], low[shown], color=RANGE_COLOURS["low"], label="low range")
+    axes.plot(microseconds[shown], toggled[shown], "--", color="tab:green",
+              label="low range, rsel raised 1 us after en")
+    axes.axhline(settled_high[-1], color=RANGE_COLOURS["high"], linestyle=":", label="settled high range")
+    axes.axhline(settled_low[-1], color=RANGE_COLOURS["low"], linestyle=":", label="settled low range")
+    axes.axvline(0, color="0.4", linestyle="--", linewidth=0.8)
+    axes.set_xlim(*WAKE_SHOWN)
+    axes.set_xlabel("Time after en rises (us)")
+    axes.set_ylabel("outp - outn (V)")
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=7)
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    plot_footer(figure, f"wake bench at {TRANSIENT_CORNER}, {origin}")
+    return png(figure)
+
+
 # plot file, caption, maker
 PLOTS = [
     ("transimpedance.png", "Differential transimpedance of each range at {corners} (ac bench)", transimpedance_plot),
@@ -990,6 +1092,8 @@ PLOTS = [
                     "first 10 us (startup bench)", startup_plot),
     ("overload.png", "Differential output over a DC sweep of the input current in each range at {swept}, the span "
                      "from full scale to {span} times full scale shaded (clip bench)", overload_plot),
+    ("wake.png", "Wake-up with a 4 uA DC input at {transient}, in each range and once with rsel raised 1 us after en "
+                 "rises (wake bench)", wake_plot),
 ]
 
 
@@ -1052,6 +1156,7 @@ def generate(channel_folder, core_folder, macro_folder, lef, pair_folder, pair_l
         "run": run_section(runs, commit, changed if draft else []),
         "electrical": electrical_section(channel),
         "clipping": overload_section(channel),
+        "powerdown": powerdown_section(channel),
         "core": core_section(core),
         "macro": macro_section(macro, lef),
         "pair": pair_section(channel, pair, pair_lef, commit, draft),

@@ -3,10 +3,10 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module plevo_va(inp, inn, outp, outn, rsel, iref, vcmref, vdd, vss);
-    inout inp, inn, outp, outn, rsel, iref, vcmref, vdd, vss;
-    electrical inp, inn, outp, outn, rsel, iref, vcmref, vdd, vss;
-    electrical noise_in, pole1, pole2;
+module plevo_va(inp, inn, outp, outn, rsel, en, iref, vcmref, vdd, vss);
+    inout inp, inn, outp, outn, rsel, en, iref, vcmref, vdd, vss;
+    electrical inp, inn, outp, outn, rsel, en, iref, vcmref, vdd, vss;
+    electrical noise_in, pole1, pole2, awake;
 
     // defaults from the model bench at tt, output limits from the clip bench at tt
 
@@ -26,7 +26,7 @@ module plevo_va(inp, inn, outp, outn, rsel, iref, vcmref, vdd, vss);
     parameter real rsel_width = 0.03 from (0:inf);
 
     // input noise, white plus (corner / f)**exponent: voltage in the differential input, current into each input
-    parameter real en = 7.73e-9 from [0:inf);
+    parameter real en_white = 7.73e-9 from [0:inf);
     parameter real en_corner = 1675 from [0:inf);
     parameter real en_exponent = 1.12 from (0:inf);
     parameter real in = 65.1e-15 from [0:inf);
@@ -48,7 +48,15 @@ module plevo_va(inp, inn, outp, outn, rsel, iref, vcmref, vdd, vss);
     parameter real idd_low = 691e-6 from [0:inf);
     parameter real riref = 68.6e3 from (0:inf);
 
-    real kt, vid, drive, low, supply, vhigh, vlow, sink;
+    // power-down: wake-up time constant, supply current asleep, width of the en threshold
+    parameter real tau_wake = 196e-9 from (0:inf);
+    parameter real idd_off = 19.7e-12 from [0:inf);
+    parameter real enable_width = 0.03 from (0:inf);
+
+    // iref pin's junction to vdd, which carries a forced reference current while the pin's switch is open
+    parameter real iref_is = 1e-17 from (0:inf);
+
+    real kt, vid, drive, low, on, wake, supply, vhigh, vlow, sink;
     real target_p, target_n, level_p, level_n, current_p, current_n;
 
     // softplus, exact beyond 30 widths
@@ -96,11 +104,17 @@ module plevo_va(inp, inn, outp, outn, rsel, iref, vcmref, vdd, vss);
 
         // input voltage noise on a 1 ohm node
         I(noise_in) <+ V(noise_in);
-        I(noise_in) <+ white_noise(en * en, "en_white") + flicker_noise(en * en * pow(en_corner, en_exponent), en_exponent, "en_flicker");
+        I(noise_in) <+ white_noise(en_white * en_white, "en_white")
+            + flicker_noise(en_white * en_white * pow(en_corner, en_exponent), en_exponent, "en_flicker");
         vid = V(inp, inn) + V(noise_in);
 
-        // two poles, driven through the bipolar pair's tanh, which also sets the slew rate
-        drive = a0 * vid_linear * tanh(vid / vid_linear);
+        // enable, a logistic like the range's, and the bias waking towards it with one time constant
+        on = (1 + tanh((V(en, vss) - supply / 2) / (2 * enable_width))) / 2;
+        I(awake) <+ V(awake) + tau_wake * ddt(V(awake)) - on;
+        wake = V(awake);
+
+        // two poles, driven through the bipolar pair's tanh, which also sets the slew rate, scaled by the bias
+        drive = wake * a0 * vid_linear * tanh(vid / vid_linear);
         I(pole1) <+ V(pole1) + ddt(V(pole1)) / (`M_TWO_PI * fp1) - drive;
         I(pole2) <+ V(pole2) + ddt(V(pole2)) / (`M_TWO_PI * fp2) - V(pole1);
 
@@ -117,8 +131,10 @@ module plevo_va(inp, inn, outp, outn, rsel, iref, vcmref, vdd, vss);
         level_n = clamp(target_n, vlow, vhigh, clip_width);
         current_p = sink_limit((level_p - V(outp)) / rout, sink, sink / 50);
         current_n = sink_limit((level_n - V(outn)) / rout, sink, sink / 50);
-        I(outp, vss) <+ -current_p;
-        I(outn, vss) <+ -current_n;
+        // Scale the output drive by the bias too. Asleep, each output then rests at its input's potential
+        // through the feedback network.
+        I(outp, vss) <+ -wake * current_p;
+        I(outn, vss) <+ -wake * current_n;
 
         // feedback networks, the low-range branch switched in smoothly as rsel falls
         I(outp, inn) <+ V(outp, inn) / rf + cf * ddt(V(outp, inn));
@@ -128,8 +144,9 @@ module plevo_va(inp, inn, outp, outn, rsel, iref, vcmref, vdd, vss);
         I(outp, inn) <+ white_noise(4 * kt * (1 / rf + low / rlo), "feedback");
         I(outn, inp) <+ white_noise(4 * kt * (1 / rf + low / rlo), "feedback");
 
-        // supply current and the reference pin's load
-        I(vdd, vss) <+ idd + low * (idd_low - idd);
-        I(iref, vss) <+ V(iref, vss) / riref;
+        // supply current and the reference pin's load, both off asleep
+        I(vdd, vss) <+ idd_off + wake * (idd + low * (idd_low - idd) - idd_off);
+        I(iref, vss) <+ wake * V(iref, vss) / riref;
+        I(iref, vdd) <+ iref_is * (limexp(V(iref, vdd) / $vt) - 1);
     end
 endmodule

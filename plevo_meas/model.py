@@ -8,16 +8,28 @@ from pathlib import Path
 import numpy as np
 
 from plevo_meas.loop import crossings
-from plevo_meas.wrdata import MeasurementError, corner_files, read_columns, read_complex, report, run_folder, run_script
+from plevo_meas.settle import RANGE_OHMS, WAKE_BAND, WAKE_EN, check_transimpedance, settling_time
+from plevo_meas.wrdata import (MeasurementError, corner_files, corner_parameter, read_columns, read_complex, report,
+                               run_folder, run_script)
 
 COMPARE_HZ = 100e3
 NOISE_SOURCE_OHM = 100e3
+
+# wake-up runs end 10 us after en rises, and the supply current asleep is averaged from 0.5 us until en rises
+WAKE_RUN = 10e-6
+WAKE_QUIET = 0.5e-6
+
+# the wake-up time constant's search span, from 1 ns to four times the transistors' longer time to 1 %
+TAU_LEAST = 1e-9
+TAU_SPAN = 4
+TAU_TOLERANCE = 1e-9
 
 # lines of an ngspice log that void a run
 FAILURE = re.compile(
     r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|simulation\(s\) aborted|Timestep too small|"
     r"Transient op started|failed!|no such vector|is not available|Unable to open|singular matrix.*aborted"
 )
+TRANSIENT_OP = "Transient op started"
 
 CORE_DECK = """\
 Plevo op-amp core, open loop
@@ -46,9 +58,11 @@ rsourcen sourcen inn 1m noisy=0
 ioutp 0 outp dc 0 ac 0
 ioutn outn 0 dc 0 ac 0
 
-* Start nb at the bias cell's own operating point, and the inputs and outputs at the reference. At ss,
-* -20 C and 1.98 V the core's operating point otherwise fell back to a transient one.
-.nodeset v(nb)={nb_start} v(inp)={{vcmref}} v(inn)={{vcmref}} v(outp)={{vcmref}} v(outn)={{vcmref}}
+* Start nb and iref at the bias cell's own operating point, the inputs and outputs at the reference, and the
+* second stage's gates about a PMOS gate-source voltage below vdd. At ss, -20 C and 1.98 V the core's
+* operating point otherwise fell back to a transient one, and at tt too once the iref pin had its switch.
+.nodeset v(nb)={nb_start} v(iref)={iref_start} v(c1)={{vdd - 0.65}} v(c2)={{vdd - 0.65}}
++ v(inp)={{vcmref}} v(inn)={{vcmref}} v(outp)={{vcmref}} v(outn)={{vcmref}}
 
 .control
 set wr_singlescale
@@ -103,7 +117,8 @@ ireference 0 iref 10u
 .control
 op
 let nb_op = v(nb)
-print nb_op
+let iref_op = v(iref)
+print nb_op iref_op
 .endc
 .end
 """
@@ -167,11 +182,44 @@ alter vrange dc=0
 ac dec 10 {low} {high}
 wrdata {name}_low.txt v(outp) - v(outn)"""
 
+# one waking channel a range, each fed iref from a PMOS current source on vdd as in the wake bench
+WAKE_DECK = """\
+Plevo channel waking, {what}
+.include {header}
+{cells}
+.param source_noise=1
+{fixture}
+
+xwake_high inp1 inn1 outp1 outn1 vdd en_drive iref1 vcmref vdd plevo_fixture
+xwake_low inp2 inn2 outp2 outn2 0 en_drive iref2 vcmref vdd plevo_fixture
+vsupply vdd 0 {{vdd}}
+vreference vcmref 0 {{vcmref}}
+xmaster source_gate iref_master
+xsource1 iref1 source_gate vdd iref_source
+xsource2 iref2 source_gate vdd iref_source
+isignal1 inn1 inp1 dc {{idc}}
+isignal2 inn2 inp2 dc {{idc}}
+
+* asleep from the start until en rises
+venable en_drive 0 pwl(0 0 {rise:g} 0 {{{rise:g} + tedge}} {{vdd}})
+
+.control
+set wr_singlescale
+save outp1 outn1 outp2 outn2 vsupply#branch
+tran 2n {stop:g} 0 20n
+meas tran supply_asleep avg i(vsupply) from={quiet:g} to={rise:g}
+let idd_asleep = -supply_asleep / 2
+print idd_asleep
+wrdata {name}.txt v(outp1,outn1) v(outp2,outn2)
+.endc
+.end
+"""
+
 MODEL_SUBCIRCUIT = """\
 * the Verilog-A model in the channel's place
 .model plevo_card plevo_va {parameters}
 .subckt plevo inp inn outp outn rsel en iref vcmref vdd vss
-nmodel inp inn outp outn rsel iref vcmref vdd vss plevo_card
+nmodel inp inn outp outn rsel en iref vcmref vdd vss plevo_card
 .ends plevo
 """
 
@@ -198,8 +246,11 @@ def read_log_values(text, names):
     return values
 
 
-def simulate(folder, name, text, environment=None):
-    """Write a deck into the run folder, run ngspice on it, and return its log; fail on any error."""
+def simulate(folder, name, text, environment=None, transient_op=False):
+    """Write a deck into the run folder, run ngspice on it, and return its log; fail on any error.
+
+    With transient_op, an operating point that ngspice found by its transient method is accepted.
+    """
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     print(f"simulating {name}", flush=True)
@@ -209,7 +260,7 @@ def simulate(folder, name, text, environment=None):
     if result.returncode != 0:
         raise MeasurementError(f"ngspice exited {result.returncode} on {name}")
     for line in log.splitlines():
-        if FAILURE.search(line):
+        if FAILURE.search(line) and not (transient_op and TRANSIENT_OP in line):
             raise MeasurementError(f"{name}: {line.strip()}")
     return log
 
@@ -310,11 +361,14 @@ def fixture_text(root, for_model):
 
 def fit_blocks(folder, header, netlist):
     """Simulate the op-amp core and the feedback network and return the model's parameters."""
-    bias = read_log_values(simulate(folder, "bias", BIAS_DECK.format(header=header, netlist=netlist)), ["nb_op"])
-    if not 0 < bias["nb_op"] < 1.5:
-        raise MeasurementError(f"the bias cell's nb sits at {bias['nb_op']:.4g} V, not at a diode's gate voltage")
+    bias = read_log_values(simulate(folder, "bias", BIAS_DECK.format(header=header, netlist=netlist)),
+                           ["nb_op", "iref_op"])
+    if not 0 < bias["nb_op"] < 1.5 or not bias["nb_op"] < bias["iref_op"] < 1.5:
+        raise MeasurementError(f"the bias cell's nb sits at {bias['nb_op']:.4g} V and iref at {bias['iref_op']:.4g} V, "
+                               "not at a diode's gate voltage and a little above it")
     log = simulate(folder, "core", CORE_DECK.format(header=header, netlist=netlist, source_ohm=NOISE_SOURCE_OHM,
-                                                    nb_start=f"{bias['nb_op']:.4f}"))
+                                                    nb_start=f"{bias['nb_op']:.4f}",
+                                                    iref_start=f"{bias['iref_op']:.4f}"))
     operating = read_log_values(log, ["idd_op", "idd_low_op", "viref_op", "vocm_op"])
     if operating["idd_op"] <= 0 or operating["idd_low_op"] <= operating["idd_op"] or operating["viref_op"] <= 0:
         raise MeasurementError(f"the core's operating point is not biased: {operating}")
@@ -333,7 +387,7 @@ def fit_blocks(folder, header, netlist):
     frequency_current, with_source = read_columns(folder / "core_noise_current.txt", 1)
     if not np.allclose(frequency_noise, frequency_current):
         raise MeasurementError("the two noise sweeps have different frequencies")
-    en, en_corner, en_exponent = fit_flicker(frequency_noise, voltage_noise, 100e3)
+    en_white, en_corner, en_exponent = fit_flicker(frequency_noise, voltage_noise, 100e3)
     current = current_noise(voltage_noise, with_source, NOISE_SOURCE_OHM)
     in_white, in_corner, in_exponent = fit_flicker(frequency_noise, current, 1e3)
 
@@ -348,7 +402,7 @@ def fit_blocks(folder, header, netlist):
     return {
         "a0": a0, "fp1": fp1, "fp2": fp2, "cin": cin, "rout": rout,
         "rf": rf, "cf": cf, "rlo": rlo, "clo": clo,
-        "en": en, "en_corner": en_corner, "en_exponent": en_exponent,
+        "en_white": en_white, "en_corner": en_corner, "en_exponent": en_exponent,
         "in": in_white, "in_corner": in_corner, "in_exponent": in_exponent,
         "idd": operating["idd_op"], "idd_low": operating["idd_low_op"], "riref": operating["viref_op"] / 10e-6,
     }
@@ -371,6 +425,85 @@ def channel_transimpedance(folder, name, header, cells, fixture):
     return result
 
 
+def wake_times(folder, name, header, cells, fixture):
+    """Simulate both ranges waking and return each range's time to 1 % after en rises, in s, and the log."""
+    text = WAKE_DECK.format(what=name, header=header, cells=cells, fixture=fixture, name=name, rise=WAKE_EN,
+                            stop=WAKE_EN + WAKE_RUN, quiet=WAKE_QUIET)
+    # Accept an operating point found by ngspice's transient method, as the wake bench does. Asleep, the
+    # input stage's collectors and the common-mode control have no DC path of any size, and at ss, -20 C
+    # every other method failed.
+    log = simulate(folder, name, text, transient_op=True)
+    time, *outputs = read_columns(folder / f"{name}.txt", 2)
+    current = corner_parameter("idc")
+    times = {}
+    for range_name, output in zip(("high", "low"), outputs):
+        final = check_transimpedance(output[-1], current, RANGE_OHMS[range_name],
+                                     f"{name}, {range_name} range 10 us after en rises")
+        times[range_name] = settling_time(time, output, final, WAKE_EN, WAKE_BAND)
+    return times, log
+
+
+def mean_time(times):
+    return float(np.mean(list(times.values())))
+
+
+def fit_time_constant(target, settle, least, most, tolerance=TAU_TOLERANCE, iterations=30):
+    """Return the time constant between least and most at which the model's mean settling time meets the target's.
+
+    settle(tau) returns the model's settling time in each range, and target the transistors'. The search halves
+    the span on a log scale until the mean time is within tolerance, and returns the time constant that came
+    closest with its times. Where even least settles too late it returns least, and where most settles too soon
+    it fails.
+    """
+    if not 0 < least < most:
+        raise MeasurementError(f"no span to search for a time constant, {least:.3g} to {most:.3g} s")
+    goal = mean_time(target)
+    tried = []
+
+    def miss(tau):
+        times = settle(tau)
+        if set(times) != set(target):
+            raise MeasurementError(f"the model gives settling times of {sorted(times)}, the transistors of "
+                                   f"{sorted(target)}")
+        tried.append((tau, times))
+        return mean_time(times) - goal
+
+    if miss(least) >= 0:
+        return tried[-1]
+    if miss(most) < 0:
+        raise MeasurementError(f"the model settles in {mean_time(tried[-1][1]) * 1e6:.4g} us on average with a time "
+                               f"constant of {most * 1e6:.4g} us, sooner than the transistors' {goal * 1e6:.4g} us")
+    for _ in range(iterations):
+        middle = math.sqrt(least * most)
+        error = miss(middle)
+        if abs(error) <= tolerance or most / least < 1.001:
+            break
+        if error < 0:
+            least = middle
+        else:
+            most = middle
+    return min(tried, key=lambda entry: abs(mean_time(entry[1]) - goal))
+
+
+def compare_wake(folder, header, netlist, root, parameters):
+    """Fit the wake-up time constant and the supply current asleep from the transistors, and compare the model."""
+    transistors, log = wake_times(folder, "wake_transistors", header, f".include {netlist}", fixture_text(root, False))
+    idd_off = read_log_values(log, ["idd_asleep"])["idd_asleep"]
+    if not 0 <= idd_off < 1e-6:
+        raise MeasurementError(f"the channel draws {idd_off * 1e9:.4g} nA asleep, not a leakage current")
+
+    def settle(tau):
+        cells = model_cells(dict(parameters, tau_wake=tau, idd_off=idd_off))
+        print(f"model: waking with a time constant of {tau * 1e9:.4g} ns", flush=True)
+        return wake_times(folder, "wake_model", header, cells, fixture_text(root, True))[0]
+
+    tau, model = fit_time_constant(transistors, settle, TAU_LEAST, TAU_SPAN * max(transistors.values()))
+    if tau == TAU_LEAST:
+        print(f"model: the model settles later than the transistors even at {TAU_LEAST * 1e9:g} ns, "
+              "so the time constant stays there", flush=True)
+    return tau, idd_off, transistors, model
+
+
 def main():
     folder = run_folder()
     root = Path.cwd()
@@ -389,6 +522,15 @@ def main():
         report(f"zt_{range_name}_transistors_db", transistors[range_name])
         report(f"zt_{range_name}_model_db", model[range_name])
         report(f"zt_{range_name}_delta", model[range_name] - transistors[range_name])
+
+    # fit the wake-up, and compare each range's time to 1 % after en rises
+    tau, idd_off, transistors, model = compare_wake(folder, header, netlist, root, parameters)
+    report("tau_wake", tau)
+    report("idd_off", idd_off)
+    for range_name in ("high", "low"):
+        report(f"wake_t1_transistors_{range_name}", transistors[range_name] * 1e6)
+        report(f"wake_t1_model_{range_name}", model[range_name] * 1e6)
+        report(f"wake_t1_delta_{range_name}", (model[range_name] - transistors[range_name]) * 1e6)
 
 
 if __name__ == "__main__":

@@ -18,7 +18,7 @@ from plevo_meas.wrdata import MeasurementError, read_columns, read_complex
 CONFIGURATION = "signoff/plevo.toml"
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 PARAMETERS = ["a0", "fp1", "fp2", "cin", "rout", "rf", "cf", "rlo", "clo",
-              "en", "en_corner", "en_exponent", "in", "in_corner", "in_exponent", "idd", "riref"]
+              "en_white", "en_corner", "en_exponent", "in", "in_corner", "in_exponent", "idd", "riref"]
 TONE_HZ = 20e3
 # harmonics up to the fifth, from the last two periods
 HARMONICS = 5
@@ -78,7 +78,8 @@ def noise_record(root):
                 density = np.interp(decade, np.log10(curve[0]), curve[1])
                 row.append(f"{density * 1e12:12.4g}")
         lines.append(" ".join(row))
-    lines += ["", f"Fitted op-amp noise: en {parameters['en'] * 1e9:.3g} nV/rtHz with a corner of {parameters['en_corner']:.3g} Hz"
+    lines += ["", f"Fitted op-amp noise: en {parameters['en_white'] * 1e9:.3g} nV/rtHz with a corner of "
+              f"{parameters['en_corner']:.3g} Hz"
               f" and a slope of 1/f^{parameters['en_exponent']:.2f} in power,",
               f"in {parameters['in'] * 1e12:.3g} pA/rtHz into each input with a corner of {parameters['in_corner']:.3g} Hz"
               f" and a slope of 1/f^{parameters['in_exponent']:.2f}."]

@@ -497,3 +497,152 @@ def test_supply_row_at_its_own_setting_has_a_typical_value():
     values = {"idd_quiescent": [datasheet.Value(f"{corner} vdd={vdd}", 0.17, "mA", "extracted")
                                 for corner in CORNERS for vdd in (1.62, 1.98)]}
     assert datasheet.summarise_row(spec, values, CORNERS)[1] is None
+
+
+POWERDOWN_CORNERS = ["tt", "ff_hot"]
+
+# the power-down rows as the case's values give them, each with its own bench
+POWERDOWN_SPECS = [
+    {"name": "pd_idd", "figure": "powerdown.pd_idd", "max": 1, "unit": "uA"},
+    {"name": "pd_input_current", "figure": "powerdown.pd_input_current", "max": 20, "unit": "nA"},
+    {"name": "pd_vcmref_current", "figure": "powerdown.pd_vcmref_current", "max": 20, "unit": "nA"},
+    {"name": "wake_settle_high", "figure": "wake.err_high", "max": 1.0, "unit": "%"},
+    {"name": "wake_settle_low", "figure": "wake.err_low", "max": 1.0, "unit": "%"},
+    {"name": "wake_settle_toggled", "figure": "wake.err_toggled", "max": 1.0, "unit": "%"},
+    {"name": "wake_vce", "figure": "wake.vce_max", "max": 1.5, "unit": "V"},
+    {"name": "iq_wake_settle", "figure": "iq_wake.err", "max": 1.0, "unit": "%"},
+    {"name": "model_wake_high", "figure": "model.wake_t1_delta_high", "min": -2, "max": 2, "unit": "us"},
+    {"name": "model_wake_low", "figure": "model.wake_t1_delta_low", "min": -2, "max": 2, "unit": "us"},
+]
+
+
+def powerdown_run(folder=CASES / "datasheet_powerdown", statuses=None,
+                  benches=("powerdown", "wake", "iq_wake", "model")):
+    """Return a channel run of the power-down case, at tt and ff_hot, on the extracted leaves."""
+    channel = datasheet.load_configuration(ROOT / "signoff" / "plevo.toml")
+    corners = [corner for corner in channel["corner"] if corner["name"] in POWERDOWN_CORNERS]
+    config = dict(channel, corner=corners, spec=POWERDOWN_SPECS, bench=[{"name": name} for name in benches])
+    statuses = statuses or {}
+    items = [{"name": spec["name"], "status": statuses.get(spec["name"], "pass"), "text": ""}
+             for spec in POWERDOWN_SPECS]
+    report = {"name": "plevo", "verdict": "PASS", "inputs": {}, "figures": {},
+              "checks": {"spec": {"items": items, "notes": []}}}
+    values = datasheet.read_values(folder / "spec" / "values.csv")
+    return datasheet.Run(folder, config, report, values, "2026-12-20")
+
+
+def powerdown_copy(tmp_path):
+    """Copy the power-down case into a run folder that a test may spoil."""
+    folder = tmp_path / "plevo"
+    shutil.copytree(CASES / "datasheet_powerdown", folder)
+    return folder
+
+
+def test_every_powerdown_row_is_in_the_powerdown_section():
+    config = datasheet.load_configuration(ROOT / "signoff" / "plevo.toml")
+    names = {spec["name"] for spec in config["spec"]}
+    assert set(datasheet.POWERDOWN_SECTION) <= names
+    assert set(datasheet.POWERDOWN_SECTION) <= set(datasheet.ROWS)
+    assert {spec["name"] for spec in POWERDOWN_SPECS} == set(datasheet.POWERDOWN_SECTION)
+    assert not set(datasheet.POWERDOWN_SECTION) & (set(datasheet.PAIR_SECTION) | set(datasheet.OVERLOAD_SECTION))
+
+
+def test_powerdown_section():
+    print("writing the power-down section of the case at tt and ff_hot", flush=True)
+    text = datasheet.powerdown_section(powerdown_run())
+
+    # currents asleep and wake-up figures at each corner
+    assert "| Corner | Supply current (nA) | Larger input-pin current (nA) | vcmref current (nA) |" in text
+    assert "| tt | 0.0195 | 0.0054 | 0.0108 |" in text
+    assert "| ff_hot | 4.2 | 1.2 | 2.4 |" in text
+    assert "These are pd_idd, pd_input_current and pd_vcmref_current of the powerdown bench at tt and ff_hot." in text
+    assert "| tt | 0.26 | 0.35 | 1.18 | 4.00e-8 | 8.00e-9 | 4.00e-8 |" in text
+    assert "| ff_hot | 0.23 | 0.31 | 1.12 | 1.00e-8 | 2.00e-9 | 1.00e-8 |" in text
+    assert ("These are t_settle_high, t_settle_low, t_settle_toggled, err_high, err_low and err_toggled of the wake "
+            "bench at tt and ff_hot.") in text
+
+    # the rows in the section's order, the model's against the transistors
+    lines = {line.split(" | ")[0][2:]: line for line in text.splitlines()
+             if line.startswith("| ") and line.split(" | ")[0][2:] in datasheet.POWERDOWN_SECTION}
+    assert list(lines) == list(datasheet.POWERDOWN_SECTION)
+    assert lines["pd_idd"] == ("| pd_idd | Supply current with en low | settled, the reference's current source "
+                               "included | 1.95e-5 | 1.95e-5 | 0.0042 | uA | at most 1 | extracted leaves | met |")
+    assert lines["model_wake_low"].endswith(
+        "| -0.005 | -0.005 | 0.01 | us | -2 to 2 | model less extracted leaves | met |")
+
+
+def test_powerdown_section_marks_a_missed_row():
+    text = datasheet.powerdown_section(powerdown_run(statuses={"wake_vce": "fail"}))
+    line = next(line for line in text.splitlines() if line.startswith("| wake_vce |"))
+    assert line.endswith("| not met |")
+
+
+def test_powerdown_rows_are_left_out_of_the_electrical_table(tmp_path, monkeypatch):
+    run = powerdown_run()
+    values = datasheet.read_values(CASES / "datasheet_values.csv")
+    values.update(run.values)
+    specs = [{"name": "bw_high", "figure": "ac.bw_high", "min": 2.0, "unit": "MHz"}, POWERDOWN_SPECS[0]]
+    config = dict(run.config, spec=specs, corner=[{"name": name} for name in CORNERS])
+    report = {"checks": {"spec": {"items": [{"name": "bw_high", "status": "pass"}]}}}
+    monkeypatch.setattr(datasheet, "ROWS", {name: datasheet.ROWS[name] for name in ("bw_high", "pd_idd")})
+    text = datasheet.electrical_section(datasheet.Run(tmp_path, config, report, values, "2026-12-20"))
+    assert "| bw_high |" in text
+    assert "pd_idd" not in text
+
+
+@pytest.mark.parametrize("benches, message", [
+    (("wake", "iq_wake", "model"), "no bench named powerdown, so the power-down section"),
+    (("powerdown", "wake", "model"), "no bench named iq_wake, so row iq_wake_settle"),
+])
+def test_powerdown_section_without_a_bench_fails(benches, message):
+    with pytest.raises(DatasheetError, match=message):
+        datasheet.powerdown_section(powerdown_run(benches=benches))
+
+
+def test_powerdown_section_without_a_figure_fails(tmp_path):
+    folder = powerdown_copy(tmp_path)
+    log = folder / "spec" / "wake" / "ff_hot" / "post.log"
+    log.write_text("".join(line for line in log.read_text().splitlines(True) if not line.startswith("t_settle_low")))
+    with pytest.raises(DatasheetError, match="ff_hot: t_settle_low not printed"):
+        datasheet.powerdown_section(powerdown_run(folder))
+
+
+def test_powerdown_section_without_a_corner_folder_fails(tmp_path):
+    folder = powerdown_copy(tmp_path)
+    shutil.rmtree(folder / "spec" / "powerdown" / "tt")
+    with pytest.raises(DatasheetError, match="powerdown: no tt folder"):
+        datasheet.powerdown_section(powerdown_run(folder))
+
+
+def test_powerdown_row_missing_a_corner_fails(tmp_path):
+    folder = powerdown_copy(tmp_path)
+    values = folder / "spec" / "values.csv"
+    values.write_text("".join(line for line in values.read_text().splitlines(True)
+                              if not line.startswith("model_wake_high,ff_hot")))
+    with pytest.raises(DatasheetError, match="row model_wake_high has no value at ff_hot"):
+        datasheet.powerdown_section(powerdown_run(folder))
+
+
+def test_wake_plot(monkeypatch):
+    # The captions name the clip bench's corners, and this case holds no clip run, so give it one corner.
+    monkeypatch.setattr(datasheet, "PLOTS", [plot for plot in datasheet.PLOTS if plot[0] == "wake.png"])
+    monkeypatch.setattr(datasheet, "corner_folders", lambda folder, config: [folder / "tt"])
+    print("plotting the wake-up of the case at tt", flush=True)
+    images, text = datasheet.make_plots(powerdown_run(), "abc1234", False, "plots")
+    assert list(images) == ["wake.png"]
+    assert images["wake.png"].startswith(b"\x89PNG")
+    assert text.startswith("![Wake-up with a 4 uA DC input at tt, in each range and once with rsel raised 1 us after "
+                           "en rises (wake bench)](plots/wake.png)")
+
+
+@pytest.mark.parametrize("spoil, message", [
+    (lambda path: path.unlink(), "wake.txt: no such file"),
+    (lambda path: path.write_text("\n".join(line.rsplit("  ", 1)[0] for line in path.read_text().splitlines())),
+     "14 columns, expected 15"),
+    (lambda path: path.write_text("\n".join(path.read_text().splitlines()[:3])), "no time from -0.5 to 3"),
+])
+def test_spoilt_wake_run_fails(tmp_path, spoil, message):
+    folder = powerdown_copy(tmp_path)
+    spoil(folder / "spec" / "wake" / "tt" / "wake.txt")
+    with pytest.raises(DatasheetError, match=message):
+        datasheet.wake_plot(powerdown_run(folder), "test")

@@ -9,7 +9,8 @@ import numpy as np
 import pytest
 
 from plevo_meas import model
-from plevo_meas.wrdata import MeasurementError, read_complex
+from plevo_meas.settle import settling_time
+from plevo_meas.wrdata import MeasurementError, read_columns, read_complex
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -104,17 +105,24 @@ def test_simulate_fails_on_an_ngspice_error(tmp_path):
         model.simulate(tmp_path, "broken", "broken deck\nr1 a 0 1k\n.control\nac dec 10 1 10\nprint v(nowhere)\n.endc\n.end\n")
 
 
-def test_verilog_a_model_in_the_fixture(tmp_path):
-    """Compile the model, and check its transimpedance and polarity in both ranges."""
+def run_model_case(tmp_path, case):
+    """Compile the model and run a test deck on it, returning ngspice's output."""
     print("compiling model/plevo.va", flush=True)
     subprocess.run(["openvaf", str(ROOT / "model" / "plevo.va"), "-o", str(tmp_path / "plevo.osdi")],
                    check=True, capture_output=True)
     (tmp_path / ".spiceinit").write_text(f"set num_threads=1\nosdi {tmp_path / 'plevo.osdi'}\n")
-    deck = (CASES / "model_channel.sp").read_text().replace("OUTDIR", str(tmp_path))
+    deck = (CASES / case).read_text().replace("OUTDIR", str(tmp_path))
     (tmp_path / "run.sp").write_text(deck)
+    print(f"simulating {case}", flush=True)
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True,
                             env={"PATH": shutil.os.environ["PATH"], "HOME": str(tmp_path)})
     assert result.returncode == 0, result.stdout + result.stderr
+    return result
+
+
+def test_verilog_a_model_in_the_fixture(tmp_path):
+    """Compile the model, and check its transimpedance and polarity in both ranges."""
+    result = run_model_case(tmp_path, "model_channel.sp")
 
     # 10 uA into inp gives +0.5 V in the high range
     outputs = model.read_log_values(result.stdout, ["v(outp)", "v(outn)"])
@@ -126,3 +134,74 @@ def test_verilog_a_model_in_the_fixture(tmp_path):
         frequency, output = read_complex(tmp_path / f"model_{name}.txt", 1)
         assert abs(output[0]) == pytest.approx(expected, rel=1e-3)
         assert abs(output[0].imag) < 0.01 * abs(output[0])
+
+
+def test_verilog_a_model_asleep_and_waking(tmp_path):
+    """With en low the outputs rest at the inputs and the pins draw their leakage; en high wakes the channel."""
+    run_model_case(tmp_path, "model_wake.sp")
+    time, outp, outn, inp, inn, supply, iref = read_columns(tmp_path / "model_wake.txt", 6)
+
+    # asleep, 10 uA flows through the source resistors alone, and the outputs follow the opposite inputs
+    asleep = time < 0.9e-6
+    assert inp[asleep] == pytest.approx(1.3, abs=1e-3)
+    assert inn[asleep] == pytest.approx(0.9, abs=1e-3)
+    assert outp[asleep] == pytest.approx(inn[asleep], abs=1e-6)
+    assert outn[asleep] == pytest.approx(inp[asleep], abs=1e-6)
+
+    # The open iref pin rises a junction's drop above vdd, and the forced 10 uA returns through the vdd pin,
+    # so the supply draws idd_off less 10 uA.
+    assert np.all((iref[asleep] > 1.8) & (iref[asleep] < 2.8))
+    assert -supply[asleep] == pytest.approx(5e-9 - 10e-6, abs=1e-11)
+
+    # awake, 10 uA gives +0.5 V, reached neither at once nor late
+    output = outp - outn
+    assert output[-1] == pytest.approx(0.5, rel=1e-3)
+    assert -supply[-1] == pytest.approx(170e-6, rel=1e-3)
+    assert iref[-1] == pytest.approx(10e-6 * 68.6e3, rel=1e-3)
+    settle = settling_time(time, output, output[-1], 1e-6, 1.0)
+    print(f"woken to within 1 % in {settle * 1e9:.0f} ns with a time constant of 100 ns", flush=True)
+    assert 20e-9 < settle < 1e-6
+
+
+def test_model_subcircuit_passes_en():
+    cells = model.model_cells({"tau_wake": 1e-7})
+    assert ".subckt plevo inp inn outp outn rsel en iref vcmref vdd vss" in cells
+    assert "nmodel inp inn outp outn rsel en iref vcmref vdd vss plevo_card" in cells
+    assert "tau_wake=1e-07" in cells
+
+
+def linear_settle(tau):
+    """Settling times that grow linearly with the time constant, a range apart, as the model's roughly do."""
+    return {"high": 0.15e-6 + 0.6 * tau, "low": 0.09e-6 + 1.3 * tau}
+
+
+def test_time_constant_fit_known_answer():
+    target = {"high": 0.27e-6, "low": 0.33e-6}
+    calls = []
+
+    def settle(tau):
+        calls.append(tau)
+        return linear_settle(tau)
+
+    tau, times = model.fit_time_constant(target, settle, 1e-9, 4 * 0.33e-6)
+    expected = (0.30e-6 - 0.12e-6) / 0.95
+    print(f"fitted {tau * 1e9:.2f} ns in {len(calls)} runs, expected {expected * 1e9:.2f} ns", flush=True)
+    assert np.mean(list(times.values())) == pytest.approx(0.30e-6, abs=1e-9)
+    assert tau == pytest.approx(expected, abs=2e-9)
+    assert times == linear_settle(tau)
+    assert len(calls) < 30
+
+
+def test_time_constant_fit_at_its_bounds():
+    # transistors faster than the model ever is: the least time constant
+    tau, times = model.fit_time_constant({"high": 0.1e-6, "low": 0.1e-6}, linear_settle, 1e-9, 1e-6)
+    assert tau == 1e-9
+    assert times == linear_settle(1e-9)
+
+    # transistors slower than the model at the greatest time constant
+    with pytest.raises(MeasurementError, match="sooner than the transistors"):
+        model.fit_time_constant({"high": 3e-6, "low": 3e-6}, linear_settle, 1e-9, 1e-6)
+
+    # ranges that differ between the two
+    with pytest.raises(MeasurementError, match="settling times of"):
+        model.fit_time_constant({"high": 0.3e-6}, linear_settle, 1e-9, 1e-6)

@@ -2,7 +2,7 @@ Verilog-A model in the bench fixture
 
 * known parameters, with a high gain so that the transimpedance is set by the feedback network
 .model plevo_card plevo_va a0=1e6 fp1=10 fp2=1e9 rf=25k cf=1p rlo=2.5k clo=0
-nmodel inp inn outp outn rsel iref vcmref vdd 0 plevo_card
+nmodel inp inn outp outn rsel en iref vcmref vdd 0 plevo_card
 rsourcep inp vcmref 20k
 csourcep inp vcmref 1p
 rsourcen inn vcmref 20k
@@ -13,6 +13,7 @@ vsupply vdd 0 1.8
 vreference vcmref 0 1.1
 ireference 0 iref 10u
 vrange rsel 0 1.8
+venable en 0 1.8
 isignal inn inp dc 10u ac 1
 
 .control

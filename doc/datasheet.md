@@ -37,6 +37,7 @@ more inside plevo_second_stage, which switch the low range's added output sinks.
 | inp, inn | input | virtual ground at about 1.1 V | Mixer current inputs. Current into inp and out of inn gives a positive outp minus outn. |
 | outp, outn | output | common mode at vcmref, 0.8 Vpp differential at full scale | Differential output to the ADC |
 | rsel | input | CMOS, vss or vdd | High selects the high range (50 kOhm), low selects the low range (5 kOhm). |
+| en | input | CMOS, vss or vdd | High turns the channel on, low powers it down (Power-down). |
 | iref | input | current | Bias reference, 10 uA flowing into the pin |
 | vcmref | input | 1.1 V | Output common-mode reference. It draws no DC current. |
 | vdd | supply | 1.62 to 1.98 V | Supply |
@@ -57,7 +58,7 @@ covers it.
 | vcmref | 1.1 V |
 | Mixer source impedance, each input to vcmref | 20 kOhm in parallel with 1 pF |
 | Load, each output to vss | 2 pF |
-| Range pin drive | through 1 kOhm, with 1 ns edges |
+| Range and enable pin drive | through 1 kOhm, with 1 ns edges |
 
 The tables below hold at five corners: tt, and slow and fast silicon, each cold and hot, at the lowest and
 highest supply. The short benches of every block also ran at six crossed corners:
@@ -119,8 +120,9 @@ Typ is the value at tt. Min and max are the least and greatest values over the c
 and for a mismatch row they are the edges of its samples' statistic. A dash in the Typ column marks a row
 with no single value at tt. The limit is the specification's. Rows 1 to 5 of the specification, the
 toggle's VCE and the supply current are also simulated on the macro extracted flat (Drawn macro). The rows
-of the I/Q pair, whose names begin with iq_, are given in the I/Q pair section, and the overload rows, whose
-names begin with overload_, in the Overload section.
+of the I/Q pair, whose names begin with iq_, are given in the I/Q pair section, the overload rows, whose
+names begin with overload_, in the Overload section, and the power-down and wake-up rows, the pair's and the
+model's included, in the Power-down section.
 
 <!-- BEGIN generated: run -->
 
@@ -259,6 +261,41 @@ The figures beyond clipping are vod_twice_high, vod_pulse_high, overdrive_high a
 
 <!-- END generated: clipping -->
 
+## Power-down
+
+Drive en to vdd to turn the channel on and to vss to power it down. Two inverters in the bias cell buffer
+the pin. With en low, a transmission gate in series with the iref pin opens and an NMOS holds the bias
+line at vss, so every mirrored current stops. A PMOS switch in series with the source of each output
+device opens, and the input stage's weak pull-downs turn off. The outputs are then no longer driven, and
+each rests at its input's potential through the feedback network, which is about vcmref with no input
+current.
+
+Because the iref pin opens, en low draws no current from the reference, and the reference upstream stops.
+It must be a current source whose compliance ends below vdd, such as the PMOS current source on vdd that
+feeds iref in the testbenches. That source's current is counted in the supply current asleep (row
+pd_idd). Rows pd_input_current and pd_vcmref_current give the larger current into either input pin and the
+current into vcmref while the channel is asleep.
+
+When en rises the bias returns and the channel settles to its output within a microsecond. The wake
+testbench holds the channel asleep with a 4 uA DC input and raises en through 1 kOhm with a 1 ns edge, in
+each range. It gives the time until the output stays within 1 % of its final value, and the output error
+20 us after en rises, which rows wake_settle_high and wake_settle_low judge. Row wake_vce gives the
+largest npn collector-emitter voltage through every wake-up. Both channels of plevo_iq share en, and row
+iq_wake_settle gives each channel's error 20 us after en rises.
+
+en and rsel are independent pins. You can set rsel before en rises, or change it at any time from 1 us
+after en rises. The wake testbench's third channel wakes in the low range and is switched to the high
+range 1 us after en rises (row wake_settle_toggled), and its time to 1 % is counted from en rising. No
+figure here covers a range change in the first microsecond after en rises. Rows model_wake_high and
+model_wake_low compare the Verilog-A model's wake-up with the transistors' (Behavioural model).
+
+The tables below come from the powerdown and wake testbenches of the channel's sign-off run, and the plot of
+a wake-up is in the Plots section.
+
+<!-- BEGIN generated: powerdown -->
+
+<!-- END generated: powerdown -->
+
 ## Drawn leaves
 
 Every leaf is drawn in Magic. plevo_input_stage places the 16 npn13G2 units in a 4 by 4 common-centroid
@@ -368,6 +405,7 @@ overload of the other.
 | inp_q, inn_q | input | Mixer current inputs of the Q channel |
 | outp_q, outn_q | output | Differential output of the Q channel |
 | rsel | input | Range of both channels, as rsel of plevo |
+| en | input | Power-down of both channels, as en of plevo |
 | iref_i, iref_q | input | Bias reference of each channel, 10 uA flowing into each pin |
 | vcmref | input | Output common-mode reference of both channels. It draws no DC current. |
 | vdd | supply | Supply of both channels |
@@ -496,15 +534,23 @@ which runs OpenVAF and writes build/model/plevo.osdi, load that file in ngspice 
 your .spiceinit, and place it with the same ports as the transistor cell:
 
     .model plevo_card plevo_va rf=24.99k cf=1.21p rlo=2.78k
-    nplevo inp inn outp outn rsel iref vcmref vdd vss plevo_card
+    nplevo inp inn outp outn rsel en iref vcmref vdd vss plevo_card
 
 The model contains a two-pole op-amp with input capacitance and output resistance, both feedback networks
 with a smooth switch on rsel, the output common mode held at vcmref, input voltage and current noise with
 white and 1/f parts, the feedback resistors' thermal noise, output limits short of the rails with the
-sink current of each range, the input clamp, and the supply current of each range. Its defaults are the typical fit. The model
-testbench fits the parameters from block simulations at each corner (the op-amp core open loop and the
-feedback network of each range) and compares the model's transimpedance at 100 kHz with that of the
-transistor channel, which rows model_high and model_low hold.
+sink current of each range, the input clamp, the supply current of each range, and power-down. Its
+defaults are the typical fit. The model testbench fits the parameters from block simulations at each
+corner (the op-amp core open loop and the feedback network of each range) and compares the model's
+transimpedance at 100 kHz with that of the transistor channel, which rows model_high and model_low hold.
+
+With en low the model's output drive, its iref load and all but its leakage supply current (idd_off) are
+off, so each output rests at its input's potential through the feedback network. When en rises, its bias
+returns with one time constant (tau_wake). The model testbench takes idd_off from the transistor channel
+asleep, and searches tau_wake until the model's time to 1 % after en rises, averaged over both ranges,
+meets the transistors'. Rows model_wake_high and model_wake_low give the difference in each range. The
+model's output starts to move as soon as en rises, while the transistors' output waits for their bias, so
+the model gives the time to 1 % and not the shape of the wake-up.
 
 The model has no offset, mismatch, start-up behaviour or charge injection from the range switch. Its
 output limits are set so that its clipping currents at tt match the clipping testbench's, and they are
