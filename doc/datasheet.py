@@ -167,7 +167,9 @@ ROWS = {
     "wake_settle_low": ("Settling error 20 us after en rises", "low range, 4 uA DC input"),
     "wake_settle_toggled": ("Settling error 20 us after en rises", "low to high range 1 us after en, 4 uA DC input"),
     "wake_vce": ("Largest npn collector-emitter voltage", "every wake-up, 4 uA DC input"),
-    "iq_wake_settle": ("Settling error of each channel of the pair 20 us after en rises", "4 uA DC input"),
+    "iq_wake_settle_i": ("Settling error of I 20 us after en rises", "the worse range, 4 uA DC input"),
+    "iq_wake_settle_q": ("Settling error of Q 20 us after en rises", "the worse range, 4 uA DC input"),
+    "iq_wake_vce": ("Largest npn collector-emitter voltage of either channel", "asleep and waking, 4 uA DC input"),
     "model_wake_high": ("Model less transistors, time to 1 % after en rises", "high range, 4 uA DC input"),
     "model_wake_low": ("Model less transistors, time to 1 % after en rises", "low range, 4 uA DC input"),
 }
@@ -192,7 +194,8 @@ OVERLOAD_SECTION = ("overload_hold_high", "overload_hold_low", "overload_recover
 
 # rows of the power-down section in order, which the electrical table leaves out
 POWERDOWN_SECTION = ("pd_idd", "pd_input_current", "pd_vcmref_current", "wake_settle_high", "wake_settle_low",
-                     "wake_settle_toggled", "wake_vce", "iq_wake_settle", "model_wake_high", "model_wake_low")
+                     "wake_settle_toggled", "wake_vce", "iq_wake_settle_i", "iq_wake_settle_q", "iq_wake_vce",
+                     "model_wake_high", "model_wake_low")
 
 # rows shown on another scale than printed
 ROW_SCALES = {"mc_yield": (30, "of 30")}

@@ -510,7 +510,9 @@ POWERDOWN_SPECS = [
     {"name": "wake_settle_low", "figure": "wake.err_low", "max": 1.0, "unit": "%"},
     {"name": "wake_settle_toggled", "figure": "wake.err_toggled", "max": 1.0, "unit": "%"},
     {"name": "wake_vce", "figure": "wake.vce_max", "max": 1.5, "unit": "V"},
-    {"name": "iq_wake_settle", "figure": "iq_wake.err", "max": 1.0, "unit": "%"},
+    {"name": "iq_wake_settle_i", "figure": "iq_wake.err_i", "max": 1.0, "unit": "%"},
+    {"name": "iq_wake_settle_q", "figure": "iq_wake.err_q", "max": 1.0, "unit": "%"},
+    {"name": "iq_wake_vce", "figure": "iq_wake.vce_max", "max": 1.5, "unit": "V"},
     {"name": "model_wake_high", "figure": "model.wake_t1_delta_high", "min": -2, "max": 2, "unit": "us"},
     {"name": "model_wake_low", "figure": "model.wake_t1_delta_low", "min": -2, "max": 2, "unit": "us"},
 ]
@@ -592,7 +594,7 @@ def test_powerdown_rows_are_left_out_of_the_electrical_table(tmp_path, monkeypat
 
 @pytest.mark.parametrize("benches, message", [
     (("wake", "iq_wake", "model"), "no bench named powerdown, so the power-down section"),
-    (("powerdown", "wake", "model"), "no bench named iq_wake, so row iq_wake_settle"),
+    (("powerdown", "wake", "model"), "no bench named iq_wake, so row iq_wake_settle_i"),
 ])
 def test_powerdown_section_without_a_bench_fails(benches, message):
     with pytest.raises(DatasheetError, match=message):
