@@ -30,6 +30,12 @@ venable en_drive 0 pwl(0 0 2u 0 {2u + tedge} {vdd})
 
 .control
 set wr_singlescale
+
+* Start after 1 ms asleep, from ngspice's transient operating point alone. A sleeping channel's floating
+* nodes (collectors, tail, the output devices' sources) settle over milliseconds through leakage, and a DC
+* operating point of them was found at some corners and not at others.
+optran 0 0 0 1u 1m 0
+
 save outp_ih outn_ih outp_qh outn_qh outp_il outn_il outp_ql outn_ql outph outnh outpl outnl
 + xpair_high.xdut.xi.c1 xpair_high.xdut.xi.c2 xpair_high.xdut.xi.tail
 + xpair_high.xdut.xq.c1 xpair_high.xdut.xq.c2 xpair_high.xdut.xq.tail

@@ -30,6 +30,12 @@ vrange rsel_toggled 0 pwl(0 0 3u 0 {3u + tedge} {vdd})
 
 .control
 set wr_singlescale
+
+* Start after 1 ms asleep, from ngspice's transient operating point alone. A sleeping channel's floating
+* nodes (collectors, tail, the output devices' sources) settle over milliseconds through leakage, and a DC
+* operating point of them was found at some corners and not at others.
+optran 0 0 0 1u 1m 0
+
 save outp1 outn1 outp2 outn2 outp3 outn3 outph outnh outpl outnl
 save xwake_high.xdut.c1 xwake_high.xdut.c2 xwake_high.xdut.tail
 save xwake_low.xdut.c1 xwake_low.xdut.c2 xwake_low.xdut.tail

@@ -205,7 +205,7 @@ venable en_drive 0 pwl(0 0 {rise:g} 0 {{{rise:g} + tedge}} {{vdd}})
 
 .control
 set wr_singlescale
-save outp1 outn1 outp2 outn2 vsupply#branch
+{start}save outp1 outn1 outp2 outn2 vsupply#branch
 tran 2n {stop:g} 0 20n
 meas tran supply_asleep avg i(vsupply) from={quiet:g} to={rise:g}
 let idd_asleep = -supply_asleep / 2
@@ -425,13 +425,16 @@ def channel_transimpedance(folder, name, header, cells, fixture):
     return result
 
 
-def wake_times(folder, name, header, cells, fixture):
+# the transistors start after 1 ms asleep, from the transient operating point alone, as in the wake bench
+SLEEP_START = "optran 0 0 0 1u 1m 0\n"
+
+
+def wake_times(folder, name, header, cells, fixture, start=""):
     """Simulate both ranges waking and return each range's time to 1 % after en rises, in s, and the log."""
     text = WAKE_DECK.format(what=name, header=header, cells=cells, fixture=fixture, name=name, rise=WAKE_EN,
-                            stop=WAKE_EN + WAKE_RUN, quiet=WAKE_QUIET)
-    # Accept an operating point found by ngspice's transient method, as the wake bench does. Asleep, the
-    # input stage's collectors and the common-mode control have no DC path of any size, and at ss, -20 C
-    # every other method failed.
+                            stop=WAKE_EN + WAKE_RUN, quiet=WAKE_QUIET, start=start)
+    # Accept the operating point of ngspice's transient method, which the transistors' deck asks for. Asleep,
+    # the input stage's collectors and the common-mode control have no DC path of any size.
     log = simulate(folder, name, text, transient_op=True)
     time, *outputs = read_columns(folder / f"{name}.txt", 2)
     current = corner_parameter("idc")
@@ -487,7 +490,8 @@ def fit_time_constant(target, settle, least, most, tolerance=TAU_TOLERANCE, iter
 
 def compare_wake(folder, header, netlist, root, parameters):
     """Fit the wake-up time constant and the supply current asleep from the transistors, and compare the model."""
-    transistors, log = wake_times(folder, "wake_transistors", header, f".include {netlist}", fixture_text(root, False))
+    transistors, log = wake_times(folder, "wake_transistors", header, f".include {netlist}", fixture_text(root, False),
+                                  SLEEP_START)
     idd_off = read_log_values(log, ["idd_asleep"])["idd_asleep"]
     if not 0 <= idd_off < 1e-6:
         raise MeasurementError(f"the channel draws {idd_off * 1e9:.4g} nA asleep, not a leakage current")
