@@ -53,6 +53,7 @@ set y_load 35.0
 set y_res 47.8
 set y_weak 55.0        ;# MW1, with MW2 1.4 um above
 set y_climb 52.9       ;# c straps turn to Metal3 here to pass the pull-downs
+set x_gate 12.0        ;# en_buf down to the pull-down gates
 
 # Place the npn array, A = Q1 and B = Q2. No dummy units are drawn, because every
 # npn13G2 cell brings its own p+ ring, so edge and inner units see the same surroundings.
@@ -254,7 +255,7 @@ via via2 -35.4 [expr {$y_s2 + 0.2}]
 # run vdd from the right ends
 rect m2 33.505 [expr {$y_rs2 - 0.43}] 33.875 [expr {$y_rs1 + 0.43}]
 rect m2 33.5 [expr {$y_res - 0.2}] 35.7 [expr {$y_res + 0.2}]
-rect m2 35.3 [expr {$y_load + 6.6}] 35.7 [expr {$y_weak - 0.4}]
+rect m2 35.3 [expr {$y_load + 6.6}] 35.7 [expr {$y_res + 0.2}]
 via via2 35.5 [expr {$y_load + 6.8}]
 rect m3 9.6 [expr {$y_load + 6.6}] 35.7 [expr {$y_load + 7.0}]
 stack 9.9 [expr {$y_load + 6.8}]
@@ -273,9 +274,12 @@ place $weak_cell 0 $y_weak
 place $weak_cell 0 $y_weak2
 ring hvpsd hvpsc -51.9 [expr {$y_weak - 1.5}] 51.9 [expr {$y_weak2 + 1.5}] 0.4
 
-# share the facing vdd gate bars
-rect m1 -49.94 [expr {$y_weak + 0.265}] 49.94 [expr {$y_weak2 - 0.265}]
-rect m2 -49.89 [expr {$y_weak + 0.225}] 49.89 [expr {$y_weak2 - 0.225}]
+# Drop en_buf on Metal3 from outside the ring onto each upper gate bar. It comes down beside the
+# c2 strap, where no drain run lies on Metal3.
+foreach y [list $y_weak $y_weak2] {
+    via via2 $x_gate [expr {$y + 0.37}]
+}
+rect m3 [expr {$x_gate - 0.2}] [expr {$y_weak + 0.17}] [expr {$x_gate + 0.2}] [expr {$y_weak2 + 2.0}]
 
 foreach s {-1 1} y [list $y_weak $y_weak2] {
     # widen the drain and run it to its c strap
@@ -303,8 +307,9 @@ pin c2 4 m2 $x_c 30.0
 pin tail 5 m2 0 3.5
 pin cmc 6 m2 0 [expr {$y_load + 5.97}]
 pin nb 7 m2 -5.0 [expr {$y_tail + 10.22}]
-pin vdd 8 m1 0 [expr {$y_load + 6.8}]
-pin vss 9 m1 0 -4.14
+pin en_buf 8 m3 $x_gate [expr {$y_weak2 + 1.8}]
+pin vdd 9 m1 0 [expr {$y_load + 6.8}]
+pin vss 10 m1 0 -4.14
 
 select top cell
 gds write plevo_input_stage
