@@ -97,7 +97,7 @@ rect via3 [expr {$xl + 0.4}] [expr {$y_fb + 0.4}] [expr {$xl + $ring_w - 0.4}] [
 rect via3 [expr {$xr + 0.4}] [expr {$y_fb + 0.4}] [expr {$xr + $ring_w - 0.4}] [expr {$y_fb + 2.1}]
 
 # strap the bias and the CMFB
-rect via3 [expr {$x_bias - 11.2}] [expr {$yb + 0.2}] [expr {$x_bias + 8.4}] [expr {$yb + 1.0}]
+rect via3 [expr {$x_bias - 11.2}] [expr {$yb + 0.2}] [expr {$x_bias + 23.8}] [expr {$yb + 1.0}]
 rect via3 [expr {$x_cmfb + 0.4}] [expr {$yb + 0.2}] [expr {$x_cmfb + $cmfb_w - 0.4}] [expr {$yb + 1.0}]
 rect m3 $xl2 [expr {$y_bias + 11.8}] [expr {$x_bias - 11.6}] [expr {$y_bias + 13.0}]
 vdd_strap left [expr {$y_bias + 11.8}] [expr {$y_bias + 13.0}]
@@ -182,7 +182,7 @@ set x_nbcol 53.5
 set y_nbss 39.0
 set x_nbss [expr {$x_ss - 4.2}]
 set y_nbbar [expr {$y_in + 6.28}]
-rect m3 [expr {$x_bias + 8.4}] [expr {$y_nbh - 0.35}] [expr {$x_nbcol + 0.3}] [expr {$y_nbh + 0.35}]
+rect m3 [expr {$x_bias + 23.8}] [expr {$y_nbh - 0.35}] [expr {$x_nbcol + 0.3}] [expr {$y_nbh + 0.35}]
 via via3 [expr {$x_in - 5.0}] $y_nbh
 rect m4 [expr {$x_in - 5.3}] $y_nbh [expr {$x_in - 4.7}] [expr {$y_nbbar + 0.25}]
 rect m3 [expr {$x_in - 5.3}] [expr {$y_nbbar - 0.25}] [expr {$x_in - 4.7}] [expr {$y_nbbar + 0.25}]
@@ -220,6 +220,39 @@ rect m3 [expr {$x_vcm - 0.5}] $y_bottom [expr {$x_vcm + 0.5}] [expr {$y_vcm + 0.
 # bring iref in from the left edge
 set y_iref [expr {$y_bias - 3.99}]
 rect m3 $x_left [expr {$y_iref - 0.4}] [expr {$x_bias - 11.0}] [expr {$y_iref + 0.4}]
+
+# Bring en down from the top edge on Metal2, in the gap between the vss ring and the feedback cell,
+# and along under the bias cell's vdd strap into its en line
+puts "plevo: routing en, pd and en_buf"
+set x_en -59.5
+set y_enbias [expr {$y_bias + 11.7}]
+rect m2 [expr {$x_en - 0.3}] [expr {$y_enbias - 0.15}] [expr {$x_en + 0.3}] $y_top
+rect m2 [expr {$x_en - 0.3}] [expr {$y_enbias - 0.15}] [expr {$x_bias - 11.6}] [expr {$y_enbias + 0.15}]
+
+# Route pd from the top of the bias cell along the gap under the input stage, up beside the CMFB on
+# Metal4 and into the second stage's pd line on its left edge
+set x_pdbias [expr {$x_bias + 12.4}]
+set y_pdrun 27.0
+set x_pdcol 60.5
+set y_pdss [expr {$y_ss - 6.0}]
+set x_pdss [expr {$x_ss - 70.75}]
+rect m2 [expr {$x_pdbias - 0.1}] [expr {$y_bias + 12.8}] [expr {$x_pdbias + 0.1}] [expr {$y_pdrun + 0.2}]
+via via2 $x_pdbias $y_pdrun 0.1 0.1
+rect m3 [expr {$x_pdbias - 0.2}] [expr {$y_pdrun - 0.2}] [expr {$x_pdcol + 0.2}] [expr {$y_pdrun + 0.2}]
+via via3 $x_pdcol $y_pdrun
+rect m4 [expr {$x_pdcol - 0.3}] $y_pdrun [expr {$x_pdcol + 0.3}] $y_pdss
+via via3 $x_pdcol $y_pdss
+rect m3 [expr {$x_pdcol - 0.2}] [expr {$y_pdss - 0.2}] [expr {$x_pdss + 0.15}] [expr {$y_pdss + 0.2}]
+via via2 $x_pdss $y_pdss 0.1 0.1
+
+# Route en_buf from the top of the bias cell to the input stage's en_buf stub above the gap
+set x_ebbias [expr {$x_bias + 13.0}]
+set y_ebrun 28.2
+set x_ebin [expr {$x_in - 12.0}]
+rect m2 [expr {$x_ebbias - 0.1}] [expr {$y_bias + 12.8}] [expr {$x_ebbias + 0.1}] [expr {$y_ebrun + 0.2}]
+via via2 $x_ebbias $y_ebrun 0.1 0.1
+rect m3 [expr {$x_ebbias - 0.2}] [expr {$y_ebrun - 0.2}] [expr {$x_ebin + 0.2}] [expr {$y_ebrun + 0.2}]
+rect m3 [expr {$x_ebin - 0.2}] [expr {$y_ebrun - 0.2}] [expr {$x_ebin + 0.2}] [expr {$y_in - 58.2}]
 
 # Route the outputs to columns beside the second stage, which rise on Metal5 to the feedback
 # cell's output end and the right edge. outp drops on Metal4 from its own half's drain plate and
@@ -281,14 +314,15 @@ pin inn 2 m3 [expr {$x_left + 0.5}] $y_fbinn 0.5 0.5
 pin outp 3 m3 [expr {$x_right - 0.5}] $y_fboutp 0.5 0.4
 pin outn 4 m3 [expr {$x_right - 0.5}] $y_fboutn 0.5 0.4
 pin rsel 5 m2 $x_rsel [expr {$y_top - 0.5}] 0.35 0.5
-pin iref 6 m3 [expr {$x_left + 0.5}] $y_iref 0.5 0.35
-pin vcmref 7 m3 $x_vcm [expr {$y_bottom + 0.5}] 0.45 0.5
-pin vdd 8 m4 [expr {$x_left + 1.5}] 100.0 1.5 1.5
-pin vss 9 m5 [expr {$x_left + 0.5}] 80.0 0.5 1.5
+pin en 6 m2 $x_en [expr {$y_top - 0.5}] 0.3 0.5
+pin iref 7 m3 [expr {$x_left + 0.5}] $y_iref 0.5 0.35
+pin vcmref 8 m3 $x_vcm [expr {$y_bottom + 0.5}] 0.45 0.5
+pin vdd 9 m4 [expr {$x_left + 1.5}] 100.0 1.5 1.5
+pin vss 10 m5 [expr {$x_left + 0.5}] 80.0 0.5 1.5
 
 # give each port its direction and use for the LEF
 foreach {name class use} {inp input signal inn input signal outp output signal outn output signal
-        rsel input signal iref input signal vcmref input signal vdd inout power vss inout ground} {
+        rsel input signal en input signal iref input signal vcmref input signal vdd inout power vss inout ground} {
     port $name class $class
     port $name use $use
 }

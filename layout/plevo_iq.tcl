@@ -18,6 +18,7 @@ set x_left -68.0; set x_right 225.0; set y_bottom -4.0
 set y_mid [expr {$yt + $ring_w + 1.0 + $ring_w / 2.0}]
 set y_top [expr {2.0 * $y_mid - $y_bottom}]
 set x_rsel 112.0
+set x_en -59.5
 set x_vcm 58.69;   set y_vcm 3.5
 set y_inp 164.0;   set y_inn 202.0
 set y_outp 191.0;  set y_outn 175.0
@@ -65,8 +66,11 @@ foreach {x1 x2} {-68.0 -61.0 -30.0 -27.0 10.0 13.0 50.0 53.0 90.0 93.0 130.0 133
 }
 
 # join the two rsel stubs on the centre line and run them to the right edge
-puts "plevo_iq: routing rsel and vcmref"
+puts "plevo_iq: routing rsel, en and vcmref"
 rect m2 [expr {$x_rsel - 0.4}] [expr {$y_mid - 0.4}] $x_right [expr {$y_mid + 0.4}]
+
+# join the two en stubs on the centre line and run them to the left edge, where rsel has no room
+rect m2 $x_left [expr {$y_mid - 0.4}] [expr {$x_en + 0.3}] [expr {$y_mid + 0.4}]
 
 # Run vcmref from the right edge down the right vdd ring and along the outer edge rings to
 # each channel's stub, on Metal5 and mirrored. The left side is kept free because the inputs
@@ -101,16 +105,17 @@ edge_pin inn_q 6 m3 $x_in [mirror $y_inn] 0.5 0.5
 edge_pin outp_q 7 m3 $x_out [mirror $y_outp] 0.5 0.4
 edge_pin outn_q 8 m3 $x_out [mirror $y_outn] 0.5 0.4
 edge_pin rsel 9 m2 $x_out $y_mid 0.5 0.4
-edge_pin iref_i 10 m3 $x_in $y_iref 0.5 0.35
-edge_pin iref_q 11 m3 $x_in [mirror $y_iref] 0.5 0.35
-edge_pin vcmref 12 m5 $x_out $y_mid 0.5 0.5
-edge_pin vdd 13 m4 [expr {$x_left + 1.5}] 100.0 1.5 1.5
-edge_pin vss 14 m5 $x_in $y_mid 0.5 0.5
+edge_pin en 10 m2 $x_in $y_mid 0.5 0.4
+edge_pin iref_i 11 m3 $x_in $y_iref 0.5 0.35
+edge_pin iref_q 12 m3 $x_in [mirror $y_iref] 0.5 0.35
+edge_pin vcmref 13 m5 $x_out $y_mid 0.5 0.5
+edge_pin vdd 14 m4 [expr {$x_left + 1.5}] 100.0 1.5 1.5
+edge_pin vss 15 m5 $x_in $y_mid 0.5 0.5
 
 # give each port its direction and use for the LEF
 foreach {name class use} {inp_i input signal inn_i input signal outp_i output signal outn_i output signal
         inp_q input signal inn_q input signal outp_q output signal outn_q output signal
-        rsel input signal iref_i input signal iref_q input signal vcmref input signal
+        rsel input signal en input signal iref_i input signal iref_q input signal vcmref input signal
         vdd inout power vss inout ground} {
     port $name class $class
     port $name use $use
