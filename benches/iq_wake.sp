@@ -28,13 +28,13 @@ isignall innl inpl dc {idc}
 * asleep from the start, en rises at 2 us
 venable en_drive 0 pwl(0 0 2u 0 {2u + tedge} {vdd})
 
+* Give every node 1 TOhm to ground. Asleep, the collectors, the tail and the output devices' sources have
+* no DC path but leakage, and without it no operating point was found at some corners. It passes at most
+* 2 pA a node.
+.option rshunt=1e12
+
 .control
 set wr_singlescale
-
-* Start after 1 ms asleep, from ngspice's transient operating point alone. A sleeping channel's floating
-* nodes (collectors, tail, the output devices' sources) settle over milliseconds through leakage, and a DC
-* operating point of them was found at some corners and not at others.
-optran 0 0 0 1u 1m 0
 
 save outp_ih outn_ih outp_qh outn_qh outp_il outn_il outp_ql outn_ql outph outnh outpl outnl
 + xpair_high.xdut.xi.c1 xpair_high.xdut.xi.c2 xpair_high.xdut.xi.tail

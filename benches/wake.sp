@@ -28,13 +28,13 @@ isignall innl inpl dc {idc}
 venable en_drive 0 pwl(0 0 2u 0 {2u + tedge} {vdd})
 vrange rsel_toggled 0 pwl(0 0 3u 0 {3u + tedge} {vdd})
 
+* Give every node 1 TOhm to ground. Asleep, the collectors, the tail and the output devices' sources have
+* no DC path but leakage, and without it no operating point was found at some corners. It passes at most
+* 2 pA a node.
+.option rshunt=1e12
+
 .control
 set wr_singlescale
-
-* Start after 1 ms asleep, from ngspice's transient operating point alone. A sleeping channel's floating
-* nodes (collectors, tail, the output devices' sources) settle over milliseconds through leakage, and a DC
-* operating point of them was found at some corners and not at others.
-optran 0 0 0 1u 1m 0
 
 save outp1 outn1 outp2 outn2 outp3 outn3 outph outnh outpl outnl
 save xwake_high.xdut.c1 xwake_high.xdut.c2 xwake_high.xdut.tail

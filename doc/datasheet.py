@@ -61,10 +61,14 @@ MODEL_FIGURES = [
     ("idd", "uA", 1e6, "Supply current, high range"),
     ("idd_low", "uA", 1e6, "Supply current, low range"),
     ("riref", "kOhm", 1e-3, "iref pin resistance at 10 uA"),
-    ("tau_wake", "ns", 1e9, "Wake-up time constant"),
-    ("idd_off", "nA", 1e9, "Supply current with en low"),
     ("zt_high_delta", "dB", 1, "Model less transistors, 100 kHz, high range"),
     ("zt_low_delta", "dB", 1, "Model less transistors, 100 kHz, low range"),
+]
+
+# the model's wake-up figures, from the model_wake bench
+MODEL_WAKE_FIGURES = [
+    ("tau_wake", "ns", 1e9, "Wake-up time constant"),
+    ("idd_off", "nA", 1e9, "Supply current with en low"),
     ("wake_t1_delta_high", "us", 1, "Model less transistors, time to 1 % after en rises, high range"),
     ("wake_t1_delta_low", "us", 1, "Model less transistors, time to 1 % after en rises, low range"),
 ]
@@ -508,7 +512,7 @@ def electrical_section(run):
         bench = spec["figure"].split(".")[0]
         scale, unit = ROW_SCALES.get(name, (1, spec.get("unit", "")))
         where = corner_condition(spec)
-        source = "model less " + label if bench == "model" else label
+        source = "model less " + label if bench in ("model", "model_wake") else label
         if bench in benches:
             least, typical, greatest = summarise_row(spec, run.values, corners, run.folder / "spec" / "values.csv")
             shown = "-" if typical is None else number(typical * scale)
@@ -571,7 +575,7 @@ def section_rows(run, names):
         parameter, condition = ROWS[name]
         least, typical, greatest = summarise_row(spec, run.values, corner_names(run.config), values_path)
         where = corner_condition(spec)
-        source = "model less " + label if spec["figure"].startswith("model.") else label
+        source = "model less " + label if spec["figure"].startswith(("model.", "model_wake.")) else label
         row_lines.append([name, parameter, ", ".join(part for part in (condition, where) if part), number(least),
                           "-" if typical is None else number(typical), number(greatest), spec.get("unit", ""),
                           limit_text(spec), source, row_status(run.report, spec, run.folder / "report.json")])
@@ -892,12 +896,22 @@ def model_section(run):
               "so the model section is left without parameters", flush=True)
         return (f"The configuration {run.config['name']} has no bench named model, so this run gives no "
                 "model parameters.")
-    folders = corner_folders(run.folder / "spec" / "model", run.config)
-    names = [name for name, *_ in MODEL_FIGURES]
-    figures = {path.name: read_figures(path, names) for path in folders}
-    rows = [[f"{meaning} ({name})", unit, *(number(figures[corner][name] * scale) for corner in figures)]
-            for name, unit, scale, meaning in MODEL_FIGURES]
-    return table(["Parameter", "Unit", *figures], rows)
+    if "model_wake" not in bench_names(run.config):
+        raise DatasheetError(f"the configuration {run.config['name']} has a bench named model and none named "
+                             "model_wake, so the model's wake-up parameters are missing")
+    rows, corners = [], None
+    for bench, entries in (("model", MODEL_FIGURES), ("model_wake", MODEL_WAKE_FIGURES)):
+        folders = corner_folders(run.folder / "spec" / bench, run.config)
+        names = [name for name, *_ in entries]
+        figures = {path.name: read_figures(path, names) for path in folders}
+        if corners is None:
+            corners = list(figures)
+        elif list(figures) != corners:
+            raise DatasheetError(f"the {bench} bench ran at {', '.join(figures)}, the model bench at "
+                                 f"{', '.join(corners)}")
+        rows += [[f"{meaning} ({name})", unit, *(number(figures[corner][name] * scale) for corner in corners)]
+                 for name, unit, scale, meaning in entries]
+    return table(["Parameter", "Unit", *corners], rows)
 
 
 def specification_limit(config, figure, bound):

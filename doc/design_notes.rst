@@ -398,6 +398,28 @@ gates, about 3.5 pF, in about 0.3 us, and each range settles within 1 % in 0.23 
 to 0.50 us (low). A channel woken in the low range with rsel raised 1 us after en settles in the high range
 1.12 to 1.23 us after en rises. The largest VCE while waking is 0.98 V (ff_cold).
 
+The open-loop core's operating point failed once iref had its switch
+----------------------------------------------------------------------
+
+With the iref switch in plevo_bias, the model bench's open-loop core fell back to a transient operating
+point at tt on the schematics (model bench on commit ff9db48), where before it had done so only at ss,
+-20 C and 1.98 V. The switch adds a node between the pin and nb whose voltage the solver's first guess left
+far from the diode's. The core deck now starts iref at the bias cell's own operating point as well as nb,
+and c1 and c2 about one PMOS gate-source voltage (0.65 V) below vdd, and it no longer falls back.
+
+A sleeping channel's operating point
+------------------------------------
+
+Asleep, the collectors, the tail, the common-mode control and the output devices' sources have no DC path
+but leakage. The wake bench's DC operating point with en low was found at ff_hot by gmin stepping and not
+at ss_cold on the schematics, where ngspice fell back to its transient operating point, a 10 us pseudo-transient from
+zero (commit 84f1029). The state it left was not the settled one: at ss_cold the tail sat at 0.68 V after
+it and at 0.86 V after 1 ms, and the times to 1 % after en rises moved by up to 0.09 us with the state
+(0.265 us against 0.206 us in the high range at tt). The wake, pair wake and model benches now skip the DC
+methods and start from a 1 ms transient operating point (ngspice's optran), so every corner wakes after
+the same 1 ms asleep. The power-down bench keeps its DC operating point, which converged at every corner,
+because its figures are the settled currents.
+
 Mismatch samples found no operating point
 -----------------------------------------
 

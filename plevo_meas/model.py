@@ -3,6 +3,7 @@
 import math
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -29,7 +30,6 @@ FAILURE = re.compile(
     r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|simulation\(s\) aborted|Timestep too small|"
     r"Transient op started|failed!|no such vector|is not available|Unable to open|singular matrix.*aborted"
 )
-TRANSIENT_OP = "Transient op started"
 
 CORE_DECK = """\
 Plevo op-amp core, open loop
@@ -202,10 +202,10 @@ isignal2 inn2 inp2 dc {{idc}}
 
 * asleep from the start until en rises
 venable en_drive 0 pwl(0 0 {rise:g} 0 {{{rise:g} + tedge}} {{vdd}})
-
+{start}
 .control
 set wr_singlescale
-{start}save outp1 outn1 outp2 outn2 vsupply#branch
+save outp1 outn1 outp2 outn2 vsupply#branch
 tran 2n {stop:g} 0 20n
 meas tran supply_asleep avg i(vsupply) from={quiet:g} to={rise:g}
 let idd_asleep = -supply_asleep / 2
@@ -246,11 +246,8 @@ def read_log_values(text, names):
     return values
 
 
-def simulate(folder, name, text, environment=None, transient_op=False):
-    """Write a deck into the run folder, run ngspice on it, and return its log; fail on any error.
-
-    With transient_op, an operating point that ngspice found by its transient method is accepted.
-    """
+def simulate(folder, name, text, environment=None):
+    """Write a deck into the run folder, run ngspice on it, and return its log; fail on any error."""
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     print(f"simulating {name}", flush=True)
@@ -260,7 +257,7 @@ def simulate(folder, name, text, environment=None, transient_op=False):
     if result.returncode != 0:
         raise MeasurementError(f"ngspice exited {result.returncode} on {name}")
     for line in log.splitlines():
-        if FAILURE.search(line) and not (transient_op and TRANSIENT_OP in line):
+        if FAILURE.search(line):
             raise MeasurementError(f"{name}: {line.strip()}")
     return log
 
@@ -425,17 +422,16 @@ def channel_transimpedance(folder, name, header, cells, fixture):
     return result
 
 
-# the transistors start after 1 ms asleep, from the transient operating point alone, as in the wake bench
-SLEEP_START = "optran 0 0 0 1u 1m 0\n"
+# every node of the transistors' deck gets 1 TOhm to ground, as in the wake bench, so that a sleeping channel
+# has an operating point
+SLEEP_START = ".option rshunt=1e12\n"
 
 
 def wake_times(folder, name, header, cells, fixture, start=""):
     """Simulate both ranges waking and return each range's time to 1 % after en rises, in s, and the log."""
     text = WAKE_DECK.format(what=name, header=header, cells=cells, fixture=fixture, name=name, rise=WAKE_EN,
                             stop=WAKE_EN + WAKE_RUN, quiet=WAKE_QUIET, start=start)
-    # Accept the operating point of ngspice's transient method, which the transistors' deck asks for. Asleep,
-    # the input stage's collectors and the common-mode control have no DC path of any size.
-    log = simulate(folder, name, text, transient_op=True)
+    log = simulate(folder, name, text)
     time, *outputs = read_columns(folder / f"{name}.txt", 2)
     current = corner_parameter("idc")
     times = {}
@@ -508,7 +504,9 @@ def compare_wake(folder, header, netlist, root, parameters):
     return tau, idd_off, transistors, model
 
 
-def main():
+def main(arguments):
+    if arguments not in ([], ["wake"]):
+        raise MeasurementError("usage: python3 -m plevo_meas.model [wake]")
     folder = run_folder()
     root = Path.cwd()
     header, netlist = corner_files()
@@ -517,6 +515,17 @@ def main():
     parameters = fit_blocks(folder, header, netlist)
     for name, value in parameters.items():
         report(name, value)
+
+    # fit the wake-up, and compare each range's time to 1 % after en rises
+    if arguments == ["wake"]:
+        tau, idd_off, transistors, model = compare_wake(folder, header, netlist, root, parameters)
+        report("tau_wake", tau)
+        report("idd_off", idd_off)
+        for range_name in ("high", "low"):
+            report(f"wake_t1_transistors_{range_name}", transistors[range_name] * 1e6)
+            report(f"wake_t1_model_{range_name}", model[range_name] * 1e6)
+            report(f"wake_t1_delta_{range_name}", (model[range_name] - transistors[range_name]) * 1e6)
+        return
 
     # compare the model with the transistors
     transistors = channel_transimpedance(folder, "transistors", header, f".include {netlist}", fixture_text(root, False))
@@ -527,15 +536,6 @@ def main():
         report(f"zt_{range_name}_model_db", model[range_name])
         report(f"zt_{range_name}_delta", model[range_name] - transistors[range_name])
 
-    # fit the wake-up, and compare each range's time to 1 % after en rises
-    tau, idd_off, transistors, model = compare_wake(folder, header, netlist, root, parameters)
-    report("tau_wake", tau)
-    report("idd_off", idd_off)
-    for range_name in ("high", "low"):
-        report(f"wake_t1_transistors_{range_name}", transistors[range_name] * 1e6)
-        report(f"wake_t1_model_{range_name}", model[range_name] * 1e6)
-        report(f"wake_t1_delta_{range_name}", (model[range_name] - transistors[range_name]) * 1e6)
-
 
 if __name__ == "__main__":
-    run_script("model", main)
+    run_script("model", main, sys.argv[1:])

@@ -513,13 +513,13 @@ POWERDOWN_SPECS = [
     {"name": "iq_wake_settle_i", "figure": "iq_wake.err_i", "max": 1.0, "unit": "%"},
     {"name": "iq_wake_settle_q", "figure": "iq_wake.err_q", "max": 1.0, "unit": "%"},
     {"name": "iq_wake_vce", "figure": "iq_wake.vce_max", "max": 1.5, "unit": "V"},
-    {"name": "model_wake_high", "figure": "model.wake_t1_delta_high", "min": -2, "max": 2, "unit": "us"},
-    {"name": "model_wake_low", "figure": "model.wake_t1_delta_low", "min": -2, "max": 2, "unit": "us"},
+    {"name": "model_wake_high", "figure": "model_wake.wake_t1_delta_high", "min": -2, "max": 2, "unit": "us"},
+    {"name": "model_wake_low", "figure": "model_wake.wake_t1_delta_low", "min": -2, "max": 2, "unit": "us"},
 ]
 
 
 def powerdown_run(folder=CASES / "datasheet_powerdown", statuses=None,
-                  benches=("powerdown", "wake", "iq_wake", "model")):
+                  benches=("powerdown", "wake", "iq_wake", "model_wake")):
     """Return a channel run of the power-down case, at tt and ff_hot, on the extracted leaves."""
     channel = datasheet.load_configuration(ROOT / "signoff" / "plevo.toml")
     corners = [corner for corner in channel["corner"] if corner["name"] in POWERDOWN_CORNERS]
@@ -593,8 +593,8 @@ def test_powerdown_rows_are_left_out_of_the_electrical_table(tmp_path, monkeypat
 
 
 @pytest.mark.parametrize("benches, message", [
-    (("wake", "iq_wake", "model"), "no bench named powerdown, so the power-down section"),
-    (("powerdown", "wake", "model"), "no bench named iq_wake, so row iq_wake_settle_i"),
+    (("wake", "iq_wake", "model_wake"), "no bench named powerdown, so the power-down section"),
+    (("powerdown", "wake", "model_wake"), "no bench named iq_wake, so row iq_wake_settle_i"),
 ])
 def test_powerdown_section_without_a_bench_fails(benches, message):
     with pytest.raises(DatasheetError, match=message):

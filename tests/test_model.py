@@ -97,7 +97,7 @@ def test_bench_without_signoff_environment(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
     with pytest.raises(MeasurementError, match="SIGNOFF_HEADER"):
-        model.main()
+        model.main([])
 
 
 def test_simulate_fails_on_an_ngspice_error(tmp_path):

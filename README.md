@@ -20,7 +20,7 @@ which is described after the channel.
                  ^ cmc                          ^ nb                 |
                  +------------- plevo_cmfb <-----+-------------------+
                                 sense R || C, error amp vs vcmref
-              plevo_bias: iref -> nb (tail, sinks, CMFB tail)
+              plevo_bias: iref -> nb (tail, sinks, CMFB tail); en buffer -> pd, en_buf
 ```
 
 Every leaf is drawn in Magic, and the channel is one macro, plevo, that a chip places as a single block
@@ -36,6 +36,12 @@ sign and at least 0.9 of their full-scale output up to eight times full scale, a
 0.17 mA in the high range and 0.69 mA in the low range at 1.8 V. To place the channel in an xschem schematic, use the
 symbol xschem/plevo.sym, whose pins follow the subcircuit in spice/plevo.spice.
 
+The en pin powers the channel down between measurements. With en low the iref pin opens, so the reference
+upstream stops too, every current source and both output devices are switched off, and the outputs rest
+at the inputs' potential through the feedback resistors. The channel then draws nA from vdd, and each
+input and vcmref pass under 20 nA. When en rises the channel settles as from a valid start-up, within a
+microsecond in either range, and rsel may change from 1 us after en rises (datasheet, Power-down).
+
 ## Ports
 
 | Port | Direction | Level and function |
@@ -43,23 +49,24 @@ symbol xschem/plevo.sym, whose pins follow the subcircuit in spice/plevo.spice.
 | inp, inn | input | Mixer current inputs, virtual grounds at about 1.1 V. Current into inp and out of inn gives a positive outp minus outn. |
 | outp, outn | output | Differential output to the ADC, common mode at vcmref, for 2 pF on each |
 | rsel | input | CMOS level. High selects the high range (50 kOhm), low selects the low range (5 kOhm). |
-| iref | input | Bias reference current, 10 uA flowing into the pin |
+| en | input | CMOS level. High powers the channel up, low powers it down. It must be driven, never left open. |
+| iref | input | Bias reference current, 10 uA flowing into the pin. The pin opens while en is low. |
 | vcmref | input | Output common-mode reference, 1.1 V. It draws no DC current. |
 | vdd, vss | supply | 1.62 to 1.98 V, and ground |
 
 The startup bench runs iref and vcmref arriving before or after the supply, together or in either order,
-ramped over 1 us or over 1 ms, and a vcmref that stalls at 0.5 V. In every case each npn keeps its
-collector-emitter voltage under 1.5 V, and the channel settles within 20 us of the references becoming
-valid.
+ramped over 1 us or over 1 ms, a vcmref that stalls at 0.5 V, and en raised 5 us after the references
+are valid. In every case each npn keeps its collector-emitter voltage under 1.5 V, and the channel settles
+within 20 us of the references becoming valid (of en rising, in the last case).
 
 ## The I/Q pair
 
 The radar's mixer is a quadrature pair, so Plevo is also delivered as two matched channels, I and Q, in one
 macro, plevo_iq. Its top cell, spice/plevo_iq.spice, holds two plevo instances and no device of its own.
-The two channels share rsel, vcmref, vdd and vss, so they change range on the same edge, and each has its
-own iref, inputs and outputs. The Q channel is the I channel's macro mirrored about the centre line, and
-the two share the vdd ring along that line, so every wire of one channel has its twin in the other. rsel
-and vcmref reach both channels by mirror-image routes of the same length. To place the pair in an xschem
+The two channels share rsel, en, vcmref, vdd and vss, so they change range and power down on the same
+edge, and each has its own iref, inputs and outputs. The Q channel is the I channel's macro mirrored about the centre line, and
+the two share the vdd ring along that line, so every wire of one channel has its twin in the other. rsel,
+en and vcmref reach both channels by mirror-image routes of the same length. To place the pair in an xschem
 schematic, use the symbol xschem/plevo_iq.sym.
 
 ```
@@ -67,7 +74,7 @@ schematic, use the symbol xschem/plevo_iq.sym.
  iref_q  ------> |        Q channel (plevo, mirrored)         |
  inp_q   ------> |                                            | ---> outn_q
  inn_q   ------> |                                            | ---> outp_q
- vss     ------- |- - - - - - - - shared vdd ring - - - - - - | <--- rsel, vcmref
+ vss, en ------- |- - - - - - - - shared vdd ring - - - - - - | <--- rsel, vcmref
  inn_i   ------> |                                            | ---> outp_i
  inp_i   ------> |                                            | ---> outn_i
  vdd     ------- |                                            |
@@ -80,6 +87,7 @@ schematic, use the symbol xschem/plevo_iq.sym.
 | inp_i, inn_i, outp_i, outn_i | input, output | The I channel, as inp, inn, outp and outn of plevo |
 | inp_q, inn_q, outp_q, outn_q | input, output | The Q channel, the same |
 | rsel | input | Range of both channels, as in plevo |
+| en | input | Power-down of both channels, as in plevo |
 | iref_i, iref_q | input | Bias reference current of each channel, 10 uA flowing into the pin |
 | vcmref | input | Output common-mode reference of both channels, 1.1 V. It draws no DC current. |
 | vdd, vss | supply | Shared by both channels |
