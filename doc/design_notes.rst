@@ -412,13 +412,21 @@ A sleeping channel's operating point
 
 Asleep, the collectors, the tail, the common-mode control and the output devices' sources have no DC path
 but leakage. The wake bench's DC operating point with en low was found at ff_hot by gmin stepping and not
-at ss_cold on the schematics, where ngspice fell back to its transient operating point, a 10 us pseudo-transient from
-zero (commit 84f1029). The state it left was not the settled one: at ss_cold the tail sat at 0.68 V after
-it and at 0.86 V after 1 ms, and the times to 1 % after en rises moved by up to 0.09 us with the state
-(0.265 us against 0.206 us in the high range at tt). The wake, pair wake and model benches now skip the DC
-methods and start from a 1 ms transient operating point (ngspice's optran), so every corner wakes after
-the same 1 ms asleep. The power-down bench keeps its DC operating point, which converged at every corner,
-because its figures are the settled currents.
+at ss_cold on the schematics, where ngspice fell back to its transient operating point, a 10 us
+pseudo-transient from zero (commit 84f1029). The state it left was not a settled one: at ss_cold the tail
+sat at 0.68 V after it and at 0.86 V after 1 ms, and the times to 1 % after en rises moved by up to
+0.09 us with the state.
+
+A first fix started the wake decks from a 1 ms transient operating point (ngspice's optran) at every
+corner. It held on the schematics, but on the extracted leaves that pseudo-transient itself stopped with
+"timestep too small" at tt and ff_hot (wake bench), at tt, ss_hot and ff_hot (iq_wake bench) and at ff_hot
+(model bench), in the sign-off run on commit b5ccce1. The wake, pair wake and model wake-up decks now give
+every node 1 TOhm to ground (ngspice's rshunt), which gives each floating node a DC path and passes at most
+2 pA a node. The DC operating point then converges on the extracted leaves at those corners (`signoff sim
+signoff/plevo.toml BENCH --corner CORNER` on commit 10475b2: wake at tt and ff_hot, iq_wake at ss_hot,
+model_wake at ff_hot). At the cold corners the shunts, not the devices' leakage, set where the floating
+nodes sleep, which stands for a long sleep. The power-down bench keeps no shunt, because its figures are
+the settled leakage currents, and its DC operating point converged at every corner.
 
 Mismatch samples found no operating point
 -----------------------------------------

@@ -70,13 +70,15 @@ through 1 kOhm with 1 ns edges), or a command in plevo_meas/ that writes and run
        of its final value), and vce_over_high and vce_over_low (through the sweep and both pulses)
    * - model
      - a command (plevo_meas.model): the op-amp core open loop and the feedback network of each range, then
-       the model and the transistor channel at 100 kHz, then one channel of each range waking from
-       power-down with a 4 uA input, en rising at 2 us, first on transistors and then on the model
-     - the fitted parameters, and zt_high_delta and zt_low_delta, the model less the transistors in dB.
-       From the wake-up, idd_off (the transistors' supply current asleep), tau_wake (the model's time
-       constant, searched until its mean time to 1 % over both ranges is within 1 ns of the transistors'),
-       and wake_t1_delta_high and wake_t1_delta_low, the model less the transistors in us. Each time to 1 %
-       is judged against the channel's own output 10 us after en rises.
+       the model and the transistor channel at 100 kHz
+     - the fitted parameters, and zt_high_delta and zt_low_delta, the model less the transistors in dB
+   * - model_wake
+     - a command (plevo_meas.model wake): the same fit of the blocks, then one channel of each range waking
+       from power-down with a 4 uA input, en rising at 2 us, first on transistors and then on the model
+     - idd_off (the transistors' supply current asleep), tau_wake (the model's time constant, searched
+       until its mean time to 1 % over both ranges is within 1 ns of the transistors'), and
+       wake_t1_delta_high and wake_t1_delta_low, the model less the transistors in us. Each time to 1 % is
+       judged against the channel's own output 10 us after en rises.
    * - iq
      - ``.ac`` of the I/Q pair in both ranges, both channels driven in phase
      - gain_high, gain_low (I less Q transimpedance at 100 kHz in dB), phase_high, phase_low (I less Q
@@ -121,7 +123,9 @@ one included.
 
 A bench that holds en low feeds iref from a PMOS current source on vdd (benches/fixture.inc), because the
 iref pin opens in power-down and an ideal current source can't feed an open pin. The source's gate comes
-from a master with a supply of its own, so that the bench's vdd carries only the source's own current.
+from a master with a supply of its own, so that the bench's vdd carries only the source's own current. The
+wake-up decks give every node 1 TOhm to ground, so that a sleeping channel has a DC operating point (design
+notes, A sleeping channel's operating point). The power-down bench has no such shunt.
 
 Configurations
 --------------
