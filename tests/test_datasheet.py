@@ -374,16 +374,21 @@ def test_pair_options_reach_the_generator(monkeypatch):
 OVERLOAD_CORNERS = ["tt", "ff_hot"]
 
 
-def overload_run(folder=CASES / "datasheet_overload", statuses=None):
-    """Return a channel run of the overload case, at tt and ff_hot only."""
-    config = datasheet.load_configuration(ROOT / "signoff" / "plevo.toml")
-    config["corner"] = [corner for corner in config["corner"] if corner["name"] in OVERLOAD_CORNERS]
+def section_run(folder, config, names, statuses=None):
+    """Return a channel run of a case folder whose report passes each named row, unless statuses says otherwise."""
     statuses = statuses or {}
-    items = [{"name": name, "status": statuses.get(name, "pass"), "text": ""} for name in datasheet.OVERLOAD_SECTION]
+    items = [{"name": name, "status": statuses.get(name, "pass"), "text": ""} for name in names]
     report = {"name": "plevo", "verdict": "PASS", "inputs": {}, "figures": {},
               "checks": {"spec": {"items": items, "notes": []}}}
     values = datasheet.read_values(folder / "spec" / "values.csv")
     return datasheet.Run(folder, config, report, values, "2026-12-20")
+
+
+def overload_run(folder=CASES / "datasheet_overload", statuses=None):
+    """Return a channel run of the overload case, at tt and ff_hot only."""
+    config = datasheet.load_configuration(ROOT / "signoff" / "plevo.toml")
+    config["corner"] = [corner for corner in config["corner"] if corner["name"] in OVERLOAD_CORNERS]
+    return section_run(folder, config, datasheet.OVERLOAD_SECTION, statuses)
 
 
 def overload_copy(tmp_path):
@@ -524,13 +529,7 @@ def powerdown_run(folder=CASES / "datasheet_powerdown", statuses=None,
     channel = datasheet.load_configuration(ROOT / "signoff" / "plevo.toml")
     corners = [corner for corner in channel["corner"] if corner["name"] in POWERDOWN_CORNERS]
     config = dict(channel, corner=corners, spec=POWERDOWN_SPECS, bench=[{"name": name} for name in benches])
-    statuses = statuses or {}
-    items = [{"name": spec["name"], "status": statuses.get(spec["name"], "pass"), "text": ""}
-             for spec in POWERDOWN_SPECS]
-    report = {"name": "plevo", "verdict": "PASS", "inputs": {}, "figures": {},
-              "checks": {"spec": {"items": items, "notes": []}}}
-    values = datasheet.read_values(folder / "spec" / "values.csv")
-    return datasheet.Run(folder, config, report, values, "2026-12-20")
+    return section_run(folder, config, [spec["name"] for spec in POWERDOWN_SPECS], statuses)
 
 
 def powerdown_copy(tmp_path):
