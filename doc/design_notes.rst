@@ -428,6 +428,24 @@ model_wake at ff_hot). At the cold corners the shunts, not the devices' leakage,
 nodes sleep, which stands for a long sleep. The power-down bench keeps no shunt, because its figures are
 the settled leakage currents, and its DC operating point converged at every corner.
 
+CI time with power-down
+-----------------------
+
+With power-down built, the channel's sign-off run on commit 10475b2 took 2255 s, against a CI budget of 30
+minutes for every configuration and the tests: 1262 s of benches and 782 s of faults. The longest single
+run was the start-up bench at ff_cold, 1104 s, which the case with en raised late lengthens by about a
+fifth (582 s against 472 s at tt without it, run by hand on the extracted leaves, two runs at once). The
+fault that crosses Q's inputs was aimed at iq_phase_high, whose 90 mismatch samples ran for about 13
+minutes while the other four faults took under 2.
+
+Two changes bring the run back:
+
+- The start-up transient now takes steps of at most 5 us instead of 1 us. At ff_cold, run by hand two at a
+  time, it took 793 s against 928 s, with the same VCE of every case to 0.1 mV, the same common-mode error
+  (4.94 mV) and a largest differential error of 1.6e-6 % against 1.5e-6 %.
+- The crossed-input fault is aimed at iq_settle_up_q on the iq_toggle bench, which it fails by about
+  200 %, one run a corner.
+
 Mismatch samples found no operating point
 -----------------------------------------
 

@@ -184,7 +184,9 @@ runs against the check that must catch it. Each patch begins by saying that it i
      - idd_quiescent on the supply bench
    * - iq_inputs_crossed.patch: the Q channel's inp and inn exchanged in the pair's top cell
      - plevo
-     - iq_phase_high on the iq bench, where I less Q reads 180 degrees
+     - iq_settle_up_q on the iq_toggle bench, where Q's output is about 200 % off the high-range reference.
+       The fault was aimed at iq_phase_high until power-down was added, whose 90 mismatch samples then took
+       13 minutes of the channel's fault check (design notes, CI time with power-down).
    * - iq_vcmref_open.patch: the via from the vcmref route down to the Q channel's stub left out
      - plevo_iq
      - LVS of plevo_iq

@@ -16,9 +16,8 @@ from plevo_meas.wrdata import (MeasurementError, corner_files, corner_parameter,
 COMPARE_HZ = 100e3
 NOISE_SOURCE_OHM = 100e3
 
-# wake-up runs end 10 us after en rises, and the supply current asleep is averaged from 0.5 us until en rises
+# wake-up runs end 10 us after en rises
 WAKE_RUN = 10e-6
-WAKE_QUIET = 0.5e-6
 
 # the wake-up time constant's search span, from 1 ns to four times the transistors' longer time to 1 %
 TAU_LEAST = 1e-9
@@ -205,12 +204,31 @@ venable en_drive 0 pwl(0 0 {rise:g} 0 {{{rise:g} + tedge}} {{vdd}})
 {start}
 .control
 set wr_singlescale
-save outp1 outn1 outp2 outn2 vsupply#branch
+save outp1 outn1 outp2 outn2
 tran 2n {stop:g} 0 20n
-meas tran supply_asleep avg i(vsupply) from={quiet:g} to={rise:g}
-let idd_asleep = -supply_asleep / 2
-print idd_asleep
 wrdata {name}.txt v(outp1,outn1) v(outp2,outn2)
+.endc
+.end
+"""
+
+# one channel asleep with no signal, as in the power-down bench, for the supply current with en low
+ASLEEP_DECK = """\
+Plevo channel asleep
+.include {header}
+.include {netlist}
+.param source_noise=1
+{fixture}
+
+xchannel inp inn outp outn vdd 0 iref vcmref vdd plevo_fixture
+vsupply vdd 0 {{vdd}}
+vreference vcmref 0 {{vcmref}}
+xmaster source_gate iref_master
+xsource iref source_gate vdd iref_source
+
+.control
+op
+let idd_asleep = -i(vsupply)
+print idd_asleep
 .endc
 .end
 """
@@ -428,10 +446,10 @@ SLEEP_START = ".option rshunt=1e12\n"
 
 
 def wake_times(folder, name, header, cells, fixture, start=""):
-    """Simulate both ranges waking and return each range's time to 1 % after en rises, in s, and the log."""
+    """Simulate both ranges waking and return each range's time to 1 % after en rises, in s."""
     text = WAKE_DECK.format(what=name, header=header, cells=cells, fixture=fixture, name=name, rise=WAKE_EN,
-                            stop=WAKE_EN + WAKE_RUN, quiet=WAKE_QUIET, start=start)
-    log = simulate(folder, name, text)
+                            stop=WAKE_EN + WAKE_RUN, start=start)
+    simulate(folder, name, text)
     time, *outputs = read_columns(folder / f"{name}.txt", 2)
     current = corner_parameter("idc")
     times = {}
@@ -439,7 +457,7 @@ def wake_times(folder, name, header, cells, fixture, start=""):
         final = check_transimpedance(output[-1], current, RANGE_OHMS[range_name],
                                      f"{name}, {range_name} range 10 us after en rises")
         times[range_name] = settling_time(time, output, final, WAKE_EN, WAKE_BAND)
-    return times, log
+    return times
 
 
 def mean_time(times):
@@ -486,17 +504,19 @@ def fit_time_constant(target, settle, least, most, tolerance=TAU_TOLERANCE, iter
 
 def compare_wake(folder, header, netlist, root, parameters):
     """Fit the wake-up time constant and the supply current asleep from the transistors, and compare the model."""
-    transistors, log = wake_times(folder, "wake_transistors", header, f".include {netlist}", fixture_text(root, False),
-                                  SLEEP_START)
-    idd_off = read_log_values(log, ["idd_asleep"])["idd_asleep"]
+    # take the supply current asleep from a deck without the wake decks' shunts, which would pass about 1 nA
+    asleep = ASLEEP_DECK.format(header=header, netlist=netlist, fixture=fixture_text(root, False))
+    idd_off = read_log_values(simulate(folder, "asleep", asleep), ["idd_asleep"])["idd_asleep"]
     if not 0 <= idd_off < 1e-6:
         raise MeasurementError(f"the channel draws {idd_off * 1e9:.4g} nA asleep, not a leakage current")
 
     def settle(tau):
         cells = model_cells(dict(parameters, tau_wake=tau, idd_off=idd_off))
         print(f"model: waking with a time constant of {tau * 1e9:.4g} ns", flush=True)
-        return wake_times(folder, "wake_model", header, cells, fixture_text(root, True))[0]
+        return wake_times(folder, "wake_model", header, cells, fixture_text(root, True))
 
+    transistors = wake_times(folder, "wake_transistors", header, f".include {netlist}", fixture_text(root, False),
+                             SLEEP_START)
     tau, model = fit_time_constant(transistors, settle, TAU_LEAST, TAU_SPAN * max(transistors.values()))
     if tau == TAU_LEAST:
         print(f"model: the model settles later than the transistors even at {TAU_LEAST * 1e9:g} ns, "

@@ -280,8 +280,9 @@ When en rises the bias returns and the channel settles to its output within a mi
 testbench holds the channel asleep with a 4 uA DC input and raises en through 1 kOhm with a 1 ns edge, in
 each range. It gives the time until the output stays within 1 % of its final value, and the output error
 20 us after en rises, which rows wake_settle_high and wake_settle_low judge. Row wake_vce gives the
-largest npn collector-emitter voltage through every wake-up. Both channels of plevo_iq share en, and row
-iq_wake_settle gives each channel's error 20 us after en rises.
+largest npn collector-emitter voltage through every wake-up. Both channels of plevo_iq share en, and rows
+iq_wake_settle_i and iq_wake_settle_q give each channel's error 20 us after en rises in the worse range,
+and iq_wake_vce the largest npn collector-emitter voltage of either channel.
 
 en and rsel are independent pins. You can set rsel before en rises, or change it at any time from 1 us
 after en rises. The wake testbench's third channel wakes in the low range and is switched to the high
@@ -300,11 +301,13 @@ a wake-up is in the Plots section.
 
 Every leaf is drawn in Magic. plevo_input_stage places the 16 npn13G2 units in a 4 by 4 common-centroid
 array, with the loads and their degeneration resistors interdigitated. plevo_second_stage is
-mirror-symmetric about its centre line, with each Miller capacitor beside its own side. plevo_feedback
+mirror-symmetric about its centre line, with each Miller capacitor beside its own side and each
+power-down switch in the outer top corner of its own output device's side. plevo_feedback
 interleaves the segments of Rf1 and Rf2, and those of Rlo1 and Rlo2, between dummy strips, with each Cf
 beside its own Rf and each range switch in its own n-well by its input. plevo_cmfb interleaves its sense
 and load resistors between dummies and draws its error pair as a common centroid. plevo_bias draws the
-master in the tail's 20 um fingers between dummies. The areas below are the bounding boxes of the cells,
+master in the tail's 20 um fingers between dummies, with the en buffer, the iref switch and the nb
+pull-down in two columns beside it. The areas below are the bounding boxes of the cells,
 from the sign-off run of the drawn leaves, which also requires zero DRC errors and an LVS match on each
 cell.
 
