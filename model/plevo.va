@@ -49,8 +49,8 @@ module plevo_va(inp, inn, outp, outn, rsel, en, iref, vcmref, vdd, vss);
     parameter real riref = 68.6e3 from (0:inf);
 
     // power-down: wake-up time constant, supply current asleep, width of the en threshold
-    parameter real tau_wake = 196e-9 from (0:inf);
-    parameter real idd_off = 19.7e-12 from [0:inf);
+    parameter real tau_wake = 186e-9 from (0:inf);
+    parameter real idd_off = 19.6e-12 from [0:inf);
     parameter real enable_width = 0.03 from (0:inf);
 
     // iref pin's junction to vdd, which carries a forced reference current while the pin's switch is open
