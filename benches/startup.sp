@@ -83,9 +83,7 @@ save xslow_high.xdut.c1 xslow_high.xdut.c2 xslow_high.xdut.tail
 save xslow_low.xdut.c1 xslow_low.xdut.c2 xslow_low.xdut.tail
 save xstalled.xdut.c1 xstalled.xdut.c2 xstalled.xdut.tail
 save outp12 outn12 xen_late.xdut.c1 xen_late.xdut.c2 xen_late.xdut.tail
-* Steps of at most 5 us. The millisecond ramps need no finer grid, and 1 us gave the same VCE to 0.1 mV at
-* ff_cold while the run took 17 % longer (design notes, CI time with power-down).
-tran 5n 1.045m 0 5u
+tran 5n 1.045m 0 1u
 wrdata startup_outputs.txt v(outp1) v(outn1) v(outp2) v(outn2) v(outp3) v(outn3) v(outp4) v(outn4) v(outp5) v(outn5) v(outp6) v(outn6) v(outp7) v(outn7) v(outp8) v(outn8) v(outp12) v(outn12) v(outp9) v(outn9) v(outp10) v(outn10) v(outp11) v(outn11)
 wrdata startup_collectors.txt v(xearly_high.xdut.c1) v(xearly_high.xdut.c2) v(xearly_high.xdut.tail) v(xearly_low.xdut.c1) v(xearly_low.xdut.c2) v(xearly_low.xdut.tail) v(xlate_high.xdut.c1) v(xlate_high.xdut.c2) v(xlate_high.xdut.tail) v(xlate_low.xdut.c1) v(xlate_low.xdut.c2) v(xlate_low.xdut.tail) v(xiref_first.xdut.c1) v(xiref_first.xdut.c2) v(xiref_first.xdut.tail) v(xvcmref_first.xdut.c1) v(xvcmref_first.xdut.c2) v(xvcmref_first.xdut.tail) v(xslow_high.xdut.c1) v(xslow_high.xdut.c2) v(xslow_high.xdut.tail) v(xslow_low.xdut.c1) v(xslow_low.xdut.c2) v(xslow_low.xdut.tail) v(xen_late.xdut.c1) v(xen_late.xdut.c2) v(xen_late.xdut.tail) v(xstalled.xdut.c1) v(xstalled.xdut.c2) v(xstalled.xdut.tail)
 .endc

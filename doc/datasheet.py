@@ -155,6 +155,7 @@ ROWS = {
     "iq_gain_low": ("I less Q transimpedance", "low range, 100 kHz, mismatch"),
     "iq_phase_high": ("I less Q transimpedance phase", "high range, 1 MHz, mismatch"),
     "iq_phase_low": ("I less Q transimpedance phase", "low range, 1 MHz, mismatch"),
+    "iq_phase_nominal": ("I less Q transimpedance phase, no mismatch", "1 MHz, the larger of the two ranges with its sign"),
     "iq_settle_up_i": ("Settling error of I 5 us after a range change", "low to high, 4 uA DC input"),
     "iq_settle_down_i": ("Settling error of I 5 us after a range change", "high to low, 4 uA DC input"),
     "iq_settle_up_q": ("Settling error of Q 5 us after a range change", "low to high, 4 uA DC input"),
@@ -186,7 +187,7 @@ PAIR_ROWS = {
 
 # rows of the I/Q pair section in order, from the channel's run or the pair's, which the electrical table
 # leaves out
-PAIR_SECTION = ("iq_gain_high", "iq_gain_low", "iq_phase_high", "iq_phase_low", "iq_phase_drawn",
+PAIR_SECTION = ("iq_gain_high", "iq_gain_low", "iq_phase_high", "iq_phase_low", "iq_phase_nominal", "iq_phase_drawn",
                 "iq_settle_up_i", "iq_settle_down_i", "iq_settle_up_q", "iq_settle_down_q", "iq_vce_toggle",
                 "iq_isolation_high", "iq_isolation_low")
 

@@ -438,13 +438,13 @@ fifth (582 s against 472 s at tt without it, run by hand on the extracted leaves
 fault that crosses Q's inputs was aimed at iq_phase_high, whose 90 mismatch samples ran for about 13
 minutes while the other four faults took under 2.
 
-Two changes bring the run back:
+The crossed-input fault is now aimed at iq_settle_up_q on the iq_toggle bench, which it fails by about
+200 %, one run a corner.
 
-- The start-up transient now takes steps of at most 5 us instead of 1 us. At ff_cold, run by hand two at a
-  time, it took 793 s against 928 s, with the same VCE of every case to 0.1 mV, the same common-mode error
-  (4.94 mV) and a largest differential error of 1.6e-6 % against 1.5e-6 %.
-- The crossed-input fault is aimed at iq_settle_up_q on the iq_toggle bench, which it fails by about
-  200 %, one run a corner.
+Steps of at most 5 us instead of 1 us in the start-up transient were tried too. At ff_cold, run by hand two
+at a time, that run took 793 s against 928 s, with the same VCE of every case to 0.1 mV. In the sign-off
+run on commit 6269aae, though, the start-up bench at ss_cold stopped with "timestep too small" at 67.6 us
+in the slowly ramped high-range channel, where the 1 us steps had completed, so the steps stay at 1 us.
 
 Mismatch samples found no operating point
 -----------------------------------------
