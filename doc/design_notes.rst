@@ -438,8 +438,11 @@ fifth (582 s against 472 s at tt without it, run by hand on the extracted leaves
 fault that crosses Q's inputs was aimed at iq_phase_high, whose 90 mismatch samples ran for about 13
 minutes while the other four faults took under 2.
 
-The crossed-input fault is now aimed at iq_settle_up_q on the iq_toggle bench, which it fails by about
-200 %, one run a corner.
+A fault's runs go one after another. Aimed next at iq_settle_up_q on the iq_toggle bench, the crossed-input
+fault still took 7.3 minutes for its five runs (sign-off run on commit 6269aae). It is now aimed at an own
+row, iq_phase_nominal: I less Q phase at 1 MHz on the iq deck with no mismatch, one run of about 7 s a
+corner. With no mismatch and identical channels the row reads zero but for a wiring slip in the pair's
+top cell, and the crossed inputs give about 180 degrees.
 
 Steps of at most 5 us instead of 1 us in the start-up transient were tried too. At ff_cold, run by hand two
 at a time, that run took 793 s against 928 s, with the same VCE of every case to 0.1 mV. In the sign-off
@@ -546,6 +549,10 @@ crossing completed, with no transient operating point, and every row was met. Th
 - pm_dm_high: 75.5 degrees at x_ss_hot_fp; macro_pm_dm_high 75.2 degrees there.
 - vce_startup: 1.389 V at x_ff_cold_sp.
 - iq_phase_drawn: at most 1.4e-7 degrees.
+
+The crossed record predates power-down. It was not run again on the channel with the en pin, and its
+configurations do not hold the power-down and wake-up benches.
+
 
 The bias master's drain missed its diode connection
 ---------------------------------------------------

@@ -84,6 +84,10 @@ through 1 kOhm with 1 ns edges), or a command in plevo_meas/ that writes and run
      - gain_high, gain_low (I less Q transimpedance at 100 kHz in dB), phase_high, phase_low (I less Q
        phase at 1 MHz in degrees), and phase_worst, the larger phase difference of the two ranges with
        its sign
+   * - iq_nominal
+     - the iq deck with no mismatch, one run a corner
+     - phase_worst, for the own row iq_phase_nominal, which reads zero but for a wiring slip in the pair's
+       top cell
    * - iq_toggle
      - ``.tran`` of the pair with a 4 uA input into each channel, both toggled by the one rsel pin, up at
        10 us and down at 20 us
@@ -184,9 +188,9 @@ runs against the check that must catch it. Each patch begins by saying that it i
      - idd_quiescent on the supply bench
    * - iq_inputs_crossed.patch: the Q channel's inp and inn exchanged in the pair's top cell
      - plevo
-     - iq_settle_up_q on the iq_toggle bench, where Q's output is about 200 % off the high-range reference.
-       The fault was aimed at iq_phase_high until power-down was added, whose 90 mismatch samples then took
-       13 minutes of the channel's fault check (design notes, CI time with power-down).
+     - iq_phase_nominal on the iq_nominal bench, where I less Q reads about 180 degrees. The fault was aimed
+       at iq_phase_high until power-down was added, whose 90 mismatch samples then took 13 minutes of the
+       channel's fault check (design notes, CI time with power-down).
    * - iq_vcmref_open.patch: the via from the vcmref route down to the Q channel's stub left out
      - plevo_iq
      - LVS of plevo_iq

@@ -214,7 +214,7 @@ Run the channel's main bench, a 20 kHz tone in both ranges at typical:
     make sim
 
 Run every test, which is what CI does (netlists, layouts, pytest, then the whole sign-off of the drawn
-leaves, of the channel's macro, of the pair's macro and of the channel as four parallel jobs, about 20
+leaves, of the channel's macro, of the pair's macro and of the channel as four parallel jobs, about 25
 minutes on 8 cores):
 
     make test
@@ -225,7 +225,8 @@ time.
 The datasheet, doc/datasheet.md, is the user guide for integrating Plevo. After a sign-off run,
 `make datasheet` regenerates its tables and plots from that run. `make model` compiles the Verilog-A
 model, and `make records` writes the long records of the model into doc/records/ (about 3 minutes).
-`make crossed` writes the record of the crossed corners there too. The benches, the planted faults, the
+`make crossed` writes the record of the crossed corners there too. The record in the repository was made
+before power-down was added, and its configurations do not hold the power-down and wake-up benches. The benches, the planted faults, the
 crossed corners and the layout of the repository are described in doc/verification.rst.
 
 ## Where results are written

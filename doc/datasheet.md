@@ -68,7 +68,9 @@ highest supply. The short benches of every block also ran at six crossed corners
 - the resistors and capacitors at the corner opposite to the transistors, cold and hot.
 
 Every row was met there, with the least phase margin 70.0 deg and the least high-range bandwidth 2.76 MHz.
-The crossed-corner record in doc/records gives every figure and names the run that made it.
+The crossed-corner record in doc/records gives every figure and names the run that made it. That record
+was made on the channel before power-down was added, and the power-down and wake-up testbenches have not
+run at the crossed corners.
 
 ## Start-up
 
