@@ -900,6 +900,7 @@ def model_section(run):
     if "model_wake" not in bench_names(run.config):
         raise DatasheetError(f"the configuration {run.config['name']} has a bench named model and none named "
                              "model_wake, so the model's wake-up parameters are missing")
+    # the model bench also runs where an own row adds a supply, which the wake-up rows leave out
     rows, corners = [], None
     for bench, entries in (("model", MODEL_FIGURES), ("model_wake", MODEL_WAKE_FIGURES)):
         folders = corner_folders(run.folder / "spec" / bench, run.config)
@@ -907,10 +908,11 @@ def model_section(run):
         figures = {path.name: read_figures(path, names) for path in folders}
         if corners is None:
             corners = list(figures)
-        elif list(figures) != corners:
+        elif not set(figures) <= set(corners):
             raise DatasheetError(f"the {bench} bench ran at {', '.join(figures)}, the model bench at "
                                  f"{', '.join(corners)}")
-        rows += [[f"{meaning} ({name})", unit, *(number(figures[corner][name] * scale) for corner in corners)]
+        rows += [[f"{meaning} ({name})", unit,
+                  *(number(figures[corner][name] * scale) if corner in figures else "not run" for corner in corners)]
                  for name, unit, scale, meaning in entries]
     return table(["Parameter", "Unit", *corners], rows)
 

@@ -97,57 +97,54 @@ schematic, use the symbol xschem/plevo_iq.sym.
 The tables come from one `signoff run` of each configuration, signoff/plevo.toml (the channel, with the
 five leaves extracted), signoff/plevo_core.toml (one row on each drawn leaf), signoff/plevo_macro.toml (the
 macro extracted flat) and signoff/plevo_iq.toml (the pair extracted flat), run by `make signoff` on
-commit b425e97 on 2026-12-20. The channel's configuration then gained two own rows at slow silicon, cold
-and 1.98 V, and was run again by `signoff run signoff/plevo.toml` on commit 1083fb0, whose circuit and
-benches are those of b425e97. Every figure of that run equals the first one's, and the channel's figures
-below are from it. Each run ends in SIGNOFF PASS. The schematic column is from `signoff sim
-signoff/plevo.toml noise ac loop toggle mc --schematic` on commit 2478b3a, whose leaf schematics and
-benches are those of commit b425e97 but for the ac deck's option noopiter, which changes no converged
-figure. Each figure is the worst over the corners that the row runs. The corners are tt (1.8 V, 27 C),
-ss_cold and ss_hot (ss, 1.62 V, -20 C and 85 C), and ff_cold and ff_hot (ff, 1.98 V, -20 C and 85 C). The
-datasheet, doc/datasheet.md, gives the least, typical and greatest figure of every row from the same runs.
+2026-12-21 on the circuit, benches and configurations of commit fc7f345. Each run ends in SIGNOFF PASS. The
+schematic column is from `signoff sim signoff/plevo.toml noise ac loop toggle mc --schematic` on commit
+0aa406f, whose leaf schematics and those benches are the same. Each figure is the worst over the corners
+that the row runs. The corners are tt (1.8 V, 27 C), ss_cold and ss_hot (ss, 1.62 V, -20 C and 85 C), and
+ff_cold and ff_hot (ff, 1.98 V, -20 C and 85 C). The datasheet, doc/datasheet.md, gives the least, typical
+and greatest figure of every row from the same runs.
 
 | Row | Limit | Schematic | Extracted leaves | Extracted macro | Where |
 |---|---|---|---|---|---|
 | noise_1k, input-referred noise at 1 kHz, high range | at most 2 pA/rtHz | 1.016 pA/rtHz | 1.014 pA/rtHz | 1.014 pA/rtHz | ff_hot |
 | zt_high, transimpedance at 100 kHz against 50 kOhm | within 1.5 dB | -0.964 dB | -0.964 dB | -0.964 dB | ff_cold |
 | zt_low, transimpedance at 100 kHz against 5 kOhm | within 1.5 dB | -1.027 dB | -1.027 dB | -1.027 dB | ff_cold |
-| bw_high, -3 dB bandwidth, high range | at least 2 MHz | 2.95 MHz | 2.96 MHz | 2.97 MHz | ss_hot |
-| bw_low, -3 dB bandwidth, low range | at least 2 MHz | 9.81 MHz | 9.86 MHz | 9.90 MHz | ss_hot |
-| pm_dm_high, differential loop phase margin | at least 55 deg | 76.4 deg | 76.1 deg | 75.9 deg | ff_hot |
-| pm_dm_low | at least 55 deg | 79.2 deg | 79.2 deg | 79.1 deg | ff_hot |
-| pm_cm_high, common-mode loop phase margin | at least 55 deg | 73.8 deg | 73.5 deg | 73.4 deg | ff_hot |
-| pm_cm_low | at least 55 deg | 77.2 deg | 77.1 deg | 77.9 deg | ff_cold |
-| settle_up, error 5 us after the low-to-high toggle | at most 1 % | 5.6e-9 % | 1.2e-7 % | 2.6e-7 % | (1) |
-| settle_down, error 5 us after the high-to-low toggle | at most 1 % | 4.5e-8 % | 6.7e-7 % | 2.6e-7 % | (2) |
+| bw_high, -3 dB bandwidth, high range | at least 2 MHz | 2.99 MHz | 2.99 MHz | 3.01 MHz | ss_hot |
+| bw_low, -3 dB bandwidth, low range | at least 2 MHz | 10.39 MHz | 10.45 MHz | 10.50 MHz | ss_hot |
+| pm_dm_high, differential loop phase margin | at least 55 deg | 75.6 deg | 75.2 deg | 75.0 deg | ff_hot |
+| pm_dm_low | at least 55 deg | 77.3 deg | 77.4 deg | 77.3 deg | (1) |
+| pm_cm_high, common-mode loop phase margin | at least 55 deg | 73.4 deg | 73.1 deg | 73.0 deg | ff_hot |
+| pm_cm_low | at least 55 deg | 76.4 deg | 76.4 deg | 77.3 deg | ff_cold |
+| settle_up, error 5 us after the low-to-high toggle | at most 1 % | 5.6e-9 % | 1.1e-7 % | 1.8e-7 % | (2) |
+| settle_down, error 5 us after the high-to-low toggle | at most 1 % | 2.3e-8 % | 6.0e-7 % | 3.2e-7 % | (3) |
 | mc_yield, share of 30 samples meeting rows 2 and 3 | at least 29 of 30 | 30 of 30 | 30 of 30 | | ss_cold, ss_hot |
 | idd, supply current, high range | at most 1.2 mA | | 0.166 mA | 0.166 mA | tt |
-| vce_toggle, largest npn VCE through both toggles | at most 1.5 V | 1.048 V | 1.037 V | 1.037 V | ff_cold |
-| vce_startup, largest npn VCE through every start-up case | at most 1.5 V | | 1.392 V | | ff_cold |
+| vce_toggle, largest npn VCE through both toggles | at most 1.5 V | 1.045 V | 1.034 V | 1.034 V | ff_cold |
+| vce_startup, largest npn VCE through every start-up case | at most 1.5 V | | 1.391 V | | ff_cold |
 | tail_saturation, tail VDS less its saturation voltage | at least 0 mV | | 231 mV | | ss_cold |
-| startup_vod, output error 20 us after valid references | at most 1 % | | 5.2e-7 % | | ss_hot |
+| startup_vod, output error 20 us after valid references | at most 1 % | | 1.6e-5 % | | ff_hot |
 | startup_vocm, common mode against 1.1 V | at most 25 mV | | 4.9 mV | | ff_cold |
 | function_high_tt, 20 kHz tone gain, high range | within 0.5 dB | | -0.002 dB | | tt |
 | function_low_tt, 20 kHz tone gain, low range | within 0.5 dB | | +0.010 dB | | tt |
 | function_high | within 1.5 dB | | -0.963 dB | | ff_cold |
 | function_low | within 1.5 dB | | -1.027 dB | | ff_cold |
 | model_high, model less transistors at 100 kHz, high range | within 0.3 dB | | +0.0007 dB | | ff_hot |
-| model_low, model less transistors at 100 kHz, low range | within 0.3 dB | | +0.006 dB | | ss_hot |
-| zt_low_ss_high_supply (own row), low range at ss, -20 C, 1.98 V | within 1.5 dB | +0.832 dB | +0.834 dB | | ss_cold at 1.98 V |
+| model_low, model less transistors at 100 kHz, low range | within 0.3 dB | | +0.007 dB | | ss_hot |
+| zt_low_ss_high_supply (own row), low range at ss, -20 C, 1.98 V | within 1.5 dB | +0.831 dB | +0.834 dB | | ss_cold at 1.98 V |
 | model_high_ss_high_supply, model_low_ss_high_supply (own rows) | within 0.3 dB | | +0.0001 dB, -0.001 dB | | ss_cold at 1.98 V |
-| overload_sign_high (own row), output at the end of a 96 uA pulse | at least 0.4 V | | 1.408 V | | ff_hot |
-| overload_veb_high, overload_veb_low (own rows), reverse VEB of the pair | at most 0.5 V | | 0.099 V, 0.177 V | | ff_hot |
-| flat_pm_dm_high, flat_pm_dm_low (own rows), the macro's loop bench on the leaves | at least 55 deg | | 76.3 deg, 79.4 deg | | ff_hot |
-| flat_pm_cm_high, flat_pm_cm_low (own rows) | at least 55 deg | | 73.8 deg, 78.3 deg | | ff_hot, ff_cold |
-| offset_3sigma (stretch), untrimmed output offset, mean and 3 sigma | within 10 mV either way | | -8.01 to +8.82 mV | | tt, 30 samples |
-| thd_high (stretch), THD at 0.8 Vpp, 20 kHz | at most -50 dB | | -106.4 dB | | ss_hot |
-| phase_high_sigma, phase_low_sigma (stretch), one channel's phase spread at 1 MHz | at most 0.236 deg | 0.171, 0.096 deg | 0.134, 0.070 deg | | ss_hot, 30 samples |
-| zt_low_sigma (stretch), one channel's low-range spread at 100 kHz | at most 0.0236 dB | 0.0163 dB | 0.0121 dB | | ss_cold, 30 samples |
-| core rows, one on each drawn leaf (plevo_core) | as the channel's rows | | tail 231 mV, pm_dm_low 79.2 deg, bw_high 2.96 MHz, pm_cm_low 77.1 deg, idd 0.166 mA | | as above |
+| overload_sign_high (own row), output at the end of a 96 uA pulse | at least 0.4 V | | 1.406 V | | ff_hot |
+| overload_veb_high, overload_veb_low (own rows), reverse VEB of the pair | at most 0.5 V | | 0.100 V, 0.176 V | | ff_hot |
+| flat_pm_dm_high, flat_pm_dm_low (own rows), the macro's loop bench on the leaves | at least 55 deg | | 75.4 deg, 77.6 deg | | ff_hot |
+| flat_pm_cm_high, flat_pm_cm_low (own rows) | at least 55 deg | | 73.4 deg, 77.7 deg | | ff_hot, ff_cold |
+| offset_3sigma (stretch), untrimmed output offset, mean and 3 sigma | within 10 mV either way | | -7.25 to +7.95 mV | | tt, 30 samples |
+| thd_high (stretch), THD at 0.8 Vpp, 20 kHz | at most -50 dB | | -106.2 dB | | ss_hot |
+| phase_high_sigma, phase_low_sigma (stretch), one channel's phase spread at 1 MHz | at most 0.236 deg | 0.131, 0.077 deg | 0.130, 0.075 deg | | ss_hot, 30 samples |
+| zt_low_sigma (stretch), one channel's low-range spread at 100 kHz | at most 0.0236 dB | 0.0125 dB | 0.0119 dB | | ss_cold, 30 samples |
+| core rows, one on each drawn leaf (plevo_core) | as the channel's rows | | tail 231 mV, pm_dm_low 77.4 deg, bw_high 2.99 MHz, pm_cm_low 76.4 deg, idd 0.166 mA | | as above |
 
-(1) Schematic ff_cold, extracted leaves ss_cold, macro ff_cold. (2) Schematic ss_cold, extracted leaves
-tt, macro ff_hot. The settling errors are of order 1e-7 % against a 1 % limit, so which corner is worst
-carries little meaning.
+(1) Schematic ff_cold, extracted leaves ff_hot, macro ff_cold. (2) Schematic ff_cold, extracted leaves and
+macro ss_cold. (3) Schematic ss_cold, extracted leaves ss_hot, macro ff_cold. The settling errors
+are of order 1e-7 % against a 1 % limit, so which corner is worst carries little meaning.
 
 The output stage's own rows come from the channel's run on the five leaves extracted. The hold is the
 least output over a DC sweep from full scale to eight times full scale, as a share of the output at full
@@ -157,32 +154,53 @@ scale.
 | Row | Limit | Figure | Where |
 |---|---|---|---|
 | overload_hold_high, overload_hold_low | at least 0.9 | 1.00, 1.00 | every corner |
-| overload_recover_high, overload_recover_low, time to within 4 mV | at most 2 us | 0.638 us, 0.381 us | ff_cold, ss_cold |
+| overload_recover_high, overload_recover_low, time to within 4 mV | at most 2 us | 0.642 us, 0.380 us | ff_cold, ss_cold |
 | overload_vce_high, overload_vce_low, largest npn VCE through the sweeps and pulses | at most 1.5 V | 1.407 V, 1.393 V | ff_cold |
-| overload_vce_high_ss_high_supply, overload_vce_low_ss_high_supply, the same at ss, -20 C, 1.98 V | at most 1.5 V | 1.475 V, 1.431 V | ss_cold at 1.98 V |
-| psrr_high, psrr_low, differential output per volt of vdd at 10 Hz | at most -60 dB | -76.0 dB, -65.7 dB | ff_hot, ff_cold |
+| overload_vce_high_ss_high_supply, overload_vce_low_ss_high_supply, the same at ss, -20 C, 1.98 V | at most 1.5 V | 1.474 V, 1.449 V | ss_cold at 1.98 V |
+| psrr_high, psrr_low, differential output per volt of vdd at 10 Hz | at most -60 dB | -76.5 dB, -65.7 dB | ff_hot, ff_cold |
 | idd_quiescent_tt, supply current, high range | at most 0.25 mA | 0.166 mA | tt |
 | idd_quiescent, supply current at 1.8 V, high range | at most 0.35 mA | 0.172 mA | ff_cold |
 | idd_low_range, supply current, low range | at most 0.8 mA | 0.666 mA | tt |
-| clamp_rest, collector clamp's current at rest | at most 10 nA | 2.44 nA | ff_hot |
+| clamp_rest, collector clamp's current at rest | at most 10 nA | 2.17 nA | ff_hot |
 
-The pair's own rows come from the same runs: the mismatch, toggle and isolation rows from the channel's
-configuration on the five leaves extracted, and iq_phase_drawn from the pair's configuration on the pair
-extracted flat. Each mismatch row gives the outer edges of the interval from the mean less 3 sigma to the
-mean plus 3 sigma, over 30 fixed-seed samples at tt, ss_cold and ss_hot.
+Power-down's own rows come from the same run of the channel on the five leaves extracted. The power-down
+bench holds en low with no input signal and feeds iref from a PMOS current source on vdd, whose current
+counts in pd_idd. The wake-up benches raise en through 1 kOhm with a 1 ns edge and a 4 uA DC input, and
+judge the output 20 us later against a channel held on in the same range.
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
-| iq_gain_high, I less Q transimpedance at 100 kHz, high range | within 0.1 dB | -0.050 to +0.057 dB | ss_hot |
-| iq_gain_low, I less Q transimpedance at 100 kHz, low range | within 0.1 dB | -0.058 to +0.051 dB | ss_cold |
-| iq_phase_high, I less Q phase at 1 MHz, high range | within 1 deg | -0.630 to +0.588 deg | ss_hot |
-| iq_phase_low, I less Q phase at 1 MHz, low range | within 1 deg | -0.355 to +0.342 deg | ss_hot |
-| iq_phase_drawn, I less Q phase at 1 MHz on the extracted pair, larger range | within 0.2 deg | 4.8e-9 deg | ss_cold |
-| iq_settle_up_i, iq_settle_up_q, error 5 us after the low-to-high toggle | at most 1 % | 9.3e-6 %, 9.4e-6 % | ff_hot |
-| iq_settle_down_i, iq_settle_down_q, error 5 us after the high-to-low toggle | at most 1 % | 0.0116 %, 0.0116 % | ss_cold |
-| iq_vce_toggle, largest npn VCE of either channel through both toggles | at most 1.5 V | 1.075 V | ff_cold |
-| iq_isolation_high, change of Q (4 uA) during a 96 uA pulse into I | at most 1 % | 0.136 % | ff_hot |
-| iq_isolation_low, change of Q (4 uA) during a 960 uA pulse into I | at most 1 % | 0.290 % | ss_cold |
+| pd_idd, vdd current with en low | at most 1 uA | 4.1 nA (0.02 nA at tt) | ff_hot |
+| pd_input_current, larger current into an input pin | at most 20 nA | 0.58 nA | ff_hot |
+| pd_vcmref_current, current from the bench's vcmref source | at most 20 nA | 1.16 nA | ff_hot |
+| wake_settle_high, wake_settle_low, error 20 us after en rises | at most 1 % | 8.7e-8 %, 3.7e-7 % | tt, ff_hot |
+| wake_settle_toggled, woken in the low range, rsel raised 1 us after en | at most 1 % | 1.3e-7 % | ff_cold |
+| wake_vce, largest npn VCE asleep and waking | at most 1.5 V | 0.983 V | ff_cold |
+| iq_wake_settle_i, iq_wake_settle_q, each channel of the pair, the worse range | at most 1 % | 0.0115 %, 0.0115 % | ss_hot |
+| iq_wake_vce, largest npn VCE of either channel of the pair | at most 1.5 V | 0.984 V | ff_cold |
+| model_wake_high, model_wake_low, model less transistors, time to 1 % after en rises | within 2 us | +0.048 us, -0.055 us | ff_hot |
+
+Each range settles within 1 % in 0.13 to 0.35 us (high) and 0.29 to 0.44 us (low) after en rises, and
+the channel raised to the high range 1 us after en in 1.12 to 1.24 us (datasheet, Power-down).
+
+The pair's own rows come from the same runs: the mismatch, nominal, toggle and isolation rows from the
+channel's configuration on the five leaves extracted, and iq_phase_drawn from the pair's configuration on
+the pair extracted flat. Each mismatch row gives the outer edges of the interval from the mean less 3 sigma
+to the mean plus 3 sigma, over 30 fixed-seed samples at tt, ss_cold and ss_hot.
+
+| Row | Limit | Figure | Where |
+|---|---|---|---|
+| iq_gain_high, I less Q transimpedance at 100 kHz, high range | within 0.1 dB | -0.056 to +0.060 dB | ss_hot |
+| iq_gain_low, I less Q transimpedance at 100 kHz, low range | within 0.1 dB | -0.055 to +0.056 dB | ss_cold |
+| iq_phase_high, I less Q phase at 1 MHz, high range | within 1 deg | -0.618 to +0.645 deg | ss_hot |
+| iq_phase_low, I less Q phase at 1 MHz, low range | within 1 deg | -0.338 to +0.359 deg | ss_hot |
+| iq_phase_nominal (own row), I less Q phase at 1 MHz with no mismatch, larger range | within 1 deg | 4.9e-10 deg | ff_cold |
+| iq_phase_drawn, I less Q phase at 1 MHz on the extracted pair, larger range | within 0.2 deg | 4.0e-9 deg | ss_hot |
+| iq_settle_up_i, iq_settle_up_q, error 5 us after the low-to-high toggle | at most 1 % | 9.2e-6 %, 9.2e-6 % | ff_hot |
+| iq_settle_down_i, iq_settle_down_q, error 5 us after the high-to-low toggle | at most 1 % | 0.0117 %, 0.0117 % | ss_cold |
+| iq_vce_toggle, largest npn VCE of either channel through both toggles | at most 1.5 V | 1.071 V | ff_cold |
+| iq_isolation_high, change of Q (4 uA) during a 96 uA pulse into I | at most 1 % | 0.135 % | ff_hot |
+| iq_isolation_low, change of Q (4 uA) during a 960 uA pulse into I | at most 1 % | 0.353 % | ss_cold |
 
 The Q channel is the I macro mirrored, so the extracted pair's wiring is the same in both channels and
 iq_phase_drawn reads only numerical noise. The pair is 293 by 473 um (138,589 um2), and its LEF passes
@@ -190,7 +208,7 @@ signoff's checks with every pin on its edges (datasheet, I/Q pair).
 
 Every run passed DRC, LVS and extraction of each drawn cell and caught each planted fault. The macro is
 293 by 238 um (69,734 um2), against the plan's estimate of 0.03 mm2, because the drawn leaves alone take
-47,076 um2 (the feedback cell 21,000 um2, the second stage 13,909 um2). Its LEF passes signoff's checks,
+47,494 um2 (the feedback cell 21,000 um2, the second stage 13,909 um2). Its LEF passes signoff's checks,
 and its pins are on its edges (datasheet, Drawn macro).
 
 Note that signoff's extraction drops the instance parameter selft=0 from the npn13G2 units, so every run

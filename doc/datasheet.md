@@ -128,7 +128,7 @@ model's included, in the Power-down section.
 
 <!-- BEGIN generated: run -->
 
-The tables and plots of this datasheet come from the sign-off runs of the configurations plevo (written on 2026-12-20, verdict SIGNOFF PASS), plevo_core (written on 2026-12-20, verdict SIGNOFF PASS), plevo_macro (written on 2026-12-20, verdict SIGNOFF PASS) and plevo_iq (written on 2026-12-20, verdict SIGNOFF PASS), on commit 189768f.
+The tables and plots of this datasheet come from the sign-off runs of the configurations plevo (written on 2026-12-21, verdict SIGNOFF PASS), plevo_core (written on 2026-12-21, verdict SIGNOFF PASS), plevo_macro (written on 2026-12-21, verdict SIGNOFF PASS) and plevo_iq (written on 2026-12-21, verdict SIGNOFF PASS), on commit fc7f345.
 
 | Corner | Process | vdd | Temperature | Resistors, capacitors, HBT |
 |---|---|---|---|---|
@@ -145,47 +145,47 @@ The tables and plots of this datasheet come from the sign-off runs of the config
 | Row | Parameter | Condition | Min | Typ | Max | Unit | Limit | Source | Status |
 |---|---|---|---|---|---|---|---|---|---|
 | noise_1k | Input-referred current noise | high range, 1 kHz, noiseless source resistance | 0.6971 | 0.8308 | 1.014 | pA/rtHz | at most 2 | extracted leaves | met |
-| zt_high | Transimpedance error against 50 kOhm | high range, 100 kHz | -0.9637 | -0.00431 | 0.9034 | dB | -1.5 to 1.5 | extracted leaves | met |
-| zt_low | Transimpedance error against 5 kOhm | low range, 100 kHz | -1.027 | 0.01008 | 0.9686 | dB | -1.5 to 1.5 | extracted leaves | met |
+| zt_high | Transimpedance error against 50 kOhm | high range, 100 kHz | -0.9637 | -0.00428 | 0.9034 | dB | -1.5 to 1.5 | extracted leaves | met |
+| zt_low | Transimpedance error against 5 kOhm | low range, 100 kHz | -1.027 | 0.01004 | 0.9684 | dB | -1.5 to 1.5 | extracted leaves | met |
 | zt_low_ss_high_supply | Transimpedance error against 5 kOhm | low range, 100 kHz, ss_cold at vdd 1.98 V | 0.8336 | - | 0.8336 | dB | -1.5 to 1.5 | extracted leaves | met |
-| bw_high | -3 dB bandwidth | high range | 2.955 | 3.962 | 5.351 | MHz | at least 2 | extracted leaves | met |
-| bw_low | -3 dB bandwidth | low range | 9.863 | 13.29 | 18.01 | MHz | at least 2 | extracted leaves | met |
-| pm_dm_high | Differential loop phase margin | high range | 76.08 | 81.07 | 85.54 | deg | at least 55 | extracted leaves | met |
-| pm_dm_low | Differential loop phase margin | low range | 79.2 | 81.79 | 84.81 | deg | at least 55 | extracted leaves | met |
-| pm_cm_high | Common-mode loop phase margin | high range | 73.5 | 75.47 | 78.22 | deg | at least 55 | extracted leaves | met |
-| pm_cm_low | Common-mode loop phase margin | low range | 77.15 | 78.42 | 80.45 | deg | at least 55 | extracted leaves | met |
-| settle_up | Settling error 5 us after a range change | low to high, 4 uA DC input | 7.52e-9 | 7.52e-9 | 1.21e-7 | % | at most 1 | extracted leaves | met |
-| settle_down | Settling error 5 us after a range change | high to low, 4 uA DC input | 3.23e-9 | 6.72e-7 | 6.72e-7 | % | at most 1 | extracted leaves | met |
+| bw_high | -3 dB bandwidth | high range | 2.994 | 4.008 | 5.406 | MHz | at least 2 | extracted leaves | met |
+| bw_low | -3 dB bandwidth | low range | 10.45 | 13.91 | 18.67 | MHz | at least 2 | extracted leaves | met |
+| pm_dm_high | Differential loop phase margin | high range | 75.23 | 79.93 | 83.95 | deg | at least 55 | extracted leaves | met |
+| pm_dm_low | Differential loop phase margin | low range | 77.41 | 79.52 | 81.74 | deg | at least 55 | extracted leaves | met |
+| pm_cm_high | Common-mode loop phase margin | high range | 73.09 | 74.99 | 77.66 | deg | at least 55 | extracted leaves | met |
+| pm_cm_low | Common-mode loop phase margin | low range | 76.37 | 77.43 | 79.34 | deg | at least 55 | extracted leaves | met |
+| settle_up | Settling error 5 us after a range change | low to high, 4 uA DC input | 4.39e-9 | 7.68e-8 | 1.10e-7 | % | at most 1 | extracted leaves | met |
+| settle_down | Settling error 5 us after a range change | high to low, 4 uA DC input | 2.85e-9 | 4.39e-8 | 6.01e-7 | % | at most 1 | extracted leaves | met |
 | mc_yield | Samples meeting the transimpedance and bandwidth rows | mismatch, 30 samples at ss_cold and ss_hot | 30 | - | 30 | of 30 | at least 29 | extracted leaves | met |
 | idd | Supply current | high range, 4 uA DC input, tt only | 0.166 | 0.166 | 0.166 | mA | at most 1.2 | extracted leaves | met |
 | idd_quiescent_tt | Supply current | high range, 4 uA DC input, tt only | 0.166 | 0.166 | 0.166 | mA | at most 0.25 | extracted leaves | met |
 | idd_quiescent | Supply current | high range, 4 uA DC input, every corner at vdd 1.8 V | 0.1617 | 0.166 | 0.1719 | mA | at most 0.35 | extracted leaves | met |
 | idd_low_range | Supply current | low range, 4 uA DC input, tt only | 0.6655 | 0.6655 | 0.6655 | mA | at most 0.8 | extracted leaves | met |
-| psrr_high | Differential output per volt of vdd | high range, 10 Hz, 4 uA DC input | -117.8 | -117.8 | -75.96 | dB | at most -60 | extracted leaves | met |
-| psrr_low | Differential output per volt of vdd | low range, 10 Hz, 4 uA DC input | -111.4 | -90.71 | -65.74 | dB | at most -60 | extracted leaves | met |
-| vce_startup | Largest npn collector-emitter voltage | every start-up sequence | 0.9452 | 1.223 | 1.392 | V | at most 1.5 | extracted leaves | met |
-| vce_toggle | Largest npn collector-emitter voltage | both range changes, 4 uA DC input | 0.5184 | 0.7742 | 1.037 | V | at most 1.5 | extracted leaves | met |
+| psrr_high | Differential output per volt of vdd | high range, 10 Hz, 4 uA DC input | -115.9 | -115.3 | -76.51 | dB | at most -60 | extracted leaves | met |
+| psrr_low | Differential output per volt of vdd | low range, 10 Hz, 4 uA DC input | -98.14 | -90.75 | -65.74 | dB | at most -60 | extracted leaves | met |
+| vce_startup | Largest npn collector-emitter voltage | every start-up sequence | 0.9443 | 1.222 | 1.391 | V | at most 1.5 | extracted leaves | met |
+| vce_toggle | Largest npn collector-emitter voltage | both range changes, 4 uA DC input | 0.5126 | 0.77 | 1.034 | V | at most 1.5 | extracted leaves | met |
 | tail_saturation | Input-pair tail margin to saturation | bases at 1.1 V | 230.8 | 288.5 | 360.5 | mV | at least 0 | extracted leaves | met |
-| clamp_rest | Collector clamp current at rest | either range, the larger of the two clamps | 1.02e-6 | 6.20e-5 | 2.439 | nA | at most 10 | extracted leaves | met |
-| startup_vod | Output error 20 us after valid references | 4 uA DC input | 8.60e-9 | 4.55e-7 | 5.15e-7 | % | at most 1 | extracted leaves | met |
-| startup_vocm | Output common-mode error against vcmref | 20 us after valid references | 0.6666 | 0.6666 | 4.929 | mV | at most 25 | extracted leaves | met |
-| function_high_tt | Gain error of a 20 kHz tone | high range, 0.8 Vpp output, tt only | -0.002074 | -0.002074 | -0.002074 | dB | -0.5 to 0.5 | extracted leaves | met |
-| function_low_tt | Gain error of a 20 kHz tone | low range, 0.8 Vpp output, tt only | 0.0102 | 0.0102 | 0.0102 | dB | -0.5 to 0.5 | extracted leaves | met |
-| function_high | Gain error of a 20 kHz tone | high range, 0.8 Vpp output | -0.9626 | -0.002074 | 0.9076 | dB | -1.5 to 1.5 | extracted leaves | met |
-| function_low | Gain error of a 20 kHz tone | low range, 0.8 Vpp output | -1.027 | 0.0102 | 0.9689 | dB | -1.5 to 1.5 | extracted leaves | met |
-| model_high | Model less transistors, transimpedance | high range, 100 kHz | 9.67e-5 | 1.53e-4 | 6.67e-4 | dB | -0.3 to 0.3 | model less extracted leaves | met |
-| model_low | Model less transistors, transimpedance | low range, 100 kHz | -0.004628 | -1.75e-4 | 0.006353 | dB | -0.3 to 0.3 | model less extracted leaves | met |
-| model_high_ss_high_supply | Model less transistors, transimpedance | high range, 100 kHz, ss_cold at vdd 1.98 V | 7.11e-5 | - | 7.11e-5 | dB | -0.3 to 0.3 | model less extracted leaves | met |
-| model_low_ss_high_supply | Model less transistors, transimpedance | low range, 100 kHz, ss_cold at vdd 1.98 V | -0.001259 | - | -0.001259 | dB | -0.3 to 0.3 | model less extracted leaves | met |
-| offset_3sigma | Untrimmed differential output offset | high range, zero input, 30 samples at tt, mean and 3 sigma | -8.007 | - | 8.822 | mV | -10 to 10 | extracted leaves | met (stretch) |
-| thd_high | Total harmonic distortion | high range, 0.8 Vpp output, 20 kHz | -122.3 | -117 | -106.4 | dB | at most -50 | extracted leaves | met (stretch) |
-| phase_high_sigma | Spread of the transimpedance phase at 1 MHz | high range, one channel, mismatch, 30 samples at ss_cold and ss_hot | 0.1156 | - | 0.1338 | deg | at most 0.236 | extracted leaves | met (stretch) |
-| phase_low_sigma | Spread of the transimpedance phase at 1 MHz | low range, one channel, mismatch, 30 samples at ss_cold and ss_hot | 0.05938 | - | 0.07022 | deg | at most 0.236 | extracted leaves | met (stretch) |
-| zt_low_sigma | Spread of the transimpedance at 100 kHz | low range, one channel, mismatch, 30 samples at ss_cold and ss_hot | 0.01197 | - | 0.01208 | dB | at most 0.0236 | extracted leaves | met (stretch) |
-| flat_pm_dm_high | Differential loop phase margin, loop broken in the flat netlist | high range | 76.27 | 81.25 | 85.72 | deg | at least 55 | extracted leaves | met |
-| flat_pm_dm_low | Differential loop phase margin, loop broken in the flat netlist | low range | 79.42 | 82.01 | 85.03 | deg | at least 55 | extracted leaves | met |
-| flat_pm_cm_high | Common-mode loop phase margin, loop broken in the flat netlist | high range | 73.81 | 75.77 | 78.5 | deg | at least 55 | extracted leaves | met |
-| flat_pm_cm_low | Common-mode loop phase margin, loop broken in the flat netlist | low range | 78.32 | 79.61 | 82.14 | deg | at least 55 | extracted leaves | met |
+| clamp_rest | Collector clamp current at rest | either range, the larger of the two clamps | 1.02e-6 | 6.19e-5 | 2.172 | nA | at most 10 | extracted leaves | met |
+| startup_vod | Output error 20 us after valid references | 4 uA DC input | 1.25e-6 | 1.25e-6 | 1.55e-5 | % | at most 1 | extracted leaves | met |
+| startup_vocm | Output common-mode error against vcmref | 20 us after valid references | 0.6889 | 0.6889 | 4.942 | mV | at most 25 | extracted leaves | met |
+| function_high_tt | Gain error of a 20 kHz tone | high range, 0.8 Vpp output, tt only | -0.002097 | -0.002097 | -0.002097 | dB | -0.5 to 0.5 | extracted leaves | met |
+| function_low_tt | Gain error of a 20 kHz tone | low range, 0.8 Vpp output, tt only | 0.01013 | 0.01013 | 0.01013 | dB | -0.5 to 0.5 | extracted leaves | met |
+| function_high | Gain error of a 20 kHz tone | high range, 0.8 Vpp output | -0.9626 | -0.002097 | 0.9076 | dB | -1.5 to 1.5 | extracted leaves | met |
+| function_low | Gain error of a 20 kHz tone | low range, 0.8 Vpp output | -1.027 | 0.01013 | 0.9687 | dB | -1.5 to 1.5 | extracted leaves | met |
+| model_high | Model less transistors, transimpedance | high range, 100 kHz | 1.00e-4 | 1.73e-4 | 6.75e-4 | dB | -0.3 to 0.3 | model less extracted leaves | met |
+| model_low | Model less transistors, transimpedance | low range, 100 kHz | -0.004581 | -9.88e-5 | 0.006616 | dB | -0.3 to 0.3 | model less extracted leaves | met |
+| model_high_ss_high_supply | Model less transistors, transimpedance | high range, 100 kHz, ss_cold at vdd 1.98 V | 7.21e-5 | - | 7.21e-5 | dB | -0.3 to 0.3 | model less extracted leaves | met |
+| model_low_ss_high_supply | Model less transistors, transimpedance | low range, 100 kHz, ss_cold at vdd 1.98 V | -0.001225 | - | -0.001225 | dB | -0.3 to 0.3 | model less extracted leaves | met |
+| offset_3sigma | Untrimmed differential output offset | high range, zero input, 30 samples at tt, mean and 3 sigma | -7.247 | - | 7.949 | mV | -10 to 10 | extracted leaves | met (stretch) |
+| thd_high | Total harmonic distortion | high range, 0.8 Vpp output, 20 kHz | -122.2 | -116.9 | -106.2 | dB | at most -50 | extracted leaves | met (stretch) |
+| phase_high_sigma | Spread of the transimpedance phase at 1 MHz | high range, one channel, mismatch, 30 samples at ss_cold and ss_hot | 0.1127 | - | 0.1301 | deg | at most 0.236 | extracted leaves | met (stretch) |
+| phase_low_sigma | Spread of the transimpedance phase at 1 MHz | low range, one channel, mismatch, 30 samples at ss_cold and ss_hot | 0.06343 | - | 0.07488 | deg | at most 0.236 | extracted leaves | met (stretch) |
+| zt_low_sigma | Spread of the transimpedance at 100 kHz | low range, one channel, mismatch, 30 samples at ss_cold and ss_hot | 0.01158 | - | 0.01189 | dB | at most 0.0236 | extracted leaves | met (stretch) |
+| flat_pm_dm_high | Differential loop phase margin, loop broken in the flat netlist | high range | 75.41 | 80.11 | 84.12 | deg | at least 55 | extracted leaves | met |
+| flat_pm_dm_low | Differential loop phase margin, loop broken in the flat netlist | low range | 77.62 | 79.73 | 81.96 | deg | at least 55 | extracted leaves | met |
+| flat_pm_cm_high | Common-mode loop phase margin, loop broken in the flat netlist | high range | 73.4 | 75.29 | 77.95 | deg | at least 55 | extracted leaves | met |
+| flat_pm_cm_low | Common-mode loop phase margin, loop broken in the flat netlist | low range | 77.69 | 78.81 | 81.35 | deg | at least 55 | extracted leaves | met |
 
 <!-- END generated: electrical -->
 
@@ -233,8 +233,8 @@ that no row judges.
 
 | Range | Transimpedance | Full-scale output | Full-scale input (uA peak) | Clipping input at tt (uA) | Least clipping input (uA) | Least clipping over full scale |
 |---|---|---|---|---|---|---|
-| high | 50 kOhm | 0.8 Vpp | 8 | 31.38 | 20.74 at ss_hot | 2.59 |
-| low | 5 kOhm | 0.8 Vpp | 80 | 289.3 | 195.8 at ss_hot | 2.45 |
+| high | 50 kOhm | 0.8 Vpp | 8 | 31.18 | 20.5 at ss_hot | 2.56 |
+| low | 5 kOhm | 0.8 Vpp | 80 | 287.9 | 179.9 at ss_hot | 2.25 |
 
 The clipping currents are the figures clip_high_ua and clip_low_ua of the clip bench at tt, ss_cold, ss_hot, ff_cold, ff_hot and ss_cold_vdd_1.98.
 
@@ -242,22 +242,22 @@ The clipping currents are the figures clip_high_ua and clip_low_ua of the clip b
 |---|---|---|---|---|---|---|---|---|---|
 | overload_hold_high | Least output over the output at full scale | high range, 8 to 64 uA DC input | 1 | 1 | 1 | V/V | at least 0.9 | extracted leaves | met |
 | overload_hold_low | Least output over the output at full scale | low range, 80 to 640 uA DC input | 1 | 1 | 1 | V/V | at least 0.9 | extracted leaves | met |
-| overload_recover_high | Recovery to within 4 mV of the final output | high range, after the 30 us pulse from 4 to 64 uA | 0.5507 | 0.5647 | 0.6379 | us | at most 2 | extracted leaves | met |
-| overload_recover_low | Recovery to within 4 mV of the final output | low range, after the 30 us pulse from 40 to 640 uA | 0.1905 | 0.2886 | 0.3813 | us | at most 2 | extracted leaves | met |
-| overload_sign_high | Differential output in overload | high range, end of the 5 us pulse to 96 uA | 1.408 | 1.511 | 1.511 | V | at least 0.4 | extracted leaves | met |
-| overload_vce_high | Largest npn collector-emitter voltage | high range, DC sweep and both pulses | 0.7974 | 1.188 | 1.407 | V | at most 1.5 | extracted leaves | met |
-| overload_vce_low | Largest npn collector-emitter voltage | low range, DC sweep and both pulses | 1.13 | 1.277 | 1.393 | V | at most 1.5 | extracted leaves | met |
-| overload_vce_high_ss_high_supply | Largest npn collector-emitter voltage | high range, DC sweep and both pulses, ss_cold at vdd 1.98 V | 1.475 | - | 1.475 | V | at most 1.5 | extracted leaves | met |
-| overload_vce_low_ss_high_supply | Largest npn collector-emitter voltage | low range, DC sweep and both pulses, ss_cold at vdd 1.98 V | 1.431 | - | 1.431 | V | at most 1.5 | extracted leaves | met |
-| overload_veb_high | Largest reverse emitter-base voltage of the input pair | high range, DC sweep and 5 us pulse | 0.06738 | 0.08212 | 0.09949 | V | at most 0.5 | extracted leaves | met |
-| overload_veb_low | Largest reverse emitter-base voltage of the input pair | low range, DC sweep and 5 us pulse | 0.07787 | 0.1326 | 0.1767 | V | at most 0.5 | extracted leaves | met |
+| overload_recover_high | Recovery to within 4 mV of the final output | high range, after the 30 us pulse from 4 to 64 uA | 0.5482 | 0.5623 | 0.6417 | us | at most 2 | extracted leaves | met |
+| overload_recover_low | Recovery to within 4 mV of the final output | low range, after the 30 us pulse from 40 to 640 uA | 0.1959 | 0.2906 | 0.3805 | us | at most 2 | extracted leaves | met |
+| overload_sign_high | Differential output in overload | high range, end of the 5 us pulse to 96 uA | 1.406 | 1.509 | 1.509 | V | at least 0.4 | extracted leaves | met |
+| overload_vce_high | Largest npn collector-emitter voltage | high range, DC sweep and both pulses | 0.7968 | 1.179 | 1.407 | V | at most 1.5 | extracted leaves | met |
+| overload_vce_low | Largest npn collector-emitter voltage | low range, DC sweep and both pulses | 1.099 | 1.292 | 1.393 | V | at most 1.5 | extracted leaves | met |
+| overload_vce_high_ss_high_supply | Largest npn collector-emitter voltage | high range, DC sweep and both pulses, ss_cold at vdd 1.98 V | 1.474 | - | 1.474 | V | at most 1.5 | extracted leaves | met |
+| overload_vce_low_ss_high_supply | Largest npn collector-emitter voltage | low range, DC sweep and both pulses, ss_cold at vdd 1.98 V | 1.449 | - | 1.449 | V | at most 1.5 | extracted leaves | met |
+| overload_veb_high | Largest reverse emitter-base voltage of the input pair | high range, DC sweep and 5 us pulse | 0.06692 | 0.08214 | 0.09968 | V | at most 0.5 | extracted leaves | met |
+| overload_veb_low | Largest reverse emitter-base voltage of the input pair | low range, DC sweep and 5 us pulse | 0.06784 | 0.1328 | 0.1763 | V | at most 0.5 | extracted leaves | met |
 
 | Beyond clipping, at tt (least to greatest over the corners) | High range | Low range |
 |---|---|---|
-| Output at twice the clipping current, DC (V) | 1.634 (1.236 to 1.89) | 0.7444 (0.5862 to 0.9498) |
-| Output at the end of the 5 us pulse (V) | 1.511 (1.408 to 1.67) | 0.7577 (0.6014 to 0.9298) |
-| 5 us pulse over the clipping current | 3.06 (2.172 to 4.629) | 1.659 (1.559 to 2.452) |
-| Recovery after the 5 us pulse (us) | 0.5759 (0.4809 to 0.7201) | 0.2996 (0.1991 to 0.3928) |
+| Output at twice the clipping current, DC (V) | 1.624 (1.224 to 1.886) | 0.7409 (0.5862 to 0.967) |
+| Output at the end of the 5 us pulse (V) | 1.509 (1.406 to 1.668) | 0.7537 (0.6014 to 0.9349) |
+| 5 us pulse over the clipping current | 3.079 (2.182 to 4.683) | 1.667 (1.559 to 2.668) |
+| Recovery after the 5 us pulse (us) | 0.5737 (0.4842 to 0.7211) | 0.301 (0.2034 to 0.3915) |
 
 The figures beyond clipping are vod_twice_high, vod_pulse_high, overdrive_high and recovery_high_us of the clip bench, and the same figures of the low range, at the same corners.
 
@@ -297,6 +297,41 @@ a wake-up is in the Plots section.
 
 <!-- BEGIN generated: powerdown -->
 
+| Corner | Supply current (nA) | Larger input-pin current (nA) | vcmref current (nA) |
+|---|---|---|---|
+| tt | 0.01958 | 0.005512 | 0.01102 |
+| ss_cold | 9.88e-5 | 0.00769 | 0.01538 |
+| ss_hot | 0.5299 | 0.02656 | 0.05306 |
+| ff_cold | 1.084 | 0.1532 | 0.3091 |
+| ff_hot | 4.128 | 0.5796 | 1.159 |
+
+These are pd_idd, pd_input_current and pd_vcmref_current of the powerdown bench at tt, ss_cold, ss_hot, ff_cold and ff_hot.
+
+| Corner | Time to 1 %, high range (us) | Time to 1 %, low range (us) | Time to 1 %, rsel raised 1 us after en (us) | Error at 20 us, high range (%) | Error at 20 us, low range (%) | Error at 20 us, rsel raised (%) |
+|---|---|---|---|---|---|---|
+| tt | 0.2534 | 0.3443 | 1.181 | 8.71e-8 | 4.20e-9 | 1.24e-7 |
+| ss_cold | 0.3357 | 0.4092 | 1.213 | 8.70e-8 | 2.08e-7 | 1.97e-8 |
+| ss_hot | 0.3474 | 0.4381 | 1.237 | 2.60e-8 | 7.46e-8 | 3.50e-8 |
+| ff_cold | 0.237 | 0.4399 | 1.124 | 6.42e-8 | 3.27e-7 | 1.27e-7 |
+| ff_hot | 0.1282 | 0.2915 | 1.131 | 8.45e-9 | 3.73e-7 | 1.06e-8 |
+
+These are t_settle_high, t_settle_low, t_settle_toggled, err_high, err_low and err_toggled of the wake bench at tt, ss_cold, ss_hot, ff_cold and ff_hot.
+
+| Row | Parameter | Condition | Min | Typ | Max | Unit | Limit | Source | Status |
+|---|---|---|---|---|---|---|---|---|---|
+| pd_idd | Supply current with en low | settled, the reference's current source included | 9.88e-8 | 1.96e-5 | 0.004128 | uA | at most 1 | extracted leaves | met |
+| pd_input_current | Current into either input with en low | settled | 0.005512 | 0.005512 | 0.5796 | nA | at most 20 | extracted leaves | met |
+| pd_vcmref_current | Current into vcmref with en low | settled | 0.01102 | 0.01102 | 1.159 | nA | at most 20 | extracted leaves | met |
+| wake_settle_high | Settling error 20 us after en rises | high range, 4 uA DC input | 8.45e-9 | 8.71e-8 | 8.71e-8 | % | at most 1 | extracted leaves | met |
+| wake_settle_low | Settling error 20 us after en rises | low range, 4 uA DC input | 4.20e-9 | 4.20e-9 | 3.73e-7 | % | at most 1 | extracted leaves | met |
+| wake_settle_toggled | Settling error 20 us after en rises | low to high range 1 us after en, 4 uA DC input | 1.06e-8 | 1.24e-7 | 1.27e-7 | % | at most 1 | extracted leaves | met |
+| wake_vce | Largest npn collector-emitter voltage | every wake-up, 4 uA DC input | 0.4867 | 0.7299 | 0.983 | V | at most 1.5 | extracted leaves | met |
+| iq_wake_settle_i | Settling error of I 20 us after en rises | the worse range, 4 uA DC input | 0.001658 | 0.002052 | 0.01146 | % | at most 1 | extracted leaves | met |
+| iq_wake_settle_q | Settling error of Q 20 us after en rises | the worse range, 4 uA DC input | 0.001658 | 0.002052 | 0.01146 | % | at most 1 | extracted leaves | met |
+| iq_wake_vce | Largest npn collector-emitter voltage of either channel | asleep and waking, 4 uA DC input | 0.485 | 0.73 | 0.9837 | V | at most 1.5 | extracted leaves | met |
+| model_wake_high | Model less transistors, time to 1 % after en rises | high range, 4 uA DC input | 0.005588 | 0.005588 | 0.04794 | us | -2 to 2 | model less extracted leaves | met |
+| model_wake_low | Model less transistors, time to 1 % after en rises | low range, 4 uA DC input | -0.05487 | -0.007569 | -0.004412 | us | -2 to 2 | model less extracted leaves | met |
+
 <!-- END generated: powerdown -->
 
 ## Drawn leaves
@@ -317,13 +352,13 @@ cell.
 
 | Cell | Area (um2) | DRC | LVS |
 |---|---|---|---|
-| plevo_bias | 522 | no violation | 2 devices and 4 ports match |
-| plevo_input_stage | 8988 | no violation | 27 devices and 9 ports match |
-| plevo_second_stage | 13909 | no violation | 16 devices and 8 ports match |
+| plevo_bias | 916 | no violation | 9 devices and 7 ports match |
+| plevo_input_stage | 9012 | no violation | 27 devices and 10 ports match |
+| plevo_second_stage | 13909 | no violation | 18 devices and 9 ports match |
 | plevo_cmfb | 2657 | no violation | 11 devices and 7 ports match |
 | plevo_feedback | 21000 | no violation | 24 devices and 7 ports match |
 
-The drawn leaves take 47076 um2 in all.
+The drawn leaves take 47494 um2 in all.
 
 <!-- END generated: core -->
 
@@ -356,7 +391,7 @@ below. Each pin is labelled on metal in the top cell.
 
 <!-- BEGIN generated: macro -->
 
-The macro plevo is 293 um wide and 238 um high (69734 um2). DRC: no violation. LVS: 80 devices and 9 ports match. LEF: 0 pieces of metal under no PIN or OBS, 9 pins, 293 by 238 um.
+The macro plevo is 293 um wide and 238 um high (69734 um2). DRC: no violation. LVS: 89 devices and 10 ports match. LEF: 0 pieces of metal under no PIN or OBS, 10 pins, 293 by 238 um.
 
 | Pin | Direction | Layer | x (um) | y (um) | Edge |
 |---|---|---|---|---|---|
@@ -365,6 +400,7 @@ The macro plevo is 293 um wide and 238 um high (69734 um2). DRC: no violation. L
 | outp | output | Metal3 | 292.50 | 195.00 | right |
 | outn | output | Metal3 | 292.50 | 179.00 | right |
 | rsel | input | Metal2 | 180.00 | 237.50 | top |
+| en | input | Metal2 | 8.50 | 237.50 | top |
 | iref | input | Metal3 | 0.50 | 12.61 | left |
 | vcmref | input | Metal3 | 126.69 | 0.50 | bottom |
 | vdd | inout | Metal4 | 1.50 | 104.00 | left |
@@ -375,18 +411,18 @@ The pin positions are the centres of the pins' shapes in the macro's LEF, measur
 | Row | Min | Typ | Max | Unit | Limit | Status |
 |---|---|---|---|---|---|---|
 | macro_noise_1k | 0.6971 | 0.8308 | 1.014 | pA/rtHz | at most 2 | met |
-| macro_zt_high | -0.9637 | -0.00428 | 0.9034 | dB | -1.5 to 1.5 | met |
-| macro_zt_low | -1.027 | 0.01008 | 0.9686 | dB | -1.5 to 1.5 | met |
-| macro_bw_high | 2.965 | 3.978 | 5.373 | MHz | at least 2 | met |
-| macro_bw_low | 9.903 | 13.35 | 18.09 | MHz | at least 2 | met |
-| macro_pm_dm_high | 75.87 | 80.88 | 85.37 | deg | at least 55 | met |
-| macro_pm_dm_low | 79.11 | 81.7 | 84.71 | deg | at least 55 | met |
-| macro_pm_cm_high | 73.38 | 75.36 | 78.15 | deg | at least 55 | met |
-| macro_pm_cm_low | 77.9 | 79.23 | 81.79 | deg | at least 55 | met |
-| macro_settle_up | 1.14e-9 | 1.14e-9 | 2.60e-7 | % | at most 1 | met |
-| macro_settle_down | 8.71e-9 | 8.71e-9 | 2.65e-7 | % | at most 1 | met |
+| macro_zt_high | -0.9637 | -0.00425 | 0.9035 | dB | -1.5 to 1.5 | met |
+| macro_zt_low | -1.027 | 0.01004 | 0.9685 | dB | -1.5 to 1.5 | met |
+| macro_bw_high | 3.005 | 4.025 | 5.431 | MHz | at least 2 | met |
+| macro_bw_low | 10.5 | 13.98 | 18.76 | MHz | at least 2 | met |
+| macro_pm_dm_high | 75 | 79.72 | 83.76 | deg | at least 55 | met |
+| macro_pm_dm_low | 77.28 | 79.39 | 81.61 | deg | at least 55 | met |
+| macro_pm_cm_high | 72.97 | 74.89 | 77.59 | deg | at least 55 | met |
+| macro_pm_cm_low | 77.27 | 78.42 | 81 | deg | at least 55 | met |
+| macro_settle_up | 4.10e-9 | 4.10e-9 | 1.77e-7 | % | at most 1 | met |
+| macro_settle_down | 1.33e-7 | 2.13e-7 | 3.19e-7 | % | at most 1 | met |
 | macro_idd | 0.166 | 0.166 | 0.166 | mA | at most 1.2 | met |
-| macro_vce_toggle | 0.5184 | 0.7742 | 1.037 | V | at most 1.5 | met |
+| macro_vce_toggle | 0.5126 | 0.77 | 1.034 | V | at most 1.5 | met |
 
 <!-- END generated: macro -->
 
@@ -446,7 +482,7 @@ named in each row.
 
 <!-- BEGIN generated: pair -->
 
-The macro plevo_iq is 293 um wide and 473 um high (138589 um2). DRC: no violation. LVS: 160 devices and 14 ports match. LEF: 0 pieces of metal under no PIN or OBS, 14 pins, 293 by 473 um.
+The macro plevo_iq is 293 um wide and 473 um high (138589 um2). DRC: no violation. LVS: 178 devices and 15 ports match. LEF: 0 pieces of metal under no PIN or OBS, 15 pins, 293 by 473 um.
 
 | Pin | Direction | Layer | x (um) | y (um) | Edge |
 |---|---|---|---|---|---|
@@ -459,6 +495,7 @@ The macro plevo_iq is 293 um wide and 473 um high (138589 um2). DRC: no violatio
 | outp_q | output | Metal3 | 292.50 | 278.00 | right |
 | outn_q | output | Metal3 | 292.50 | 294.00 | right |
 | rsel | input | Metal2 | 292.50 | 236.50 | right |
+| en | input | Metal2 | 0.50 | 236.50 | left |
 | iref_i | input | Metal3 | 0.50 | 12.61 | left |
 | iref_q | input | Metal3 | 0.50 | 460.39 | left |
 | vcmref | input | Metal5 | 292.50 | 236.50 | right |
@@ -469,35 +506,36 @@ The pin positions are the centres of the pins' shapes in the macro's LEF, measur
 
 | Row | Parameter | Condition | Min | Typ | Max | Unit | Limit | Source | Run | Status |
 |---|---|---|---|---|---|---|---|---|---|---|
-| iq_gain_high | I less Q transimpedance | high range, 100 kHz, mismatch, 30 samples at tt, ss_cold and ss_hot, mean and 3 sigma | -0.05038 | - | 0.05731 | dB | -0.1 to 0.1 | extracted leaves | plevo on commit 189768f | met |
-| iq_gain_low | I less Q transimpedance | low range, 100 kHz, mismatch, 30 samples at tt, ss_cold and ss_hot, mean and 3 sigma | -0.05819 | - | 0.05139 | dB | -0.1 to 0.1 | extracted leaves | plevo on commit 189768f | met |
-| iq_phase_high | I less Q transimpedance phase | high range, 1 MHz, mismatch, 30 samples at tt, ss_cold and ss_hot, mean and 3 sigma | -0.63 | - | 0.5876 | deg | -1 to 1 | extracted leaves | plevo on commit 189768f | met |
-| iq_phase_low | I less Q transimpedance phase | low range, 1 MHz, mismatch, 30 samples at tt, ss_cold and ss_hot, mean and 3 sigma | -0.3549 | - | 0.3423 | deg | -1 to 1 | extracted leaves | plevo on commit 189768f | met |
-| iq_phase_drawn | I less Q transimpedance phase, extracted pair | 1 MHz, the larger of the two ranges with its sign | -4.83e-9 | -1.71e-9 | -5.94e-10 | deg | -0.2 to 0.2 | extracted plevo_iq | plevo_iq on commit 189768f | met |
-| iq_settle_up_i | Settling error of I 5 us after a range change | low to high, 4 uA DC input | 1.39e-8 | 4.00e-7 | 9.30e-6 | % | at most 1 | extracted leaves | plevo on commit 189768f | met |
-| iq_settle_down_i | Settling error of I 5 us after a range change | high to low, 4 uA DC input | 0.001738 | 0.002024 | 0.0116 | % | at most 1 | extracted leaves | plevo on commit 189768f | met |
-| iq_settle_up_q | Settling error of Q 5 us after a range change | low to high, 4 uA DC input | 2.26e-7 | 5.00e-7 | 9.37e-6 | % | at most 1 | extracted leaves | plevo on commit 189768f | met |
-| iq_settle_down_q | Settling error of Q 5 us after a range change | high to low, 4 uA DC input | 0.001737 | 0.002024 | 0.0116 | % | at most 1 | extracted leaves | plevo on commit 189768f | met |
-| iq_vce_toggle | Largest npn collector-emitter voltage of either channel | both range changes, 4 uA DC input | 0.5377 | 0.8017 | 1.075 | V | at most 1.5 | extracted leaves | plevo on commit 189768f | met |
-| iq_isolation_high | Change of the Q output while I is overloaded | high range, 4 uA DC into Q, 96 uA pulse into I | 0.02178 | 0.07452 | 0.1362 | % | at most 1 | extracted leaves | plevo on commit 189768f | met |
-| iq_isolation_low | Change of the Q output while I is overloaded | low range, 4 uA DC into Q, 960 uA pulse into I | 0.1784 | 0.2474 | 0.2896 | % | at most 1 | extracted leaves | plevo on commit 189768f | met |
+| iq_gain_high | I less Q transimpedance | high range, 100 kHz, mismatch, 30 samples at tt, ss_cold and ss_hot, mean and 3 sigma | -0.05588 | - | 0.05978 | dB | -0.1 to 0.1 | extracted leaves | plevo on commit fc7f345 | met |
+| iq_gain_low | I less Q transimpedance | low range, 100 kHz, mismatch, 30 samples at tt, ss_cold and ss_hot, mean and 3 sigma | -0.05476 | - | 0.05643 | dB | -0.1 to 0.1 | extracted leaves | plevo on commit fc7f345 | met |
+| iq_phase_high | I less Q transimpedance phase | high range, 1 MHz, mismatch, 30 samples at tt, ss_cold and ss_hot, mean and 3 sigma | -0.6179 | - | 0.6449 | deg | -1 to 1 | extracted leaves | plevo on commit fc7f345 | met |
+| iq_phase_low | I less Q transimpedance phase | low range, 1 MHz, mismatch, 30 samples at tt, ss_cold and ss_hot, mean and 3 sigma | -0.3377 | - | 0.3593 | deg | -1 to 1 | extracted leaves | plevo on commit fc7f345 | met |
+| iq_phase_nominal | I less Q transimpedance phase, no mismatch | 1 MHz, the larger of the two ranges with its sign | -3.55e-10 | -2.72e-10 | 4.94e-10 | deg | -1 to 1 | extracted leaves | plevo on commit fc7f345 | met |
+| iq_phase_drawn | I less Q transimpedance phase, extracted pair | 1 MHz, the larger of the two ranges with its sign | -4.02e-9 | -1.69e-9 | -5.90e-10 | deg | -0.2 to 0.2 | extracted plevo_iq | plevo_iq on commit fc7f345 | met |
+| iq_settle_up_i | Settling error of I 5 us after a range change | low to high, 4 uA DC input | 6.52e-8 | 2.54e-7 | 9.23e-6 | % | at most 1 | extracted leaves | plevo on commit fc7f345 | met |
+| iq_settle_down_i | Settling error of I 5 us after a range change | high to low, 4 uA DC input | 0.001698 | 0.002088 | 0.01171 | % | at most 1 | extracted leaves | plevo on commit fc7f345 | met |
+| iq_settle_up_q | Settling error of Q 5 us after a range change | low to high, 4 uA DC input | 6.79e-8 | 3.30e-7 | 9.18e-6 | % | at most 1 | extracted leaves | plevo on commit fc7f345 | met |
+| iq_settle_down_q | Settling error of Q 5 us after a range change | high to low, 4 uA DC input | 0.001698 | 0.002088 | 0.01171 | % | at most 1 | extracted leaves | plevo on commit fc7f345 | met |
+| iq_vce_toggle | Largest npn collector-emitter voltage of either channel | both range changes, 4 uA DC input | 0.5319 | 0.7974 | 1.071 | V | at most 1.5 | extracted leaves | plevo on commit fc7f345 | met |
+| iq_isolation_high | Change of the Q output while I is overloaded | high range, 4 uA DC into Q, 96 uA pulse into I | 0.02052 | 0.07344 | 0.1351 | % | at most 1 | extracted leaves | plevo on commit fc7f345 | met |
+| iq_isolation_low | Change of the Q output while I is overloaded | low range, 4 uA DC into Q, 960 uA pulse into I | 0.1735 | 0.201 | 0.3525 | % | at most 1 | extracted leaves | plevo on commit fc7f345 | met |
 
 The mismatch rows run 30 fixed-seed samples of the pair at each of their corners, and each is judged on the interval from its mean less 3 sigma to its mean plus 3 sigma, which must lie within the limit. Min and max above are the outer edges of those intervals over the corners. The run records only the two edges of each interval, so the mean and 3 sigma below are its centre and half its width.
 
 | Row | Corner | Mean | 3 sigma | Interval | Unit | Limit |
 |---|---|---|---|---|---|---|
-| iq_gain_high | tt | 0.003465 | 0.05377 | -0.0503 to 0.05723 | dB | -0.1 to 0.1 |
-| iq_gain_high | ss_cold | 0.003466 | 0.05378 | -0.05032 to 0.05725 | dB | -0.1 to 0.1 |
-| iq_gain_high | ss_hot | 0.003467 | 0.05384 | -0.05038 to 0.05731 | dB | -0.1 to 0.1 |
-| iq_gain_low | tt | -0.003147 | 0.05391 | -0.05706 to 0.05076 | dB | -0.1 to 0.1 |
-| iq_gain_low | ss_cold | -0.003401 | 0.05479 | -0.05819 to 0.05139 | dB | -0.1 to 0.1 |
-| iq_gain_low | ss_hot | -0.003271 | 0.05369 | -0.05696 to 0.05042 | dB | -0.1 to 0.1 |
-| iq_phase_high | tt | -0.0172 | 0.5078 | -0.525 to 0.4906 | deg | -1 to 1 |
-| iq_phase_high | ss_cold | -0.01821 | 0.5222 | -0.5404 to 0.504 | deg | -1 to 1 |
-| iq_phase_high | ss_hot | -0.02119 | 0.6088 | -0.63 to 0.5876 | deg | -1 to 1 |
-| iq_phase_low | tt | -0.005136 | 0.2979 | -0.303 to 0.2928 | deg | -1 to 1 |
-| iq_phase_low | ss_cold | -0.00488 | 0.2936 | -0.2984 to 0.2887 | deg | -1 to 1 |
-| iq_phase_low | ss_hot | -0.006323 | 0.3486 | -0.3549 to 0.3423 | deg | -1 to 1 |
+| iq_gain_high | tt | 0.001942 | 0.05778 | -0.05584 to 0.05972 | dB | -0.1 to 0.1 |
+| iq_gain_high | ss_cold | 0.001944 | 0.05779 | -0.05585 to 0.05973 | dB | -0.1 to 0.1 |
+| iq_gain_high | ss_hot | 0.001947 | 0.05783 | -0.05588 to 0.05978 | dB | -0.1 to 0.1 |
+| iq_gain_low | tt | 8.10e-4 | 0.05531 | -0.0545 to 0.05612 | dB | -0.1 to 0.1 |
+| iq_gain_low | ss_cold | 8.36e-4 | 0.05559 | -0.05476 to 0.05643 | dB | -0.1 to 0.1 |
+| iq_gain_low | ss_hot | 7.71e-4 | 0.05546 | -0.05469 to 0.05624 | dB | -0.1 to 0.1 |
+| iq_phase_high | tt | 0.01177 | 0.5279 | -0.5162 to 0.5397 | deg | -1 to 1 |
+| iq_phase_high | ss_cold | 0.01202 | 0.5476 | -0.5356 to 0.5597 | deg | -1 to 1 |
+| iq_phase_high | ss_hot | 0.0135 | 0.6314 | -0.6179 to 0.6449 | deg | -1 to 1 |
+| iq_phase_low | tt | 0.009364 | 0.2969 | -0.2876 to 0.3063 | deg | -1 to 1 |
+| iq_phase_low | ss_cold | 0.009224 | 0.2948 | -0.2856 to 0.3041 | deg | -1 to 1 |
+| iq_phase_low | ss_hot | 0.01082 | 0.3485 | -0.3377 to 0.3593 | deg | -1 to 1 |
 
 <!-- END generated: pair -->
 
@@ -511,23 +549,27 @@ The mismatch rows run 30 fixed-seed samples of the pair at each of their corners
 
 ![Differential transimpedance of each range at tt, ss_hot, ff_cold (ac bench)](plots/transimpedance.png)
 
-*Differential transimpedance of each range at tt, ss_hot, ff_cold (ac bench), from the plevo run on commit 189768f.*
+*Differential transimpedance of each range at tt, ss_hot, ff_cold (ac bench), from the plevo run on commit fc7f345.*
 
 ![Input-referred current noise of each range at tt, ss_hot, ff_cold, source resistance noiseless (noise bench)](plots/noise.png)
 
-*Input-referred current noise of each range at tt, ss_hot, ff_cold, source resistance noiseless (noise bench), from the plevo run on commit 189768f.*
+*Input-referred current noise of each range at tt, ss_hot, ff_cold, source resistance noiseless (noise bench), from the plevo run on commit fc7f345.*
 
 ![Range change with a 4 uA DC input, low to high at 10 us and back at 20 us, at tt (toggle bench)](plots/toggle.png)
 
-*Range change with a 4 uA DC input, low to high at 10 us and back at 20 us, at tt (toggle bench), from the plevo run on commit 189768f.*
+*Range change with a 4 uA DC input, low to high at 10 us and back at 20 us, at tt (toggle bench), from the plevo run on commit fc7f345.*
 
 ![Every start-up sequence with a 4 uA DC input at tt, the supply ramped over the first 10 us (startup bench)](plots/startup.png)
 
-*Every start-up sequence with a 4 uA DC input at tt, the supply ramped over the first 10 us (startup bench), from the plevo run on commit 189768f.*
+*Every start-up sequence with a 4 uA DC input at tt, the supply ramped over the first 10 us (startup bench), from the plevo run on commit fc7f345.*
 
 ![Differential output over a DC sweep of the input current in each range at tt, ss_cold, ss_hot, ff_cold, ff_hot, ss_cold_vdd_1.98, the span from full scale to 8 times full scale shaded (clip bench)](plots/overload.png)
 
-*Differential output over a DC sweep of the input current in each range at tt, ss_cold, ss_hot, ff_cold, ff_hot, ss_cold_vdd_1.98, the span from full scale to 8 times full scale shaded (clip bench), from the plevo run on commit 189768f.*
+*Differential output over a DC sweep of the input current in each range at tt, ss_cold, ss_hot, ff_cold, ff_hot, ss_cold_vdd_1.98, the span from full scale to 8 times full scale shaded (clip bench), from the plevo run on commit fc7f345.*
+
+![Wake-up with a 4 uA DC input at tt, in each range and once with rsel raised 1 us after en rises (wake bench)](plots/wake.png)
+
+*Wake-up with a 4 uA DC input at tt, in each range and once with rsel raised 1 us after en rises (wake bench), from the plevo run on commit fc7f345.*
 
 <!-- END generated: plots -->
 
@@ -568,26 +610,30 @@ run are given below.
 
 | Parameter | Unit | tt | ss_cold | ss_hot | ff_cold | ff_hot | ss_cold_vdd_1.98 |
 |---|---|---|---|---|---|---|---|
-| Op-amp open-loop gain (a0) | V/V | 181847 | 247472 | 128115 | 222022 | 62334 | 278755 |
-| Op-amp first pole (fp1) | kHz | 0.07889 | 0.06194 | 0.08498 | 0.08484 | 0.2145 | 0.05502 |
-| Op-amp second pole (fp2) | MHz | 88.88 | 165.4 | 61.32 | 118.9 | 54.27 | 168.2 |
-| Op-amp input capacitance (cin) | pF | 0.3213 | 0.3302 | 0.3341 | 0.3089 | 0.3096 | 0.3142 |
-| Op-amp output resistance (rout) | Ohm | 1074 | 968.6 | 1255 | 933.6 | 1216 | 966.5 |
+| Op-amp open-loop gain (a0) | V/V | 173553 | 232381 | 121633 | 213444 | 62528 | 264812 |
+| Op-amp first pole (fp1) | kHz | 0.08249 | 0.06585 | 0.08952 | 0.08828 | 0.2137 | 0.05786 |
+| Op-amp second pole (fp2) | MHz | 71.67 | 120.6 | 48.39 | 99.56 | 48.62 | 131.4 |
+| Op-amp input capacitance (cin) | pF | 0.3218 | 0.3309 | 0.3346 | 0.3092 | 0.3098 | 0.3148 |
+| Op-amp output resistance (rout) | Ohm | 1144 | 1053 | 1356 | 982.5 | 1277 | 1034 |
 | Feedback resistor of each side (rf) | kOhm | 25 | 27.29 | 27.76 | 22.38 | 22.76 | 27.29 |
 | Feedback capacitor of each side (cf) | pF | 1.225 | 1.345 | 1.347 | 1.104 | 1.106 | 1.345 |
 | Low-range branch with its switch on (rlo) | kOhm | 2.781 | 3.061 | 3.11 | 2.465 | 2.516 | 3.06 |
 | Low-range branch capacitance (clo) | fF | -33.8 | -34.75 | -36.01 | -31.93 | -33.34 | -34.8 |
-| Input voltage noise, white (en) | nV/rtHz | 7.711 | 6.434 | 9.309 | 6.441 | 9.405 | 6.439 |
+| Input voltage noise, white (en_white) | nV/rtHz | 7.711 | 6.434 | 9.309 | 6.441 | 9.405 | 6.439 |
 | Input voltage noise, 1/f corner (en_corner) | Hz | 1673 | 1475 | 1670 | 1680 | 1791 | 1484 |
 | Input voltage noise, slope of the 1/f part in power (en_exponent) |  | 1.12 | 1.12 | 1.12 | 1.12 | 1.13 | 1.12 |
-| Input current noise, white (in) | pA/rtHz | 0.06519 | 0.0723 | 0.1005 | 0.04484 | 0.06669 | 0.07223 |
-| Input current noise, 1/f corner (in_corner) | Hz | 8326 | 9172 | 16962 | 2872 | 4560 | 9170 |
+| Input current noise, white (in) | pA/rtHz | 0.06519 | 0.0723 | 0.1005 | 0.04484 | 0.06668 | 0.07223 |
+| Input current noise, 1/f corner (in_corner) | Hz | 8326 | 9173 | 16961 | 2872 | 4560 | 9170 |
 | Input current noise, slope of the 1/f part in power (in_exponent) |  | 1 | 1 | 1 | 1.01 | 1.01 | 1 |
 | Supply current, high range (idd) | uA | 166 | 166.9 | 161.4 | 172.4 | 165.8 | 167.2 |
 | Supply current, low range (idd_low) | uA | 665.6 | 673 | 644.4 | 694 | 661.1 | 673.4 |
-| iref pin resistance at 10 uA (riref) | kOhm | 68.63 | 76.95 | 68.45 | 67.1 | 58.75 | 76.95 |
-| Model less transistors, 100 kHz, high range (zt_high_delta) | dB | 1.53e-4 | 9.67e-5 | 3.18e-4 | 1.06e-4 | 6.67e-4 | 7.11e-5 |
-| Model less transistors, 100 kHz, low range (zt_low_delta) | dB | -1.75e-4 | -0.004628 | 0.006353 | -0.003566 | 0.00172 | -0.001259 |
+| iref pin resistance at 10 uA (riref) | kOhm | 70.56 | 108.9 | 85.82 | 67.91 | 59.83 | 78.57 |
+| Model less transistors, 100 kHz, high range (zt_high_delta) | dB | 1.73e-4 | 1.00e-4 | 3.67e-4 | 1.18e-4 | 6.75e-4 | 7.21e-5 |
+| Model less transistors, 100 kHz, low range (zt_low_delta) | dB | -9.88e-5 | -0.004581 | 0.006616 | -0.003517 | 0.001818 | -0.001225 |
+| Wake-up time constant (tau_wake) | ns | 186.4 | 289.3 | 208.6 | 321.4 | 91.58 | not run |
+| Supply current with en low (idd_off) | nA | 0.01958 | 9.97e-5 | 0.5298 | 0.001456 | 4.128 | not run |
+| Model less transistors, time to 1 % after en rises, high range (wake_t1_delta_high) | us | 0.005588 | 0.006593 | 0.0098 | 0.01145 | 0.04794 | not run |
+| Model less transistors, time to 1 % after en rises, low range (wake_t1_delta_low) | us | -0.007569 | -0.006012 | -0.004412 | -0.01222 | -0.05487 | not run |
 
 <!-- END generated: model -->
 
