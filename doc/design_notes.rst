@@ -385,8 +385,9 @@ output PMOS would drive each output to vdd through Rf into the source; pulling t
 would turn on the collector clamps (design review, R26). With the pull-downs left on, each base-collector
 junction would pass the pull-down's current from the source network into the inputs (R38). A transmission
 gate is used at the iref pin because the pin sits near 0.9 V, where neither polarity alone has much gate
-drive at ss_cold. The source switches are as wide as they are so that they drop 18 mV at 320 uA at ss_cold,
-which moves the low range's VBC at rest by about as much. Each is drawn in the outer top corner of the
+drive at ss_cold. The source switches are as wide as they are so that they drop 18 mV at 320 uA at ss_cold.
+The low range's VBC at rest at ss_cold is 378 mV with them, against 352 mV before, and stays under 0.4 V
+(headroom bench, sign-off runs on commits fc7f345 and b425e97). Each is drawn in the outer top corner of the
 second stage, on its own output device's side, and joined to that device's sources by a Metal4 strap,
 because the cell had no room beside the output devices without growing into the macro's routes.
 
@@ -397,6 +398,12 @@ included, each input passes 0.005 to 0.58 nA, and the vcmref source 0.01 to 1.2 
 gates, about 3.5 pF, in about 0.3 us, and each range settles within 1 % in 0.23 to 0.32 us (high) and 0.31
 to 0.50 us (low). A channel woken in the low range with rsel raised 1 us after en settles in the high range
 1.12 to 1.23 us after en rises. The largest VCE while waking is 0.98 V (ff_cold).
+
+The sign-off run of commit fc7f345, on the five leaves extracted, gives 0.1 pA (ss_cold) to 4.1 nA
+(ff_hot) from vdd asleep, at most 0.58 nA into an input and 1.16 nA from the vcmref source. Each range
+settles within 1 % in 0.13 to 0.35 us (high) and 0.29 to 0.44 us (low) after the sleeping state that the
+wake decks start from (A sleeping channel's operating point, below), and the toggled channel in 1.12 to
+1.24 us. The largest VCE asleep or waking is 0.983 V (ff_cold), and 0.984 V in the pair.
 
 The open-loop core's operating point failed once iref had its switch
 ----------------------------------------------------------------------
