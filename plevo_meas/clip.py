@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from plevo_meas.settle import FULL_SCALE_VPP, RANGE_OHMS, check_ratio, vce_max
+from plevo_meas.settle import FULL_SCALE_VPP, RANGE_OHMS, check_ratio, time_in_band, vce_max
 from plevo_meas.wrdata import MeasurementError, read_columns, report, run_folder, run_script
 
 COMPRESSION_DB = 1.0
@@ -14,7 +14,6 @@ SMALL_SIGNAL_SHARE = 0.5
 MONOTONIC_TOLERANCE = 1e-3
 
 RECOVERY_BAND = 0.01
-SETTLED_SPAN = 5e-6
 
 # overload rows: hold up to 8 times full scale, recover to within 1 % of the full-scale output
 OVERLOAD_SPAN = 8
@@ -97,23 +96,6 @@ def pulse_output(current, output):
     peak = np.max(current)
     top = np.nonzero(current >= peak - 0.01 * (peak - current[-1]))[0]
     return float(output[top[-1]])
-
-
-def time_in_band(time, error, release, band):
-    """Return the time from the sample at release until the error stays within band."""
-    outside = np.nonzero(error[release:] > band)[0]
-    if len(outside) == 0:
-        return 0.0
-    last = release + outside[-1]
-    if last == len(time) - 1:
-        raise MeasurementError("the output is outside the band at the end of the run")
-    share = (error[last] - band) / (error[last] - error[last + 1])
-    settled = time[last] + share * (time[last + 1] - time[last])
-    if time[-1] - settled < SETTLED_SPAN:
-        raise MeasurementError(
-            f"the output holds the band for only {(time[-1] - settled) * 1e6:.3g} us before the run ends"
-        )
-    return float(settled - time[release])
 
 
 def recovery_time(time, current, output, band=RECOVERY_BAND):

@@ -43,6 +43,9 @@ WAKE_EN = 2e-6
 WAKE_WAIT = 20e-6
 WAKE_BAND = 1.0
 
+# a settled output must hold its band this long before the run ends
+SETTLED_SPAN = 5e-6
+
 
 def value_at(time, signal, when):
     """Return the signal at a time inside the run, interpolated."""
@@ -124,17 +127,30 @@ def iq_isolation(folder):
     report("vce_max", max(vce))
 
 
+def time_in_band(time, error, release, band):
+    """Return the time from the sample at release until the error stays within band."""
+    outside = np.nonzero(error[release:] > band)[0]
+    if len(outside) == 0:
+        return 0.0
+    last = release + outside[-1]
+    if last == len(time) - 1:
+        raise MeasurementError("the output is outside the band at the end of the run")
+    share = (error[last] - band) / (error[last] - error[last + 1])
+    settled = time[last] + share * (time[last + 1] - time[last])
+    if time[-1] - settled < SETTLED_SPAN:
+        raise MeasurementError(
+            f"the output holds the band for only {(time[-1] - settled) * 1e6:.3g} us before the run ends"
+        )
+    return float(settled - time[release])
+
+
 def settling_time(time, signal, final, start, band):
     """Return the time from start after which the signal stays within band percent of its final value."""
+    release = int(np.searchsorted(time, start))
+    if release == len(time):
+        raise MeasurementError(f"{start:.3g} s lies after the end of the run ({time[-1]:.3g} s)")
     error = np.abs(signal - final) / abs(final) * 100
-    late = time >= start
-    outside = np.nonzero(late & (error > band))[0]
-    if outside.size == 0:
-        return 0.0
-    last = outside[-1]
-    if last + 1 >= time.size:
-        raise MeasurementError(f"the output is still outside {band} % of its final value at the end of the run")
-    return float(time[last + 1] - start)
+    return time_in_band(time, error, release, band) + float(time[release] - start)
 
 
 def wake(folder):

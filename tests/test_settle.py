@@ -266,7 +266,7 @@ def test_iq_isolation_without_the_low_range_fails(tmp_path, monkeypatch):
 
 
 def test_settling_time_is_the_last_exit_from_the_band():
-    time = np.linspace(0, 10e-6, 10001)
+    time = np.linspace(0, 15e-6, 15001)
     signal = 1 - np.exp(-(time - 2e-6) / 1e-6)
     signal[time < 2e-6] = 0
     # a first-order rise from zero enters 1 % at ln(100) time constants
@@ -285,6 +285,13 @@ def test_settling_time_unsettled_at_the_end_fails():
     time = np.linspace(0, 1e-6, 11)
     with pytest.raises(MeasurementError, match="end of the run"):
         settling_time(time, np.full_like(time, 0.1), 0.2, 0.0, 1.0)
+
+
+def test_settling_time_needs_the_band_held_before_the_end():
+    time = np.linspace(0, 10e-6, 10001)
+    signal = np.where(time < 8e-6, 0.5, 1.0)
+    with pytest.raises(MeasurementError, match="holds the band for only"):
+        settling_time(time, signal, 1.0, 0.0, 1.0)
 
 
 def rise(time, final, tau, start=2e-6):

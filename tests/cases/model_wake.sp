@@ -18,7 +18,7 @@ isignal inn inp dc 10u
 
 .control
 set wr_singlescale
-tran 1n 3u 0 5n
+tran 1n 7u 0 5n
 wrdata OUTDIR/model_wake.txt v(outp) v(outn) v(inp) v(inn) i(vsupply) v(iref)
 .endc
 .end
